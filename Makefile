@@ -1,0 +1,43 @@
+# WEAKTEL flow
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := weaktel_bias weaktel_cbias weaktel_tele weaktel_cmfb
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/weaktel.toml
+
+.PHONY: all schematics netlists check-schematics test signoff headroom clean
+
+all: netlists
+
+# Schematics are typed out from the device tables and committed
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch: xschem/%.tab tools/typeout_sch.tcl
+	tclsh tools/typeout_sch.tcl $< $@
+
+check-schematics:
+	@mkdir -p build
+	@for cell in $(CELLS); do \
+	  tclsh tools/typeout_sch.tcl xschem/$$cell.tab build/$$cell.sch.check || exit 1; \
+	  cmp -s build/$$cell.sch.check xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: make schematics"; exit 1; }; \
+	done
+
+# xschem needs a HOME with .xschem, and memory undo so that parallel runs do not collide
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt in $@"; rm -f $@; exit 1; }
+
+netlists: $(NETLISTS)
+
+test: netlists
+	tclsh tests/all.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+headroom: netlists
+	for corner in tt ss ff; do signoff sim $(CONFIG) headroom --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* noise: input-referred noise of the open loop at 1 MHz, typical
+
+* DUT
+.include spice/weaktel_core.spice
+.include spice/weaktel.spice
+Vdd vdd 0 {vdd}
+Vtrim3 trim3 0 {vdd}
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vref ref 0 1.0
+Rref ref vcm_ref 1k noisy=0
+xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel
+Cloadp outp 0 0.5p
+Cloadn outn 0 0.5p
+.include benches/nodesets.spice
+
+* Differential source through noiseless 1 kohm, AC-coupled
+Vsig sig 0 dc 0 ac 1
+Esigp srcp 0 sig 0 0.5
+Esign srcn 0 sig 0 -0.5
+Ccoupp srcp cp 1
+Ccoupn srcn cn 1
+Rsrcp cp inp 1k noisy=0
+Rsrcn cn inn 1k noisy=0
+
+* Bench low-pass: the loop holds the operating point, corner near 0.2 Hz
+Lholdp outn inp 1k
+Lholdn outp inn 1k
+
+* Measure
+.control
+noise v(outp, outn) vsig dec 10 10k 10meg
+setplot noise1
+let vn = inoise_spectrum
+meas noise vn_1meg find vn at=1e6
+let nv = vn_1meg*1e9
+echo "vn_nv_rthz = $&nv"
+.endc
+.end

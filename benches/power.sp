@@ -1,0 +1,28 @@
+* power: idle supply power of the macro in its unity-feedback loop, code 1000
+
+* DUT
+.include spice/weaktel_core.spice
+.include spice/weaktel.spice
+Vdd vdd 0 {vdd}
+Vtrim3 trim3 0 {vdd}
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vref ref 0 1.0
+Rref ref vcm_ref 1k
+xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel
+Cloadp outp 0 0.5p
+Cloadn outn 0 0.5p
+Rfbp outp inn 1k
+Rfbn outn inp 1k
+.include benches/nodesets.spice
+
+* Measure
+.control
+save i(vdd)
+tran 2n 2u
+meas tran idd avg i(vdd) from=1u to=2u
+let power = -1e6*idd*vdd
+echo "power_uw = $&power"
+.endc
+.end

@@ -1,0 +1,166 @@
+# Trim code search on the ITEST current read from ngspice batch output
+
+namespace eval trim {
+    variable codes 16
+    variable itest_max 1e-3
+
+    # Any of these in the output means the run cannot be trusted, even if it printed a value
+    variable failure_patterns {
+        {^\s*error(:|\s|!|$)}
+        {simulation\(s\) aborted}
+        {timestep too small}
+        {no simulations run}
+        {^\s*\.?meas\M.*failed!}
+    }
+}
+
+proc trim::read_itest {text} {
+    variable failure_patterns
+    variable itest_max
+
+    set values {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split $text \n] {
+        foreach pattern $failure_patterns {
+            if {[regexp -nocase -- $pattern $line]} {
+                error "ngspice reported a failure: [string trim $line]"
+            }
+        }
+        if {![regexp -nocase {^\s*itest\s*=(.*)$} $line -> rest]} {
+            continue
+        }
+
+        # A .meas result carries "from= ... to= ..." after the value
+        set fields [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $rest =]]
+        set value [lindex $fields 0]
+        foreach extra [lrange $fields 1 end] {
+            if {![regexp -nocase {^(from|to|at)=\S+$} $extra]} {
+                error "unexpected text after the ITEST value: [string trim $line]"
+            }
+        }
+        if {$value eq ""} {
+            error "ITEST line has no value: [string trim $line]"
+        }
+        if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
+            error "ITEST is not finite: $value"
+        }
+        if {![regexp $number $value]} {
+            error "ITEST value is not a number: $value"
+        }
+        lappend values [expr {double($value)}]
+    }
+
+    if {[llength $values] == 0} {
+        error "no \"itest = VALUE\" line in the simulator output"
+    }
+    if {[llength $values] > 1} {
+        error "[llength $values] ITEST lines in the simulator output, expected exactly one"
+    }
+    set current [lindex $values 0]
+    if {$current <= 0.0} {
+        error "ITEST must be positive, read $current A"
+    }
+    if {$current > $itest_max} {
+        error "ITEST of $current A is above the $itest_max A sanity limit"
+    }
+    return $current
+}
+
+proc trim::check_code {code} {
+    variable codes
+    if {![regexp {^[0-9]+$} $code] || [scan $code %d] >= $codes} {
+        error "trim code must be an integer from 0 to [expr {$codes - 1}], got \"$code\""
+    }
+    return [scan $code %d]
+}
+
+proc trim::bits {code} {
+    set code [check_code $code]
+    set result {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lappend result [expr {($code >> $bit) & 1}]
+    }
+    return $result
+}
+
+proc trim::format {code} {
+    return [::format %04b [check_code $code]]
+}
+
+# Simulate one code unless it is already known, and log it in the order run
+proc trim::measure_code {simulate code currentsVar triedVar} {
+    upvar 1 $currentsVar currents $triedVar tried
+    if {[dict exists $currents $code]} {
+        return [dict get $currents $code]
+    }
+    set label [format $code]
+    try {
+        set output [{*}$simulate $code]
+        set current [read_itest $output]
+    } on error {message options} {
+        dict set options -errorinfo "trim code $label: $message\n[dict get $options -errorinfo]"
+        return -options $options "trim code $label: $message"
+    }
+    dict set currents $code $current
+    lappend tried [list $code $current]
+    return $current
+}
+
+proc trim::search {target simulate} {
+    variable codes
+    variable itest_max
+
+    if {![string is double -strict $target] || !($target > 0.0 && $target <= $itest_max)} {
+        error "trim target must be a positive current in amperes, got \"$target\""
+    }
+    set target [expr {double($target)}]
+    set currents [dict create]
+    set tried {}
+
+    # Successive approximation, MSB first
+    set code 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[measure_code $simulate $trial currents tried] <= $target} {
+            set code $trial
+        }
+    }
+    set last [expr {$codes - 1}]
+
+    # Verify against the neighbours
+    set candidates {}
+    foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= $last} {
+            measure_code $simulate $neighbour currents tried
+            lappend candidates $neighbour
+        }
+    }
+    set best {}
+    foreach candidate $candidates {
+        set distance [expr {abs([dict get $currents $candidate] - $target)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $candidate
+            set best_distance $distance
+        }
+    }
+
+    # Out of range pins to the end code, which is a result and not an error
+    set in_range 1
+    if {$code == 0 && $target < [dict get $currents 0]} {
+        set best 0
+        set in_range 0
+    } elseif {$code == $last && $target > [dict get $currents $last]} {
+        set best $last
+        set in_range 0
+    }
+
+    set current [dict get $currents $best]
+    return [dict create \
+        code $best \
+        current $current \
+        target $target \
+        in_range $in_range \
+        error_pct [expr {100.0 * ($current - $target) / $target}] \
+        runs [llength $tried] \
+        tried $tried]
+}

@@ -1,0 +1,55 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {weaktel_cbias. Typed out by tools/typeout_sch.tcl from xschem/weaktel_cbias.tab, so edit the table.} 0 -120 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -200 20 0 0 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -200 40 0 0 {name=p_VBN lab=VBN}
+C {devices/ipin.sym} -200 60 0 0 {name=p_VCM_REF lab=VCM_REF}
+C {devices/opin.sym} -200 80 0 0 {name=p_VB_CN lab=VB_CN}
+C {devices/opin.sym} -200 100 0 0 {name=p_VB_CP lab=VB_CP}
+C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l_MPTOP_D lab=NQ}
+C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_MPTOP_G lab=VB_CP}
+C {devices/lab_pin.sym} 20.0 -30.0 0 0 {name=l_MPTOP_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l_MPTOP_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPTOP W=1.5 L=3 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {triode, drops what the loads drop} 40 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_MPCAS_D lab=VB_CP}
+C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_MPCAS_G lab=VB_CP}
+C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_MPCAS_S lab=NQ}
+C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_MPCAS_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MPCAS W=3 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS cascode density at 1 unit} 40 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20.0 290.0 0 0 {name=l_MNSP_D lab=VB_CP}
+C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_MNSP_G lab=VBN}
+C {devices/lab_pin.sym} 20.0 350.0 0 0 {name=l_MNSP_S lab=VSS}
+C {devices/lab_pin.sym} 20.0 320.0 0 0 {name=l_MNSP_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNSP W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {1 VBN unit} 40 360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MNSR_D lab=TREP}
+C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MNSR_G lab=VBN}
+C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MNSR_S lab=VSS}
+C {devices/lab_pin.sym} 20.0 480.0 0 0 {name=l_MNSR_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNSR W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {1 VBN unit, shared by MREP and MNSH} 40 520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20.0 610.0 0 0 {name=l_MREP_D lab=VDD}
+C {devices/lab_pin.sym} -20.0 640.0 0 0 {name=l_MREP_G lab=VCM_REF}
+C {devices/lab_pin.sym} 20.0 670.0 0 0 {name=l_MREP_S lab=TREP}
+C {devices/lab_pin.sym} 20.0 640.0 0 0 {name=l_MREP_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MREP W=5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {input pair density at 1.6 uA, TREP copies the tail} 40 680 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20.0 830.0 0 0 {name=l_MPSRC_D lab=VB_CN}
+C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_MPSRC_G lab=VB_CP}
+C {devices/lab_pin.sym} 20.0 770.0 0 0 {name=l_MPSRC_S lab=VDD}
+C {devices/lab_pin.sym} 20.0 800.0 0 0 {name=l_MPSRC_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPSRC W=1 L=3 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {about half a unit into MNSH} 40 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20.0 930.0 0 0 {name=l_MNSH_D lab=VB_CN}
+C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_MNSH_G lab=VB_CN}
+C {devices/lab_pin.sym} 20.0 990.0 0 0 {name=l_MNSH_S lab=TREP}
+C {devices/lab_pin.sym} 20.0 960.0 0 0 {name=l_MNSH_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNSH W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {cascode VGS plus 0.2 V, input pair VDS above 4 Vt + 50 mV} 40 1000 0 0 0.2 0.2 {}
