@@ -30,11 +30,10 @@ Lholdn outp inn 1k
 
 * Measure
 .control
-noise v(outp, outn) vsig dec 10 10k 10meg
+* .meas does not read a noise plot: the figure comes from a one-point run at 1 MHz
+noise v(outp, outn) vsig lin 1 1meg 1meg
 setplot noise1
-let vn = inoise_spectrum
-meas noise vn_1meg find vn at=1e6
-let nv = vn_1meg*1e9
+let nv = inoise_spectrum*1e9
 echo "vn_nv_rthz = $&nv"
 .endc
 .end

@@ -19,10 +19,14 @@ Rfbn outn inp 1k
 
 * Measure
 .control
-save i(vdd)
+save vdd i(vdd)
 tran 2n 2u
+let pdd = -v(vdd)*i(vdd)
+meas tran pavg avg pdd from=1u to=2u
 meas tran idd avg i(vdd) from=1u to=2u
-let power = -1e6*idd*vdd
+let idd_ua = -1e6*idd
+let power = 1e6*pavg
+echo "idd_ua = $&idd_ua"
 echo "power_uw = $&power"
 .endc
 .end
