@@ -1,27 +1,8 @@
-* startup: the macro from a zero supply with no nodesets, beside a reference copy started from nodesets
+* startup: the macro from a zero supply in 10 us with no nodesets, beside a reference copy
+* started from nodesets
 
-* Ramped copy: supply from 0 to vdd in 10 us, TRIM3 follows the supply
-.include spice/weaktel_core.spice
-.include spice/weaktel.spice
-Vramp vramp 0 pwl(0 0 10u {vdd})
-Vref ref 0 1.0
-Rref ref vcm_ref 1k
-xramp vramp 0 inpr innr outpr outnr vcm_ref vramp 0 0 0 0 weaktel
-Cloadpr outpr 0 0.5p
-Cloadnr outnr 0 0.5p
-Rfbpr outpr innr 1k
-Rfbnr outnr inpr 1k
-
-* Reference copy at full supply from its nodeset operating point
-Vdd vdd 0 {vdd}
-Vrefd refd 0 1.0
-Rrefd refd vcm_refd 1k
-xdut vdd 0 inp inn outp outn vcm_refd vdd 0 0 0 0 weaktel
-Cloadp outp 0 0.5p
-Cloadn outn 0 0.5p
-Rfbp outp inn 1k
-Rfbn outn inp 1k
-.include benches/nodesets.spice
+.param tramp=10u
+.include benches/startup_pair.spice
 
 * Record for startup_post.tcl
 .control

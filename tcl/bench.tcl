@@ -4,7 +4,7 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # ITEST that gives 75 MHz of loop UGBW at tt, 27 C and 1.8 V (trimshow at tt, code search off)
-    variable itest_target 3.72e-6
+    variable itest_target 3.88e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
     # temperature, then used over the whole supply and temperature range.

@@ -28,8 +28,8 @@ T {K = 8, gm/Id 25} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0.0 290.0 0 0 {name=l_R1_P lab=NR}
 C {devices/lab_pin.sym} 0.0 350.0 0 0 {name=l_R1_M lab=VSS}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_R1_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=40.2 model=res_high_po_0p69 spiceprefix=X}
-T {19.3 kohm, ITEST 3.72 uA at code 1000, tt} 40 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=38.6 model=res_high_po_0p69 spiceprefix=X}
+T {18.5 kohm, ITEST 3.88 uA at code 1000, tt} 40 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MNC1_D lab=N1C}
 C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MNC1_G lab=N1C}
 C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MNC1_S lab=N1}

@@ -76,3 +76,4 @@ T {matches MDCAS} 440 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CW_CTRL_p lab=CTRL}
 C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CW_CTRL_m lab=VSS}
 C {devices/capa.sym} 400 320 0 0 {name=CW_CTRL value=10f}
+T {estimated route from the diode to both load gates} 440 360 0 0 0.2 0.2 {}

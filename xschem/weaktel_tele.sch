@@ -20,19 +20,19 @@ C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_MTAIL_G lab=VBN}
 C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l_MTAIL_S lab=VSS}
 C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l_MTAIL_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTAIL W=32 L=2 nf=8 model=nfet_01v8 spiceprefix=X}
-T {8 VBN units, 26 uA} 40 40 0 0 0.2 0.2 {}
+T {8 VBN units, 30 uA at tt} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_MINP_D lab=XN}
 C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_MINP_G lab=INP}
 C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_MINP_S lab=TAIL}
 C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_MINP_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MINP W=24 L=0.5 nf=4 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 21 at 13 uA, wider adds more gate load than gm} 40 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MINP W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
+T {gm/Id 22 at 15 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 290.0 0 0 {name=l_MINN_D lab=XP}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_MINN_G lab=INN}
 C {devices/lab_pin.sym} 20.0 350.0 0 0 {name=l_MINN_S lab=TAIL}
 C {devices/lab_pin.sym} 20.0 320.0 0 0 {name=l_MINN_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MINN W=24 L=0.5 nf=4 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 21 at 13 uA, wider adds more gate load than gm} 40 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MINN W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
+T {gm/Id 22 at 15 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MCNN_D lab=OUTN}
 C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MCNN_G lab=VB_CN}
 C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MCNN_S lab=XN}
@@ -72,21 +72,28 @@ T {gm/Id 13 at ss 0 C, saturated at 0.2 V VSD} 440 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 130.0 0 0 {name=l_CW_OUTN_p lab=OUTN}
 C {devices/lab_pin.sym} 400.0 190.0 0 0 {name=l_CW_OUTN_m lab=VSS}
 C {devices/capa.sym} 400 160 0 0 {name=CW_OUTN value=15f}
+T {estimated route to the macro pin and the CMFB sense gate} 440 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CW_OUTP_p lab=OUTP}
 C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CW_OUTP_m lab=VSS}
 C {devices/capa.sym} 400 320 0 0 {name=CW_OUTP value=15f}
+T {estimated route to the macro pin and the CMFB sense gate} 440 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 450.0 0 0 {name=l_CW_XN_p lab=XN}
 C {devices/lab_pin.sym} 400.0 510.0 0 0 {name=l_CW_XN_m lab=VSS}
 C {devices/capa.sym} 400 480 0 0 {name=CW_XN value=5f}
+T {estimated short strap, pair drain to cascode source} 440 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 610.0 0 0 {name=l_CW_XP_p lab=XP}
 C {devices/lab_pin.sym} 400.0 670.0 0 0 {name=l_CW_XP_m lab=VSS}
 C {devices/capa.sym} 400 640 0 0 {name=CW_XP value=5f}
+T {estimated short strap, pair drain to cascode source} 440 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 770.0 0 0 {name=l_CW_PN_p lab=PN}
 C {devices/lab_pin.sym} 400.0 830.0 0 0 {name=l_CW_PN_m lab=VSS}
 C {devices/capa.sym} 400 800 0 0 {name=CW_PN value=5f}
+T {estimated short strap, load drain to cascode source} 440 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 930.0 0 0 {name=l_CW_PP_p lab=PP}
 C {devices/lab_pin.sym} 400.0 990.0 0 0 {name=l_CW_PP_m lab=VSS}
 C {devices/capa.sym} 400 960 0 0 {name=CW_PP value=5f}
+T {estimated short strap, load drain to cascode source} 440 1000 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 1090.0 0 0 {name=l_CW_TAIL_p lab=TAIL}
 C {devices/lab_pin.sym} 400.0 1150.0 0 0 {name=l_CW_TAIL_m lab=VSS}
 C {devices/capa.sym} 400 1120 0 0 {name=CW_TAIL value=5f}
+T {estimated common-centroid source strap} 440 1160 0 0 0.2 0.2 {}
