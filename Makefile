@@ -5,7 +5,7 @@ CELLS := weaktel_bias weaktel_cbias weaktel_tele weaktel_cmfb
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 
-.PHONY: all schematics netlists check-schematics test signoff headroom clean
+.PHONY: all schematics netlists check-schematics test signoff headroom startup-slow cmerr-nominal records clean
 
 all: netlists
 
@@ -36,8 +36,20 @@ test: netlists
 signoff: netlists
 	signoff run $(CONFIG)
 
+# Benches with no row of their own, which signoff run leaves out; each prints its figures at
+# the three corners and fails when a run gives no value
+CORNERS := tt,ss,ff
+
 headroom: netlists
-	for corner in tt ss ff; do signoff sim $(CONFIG) headroom --corner $$corner || exit 1; done
+	signoff sim $(CONFIG) headroom --corner $(CORNERS) --schematic
+
+startup-slow: netlists
+	signoff sim $(CONFIG) startup_slow --corner $(CORNERS)
+
+cmerr-nominal: netlists
+	signoff sim $(CONFIG) cmerr_nominal --corner $(CORNERS)
+
+records: headroom startup-slow cmerr-nominal
 
 clean:
 	rm -rf build

@@ -1,0 +1,110 @@
+WEAKTEL design review
+=====================
+
+The plan was reviewed before design work by reviewers who had only the specification, the locked
+limits and the plan, and each finding came with a worked failing case. A second reading of the
+plan added cases S1 and S2. The table gives each finding with the fix that the design carries and
+the test or run that covers it now. Every figure named here is from the schematic, in the run
+``signoff run signoff/weaktel.toml`` of the same commit unless another run is named. Coverage on
+the extracted core, the crossings run and the planted faults comes with later work and is listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage
+   * - R1
+     - serious
+     - With the X and P poles at three times the UGBW, the phase margin is 53 degrees, and the
+       trimmed UGBW reaches about 79 MHz at ff and 27 C.
+     - Both poles at 4.5 times the highest corner UGBW or more, against the node capacitance.
+     - Now: the pm row at tt, ss and ff (80.2 degrees worst). loopgain prints where the phase
+       passes -135 and -150 degrees (f135_mhz 348 MHz or more). Later: the same row extracted.
+   * - R2
+     - serious
+     - Loads sized for 30% of the noise need 0.3 V of saturation voltage in a 0.2 V stack, so at
+       ss they fall into triode and the loop gain drops to 46 to 53 dB.
+     - Loads near gm/Id 13 at ss and 0 C. The VB_CP stack holds them at about 0.21 V of VSD at
+       ss, and the PMOS cascodes have L of 1 um so the PMOS side keeps its output resistance.
+     - Now: the dc_gain row at ss (59.5 dB) and ``make headroom`` at tt, ss and ff (load margin
+       62 mV or more at ss). Later: the row extracted.
+   * - R3
+     - serious
+     - An uncascoded CMFB diode at 0.7 to 1.2 V of VSD copies 10 to 16% more than the loads and
+       gives 21 to 41 mV of systematic CM error.
+     - Diode cascoded on VB_CP, a matching dummy on the OUT-side drains, L of 1 um in the
+       mirrors.
+     - Now: the cm_err row, 20 samples at each corner (17.6 mV worst), and ``make cmerr-nominal``
+       without mismatch (3.3 mV worst, at ff). The diode cascode leaves saturation at ff, see
+       the failure notes.
+   * - R4
+     - serious
+     - With pfet_01v8 the CTRL node sits so low at ss, 1.62 V and 0 C that the sense devices
+       leave saturation over the VCM_REF range.
+     - Loads, cascodes and the CMFB diode in pfet_01v8_lvt, and CTRL and the sense devices in
+       the headroom stack.
+     - Now, in part: ``make headroom`` at ss prints the CTRL margin (392 mV or more) and the sense
+       source margin (24 mV at VCM_REF 0.9 V, the least). Later: the crossings run at VCM_REF 0.9
+       and 1.1 V at ss, 1.62 V and 0 C, recorded.
+   * - R5
+     - serious
+     - A kit MIM load moves by about 12% with the capacitor corners, which the current trim cannot
+       see, so the trimmed UGBW leaves 69 to 81 MHz at ss and ff.
+     - The load is an exact 0.5 pF bench capacitor per side.
+     - Now: the ugbw_spread row at tt, ss and ff (73.97 to 74.62 MHz).
+   * - R6
+     - serious
+     - At ff the output CM is in its band before VDD reaches 90%, so a measure started there
+       finds nothing or a negative time.
+     - startup_us is the last band entry less the 90% time, at least zero, over a run that goes
+       on 31 us past the 90% point. No value only when the CM is outside the band at the end.
+     - Now: the startup row at tt, ss and ff (0 us at ff) and the start-up tests of the
+       measurement in the tcltest suite.
+   * - R7
+     - serious
+     - Once the core is drawn, a CMFB fault patched into the schematic alone leaves the extracted
+       core clean.
+     - The CMFB mirror-ratio fault patches the schematic and the layout script together.
+     - Not built yet: the fault comes with the drawn core and is listed in ``signoff/pending``.
+   * - R8
+     - serious
+     - The trim absorbs a weight slip inside the DAC, and a search that fails on an
+       out-of-range target is a crash rather than a catch.
+     - The planted fault doubles the ITEST mirror, so the search pins at 0000. The procedure
+       returns the end code and ``in_range = 0``.
+     - Now: tcltest cases for targets above and below the range. Later: the fault itself, listed
+       in ``signoff/pending``.
+   * - R9
+     - minor
+     - A code searched at one supply and used at another loses current through the DAC's output
+       resistance.
+     - The DAC has a shared cascode (MDC). The search runs at 27 C and 1.8 V, which replaces the
+       plan's search at the corner's own supply (case S1), and trimshow prints ITEST at 1.62 and
+       1.98 V.
+     - Now: the ugbw_spread row and the project's rows itest_supply_low and itest_supply_high
+       (shift of 0.16% or less at each corner). Later: the datasheet.
+   * - S1
+     - serious
+     - A part trimmed once at 1.8 V is used from 1.62 to 1.98 V. A search at each corner's own
+       supply raises the code at ss and hides the bias's supply dependence from ugbw_spread.
+     - The search runs at 27 C and 1.8 V with the corner's process and resistors. The code is
+       applied unchanged at the corner's supply and temperature in loopgain and trimshow.
+     - Now: the ugbw and pm rows at ss (1.62 V, 0 C, with the 1.8 V code) and the
+       itest_supply_low and itest_supply_high rows. The measured shift is at most 0.16%, so the
+       case does not bite this bias, but the benches no longer depend on that.
+   * - S2
+     - serious
+     - The start-up row checks only the output CM, which the CMFB holds even when the bias has
+       stuck at a fraction of its current. A 10 us ramp can also kick a dead start-up branch.
+     - The startup bench runs a ramped copy beside a copy started from nodesets and returns no
+       value unless its supply current is within 10% of the reference (supply_mismatch_pct).
+       A second bench repeats it with a 10 ms ramp.
+     - Now: the startup row at tt, ss and ff, and ``make startup-slow`` in CI. A scratch run with
+       the kick devices MS3 and MS4 removed from the bias netlist gave 2.2 nA against 54 uA on
+       the 10 us ramp at tt, and the bench gave no value. On the 10 ms ramp the same netlist
+       started, so the slow ramp is not the harder case for this bias.

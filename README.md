@@ -1,0 +1,126 @@
+# WEAKTEL
+
+WEAKTEL is a fully differential telescopic-cascode OTA hard macro for a SKY130 sensor-interface
+chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 100 uW at
+1.8 V. Its input pair runs in weak inversion near gm/Id of 22, and a weak-inversion beta-multiplier
+bias holds the transconductance over process and temperature. The resistor spread that the bias
+cannot remove is taken out by a 4-bit production trim, searched once per part on the ITEST pin.
+
+This is the first cut. Every block is real transistors on the kit, simulated from its xschem
+schematic with junction areas and estimated wire loads. The core is not drawn yet.
+
+```
+          TRIM3..TRIM0                        VCM_REF
+               |                                 |
+   +-----------v-----------+   VBN   +-----------v-----------+
+   | weaktel_bias          |-------->| weaktel_cbias         |
+   | beta multiplier       |         | VB_CN from a replica  |
+   | start-up branch       |         | of the input device   |
+   | 4-bit PMOS trim DAC   |         | VB_CP from a PMOS     |
+   | ITEST sink            |         | stack below VDD       |
+   +---+-------------+-----+         +-----+-----------+-----+
+       |             | VBN                 | VB_CN     | VB_CP
+     ITEST           v                     v           v
+   +---------------------------------------------------------+
+   | weaktel_core                                            |
+   |   weaktel_tele: tail, nfet_01v8 pair, NMOS and lvt PMOS |
+   |                 cascodes, lvt PMOS loads on CTRL        |
+   |   weaktel_cmfb: two sense pairs against VCM_REF,        |
+   |                 cascoded lvt diode on CTRL, dummy stack |
+   +----------------------------+----------------------------+
+            INP, INN  --------->|-------->  OUTP, OUTN
+```
+
+## Results
+
+All figures below come from the schematic (no layout is extracted yet), from the run
+`signoff run signoff/weaktel.toml` that `.ci/run` makes on this commit. Rows after trim use the
+code that the trim search finds at 27 C and 1.8 V with the corner's process and resistors
+(tt 1000, ss 1100, ff 0011). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and
+capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Rows at 27 C use the
+corner's process and passives at 27 C.
+
+| Figure | Limit | tt | ss | ff | Source, run |
+|---|---|---|---|---|---|
+| Loop gain at 1 kHz (dB) | at least 55 | 62.7 | 59.5 | 64.0 | schematic, sign-off |
+| Loop UGBW after trim (MHz) | at least 60 | 74.6 | 73.4 | 74.4 | schematic, sign-off |
+| UGBW after trim at 27 C (MHz) | 69 to 81 | 74.6 | 74.0 | 74.0 | schematic, sign-off |
+| Loop phase margin after trim (deg) | at least 60 | 80.5 | 80.2 | 81.0 | schematic, sign-off |
+| Output CM error, 20 mismatch samples (mV) | at most 50 | 15.2 | 17.6 | 16.9 | schematic, sign-off |
+| CMFB settling to 1% (ns) | at most 300 | 78.6 | 66.0 | 79.3 | schematic, sign-off |
+| Total power (uW) | at most 220 | 101.8 | | | schematic, sign-off |
+| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.073 | 0.108 | 0.061 | schematic, sign-off |
+| Start-up after 90% VDD (us) | at most 20 | 0.23 | 2.07 | 0 | schematic, sign-off |
+| ITEST shift at 1.62 V, 27 C (%) | -1 to 1 | -0.12 | -0.16 | -0.10 | schematic, sign-off |
+| ITEST shift at 1.98 V, 27 C (%) | -1 to 1 | 0.08 | 0.11 | 0.06 | schematic, sign-off |
+| Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 19.2 (missed) | | | schematic, sign-off |
+| Untrimmed UGBW error at 27 C, stretch (%) | none | -0.5 | -10.6 | +13.8 | schematic, sign-off |
+| CM tracking slope, stretch | 0.95 to 1.05 | not built | | | model, not built |
+| Model UGBW against transistors (%) | at most 10 | not built | | | model, not built |
+
+The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band before VDD reaches
+90% of its final value there, so the time after that point is zero.
+
+Three more benches print figures that no row holds. `make headroom` prints the VDS margin
+(VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. `make startup-slow`
+starts the macro on a 10 ms supply ramp. `make cmerr-nominal` gives the CM error without mismatch
+(0.1, 1.6 and 3.3 mV at tt, ss and ff). `.ci/run` runs all three after the sign-off.
+
+Items not met or not built yet stand in `signoff/pending`, which CI prints. At this commit they
+are the model and its rows, the drawn core, the planted faults, the datasheet, the crossings run
+and the noise stretch row.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | differential input, common mode at VCM_REF |
+| OUTP, OUTN | output | differential output, 0.5 pF per side |
+| VCM_REF | input | output common-mode reference, 0.9 to 1.1 V |
+| TRIM3 to TRIM0 | input | static trim code from the host's trim register, 1000 by default |
+| ITEST | input/output | sinks one VBN unit (an eighth of the tail current) when held near 0.9 V |
+
+The macro has no logic. The trim pins are static levels, so no reset test, logic flow or logic
+fault applies.
+
+## Trim
+
+The tester holds ITEST at 0.9 V, and `tcl/trim.tcl` searches the code MSB first against the ITEST
+target (3.88 uA), then checks the neighbouring codes and keeps the closest. A target outside the
+DAC's range returns the end code with `in_range = 0`. The search runs once at 27 C and 1.8 V, and
+the code is then applied unchanged at every supply and temperature. The DAC covers -23% to +20%
+around code 1000 in steps of about 2.9%.
+
+## Using the project
+
+The project needs ngspice, xschem, Tcl 8.6 with tcllib and tcltest, make, the SKY130 kit under
+`PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list.
+
+From a fresh clone, the sign-off:
+
+    make signoff
+
+and the tests (the tcltest suite of the trim procedure and the measurements):
+
+    make test
+
+`.ci/run` installs the packages it needs, builds every netlist from the schematics, runs
+`make test`, runs `signoff run signoff/weaktel.toml` whole, runs `make records` and prints
+`signoff/pending`. It fails on SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about
+CI_WALL_TIME.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `xschem/` | the four leaf cells as device tables (`.tab`) and the schematics typed out from them |
+| `tools/typeout_sch.tcl` | the generator of the `.sch` files (`make schematics`) |
+| `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
+| `benches/` | ngspice decks and the Tcl command benches (loopgain, trimshow) |
+| `tcl/` | the trim procedure, the measurements and the shared bench steps |
+| `tests/` | the tcltest suite and its inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `doc/` | the design review table and the failure notes |
