@@ -110,7 +110,7 @@ and the tests (the tcltest suite of the trim procedure and the measurements):
 `.ci/run` installs the packages it needs, builds every netlist from the schematics, runs
 `make test`, runs `signoff run signoff/weaktel.toml` whole, runs `make records` and prints
 `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about
-CI_WALL_TIME.
+30 s (a clean clone with an empty HOME, this commit), well inside the 30 minutes that CI may take.
 
 ## Layout of the project
 
