@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_M1_G lab=N1}
 C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l_M1_S lab=VSS}
 C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l_M1_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=22 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
-T {unit, gm/Id 22 at 3.2 uA} 40 40 0 0 0.2 0.2 {}
+T {unit, gm/Id 22 at 3.8 uA} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_M2_D lab=D2}
 C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_M2_G lab=N1}
 C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_M2_S lab=NR}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 380.0 320.0 0 0 {name=l_MNB_G lab=N1}
 C {devices/lab_pin.sym} 420.0 350.0 0 0 {name=l_MNB_S lab=VSS}
 C {devices/lab_pin.sym} 420.0 320.0 0 0 {name=l_MNB_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=MNB W=2.75 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-T {M1 / 8, 0.4 uA} 440 360 0 0 0.2 0.2 {}
+T {M1 / 8, 0.5 uA} 440 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420.0 510.0 0 0 {name=l_MS1A_D lab=SA}
 C {devices/lab_pin.sym} 380.0 480.0 0 0 {name=l_MS1A_G lab=VSS}
 C {devices/lab_pin.sym} 420.0 450.0 0 0 {name=l_MS1A_S lab=VDD}
