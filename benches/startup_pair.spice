@@ -1,6 +1,7 @@
 * Start-up pair, included by startup.sp and startup_slow.sp: a copy of the macro on a supply
 * ramped from zero with no nodesets (xramp), and a reference copy at full supply started from its
-* nodesets (xdut). The including deck sets .param tramp.
+* nodesets (xdut), and the record for startup_post.tcl. The including deck sets .param tramp
+* and, in a control section ahead of this include, the variables tstep and tstop.
 
 * Ramped copy: supply from 0 to vdd in tramp, TRIM3 follows the supply
 .include spice/weaktel_core.spice
@@ -25,3 +26,15 @@ Rfbp outp inn 1k
 Rfbn outn inp 1k
 .include benches/nodesets.spice
 
+* Record for startup_post.tcl
+.control
+save v(vramp) v(outpr) v(outnr) v(vcm_ref) i(vramp) i(vdd)
+tran $tstep $tstop
+let vcm = (v(outpr) + v(outnr))/2
+let iramp = -i(vramp)
+let iref = -i(vdd)
+linearize v(vramp) vcm v(vcm_ref) iramp iref
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vramp) vcm v(vcm_ref) iramp iref
+.endc

@@ -3,18 +3,9 @@
 * post script judges it.
 
 .param tramp=10m
-.include benches/startup_pair.spice
-
-* Record for startup_post.tcl
 .control
-save v(vramp) v(outpr) v(outnr) v(vcm_ref) i(vramp) i(vdd)
-tran 1u 10.04m
-let vcm = (v(outpr) + v(outnr))/2
-let iramp = -i(vramp)
-let iref = -i(vdd)
-linearize v(vramp) vcm v(vcm_ref) iramp iref
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt v(vramp) vcm v(vcm_ref) iramp iref
+set tstep=1u
+set tstop=10.04m
 .endc
+.include benches/startup_pair.spice
 .end
