@@ -1,6 +1,6 @@
 * startup_slow: as startup, with a 10 ms supply ramp that gives the bias no capacitive kick.
-* Runs in the sign-off beside startup (about 10 s a corner) and by make startup-slow; the same
-* post script judges it.
+* signoff run leaves it out, as no row uses it; make startup-slow runs it (about 10 s a corner), and
+* .ci/run calls that target. The same post script judges it.
 
 .param tramp=10m
 .control
