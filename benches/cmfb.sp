@@ -1,6 +1,7 @@
 * cmfb: output CM after a 50 mV VCM_REF step, code 1000
 
-* DUT
+* DUT, VCM_REF from a parameter of signoff's when one is set
+.param vcm_ref=1.0
 .include spice/weaktel_core.spice
 .include spice/weaktel.spice
 Vdd vdd 0 {vdd}
@@ -8,7 +9,7 @@ Vtrim3 trim3 0 {vdd}
 Vtrim2 trim2 0 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
-Vref ref 0 pwl(0 1.0 1u 1.0 1.001u 1.05)
+Vref ref 0 pwl(0 {vcm_ref} 1u {vcm_ref} 1.001u {vcm_ref+0.05})
 Rref ref vcm_ref 1k
 xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel
 Cloadp outp 0 0.5p

@@ -1,5 +1,6 @@
-* Nodesets for the macro (instance xdut), tracking the supply. The telescopic stage and its CMFB
-* have a second DC state with the loads off, so every bench but start-up begins here.
+* Nodesets for the macro (instance xdut), tracking the supply and VCM_REF (.param vcm_ref). The
+* telescopic stage and its CMFB have a second DC state with the loads off, so every bench but
+* start-up begins here.
 
 * Bias
 .nodeset v(xdut.xbias.n1)=0.56 v(xdut.xbias.n1c)=1.13 v(xdut.xbias.d2)=0.56 v(xdut.xbias.nr)=0.07
@@ -12,7 +13,7 @@
 * Telescopic stage
 .nodeset v(xdut.xcore.xtele.tail)=0.32 v(xdut.xcore.xtele.xp)=0.54 v(xdut.xcore.xtele.xn)=0.54
 .nodeset v(xdut.xcore.xtele.pp)={vdd-0.4} v(xdut.xcore.xtele.pn)={vdd-0.4}
-.nodeset v(outp)=1.0 v(outn)=1.0 v(inp)=1.0 v(inn)=1.0
+.nodeset v(outp)={vcm_ref} v(outn)={vcm_ref} v(inp)={vcm_ref} v(inn)={vcm_ref}
 
 * CMFB
 .nodeset v(xdut.xcore.ctrl)={vdd-0.55} v(xdut.xcore.xcmfb.dsum)={vdd-0.55}

@@ -3,11 +3,14 @@
 * nodesets (xdut), and the record for startup_post.tcl. The including deck sets .param tramp
 * and, in a control section ahead of this include, the variables tstep and tstop.
 
+* VCM_REF from a parameter of signoff's when one is set
+.param vcm_ref=1.0
+
 * Ramped copy: supply from 0 to vdd in tramp, TRIM3 follows the supply
 .include spice/weaktel_core.spice
 .include spice/weaktel.spice
 Vramp vramp 0 pwl(0 0 {tramp} {vdd})
-Vref ref 0 1.0
+Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 xramp vramp 0 inpr innr outpr outnr vcm_ref vramp 0 0 0 0 weaktel
 Cloadpr outpr 0 0.5p
@@ -17,7 +20,7 @@ Rfbnr outnr inpr 1k
 
 * Reference copy at full supply from its nodeset operating point
 Vdd vdd 0 {vdd}
-Vrefd refd 0 1.0
+Vrefd refd 0 {vcm_ref}
 Rrefd refd vcm_refd 1k
 xdut vdd 0 inp inn outp outn vcm_refd vdd 0 0 0 0 weaktel
 Cloadp outp 0 0.5p

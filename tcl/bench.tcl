@@ -20,6 +20,19 @@ proc bench::setting {name} {
     return $env(SIGNOFF_$name)
 }
 
+# VCM_REF of a corner parameter or --at setting, 1.0 V when signoff sets none
+proc bench::vcm_ref {} {
+    global env
+    if {![info exists env(SIGNOFF_VCM_REF)] || $env(SIGNOFF_VCM_REF) eq ""} {
+        return 1.0
+    }
+    set value $env(SIGNOFF_VCM_REF)
+    if {![string is double -strict $value] || !($value > 0.0 && $value < 2.0)} {
+        error "SIGNOFF_VCM_REF must be a voltage between 0 and 2 V, got \"$value\""
+    }
+    return $value
+}
+
 # ngspice in the run folder, one thread
 proc bench::run {name text} {
     set dir [setting DIR]
@@ -118,7 +131,7 @@ proc bench::loop_deck {tag code temp vdd} {
     append text [header $temp $vdd]
     append text "Vdd vdd 0 {vdd}\n"
     append text [trim_sources $code]
-    append text "Vref ref 0 1.0\nRref ref vcm_ref 1k\n"
+    append text ".param vcm_ref=[vcm_ref]\nVref ref 0 {vcm_ref}\nRref ref vcm_ref 1k\n"
     append text "xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel\n"
     append text "Cloadp outp 0 0.5p\nCloadn outn 0 0.5p\n"
     append text "Vprobep fbp outp dc 0 ac 0\nIprobep 0 outp dc 0 ac 0\nRwirep fbp inn 1\n"
