@@ -5,7 +5,7 @@ CELLS := weaktel_bias weaktel_cbias weaktel_tele weaktel_cmfb
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 
-.PHONY: all schematics netlists check-schematics test signoff headroom startup-slow cmerr-nominal records clean
+.PHONY: all schematics netlists check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
 
 all: netlists
 
@@ -50,6 +50,28 @@ cmerr-nominal: netlists
 	signoff sim $(CONFIG) cmerr_nominal --corner $(CORNERS)
 
 records: headroom startup-slow cmerr-nominal
+
+# Crossings run, outside CI. benches/crossings.toml holds the crossings and tools/crossings.tcl
+# the benches, one a line with the reason for each. A case that fails still leaves its log, and
+# the record is written before the target fails.
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS_RECORD := doc/crossings.md
+CROSSINGS_LOGS := build/crossings
+CROSSINGS_JOBS := 4
+CROSSINGS_CASES = $(shell tclsh tools/crossings.tcl cases $(CROSSINGS_CONFIG))
+
+crossings: netlists
+	rm -rf $(CROSSINGS_LOGS)
+	@$(MAKE) --no-print-directory -j $(CROSSINGS_JOBS) $(CROSSINGS_CASES:%=$(CROSSINGS_LOGS)/%.log)
+	tclsh tools/crossings.tcl record $(CROSSINGS_CONFIG) $(CROSSINGS_LOGS) $(CROSSINGS_RECORD)
+
+# One case, BENCH@CORNER@VCM_REF; the log keeps the command and its exit status for the record
+$(CROSSINGS_LOGS)/%.log:
+	@mkdir -p $(@D)
+	@words=$$(tclsh tools/crossings.tcl command $(CROSSINGS_CONFIG) $* $(CROSSINGS_LOGS)/$*) || exit 0; \
+	set -- $$words; \
+	echo "$$*"; \
+	{ echo "command: $$*"; "$$@" 2>&1; echo "exit: $$?"; } > $@
 
 clean:
 	rm -rf build

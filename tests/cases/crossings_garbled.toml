@@ -1,0 +1,5 @@
+include = "crossings_limits.toml"
+
+[[corner]]
+name = "slow_cold"
+process ss

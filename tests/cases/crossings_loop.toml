@@ -1,0 +1,1 @@
+include = "crossings_loop.toml"

@@ -66,6 +66,14 @@ Three more benches print figures that no row holds. `make headroom` prints the V
 starts the macro on a 10 ms supply ramp. `make cmerr-nominal` gives the CM error without mismatch
 (0.1, 1.6 and 3.3 mV at tt, ss and ff). `.ci/run` runs all three after the sign-off.
 
+`make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
+the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
+low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
+outside CI and takes about half a minute on 8 cores. The crossings are corners of
+`benches/crossings.toml`, which includes the sign-off configuration and stays out of `signoff/`
+so that CI does not run it. A bench joins the run with one line in the table of
+`tools/crossings.tcl`.
+
 Items not met or not built yet stand in `signoff/pending`, which CI prints. At this commit they
 are the model and its rows, the drawn core, the planted faults, the datasheet, the crossings run
 and the noise stretch row.
@@ -103,9 +111,15 @@ From a fresh clone, the sign-off:
 
     make signoff
 
-and the tests (the tcltest suite of the trim procedure and the measurements):
+and the tests (the tcltest suite of the trim procedure, the measurements and the crossings
+record):
 
     make test
+
+Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
+`SIGNOFF_VCM_REF`, both 1.0 V unless signoff sets them, so one bench runs at another VCM_REF with
+
+    signoff sim signoff/weaktel.toml buffer --corner tt --at vcm_ref=0.9
 
 `.ci/run` installs the packages it needs, builds every netlist from the schematics, runs
 `make test`, runs `signoff run signoff/weaktel.toml` whole, runs `make records` and prints
@@ -118,9 +132,10 @@ and the tests (the tcltest suite of the trim procedure and the measurements):
 |---|---|
 | `xschem/` | the four leaf cells as device tables (`.tab`) and the schematics typed out from them |
 | `tools/typeout_sch.tcl` | the generator of the `.sch` files (`make schematics`) |
+| `tools/crossings.tcl` | the bench table of the crossings run and the generator of its record |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
-| `benches/` | ngspice decks and the Tcl command benches (loopgain, trimshow) |
-| `tcl/` | the trim procedure, the measurements and the shared bench steps |
+| `benches/` | ngspice decks, the Tcl command benches (loopgain, trimshow) and the crossings configuration |
+| `tcl/` | the trim procedure, the measurements, the shared bench steps and the crossings record |
 | `tests/` | the tcltest suite and its inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review table and the failure notes |
+| `doc/` | the design review table, the failure notes and the crossings record |
