@@ -323,7 +323,7 @@ proc crossings::judge_case {case bench_entry specs text} {
             }
             incr found
             if {[dict get $run error] ne ""} {
-                lappend failures "$bench at $label: [dict get $run error]"
+                lappend failures "$bench at $label: no figures, signoff printed: [dict get $run error]"
             } else {
                 set figures [dict get $run figures]
             }
