@@ -1,5 +1,6 @@
-* Nodesets for the macro (instance xdut), tracking the supply. The telescopic stage and its CMFB
-* have a second DC state with the loads off, so every bench but start-up begins here.
+* Nodesets for the macro (instance xdut), tracking the supply and VCM_REF (.param vcm_ref). The
+* telescopic stage and its CMFB have a second DC state with the loads off, so every bench but
+* start-up begins here.
 * Extraction flattens the drawn core (xtele/tail becomes xtele_tail), so each inner core node is
 * set under both names, and tests/nodesets.test checks the flat names against the extracted
 * netlist. ngspice skips a nodeset on a missing node with a warning, but one whose value is a
@@ -28,4 +29,4 @@
 
 * Core nets that keep their names, outputs and inputs
 .nodeset v(xdut.xcore.ctrl)={vdd-0.55}
-.nodeset v(outp)=1.0 v(outn)=1.0 v(inp)=1.0 v(inn)=1.0
+.nodeset v(outp)={vcm_ref} v(outn)={vcm_ref} v(inp)={vcm_ref} v(inn)={vcm_ref}
