@@ -1,0 +1,14 @@
+* Nodesets for the cmloop bench (cells instanced apart at the top), tracking the supply
+
+* Cascode bias
+.nodeset v(vb_cp)={vdd-0.85} v(xcbias.nq)={vdd-0.2} v(xcbias.nqs)={vdd-0.2} v(vb_cn)=1.3 v(xcbias.trep)=0.32
+
+* Telescopic stage
+.nodeset v(xtele.tail)=0.32 v(xtele.xp)=0.54 v(xtele.xn)=0.54
+.nodeset v(xtele.pp)={vdd-0.4} v(xtele.pn)={vdd-0.4}
+.nodeset v(outp)=1.0 v(outn)=1.0 v(inp)=1.0 v(inn)=1.0
+
+* CMFB, both sides of the probe
+.nodeset v(ctrl_diode)={vdd-0.55} v(ctrl_load)={vdd-0.55} v(xcmfb.dsum)={vdd-0.55}
+.nodeset v(xcmfb.pd)={vdd-0.4} v(xcmfb.pdum)={vdd-0.4}
+.nodeset v(xcmfb.sa)=0.24 v(xcmfb.sb)=0.24
