@@ -7,7 +7,7 @@
 .nodeset v(xdut.xbias.x2)={vdd-0.27} v(xdut.xbias.xd)={vdd-0.27} v(xdut.xbias.su)=0 v(xdut.vbn)=0.66
 
 * Cascode bias
-.nodeset v(xdut.vb_cp)={vdd-0.85} v(xdut.xcbias.nq)={vdd-0.2} v(xdut.xcbias.nqs)={vdd-0.2} v(xdut.vb_cn)=1.3 v(xdut.xcbias.trep)=0.32
+.nodeset v(xdut.vb_cp)={vdd-0.85} v(xdut.xcbias.nq)={vdd-0.2} v(xdut.xcbias.nqs)={vdd-0.2} v(xdut.xcbias.nqs1)={vdd-0.1} v(xdut.vb_cn)=1.3 v(xdut.xcbias.trep)=0.32
 
 * Telescopic stage
 .nodeset v(xdut.xcore.xtele.tail)=0.32 v(xdut.xcore.xtele.xp)=0.54 v(xdut.xcore.xtele.xn)=0.54

@@ -3,8 +3,9 @@
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # ITEST that gives 75 MHz of loop UGBW at tt, 27 C and 1.8 V (trimshow at tt, code search off)
-    variable itest_target 3.88e-6
+    # Trim target. Code 1000 gives 75 MHz of loop UGBW at tt, 27 C and 1.8 V with 4.82 uA of
+    # ITEST, and the target sits 1% below that so that ss lands on 1100 with three codes above it.
+    variable itest_target 4.77e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
     # temperature, then used over the whole supply and temperature range.

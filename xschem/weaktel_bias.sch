@@ -18,18 +18,18 @@ C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_M1_G lab=N1}
 C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l_M1_S lab=VSS}
 C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l_M1_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=22 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
-T {unit, gm/Id 22 at 3.8 uA} 40 40 0 0 0.2 0.2 {}
+T {unit, gm/Id 22 at 4.7 uA} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_M2_D lab=D2}
 C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_M2_G lab=N1}
 C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_M2_S lab=NR}
 C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_M2_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M2 W=176 L=1 nf=16 model=nfet_01v8 spiceprefix=X}
-T {K = 8, gm/Id 25} 40 200 0 0 0.2 0.2 {}
+T {K = 8, gm/Id 24} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0.0 290.0 0 0 {name=l_R1_P lab=NR}
 C {devices/lab_pin.sym} 0.0 350.0 0 0 {name=l_R1_M lab=VSS}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_R1_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=38.6 model=res_high_po_0p69 spiceprefix=X}
-T {18.5 kohm, ITEST 3.88 uA at code 1000, tt} 40 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=31.2 model=res_high_po_0p69 spiceprefix=X}
+T {15.0 kohm, ITEST 4.82 uA at code 1000, tt} 40 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MNC1_D lab=N1C}
 C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MNC1_G lab=N1C}
 C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MNC1_S lab=N1}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 380.0 320.0 0 0 {name=l_MNB_G lab=N1}
 C {devices/lab_pin.sym} 420.0 350.0 0 0 {name=l_MNB_S lab=VSS}
 C {devices/lab_pin.sym} 420.0 320.0 0 0 {name=l_MNB_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=MNB W=2.75 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-T {M1 / 8, 0.5 uA} 440 360 0 0 0.2 0.2 {}
+T {M1 / 8, 0.6 uA} 440 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420.0 510.0 0 0 {name=l_MS1A_D lab=SA}
 C {devices/lab_pin.sym} 380.0 480.0 0 0 {name=l_MS1A_G lab=VSS}
 C {devices/lab_pin.sym} 420.0 450.0 0 0 {name=l_MS1A_S lab=VDD}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 1980.0 800.0 0 0 {name=l_MVBN_G lab=VBN}
 C {devices/lab_pin.sym} 2020.0 830.0 0 0 {name=l_MVBN_S lab=VSS}
 C {devices/lab_pin.sym} 2020.0 800.0 0 0 {name=l_MVBN_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MVBN W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {current unit, 3.25 uA at code 1000} 2040 840 0 0 0.2 0.2 {}
+T {current unit, 4.75 uA at code 1000} 2040 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020.0 930.0 0 0 {name=l_MTEST_D lab=ITEST}
 C {devices/lab_pin.sym} 1980.0 960.0 0 0 {name=l_MTEST_G lab=VBN}
 C {devices/lab_pin.sym} 2020.0 990.0 0 0 {name=l_MTEST_S lab=VSS}

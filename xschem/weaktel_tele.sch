@@ -20,55 +20,55 @@ C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_MTAIL_G lab=VBN}
 C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l_MTAIL_S lab=VSS}
 C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l_MTAIL_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTAIL W=32 L=2 nf=8 model=nfet_01v8 spiceprefix=X}
-T {8 VBN units, 30 uA at tt} 40 40 0 0 0.2 0.2 {}
+T {8 VBN units, 37 uA at tt} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_MINP_D lab=XN}
 C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_MINP_G lab=INP}
 C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_MINP_S lab=TAIL}
 C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_MINP_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MINP W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 22 at 15 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 200 0 0 0.2 0.2 {}
+T {gm/Id 22 at 18 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 290.0 0 0 {name=l_MINN_D lab=XP}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_MINN_G lab=INN}
 C {devices/lab_pin.sym} 20.0 350.0 0 0 {name=l_MINN_S lab=TAIL}
 C {devices/lab_pin.sym} 20.0 320.0 0 0 {name=l_MINN_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MINN W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 22 at 15 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 360 0 0 0.2 0.2 {}
+T {gm/Id 22 at 18 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MCNN_D lab=OUTN}
 C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MCNN_G lab=VB_CN}
 C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MCNN_S lab=XN}
 C {devices/lab_pin.sym} 20.0 480.0 0 0 {name=l_MCNN_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MCNN W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 19, small drain on OUT, X pole far above 360 MHz} 40 520 0 0 0.2 0.2 {}
+T {gm/Id 18, small drain on OUT, X pole far above 360 MHz} 40 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 610.0 0 0 {name=l_MCNP_D lab=OUTP}
 C {devices/lab_pin.sym} -20.0 640.0 0 0 {name=l_MCNP_G lab=VB_CN}
 C {devices/lab_pin.sym} 20.0 670.0 0 0 {name=l_MCNP_S lab=XP}
 C {devices/lab_pin.sym} 20.0 640.0 0 0 {name=l_MCNP_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MCNP W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 19, small drain on OUT, X pole far above 360 MHz} 40 680 0 0 0.2 0.2 {}
+T {gm/Id 18, small drain on OUT, X pole far above 360 MHz} 40 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 830.0 0 0 {name=l_MCPN_D lab=OUTN}
 C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_MCPN_G lab=VB_CP}
 C {devices/lab_pin.sym} 20.0 770.0 0 0 {name=l_MCPN_S lab=PN}
 C {devices/lab_pin.sym} 20.0 800.0 0 0 {name=l_MCPN_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCPN W=24 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 11, L 1 for the PMOS side output resistance} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCPN W=48 L=1 nf=16 model=pfet_01v8_lvt spiceprefix=X}
+T {gm/Id 12.6, L 1 for the PMOS side output resistance, low density for a small VDSAT in the CMFB diode cascode} 40 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 990.0 0 0 {name=l_MCPP_D lab=OUTP}
 C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_MCPP_G lab=VB_CP}
 C {devices/lab_pin.sym} 20.0 930.0 0 0 {name=l_MCPP_S lab=PP}
 C {devices/lab_pin.sym} 20.0 960.0 0 0 {name=l_MCPP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCPP W=24 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 11, L 1 for the PMOS side output resistance} 40 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCPP W=48 L=1 nf=16 model=pfet_01v8_lvt spiceprefix=X}
+T {gm/Id 12.6, L 1 for the PMOS side output resistance, low density for a small VDSAT in the CMFB diode cascode} 40 1000 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MLN_D lab=PN}
 C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MLN_G lab=CTRL}
 C {devices/lab_pin.sym} 20.0 1090.0 0 0 {name=l_MLN_S lab=VDD}
 C {devices/lab_pin.sym} 20.0 1120.0 0 0 {name=l_MLN_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MLN W=32 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 13 at ss 0 C, saturated at 0.2 V VSD} 40 1160 0 0 0.2 0.2 {}
+T {gm/Id 12 at ss 0 C, saturated at 0.19 V VSD} 40 1160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l_MLP_D lab=PP}
 C {devices/lab_pin.sym} 380.0 0.0 0 0 {name=l_MLP_G lab=CTRL}
 C {devices/lab_pin.sym} 420.0 -30.0 0 0 {name=l_MLP_S lab=VDD}
 C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l_MLP_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MLP W=32 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 13 at ss 0 C, saturated at 0.2 V VSD} 440 40 0 0 0.2 0.2 {}
+T {gm/Id 12 at ss 0 C, saturated at 0.19 V VSD} 440 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 130.0 0 0 {name=l_CW_OUTN_p lab=OUTN}
 C {devices/lab_pin.sym} 400.0 190.0 0 0 {name=l_CW_OUTN_m lab=VSS}
 C {devices/capa.sym} 400 160 0 0 {name=CW_OUTN value=15f}
