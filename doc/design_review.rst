@@ -3,7 +3,8 @@ WEAKTEL design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the locked
 limits and the plan, and each finding came with a worked failing case. A second reading of the
-plan added cases S1 and S2. The table gives each finding with the fix that the design carries and
+plan added cases S1 and S2, and the review of the first cut added R10 to R15. R13 and R15 concern
+the drawn core and come with it. The table gives each finding with the fix that the design carries and
 the test or run that covers it now. Every figure named here is from the schematic, in the run
 ``signoff run signoff/weaktel.toml`` of the same commit unless another run is named. Coverage on
 the extracted core, the crossings run and the planted faults comes with later work and is listed
@@ -23,40 +24,40 @@ in ``signoff/pending``.
      - With the X and P poles at three times the UGBW, the phase margin is 53 degrees, and the
        trimmed UGBW reaches about 79 MHz at ff and 27 C.
      - Both poles at 4.5 times the highest corner UGBW or more, against the node capacitance.
-     - Now: the pm row at tt, ss and ff (80.2 degrees worst). loopgain prints where the phase
-       passes -135 and -150 degrees (f135_mhz 348 MHz or more). Later: the same row extracted.
+     - Now: the pm row at tt, ss and ff (81.9 degrees worst). loopgain prints where the phase
+       passes -135 and -150 degrees (f135_mhz 414 MHz or more). Later: the same row extracted.
    * - R2
      - serious
      - Loads sized for 30% of the noise need 0.3 V of saturation voltage in a 0.2 V stack, so at
        ss they fall into triode and the loop gain drops to 46 to 53 dB.
-     - Loads near gm/Id 13 at ss and 0 C. The VB_CP stack holds them at about 0.21 V of VSD at
+     - Loads near gm/Id 12 at ss and 0 C. The VB_CP stack holds them at about 0.19 V of VSD at
        ss, and the PMOS cascodes have L of 1 um so the PMOS side keeps its output resistance.
-     - Now: the dc_gain row at ss (59.5 dB) and ``make headroom`` at tt, ss and ff (load margin
-       62 mV or more at ss). Later: the row extracted.
+     - Now: the dc_gain row at ss (60.5 dB) and ``make headroom`` at tt, ss and ff (load margin
+       56 mV or more at ss). Later: the row extracted.
    * - R3
      - serious
      - An uncascoded CMFB diode at 0.7 to 1.2 V of VSD copies 10 to 16% more than the loads and
        gives 21 to 41 mV of systematic CM error.
      - Diode cascoded on VB_CP, a matching dummy on the OUT-side drains, L of 1 um in the
        mirrors.
-     - Now: the cm_err row, 20 samples at each corner (17.6 mV worst), and ``make cmerr-nominal``
-       without mismatch (3.3 mV worst, at ff). The diode cascode leaves saturation at ff, see
-       the failure notes.
+     - Now: the cm_err row, 20 samples at each corner (17.9 mV worst), and ``make cmerr-nominal``
+       without mismatch (3.3 mV worst, at ff). The diode cascode stays in saturation at every
+       corner and VCM_REF (``make headroom``, 41 mV or more).
    * - R4
      - serious
      - With pfet_01v8 the CTRL node sits so low at ss, 1.62 V and 0 C that the sense devices
        leave saturation over the VCM_REF range.
      - Loads, cascodes and the CMFB diode in pfet_01v8_lvt, and CTRL and the sense devices in
        the headroom stack.
-     - Now, in part: ``make headroom`` at ss prints the CTRL margin (392 mV or more) and the sense
-       source margin (24 mV at VCM_REF 0.9 V, the least). Later: the crossings run at VCM_REF 0.9
+     - Now, in part: ``make headroom`` at ss prints the CTRL margin (428 mV or more) and the sense
+       source margin (33 mV at VCM_REF 0.9 V, the least). Later: the crossings run at VCM_REF 0.9
        and 1.1 V at ss, 1.62 V and 0 C, recorded.
    * - R5
      - serious
      - A kit MIM load moves by about 12% with the capacitor corners, which the current trim cannot
        see, so the trimmed UGBW leaves 69 to 81 MHz at ss and ff.
      - The load is an exact 0.5 pF bench capacitor per side.
-     - Now: the ugbw_spread row at tt, ss and ff (73.97 to 74.62 MHz).
+     - Now: the ugbw_spread row at tt, ss and ff (72.68 to 76.09 MHz).
    * - R6
      - serious
      - At ff the output CM is in its band before VDD reaches 90%, so a measure started there
@@ -87,7 +88,7 @@ in ``signoff/pending``.
        plan's search at the corner's own supply (case S1), and trimshow prints ITEST at 1.62 and
        1.98 V.
      - Now: the ugbw_spread row and the project's rows itest_supply_low and itest_supply_high
-       (shift of 0.16% or less at each corner). Later: the datasheet.
+       (shift of 0.17% or less at each corner). Later: the datasheet.
    * - S1
      - serious
      - A part trimmed once at 1.8 V is used from 1.62 to 1.98 V. A search at each corner's own
@@ -95,7 +96,7 @@ in ``signoff/pending``.
      - The search runs at 27 C and 1.8 V with the corner's process and resistors. The code is
        applied unchanged at the corner's supply and temperature in loopgain and trimshow.
      - Now: the ugbw and pm rows at ss (1.62 V, 0 C, with the 1.8 V code) and the
-       itest_supply_low and itest_supply_high rows. The measured shift is at most 0.16%, so the
+       itest_supply_low and itest_supply_high rows. The measured shift is at most 0.17%, so the
        case does not bite this bias, but the benches no longer depend on that.
    * - S2
      - serious
@@ -108,3 +109,36 @@ in ``signoff/pending``.
        the kick devices MS3 and MS4 removed from the bias netlist gave 2.2 nA against 54 uA on
        the 10 us ramp at tt, and the bench gave no value. On the 10 ms ramp the same netlist
        started, so the slow ramp is not the harder case for this bias.
+   * - R10
+     - serious
+     - The CMFB loop, broken at CTRL, crossed over near 18 MHz with 42 to 48 degrees, and the
+       50 mV VCM_REF step overshot by 21 to 28%. The CTRL pole sat near the crossover.
+     - A MIM lead from each output to CTRL (CLP and CLN, 134 fF each), with the mirror ratio
+       unchanged.
+     - Now: the project row cm_pm from the cmloop bench, a Tian probe in CTRL between the diode
+       and the load gates on the leaf schematics (67.3 degrees worst, at ff). The cmfb bench
+       prints the overshoot (4.6% worst). Later: the overshoot row on the extracted core.
+   * - R11
+     - serious
+     - Lowering the sense gm to slow the CM loop doubles the mismatch share of cm_err.
+     - The phase comes from the lead. The sense pairs are wider than in the first cut (W of
+       1.5 um) for the CMFB tail's headroom, which raises their gm.
+     - Now: the cm_err row, 20 samples at each corner, after every CM loop change (17.9 mV worst,
+       against 17.6 mV on the first cut), and the cm_pm row.
+   * - R12
+     - serious
+     - A series degeneration resistor in each sense source would push the CMFB tails into triode
+       at VCM_REF of 0.9 V and move the output CM by 43 to 64 mV.
+     - No degeneration. Where it is ever needed, it is split-source only.
+     - Now: ``make headroom`` at tt, ss and ff, VCM_REF 0.9 to 1.1 V, with the CMFB tail margin
+       at 14 mV or more. Later: the crossings run.
+   * - R14
+     - serious
+     - Once the core is drawn, the leaf netlists are no longer supplied and lose their wire
+       estimates, so the cmloop row would fail to run or judge a circuit without wiring.
+     - The cmloop deck includes the tele and cmfb netlists itself and adds its own CTRL and
+       output wiring estimates. On the drawn core the overshoot row holds the CM loop.
+     - Now: the cm_pm row. A scratch configuration that lists only the bias and cascode-bias
+       cells gave the same figures from the deck's own includes. Until the core is drawn the
+       wiring is counted twice, which cost well under a degree on the first cut. Later: the overshoot
+       row at every corner on the extracted core.

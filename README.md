@@ -1,7 +1,7 @@
 # WEAKTEL
 
 WEAKTEL is a fully differential telescopic-cascode OTA hard macro for a SKY130 sensor-interface
-chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 100 uW at
+chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 125 uW at
 1.8 V. Its input pair runs in weak inversion near gm/Id of 22, and a weak-inversion beta-multiplier
 bias holds the transconductance over process and temperature. The resistor spread that the bias
 cannot remove is taken out by a 4-bit production trim, searched once per part on the ITEST pin.
@@ -16,7 +16,7 @@ schematic with junction areas and estimated wire loads. The core is not drawn ye
    | weaktel_bias          |-------->| weaktel_cbias         |
    | beta multiplier       |         | VB_CN from a replica  |
    | start-up branch       |         | of the input device   |
-   | 4-bit PMOS trim DAC   |         | VB_CP from a PMOS     |
+   | 4-bit PMOS trim DAC   |         | VB_CP from a resistor |
    | ITEST sink            |         | stack below VDD       |
    +---+-------------+-----+         +-----+-----------+-----+
        |             | VBN                 | VB_CN     | VB_CP
@@ -26,7 +26,8 @@ schematic with junction areas and estimated wire loads. The core is not drawn ye
    |   weaktel_tele: tail, nfet_01v8 pair, NMOS and lvt PMOS |
    |                 cascodes, lvt PMOS loads on CTRL        |
    |   weaktel_cmfb: two sense pairs against VCM_REF,        |
-   |                 cascoded lvt diode on CTRL, dummy stack |
+   |                 cascoded lvt diode on CTRL, dummy stack,|
+   |                 MIM lead from each output to CTRL       |
    +----------------------------+----------------------------+
             INP, INN  --------->|-------->  OUTP, OUTN
 ```
@@ -42,29 +43,36 @@ corner's process and passives at 27 C.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Loop gain at 1 kHz (dB) | at least 55 | 62.7 | 59.5 | 64.0 | schematic, sign-off |
-| Loop UGBW after trim (MHz) | at least 60 | 74.6 | 73.4 | 74.4 | schematic, sign-off |
-| UGBW after trim at 27 C (MHz) | 69 to 81 | 74.6 | 74.0 | 74.0 | schematic, sign-off |
-| Loop phase margin after trim (deg) | at least 60 | 80.5 | 80.2 | 81.0 | schematic, sign-off |
-| Output CM error, 20 mismatch samples (mV) | at most 50 | 15.2 | 17.6 | 16.9 | schematic, sign-off |
-| CMFB settling to 1% (ns) | at most 300 | 78.6 | 66.0 | 79.3 | schematic, sign-off |
-| Total power (uW) | at most 220 | 101.8 | | | schematic, sign-off |
-| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.073 | 0.108 | 0.061 | schematic, sign-off |
-| Start-up after 90% VDD (us) | at most 20 | 0.23 | 2.07 | 0 | schematic, sign-off |
-| ITEST shift at 1.62 V, 27 C (%) | -1 to 1 | -0.12 | -0.16 | -0.10 | schematic, sign-off |
-| ITEST shift at 1.98 V, 27 C (%) | -1 to 1 | 0.08 | 0.11 | 0.06 | schematic, sign-off |
-| Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 19.2 (missed) | | | schematic, sign-off |
-| Untrimmed UGBW error at 27 C, stretch (%) | none | -0.5 | -10.6 | +13.8 | schematic, sign-off |
+| Loop gain at 1 kHz (dB) | at least 55 | 61.6 | 60.5 | 60.8 | schematic, sign-off |
+| Loop UGBW after trim (MHz) | at least 60 | 75.0 | 72.2 | 76.4 | schematic, sign-off |
+| UGBW after trim at 27 C (MHz) | 69 to 81 | 75.0 | 72.7 | 76.1 | schematic, sign-off |
+| Loop phase margin after trim (deg) | at least 60 | 82.0 | 81.9 | 82.2 | schematic, sign-off |
+| CM loop phase margin (deg), project row | at least 60 | 74.0 | 80.1 | 67.3 | schematic, sign-off |
+| Output CM error, 20 mismatch samples (mV) | at most 50 | 15.2 | 17.9 | 12.0 | schematic, sign-off |
+| CMFB settling to 1% (ns) | at most 300 | 54.9 | 48.9 | 52.3 | schematic, sign-off |
+| Total power (uW) | at most 220 | 126.4 | | | schematic, sign-off |
+| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.083 | 0.106 | 0.077 | schematic, sign-off |
+| Start-up after 90% VDD (us) | at most 20 | 0.24 | 2.08 | 0 | schematic, sign-off |
+| ITEST shift at 1.62 V, 27 C (%) | -1 to 1 | -0.14 | -0.17 | -0.13 | schematic, sign-off |
+| ITEST shift at 1.98 V, 27 C (%) | -1 to 1 | 0.08 | 0.10 | 0.06 | schematic, sign-off |
+| Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 18.3 (missed) | | | schematic, sign-off |
+| Untrimmed UGBW error at 27 C, stretch (%) | none | 0.0 | -12.2 | +16.9 | schematic, sign-off |
 | CM tracking slope, stretch | 0.95 to 1.05 | not built | | | model, not built |
 | Model UGBW against transistors (%) | at most 10 | not built | | | model, not built |
 
 The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band before VDD reaches
 90% of its final value there, so the time after that point is zero.
 
+The CM loop row comes from the cmloop bench, which breaks the CMFB loop at CTRL between the
+diode and the load gates with a Tian probe. The cmfb bench also prints the overshoot after the
+50 mV VCM_REF step (1.5, 0.1 and 4.6% at tt, ss and ff), which becomes a row on the drawn core.
+
 Three more benches print figures that no row holds. `make headroom` prints the VDS margin
-(VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. `make startup-slow`
-starts the macro on a 10 ms supply ramp. `make cmerr-nominal` gives the CM error without mismatch
-(0.1, 1.6 and 3.3 mV at tt, ss and ff). `.ci/run` runs all three after the sign-off.
+(VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. Every margin is
+positive, and the smallest are 33, 33 and 14 mV at tt, ss and ff (the CMFB tails at VCM_REF of
+0.9 V). `make startup-slow` starts the macro on a 10 ms supply ramp. `make cmerr-nominal` gives the
+CM error without mismatch (1.2, 0.5 and 3.3 mV at tt, ss and ff). `.ci/run` runs all three after
+the sign-off.
 
 Items not met or not built yet stand in `signoff/pending`, which CI prints. At this commit they
 are the model and its rows, the drawn core, the planted faults, the datasheet, the crossings run
@@ -87,7 +95,7 @@ fault applies.
 ## Trim
 
 The tester holds ITEST at 0.9 V, and `tcl/trim.tcl` searches the code MSB first against the ITEST
-target (3.88 uA), then checks the neighbouring codes and keeps the closest. A target outside the
+target (4.77 uA), then checks the neighbouring codes and keeps the closest. A target outside the
 DAC's range returns the end code with `in_range = 0`. The search runs once at 27 C and 1.8 V, and
 the code is then applied unchanged at every supply and temperature. The DAC covers -23% to +20%
 around code 1000 in steps of about 2.9%.

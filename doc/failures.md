@@ -1,16 +1,23 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix. Figures are from the schematic, from
-`signoff sim signoff/weaktel.toml BENCH --corner CORNER` runs unless another run is named.
+Each note gives what failed, its cause and the fix. Figures are from the schematic, from `signoff
+sim signoff/weaktel.toml BENCH --corner CORNER` runs unless another run is named.
 
 ## Circuits
 
 ### Trim off centre with the first bias resistor
 
-With R1 at 46 um the ITEST current at code 1000 came out below the target, so the search at tt
-moved away from the mid code and the DAC's range was spent unevenly. The beta multiplier's current
-was lower than the hand estimate. R1 was shortened to 40.7 um (ITEST 3.68 uA at code 1000, tt),
-and later to 38.6 um with the wider input pair (ITEST 3.88 uA, tt code 1000, trimmed UGBW 74.6 MHz).
+With R1 at 46 um the ITEST current at code 1000 came out below the target, so the search at tt moved
+away from the mid code and the DAC's range was spent unevenly. The beta multiplier's current was
+lower than the hand estimate. R1 was shortened to 40.7 um (ITEST 3.68 uA at code 1000, tt), and
+later to 38.6 um with the wider input pair (ITEST 3.88 uA, tt code 1000, trimmed UGBW 74.6 MHz).
+
+The CM loop leads and the wider PMOS cascodes added load on the outputs, and the UGBW at code 1000
+and tt fell to 64.0 MHz (trimshow). R1 went to 31.2 um, which gives 75.0 MHz at code 1000 with 4.82
+uA of ITEST. With the target at that current the ss part needs 12.5 codes above the mid code and the
+ff part 4.9 below it, so ss rounded up to 1101 and had only two codes left above it. The target is
+therefore 4.77 uA, 1% below the code 1000 current. The codes are 1000, 1100 and 0011 at tt, ss and
+ff, with three codes of room on each side of ss and ff.
 
 ### CMFB diode cascode out of saturation
 
@@ -20,15 +27,13 @@ the load VSD to work with. headroom gave the CTRL margin as 0 mV at tt and -318 
 PMOS cascode margin at ss and VCM_REF 1.1 V was 55 mV. MPTOP was widened to W=4 um, which holds the
 loads at 0.21 V of VSD at ss as the plan asks.
 
-This is still open at ff. The lvt loads have only about 0.40 V of VSG at ff and 85 C, so MDCAS
-stays in triode with a margin of -54 mV, and the diode copies at a lower VSD than the loads. The
-systematic CM error that this leaves is 3.3 mV at ff (cmerr_nominal), well inside the cm_err row.
-It goes to the corner work.
+MDCAS still sat in triode at ff with a margin of -54 mV. The fix came later and has its own note
+(diode cascode in triode at ff).
 
 ### Cascode gate bias pulled down by VB_CP
 
-After the VB_CP change the loop gain fell from 62.4 to 55.8 dB at tt and to 53.0 dB at ss, below
-the dc_gain row, and the UGBW fell by 7%. The feed into the VB_CN diode (MPSRC) took its gate from
+After the VB_CP change the loop gain fell from 62.4 to 55.8 dB at tt and to 53.0 dB at ss, below the
+dc_gain row, and the UGBW fell by 7%. The feed into the VB_CN diode (MPSRC) took its gate from
 VB_CP, so it lost current when VB_CP rose, and the input pair's VDS margin fell from 169 to 45 mV.
 The feed is now a half-size copy of the VB_CP stack itself (MPSRC and MPSCAS), so it carries half a
 unit whatever MPTOP drops. The pair margin came back to 108 mV at tt.
@@ -37,15 +42,100 @@ unit whatever MPTOP drops. The pair margin came back to 108 mV at tt.
 
 With the loads at 0.21 V the PMOS side of the output resistance fell to about 1.7 Mohm at ss
 (cascode gds 7.3 uS, load gds 11.3 uS at L of 0.5 and 1 um), and the loop gain at ss was 54.5 dB.
-The PMOS cascodes went to L of 1 um at the same W/L, and the cascodes of the VB_CP stack, the
-CMFB diode and the dummy followed so that their VSG still matches. The loop gain is now 59.5 dB at
-ss and 62.7 dB at tt.
+The PMOS cascodes went to L of 1 um at the same W/L, and the cascodes of the VB_CP stack, the CMFB
+diode and the dummy followed so that their VSG still matches. The loop gain went to 59.5 dB at ss and 62.7 dB at tt.
+
+### Diode cascode in triode at ff
+
+With the loads at 0.2 V the CMFB diode cascode MDCAS was still in triode at ff, with a margin of -54
+mV at every VCM_REF (`make headroom`). The lvt diode has only 0.42 V of VSG at ff and 85 C, and it
+must hold both its own VSD, which has to equal the loads', and the VDSAT of MDCAS (about 0.2 V
+there). MPTOP in triode dropped 0.17 V at ss but 0.27 V at ff, so the loads took 0.29 V at ff and
+left MDCAS 0.12 V. Two changes fixed it:
+
+- MPTOP became a res_high_po resistor (RTOP, 85 um, 41 kohm), and MPSRC two units of the same
+  resistor in series (RSRCA, RSRCB), so the VB_CN feed still carries half a unit. The drop is I
+  times R, which is PTAT with the resistor spread cancelled at a fixed code, and it goes from 0.18 V
+  at ss to 0.24 V at ff, close to the loads' VDSAT.
+- Every PMOS cascode was made twice as wide at L of 1 um (MCPP and MCPN 48 um, MDCAS, MDUMCAS and
+  MPCAS 12 um, MPSCAS 6 um), which keeps their densities equal and lowers the VDSAT of MDCAS.
+
+The resistor alone (88 um, first cascodes, scratch copy of the netlists) also gave a positive margin
+at ff (15 mV), but the loads fell to about 0.21 V of VSD at ff, the loop gain at ff fell from 64.0
+to 59.3 dB and the CM loop lost 9 degrees at ff. With the wider cascodes the loop gain was 61.4,
+60.4 and 60.7 dB at tt, ss and ff. The final margins are in the next table, and the smallest (14 mV)
+is now the CMFB tail at VCM_REF 0.9 V and ff, as in the first cut.
+
+| Smallest margin, `make headroom` (mV) | tt | ss | ff |
+|---|---|---|---|
+| first cut | 27.3 | 23.6 | -54.2 |
+| now | 32.8 | 32.7 | 14.0 |
+| diode cascode MDCAS, now | 270.6 | 427.5 | 41.1 |
+| loads, now | 56.8 | 56.2 | 52.9 |
+
+The loads now sit at 0.21, 0.19 and 0.26 V of VSD at tt, ss and ff, against 0.23, 0.18 and 0.29 V
+before.
+
+### CMFB tail margin lost to the recentred bias
+
+Shortening R1 to 32.3 um raised every bias current by about 18%, and the CMFB tail margin at VCM_REF
+0.9 V went to 5, 5 and -15 mV at tt, ss and ff, because the sense devices need more VGS. The sense
+pairs went from W of 1 to 1.5 um at L of 1.5 um, which gave 37, 36 and 19 mV in a scratch run. Their
+gm at tt is now 29 uS, against 22 uS on the first cut. RTOP went from 100 to 85 um at the same time,
+since its drop follows the bias current. The CM loop crossover rose from 16 to about 20 MHz with the
+stronger sense pairs, which the lead absorbs (next note).
+
+### CM loop phase margin near 45 degrees
+
+The cmloop bench breaks the CMFB loop at CTRL between the diode and the load gates with a Tian
+probe. On the first cut it gave 46.8, 49.2 and 43.9 degrees at tt, ss and ff with a crossover of
+15.7 to 17.9 MHz, and the cmfb bench overshot the 50 mV VCM_REF step by 23.6, 20.8 and 27.7%. The
+CTRL pole (diode gm of 40 uS into about 0.3 pF of load gates) sits right at the crossover. The fix
+is a lead, a MIM capacitor from each output to CTRL (CLP and CLN, top plate on CTRL), which puts a
+zero at the sense gm over the lead capacitance and lets the loop pass around the CTRL pole. Each
+step below was followed by cmloop and cmfb at tt, ss and ff.
+
+| Step | Lead, each side | cm_pm tt, ss, ff (deg) | Overshoot tt, ss, ff (%) |
+|---|---|---|---|
+| first cut | none | 46.8, 49.2, 43.9 | 23.6, 20.8, 27.7 |
+| lead alone | 6 by 6 um, 77 fF | 72.8, 77.7, 67.5 | 3.0, 1.3, 6.0 |
+| diode cascode in saturation | 6 by 6 um | 70.4, 76.9, 63.6 | 3.8, 1.4, 7.9 |
+| lead raised | 7 by 7 um, 103 fF | 76.0, 82.3, 69.2 | 1.3, 0.1, 4.1 |
+| sense pairs at W of 1.5 um | 7 by 7 um | 68.6, 75.2, 61.6 | 4.2, 1.5, 8.7 |
+| lead raised, R1 recentred (final) | 8 by 8 um, 134 fF | 74.0, 80.1, 67.3 | 1.5, 0.1, 4.6 |
+
+The middle rows are scratch runs on edited copies of the netlists. Bringing MDCAS into saturation
+cost about 4 degrees at ff. The lead is sized for ff, where the MIM is 11% low. The final cm_err run
+(`signoff sim signoff/weaktel.toml cmerr --corner tt,ss,ff --samples 20`) gave 15.2, 17.9 and 12.0
+mV worst at tt, ss and ff, against 15.2, 17.6 and 16.9 mV on the first cut, because the wider sense
+pairs have more gm and less mismatch. cmerr_nominal gave 1.2, 0.5 and 3.3 mV.
+
+Until the core is drawn, the cmloop deck counts the CTRL and output wiring twice, once in the leaf
+tables (CW_CTRL, CW_OUTP, CW_OUTN) and once in its own estimate. Without its own estimate the first
+cut gave 46.9, 49.4 and 43.9 degrees, so the double count costs well under a degree.
+
+The final figures at tt, ss and ff are:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CM loop phase margin (deg) | 74.0 | 80.1 | 67.3 |
+| CM loop crossover (MHz) | 19.8 | 19.6 | 20.1 |
+| CMFB settling (ns) | 54.9 | 48.9 | 52.3 |
+| CMFB overshoot (%) | 1.5 | 0.1 | 4.6 |
+| Loop gain (dB) | 61.6 | 60.5 | 60.8 |
+| Loop UGBW after trim (MHz) | 75.0 | 72.2 | 76.4 |
+| Loop phase margin (deg) | 82.0 | 81.9 | 82.2 |
+| Trim code | 1000 | 1100 | 0011 |
+| UGBW after trim at 27 C (MHz) | 75.0 | 72.7 | 76.1 |
+
+Power at tt went from 101.8 to 126.4 uW with the higher bias current.
 
 ### Noise at 1 MHz above the stretch row
 
-The first cut gave 23.9 nV/rtHz at 1 MHz, tt. A per-device noise run showed the input pair's
-flicker noise as the largest share (1.14 uV/rtHz at the output from each device, against 0.78
-uV/rtHz of its thermal noise and 0.40 uV/rtHz from each load). Three attempts, each at tt with the first cut's R1 and ITEST target:
+The first cut gave 23.9 nV/rtHz at 1 MHz, tt. A per-device noise run showed the input pair's flicker
+noise as the largest share (1.14 uV/rtHz at the output from each device, against 0.78 uV/rtHz of its
+thermal noise and 0.40 uV/rtHz from each load). Three attempts, each at tt with the first cut's R1
+and ITEST target:
 
 | Attempt | Input pair | Noise (nV/rtHz) | UGBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
@@ -59,7 +149,7 @@ outputs. Attempt 3 is kept, with R1 at 38.6 um and the ITEST target at 3.88 uA t
 back to 74.6 MHz for about 5 uW more. The row stays missed at 19.2 nV/rtHz. In the first cut the
 pair's thermal noise alone came to about 13 nV/rtHz, so the 15 nV/rtHz stretch row needs more tail
 current as well as more pair area. It stays in `signoff/pending` until the whole specification is
-built.
+built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gives 18.3 nV/rtHz.
 
 ## Benches
 
@@ -70,11 +160,11 @@ section. It now averages `-v(vdd)*i(vdd)` over the last microsecond.
 
 ### noise gave no value
 
-`meas` does not read a noise plot in ngspice 45. The deck now runs a one-point noise analysis at
-1 MHz and takes `inoise_spectrum` from it.
+`meas` does not read a noise plot in ngspice 45. The deck now runs a one-point noise analysis at 1
+MHz and takes `inoise_spectrum` from it.
 
 ### headroom gave no value, then a wrong minimum
 
-In an ngspice control section `<` and `>` redirect input and output, so the comparisons in `let`
-and `if` were not read as comparisons. The deck now uses `lt` and `ge` and takes the minimum
+In an ngspice control section `<` and `>` redirect input and output, so the comparisons in `let` and
+`if` were not read as comparisons. The deck now uses `lt` and `ge` and takes the minimum
 arithmetically.
