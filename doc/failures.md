@@ -112,7 +112,9 @@ pairs have more gm and less mismatch. cmerr_nominal gave 1.2, 0.5 and 3.3 mV.
 
 Until the core is drawn, the cmloop deck counts the CTRL and output wiring twice, once in the leaf
 tables (CW_CTRL, CW_OUTP, CW_OUTN) and once in its own estimate. Without its own estimate the first
-cut gave 46.9, 49.4 and 43.9 degrees, so the double count costs well under a degree.
+cut gave 46.9, 49.4 and 43.9 degrees, so the double count costs well under a degree. For the drawn
+core, scratch runs at ff with VCM_REF at 1.1 V, the least stable case, gave 65.9 degrees with the
+deck's 10 fF on CTRL, 63.7 degrees with 60 fF and 61.8 degrees with 110 fF.
 
 The final figures at tt, ss and ff are:
 
