@@ -11,7 +11,8 @@ Vtrim3 trim3 0 {vdd}
 Vtrim2 trim2 0 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
-Vref ref 0 1.0
+.param vcm_ref=1.0
+Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 xbias vdd 0 trim3 trim2 trim1 trim0 vbn 0 weaktel_bias
 xcbias vdd 0 vbn vcm_ref vb_cn vb_cp weaktel_cbias

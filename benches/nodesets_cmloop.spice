@@ -6,7 +6,7 @@
 * Telescopic stage
 .nodeset v(xtele.tail)=0.32 v(xtele.xp)=0.54 v(xtele.xn)=0.54
 .nodeset v(xtele.pp)={vdd-0.4} v(xtele.pn)={vdd-0.4}
-.nodeset v(outp)=1.0 v(outn)=1.0 v(inp)=1.0 v(inn)=1.0
+.nodeset v(outp)={vcm_ref} v(outn)={vcm_ref} v(inp)={vcm_ref} v(inn)={vcm_ref}
 
 * CMFB, both sides of the probe
 .nodeset v(ctrl_diode)={vdd-0.55} v(ctrl_load)={vdd-0.55} v(xcmfb.dsum)={vdd-0.55}

@@ -12,6 +12,7 @@ set benches {
     {name headroom vcm own schematic 1 least 0 figures {margin_tail_mv margin_x_mv margin_out_low_mv margin_out_high_mv margin_p_mv margin_ctrl_mv margin_sense_out_mv margin_sense_source_mv} why "The telescopic stack and the sense pairs. One operating point for each VCM_REF gives the VDS margin of every signal-path device, and nothing is shorter."}
     {name loopgain vcm at figures {dc_gain_db ugbw_mhz pm_deg} why "The differential loop. One trim search at 27 C and 1.8 V and one AC run at the crossing give gain, UGBW and phase margin, where trimshow stays at 27 C."}
     {name startup vcm at figures {startup_us} why "The bias generator and its start-up branch. A 10 us ramp from zero with no nodesets, against about 10 s for each run of startup_slow on its 10 ms ramp."}
+    {name cmloop vcm at figures {cm_pm_deg cm_ugbw_mhz} why "The CM loop, broken at CTRL by a Tian probe on the leaf schematics. One AC run gives its phase margin and crossover, which the CMFB step shows only through its overshoot."}
 }
 
 set levels {0.9 1.1}
