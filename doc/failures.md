@@ -170,3 +170,16 @@ MHz and takes `inoise_spectrum` from it.
 In an ngspice control section `<` and `>` redirect input and output, so the comparisons in `let` and
 `if` were not read as comparisons. The deck now uses `lt` and `ge` and takes the minimum
 arithmetically.
+
+### Nodesets on extracted names stopped the run
+
+The first copy of the core nodesets under their extracted names kept the supply-tracking values
+(`v(xdut.xcore.xtele_pp)={vdd-0.4}`), and every bench stopped with `.nodeset syntax error` on the
+schematic netlist. ngspice 45 skips a nodeset on a node that does not exist with a warning only
+when the value is a literal. A parameter expression is substituted as a number with leading
+blanks, the skip takes only the `=`, and the number is then read as the next node. A scratch deck
+of two resistors showed the same with one missing node. A `.if` on the supply in the nodeset file
+broke the kit's own parameters. The inner core nodes now take literal values under both names,
+set between their values at 1.62 and 1.98 V, and only the nets that keep one name in both views
+(CTRL, the bias nets, the outputs) track the supply and VCM_REF. The figures at tt, ss and ff were
+unchanged to four digits on buffer, cmerr_nominal and cmfb, and within 0.2% on loopgain.
