@@ -4,8 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := weaktel_bias weaktel_cbias weaktel_tele weaktel_cmfb
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists check-schematics test signoff headroom startup-slow cmerr-nominal records clean
+.PHONY: all schematics netlists layout core check-schematics test signoff headroom startup-slow cmerr-nominal records clean
 
 all: netlists
 
@@ -29,6 +30,22 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt in $@"; rm -f $@; exit 1; }
 
 netlists: $(NETLISTS)
+
+# Drawn core and its LVS schematic
+layout: build/layout/weaktel_core.gds
+
+# Magic keeps going after a script error, so its log is searched for one
+build/layout/weaktel_core.gds: layout/weaktel_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weaktel_core.tcl </dev/null >magic.log 2>&1
+	@! grep -B2 -A8 '^Error' build/layout/magic.log || { rm -f $@; exit 1; }
+	@grep '^weaktel_core:' build/layout/magic.log
+	@test -s build/layout/weaktel_core.mag
+
+build/netlist/weaktel_core.spice: build/netlist/weaktel_tele.spice build/netlist/weaktel_cmfb.spice spice/weaktel_core.spice
+	cat $^ > $@
+
+core: layout build/netlist/weaktel_core.spice
 
 test: netlists
 	tclsh tests/all.tcl

@@ -73,7 +73,3 @@ C {devices/lab_pin.sym} 420.0 130.0 0 0 {name=l_MDUMCAS_S lab=PDUM}
 C {devices/lab_pin.sym} 420.0 160.0 0 0 {name=l_MDUMCAS_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 160 0 0 {name=MDUMCAS W=6 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matches MDCAS} 440 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CW_CTRL_p lab=CTRL}
-C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CW_CTRL_m lab=VSS}
-C {devices/capa.sym} 400 320 0 0 {name=CW_CTRL value=10f}
-T {estimated route from the diode to both load gates} 440 360 0 0 0.2 0.2 {}

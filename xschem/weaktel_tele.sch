@@ -69,31 +69,3 @@ C {devices/lab_pin.sym} 420.0 -30.0 0 0 {name=l_MLP_S lab=VDD}
 C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l_MLP_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MLP W=32 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
 T {gm/Id 13 at ss 0 C, saturated at 0.2 V VSD} 440 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 130.0 0 0 {name=l_CW_OUTN_p lab=OUTN}
-C {devices/lab_pin.sym} 400.0 190.0 0 0 {name=l_CW_OUTN_m lab=VSS}
-C {devices/capa.sym} 400 160 0 0 {name=CW_OUTN value=15f}
-T {estimated route to the macro pin and the CMFB sense gate} 440 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CW_OUTP_p lab=OUTP}
-C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CW_OUTP_m lab=VSS}
-C {devices/capa.sym} 400 320 0 0 {name=CW_OUTP value=15f}
-T {estimated route to the macro pin and the CMFB sense gate} 440 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 450.0 0 0 {name=l_CW_XN_p lab=XN}
-C {devices/lab_pin.sym} 400.0 510.0 0 0 {name=l_CW_XN_m lab=VSS}
-C {devices/capa.sym} 400 480 0 0 {name=CW_XN value=5f}
-T {estimated short strap, pair drain to cascode source} 440 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 610.0 0 0 {name=l_CW_XP_p lab=XP}
-C {devices/lab_pin.sym} 400.0 670.0 0 0 {name=l_CW_XP_m lab=VSS}
-C {devices/capa.sym} 400 640 0 0 {name=CW_XP value=5f}
-T {estimated short strap, pair drain to cascode source} 440 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 770.0 0 0 {name=l_CW_PN_p lab=PN}
-C {devices/lab_pin.sym} 400.0 830.0 0 0 {name=l_CW_PN_m lab=VSS}
-C {devices/capa.sym} 400 800 0 0 {name=CW_PN value=5f}
-T {estimated short strap, load drain to cascode source} 440 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 930.0 0 0 {name=l_CW_PP_p lab=PP}
-C {devices/lab_pin.sym} 400.0 990.0 0 0 {name=l_CW_PP_m lab=VSS}
-C {devices/capa.sym} 400 960 0 0 {name=CW_PP value=5f}
-T {estimated short strap, load drain to cascode source} 440 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 1090.0 0 0 {name=l_CW_TAIL_p lab=TAIL}
-C {devices/lab_pin.sym} 400.0 1150.0 0 0 {name=l_CW_TAIL_m lab=VSS}
-C {devices/capa.sym} 400 1120 0 0 {name=CW_TAIL value=5f}
-T {estimated common-centroid source strap} 440 1160 0 0 0.2 0.2 {}

@@ -1,0 +1,435 @@
+# weaktel_core: telescopic stage and CMFB drawn on the kit's device generators
+
+# Device sizes (um); every row is built from single-finger units
+set load_size     {w 4 l 1}
+set load_fingers  8
+set diode_fingers 2
+set dummy_fingers 2
+set pcas_size     {w 3 l 1}
+set pcas_fingers  8
+set dcas_size     {w 3 l 1}
+set dcas_fingers  2
+set ncas_size     {w 6 l 0.5}
+set ncas_fingers  2
+set pair_size     {w 6 l 0.5}
+set sense_size    {w 1 l 1.5}
+set tail_size     {w 4 l 2}
+set tail_units    8
+
+# Lead capacitors CLP and CLN, drawn once they are in the CMFB schematic
+set lead_caps 0
+set lead_size {w 8 l 8}
+
+# Input pair, common centroid: one entry per finger, device and gate
+set pair_top    {{MINP INP} {MINN INN} {MINN INN} {MINP INP} {MINP INP} {MINN INN} {MINN INN} {MINP INP}}
+set pair_bottom {{MINN INN} {MINP INP} {MINP INP} {MINN INN} {MINN INN} {MINP INP} {MINP INP} {MINN INN}}
+
+# Source and drain of every device
+set channel {
+    MLP {VDD PP} MLN {VDD PN} MDIO {VDD PD} MDUM {VDD PDUM}
+    MCPP {PP OUTP} MCPN {PN OUTN} MDCAS {PD CTRL} MDUMCAS {PDUM DSUM}
+    MCNP {XP OUTP} MCNN {XN OUTN}
+    MINP {TAIL XN} MINN {TAIL XP}
+    MSAO {SA DSUM} MSAR {SA CTRL} MSBO {SB DSUM} MSBR {SB CTRL}
+    MTAIL {VSS TAIL} MTA {VSS SA} MTB {VSS SB}
+}
+set gate {
+    MLP CTRL MLN CTRL MDIO CTRL MDUM DSUM
+    MCPP VB_CP MCPN VB_CP MDCAS VB_CP MDUMCAS VB_CP
+    MCNP VB_CN MCNN VB_CN
+    MSAO OUTP MSAR VCM_REF MSBO OUTN MSBR VCM_REF
+    MTAIL VBN MTA VBN MTB VBN
+}
+
+# Drawing rules (um)
+set finger_gap  0.7
+set track_pitch 0.8
+set track_width 0.3
+set column_width 0.4
+set column_pitch 1.0
+
+# Row sequences
+proc repeat {count item} {
+    set items {}
+    for {set i 0} {$i < $count} {incr i} {lappend items $item}
+    return $items
+}
+
+proc interleave {first second count} {
+    set items {}
+    for {set i 0} {$i < $count} {incr i} {lappend items $first $second}
+    return $items
+}
+
+# Inner device in the very middle, outer device around it; odd counts sit in the middle
+proc middle {inner inner_count outer outer_count} {
+    set half [concat [repeat [expr {$outer_count / 2}] $outer] [repeat [expr {$inner_count / 2}] $inner]]
+    set odd {}
+    if {$outer_count % 2} {lappend odd $outer}
+    if {$inner_count % 2} {lappend odd $inner}
+    return [concat $half $odd [lreverse $half]]
+}
+
+proc mirrored {half centre} {
+    return [concat DUMMY $half $centre [lreverse $half] DUMMY]
+}
+
+set load_half [interleave MLP MLN [expr {$load_fingers / 2}]]
+set pcas_half [interleave MCPP MCPN [expr {$pcas_fingers / 2}]]
+set tail_side [repeat [expr {$tail_units / 4}] MTAIL]
+
+set load_row  [mirrored $load_half [middle MDIO $diode_fingers MDUM $dummy_fingers]]
+set pcas_row  [mirrored $pcas_half [middle MDCAS $dcas_fingers MDUMCAS $dcas_fingers]]
+set ncas_row  [concat DUMMY [repeat $ncas_fingers MCNP] [repeat $ncas_fingers MCNN] DUMMY]
+set pair_row1 [concat DUMMY $pair_top DUMMY]
+set pair_row2 [concat DUMMY $pair_bottom DUMMY]
+set sense_row {DUMMY MSAO MSBR MSAR MSBO DUMMY}
+set tail_row  [concat DUMMY $tail_side MTA $tail_side $tail_side MTB $tail_side DUMMY]
+
+# Floorplan, top to bottom. A row names its gate side and its supply; a band lists its m2
+# tracks top to bottom, and a row finds its net in the band from its own side.
+set stack [list \
+    {rail VDD} \
+    {band gate_load {VDD DSUM CTRL}} \
+    [list row load pfet_01v8_lvt $load_size top VDD $load_row] \
+    {band sd_load {VDD PP PN PD PDUM}} \
+    {tap nsubdiff} \
+    {band sd_pcas {VDD CTRL DSUM PD PDUM OUTP OUTN PP PN}} \
+    [list row pcas pfet_01v8_lvt $pcas_size bottom VDD $pcas_row] \
+    {band gate_pcas {VB_CP VDD}} \
+    {tap nsubdiff} \
+    {gap} \
+    {tap psubdiff} \
+    {band sd_ncas {VSS XN XP OUTN OUTP}} \
+    [list row ncas nfet_01v8 $ncas_size bottom VSS $ncas_row] \
+    {band gate_ncas {VB_CN VSS}} \
+    {tap psubdiff} \
+    {band gate_pair1 {VSS INN INP}} \
+    [list row pair1 nfet_01v8 $pair_size top VSS $pair_row1] \
+    {band sd_pair {VSS XN XP TAIL XP XN VSS}} \
+    [list row pair2 nfet_01v8 $pair_size bottom VSS $pair_row2] \
+    {band gate_pair2 {INP INN VSS}} \
+    {tap psubdiff} \
+    {band gate_sense {VSS VCM_REF OUTN OUTP}} \
+    [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
+    {band sd_sense {SA SB CTRL DSUM VSS}} \
+    {tap psubdiff} \
+    {band sd_tail {VSS SB SA TAIL}} \
+    [list row tail nfet_01v8 $tail_size bottom VSS $tail_row] \
+    {band gate_tail {VBN VSS}} \
+    {rail VSS}]
+
+# Metal 3 columns, outermost first on each side; nets whose spans do not overlap share one
+set columns_left  {{VDD VSS} CTRL OUTP XP {PP INP} {PD SA}}
+set columns_right {{VDD VSS} DSUM OUTN XN {PN INN} {PDUM SB}}
+set columns_centre {TAIL}
+
+# Ports on the edge: net, band and side; the supplies are labelled on their rails
+set port_order {VDD VSS INP INN OUTP OUTN VCM_REF VBN VB_CN VB_CP}
+set port_tracks {
+    INP gate_pair1 left INN gate_pair1 right OUTP sd_ncas left OUTN sd_ncas right
+    VCM_REF gate_sense left VBN gate_tail left VB_CN gate_ncas left VB_CP gate_pcas left
+}
+
+# Nets drawn with mirror-image spans
+set mirror_pairs {OUTP OUTN XP XN PP PN INP INN SA SB}
+
+# Painting
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# One generator call for each size, then copies placed by their origin
+proc unit {kind size gate_side} {
+    global units
+    set key [list $kind $size $gate_side]
+    if {![info exists units($key)]} {
+        box 0um -200um 0um -200um
+        set top [expr {$gate_side eq "top"}]
+        magic::gencell sky130::sky130_fd_pr__$kind scratch {*}$size nf 1 guard 0 topc $top botc [expr {!$top}]
+        select cell scratch
+        set units($key) [lindex [lindex [what -list] 2] 0 1]
+        delete
+    }
+    return $units($key)
+}
+
+proc place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# Heights
+set row_margin_gate 0.6
+set row_margin_far 0.3
+proc item_height {item} {
+    global track_pitch row_margin_gate row_margin_far
+    switch [lindex $item 0] {
+        rail {return 2.0}
+        band {return [expr {[llength [lindex $item 2]] * $track_pitch + 0.2}]}
+        row {return [expr {[dict get [lindex $item 3] w] + $row_margin_gate + $row_margin_far}]}
+        tap {return 1.0}
+        gap {return 1.6}
+    }
+}
+
+# Vertical positions
+set y 0.0
+set index 0
+foreach item $stack {
+    set height [item_height $item]
+    set top($index) $y
+    set bottom($index) [expr {$y - $height}]
+    if {[lindex $item 0] eq "band"} {
+        set name [lindex $item 1]
+        set band_index($name) $index
+        set i 0
+        foreach net [lindex $item 2] {
+            set track_y($name,$i) [expr {$y - 0.5 - $i * $track_pitch}]
+            set track_net($name,$i) $net
+            set track_points($name,$i) {}
+            incr i
+        }
+        set band_size($name) $i
+    }
+    set y [expr {$y - $height}]
+    incr index
+}
+
+# Track of a net in a band, searched from the side of the row
+proc track {band net from} {
+    global band_size track_net
+    set order {}
+    for {set i 0} {$i < $band_size($band)} {incr i} {lappend order $i}
+    if {$from eq "bottom"} {set order [lreverse $order]}
+    foreach i $order {
+        if {$track_net($band,$i) eq $net} {return $i}
+    }
+    error "no track for $net in band $band"
+}
+
+# Stub from a device terminal to a track, with the via
+proc stub {band net from x y_start} {
+    global track_y track_points
+    set i [track $band $net $from]
+    set y_track $track_y($band,$i)
+    set reach [expr {$from eq "top" ? -0.26 : 0.26}]
+    rect metal1 [expr {$x - 0.115}] $y_start [expr {$x + 0.115}] [expr {$y_track + $reach}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y_track - 0.19}] [expr {$x + 0.13}] [expr {$y_track + 0.19}]
+    square via1 $x $y_track 0.26
+    lappend track_points($band,$i) $x
+}
+
+# Rows
+load weaktel_core -silent
+set row_extent 0.0
+set index 0
+foreach item $stack {
+    if {[lindex $item 0] ne "row"} {incr index; continue}
+    lassign $item - name kind size gate_side supply fingers
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set cell [unit $kind $size $gate_side]
+    set pitch [expr {$l + 0.58 + $finger_gap}]
+    set count [llength $fingers]
+    set edge [expr {$l / 2.0 + 0.145}]
+    set shift [expr {$kind eq "nfet_01v8" ? 0.155 : 0.18}]
+    set pad [expr {$kind eq "nfet_01v8" ? 0.275 : 0.32}]
+
+    set gate_band [lindex $stack [expr {$gate_side eq "top" ? $index - 1 : $index + 1}] 1]
+    set channel_band [lindex $stack [expr {$gate_side eq "top" ? $index + 1 : $index - 1}] 1]
+    set toward_gate [expr {$gate_side eq "top" ? "bottom" : "top"}]
+    if {$gate_side eq "top"} {
+        set diff_top [expr {$top($index) - $row_margin_gate}]
+        set diff_bottom [expr {$diff_top - $w}]
+        set origin_y [expr {($diff_top + $diff_bottom) / 2.0 + $shift}]
+        set pad_y [expr {$diff_top + $pad}]
+        set channel_start [expr {$diff_bottom + 0.1}]
+    } else {
+        set diff_bottom [expr {$bottom($index) + $row_margin_gate}]
+        set diff_top [expr {$diff_bottom + $w}]
+        set origin_y [expr {($diff_top + $diff_bottom) / 2.0 - $shift}]
+        set pad_y [expr {$diff_bottom - $pad}]
+        set channel_start [expr {$diff_top - 0.1}]
+    }
+
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {($k - ($count - 1) / 2.0) * $pitch}]
+        lassign [lindex $fingers $k] device gate_net
+        if {$device eq "DUMMY"} {
+            lassign [list $supply $supply $supply] gate_net source drain
+        } else {
+            if {$gate_net eq ""} {set gate_net [dict get $gate $device]}
+            lassign [dict get $channel $device] source drain
+        }
+        place $cell $x $origin_y
+        if {$x > 0} {lassign [list $drain $source] left right} else {lassign [list $source $drain] left right}
+        stub $gate_band $gate_net $toward_gate $x $pad_y
+        stub $channel_band $left $gate_side [expr {$x - $edge}] $channel_start
+        stub $channel_band $right $gate_side [expr {$x + $edge}] $channel_start
+    }
+    set half_width [expr {($count - 1) / 2.0 * $pitch + $l / 2.0 + 0.29}]
+    set row_extent [expr {max($row_extent, $half_width)}]
+    incr index
+}
+
+# Guard rings and wells
+set ring [expr {$row_extent + 1.0}]
+set column_start [expr {$ring + 1.2}]
+set edge_x [expr {$column_start + ([llength $columns_left] - 1) * $column_pitch + 0.6}]
+
+proc tap_stripe {type x0 y0 x1 y1} {
+    set contact [expr {$type eq "nsubdiff" ? "nsubdiffcont" : "psubdiffcont"}]
+    set xm [expr {($x0 + $x1) / 2.0}]
+    set ym [expr {($y0 + $y1) / 2.0}]
+    rect $type $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        rect locali $x0 [expr {$ym - 0.18}] $x1 [expr {$ym + 0.18}]
+        rect $contact [expr {$x0 + 0.5}] [expr {$ym - 0.1}] [expr {$x1 - 0.5}] [expr {$ym + 0.1}]
+    } else {
+        rect locali [expr {$xm - 0.18}] $y0 [expr {$xm + 0.18}] $y1
+        rect $contact [expr {$xm - 0.1}] [expr {$y0 + 0.2}] [expr {$xm + 0.1}] [expr {$y1 - 0.2}]
+    }
+}
+
+set index 0
+set rail_y {}
+set well_top {}
+foreach item $stack {
+    set ym [expr {($top($index) + $bottom($index)) / 2.0}]
+    switch [lindex $item 0] {
+        rail {
+            set net [lindex $item 1]
+            set type [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
+            set side [expr {$net eq "VDD" ? 1 : -1}]
+            set at [list apply {{middle side u} {expr {$middle + $side * $u}}} $ym $side]
+            tap_stripe $type -$ring [{*}$at 0.21] $ring [{*}$at 0.79]
+            rect locali -$ring [{*}$at -0.3] $ring [{*}$at 0.5]
+            rect viali [expr {-$ring + 0.3}] [{*}$at -0.1] [expr {$ring - 0.3}] [{*}$at 0.1]
+            rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.2]
+            rect via1 [expr {-$ring + 0.3}] [{*}$at -0.76] [expr {$ring - 0.3}] [{*}$at -0.44]
+            rect metal2 -$edge_x [{*}$at -0.95] $edge_x [{*}$at 0.95]
+            dict set rail_y $net $ym
+            dict set rail_tap $net [{*}$at 0.5]
+        }
+        tap {
+            set type [lindex $item 1]
+            tap_stripe $type -$ring [expr {$ym - 0.29}] $ring [expr {$ym + 0.29}]
+            lappend tap_ys($type) $ym
+        }
+    }
+    incr index
+}
+
+# Ring sides from the rail to the last stripe of each region
+foreach {type net} {nsubdiff VDD psubdiff VSS} {
+    set ys [concat [dict get $rail_tap $net] $tap_ys($type)]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys]}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys]}]
+    foreach x [list -$ring $ring] {
+        tap_stripe $type [expr {$x - 0.29}] [expr {$y0 - 0.29}] [expr {$x + 0.29}] [expr {$y1 + 0.29}]
+    }
+    if {$type eq "nsubdiff"} {
+        rect nwell [expr {-$ring - 0.8}] [expr {$y0 - 0.8}] [expr {$ring + 0.8}] [expr {$y1 + 0.8}]
+    }
+}
+
+# Metal 3 columns
+proc tracks_of {net} {
+    global band_size track_net
+    set found {}
+    foreach band [array names band_size] {
+        for {set i 0} {$i < $band_size($band)} {incr i} {
+            if {$track_net($band,$i) eq $net} {lappend found [list $band $i]}
+        }
+    }
+    return $found
+}
+
+proc column {net x} {
+    global track_y track_points rail_y column_width
+    set ys {}
+    foreach found [tracks_of $net] {
+        lassign $found band i
+        lappend track_points($band,$i) $x
+        lappend ys $track_y($band,$i)
+    }
+    if {[dict exists $rail_y $net]} {lappend ys [dict get $rail_y $net]}
+    if {[llength $ys] < 2} {error "column for $net joins [llength $ys] tracks"}
+    foreach y $ys {square via2 $x $y 0.28}
+    set half [expr {$column_width / 2.0}]
+    rect metal3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+}
+
+foreach {side sign} {left -1 right 1} {
+    set c 0
+    foreach nets [set columns_$side] {
+        foreach net $nets {column $net [expr {$sign * ($column_start + $c * $column_pitch)}]}
+        incr c
+    }
+}
+foreach net $columns_centre {column $net 0.0}
+
+# Ports on the tracks, extended to the edge
+foreach {net band side} $port_tracks {
+    set i [track $band $net top]
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    lappend track_points($band,$i) [expr {$sign * ($edge_x - 0.3)}]
+    set port_at($net) [list [expr {$sign * ($edge_x - 0.15)}] $track_y($band,$i) metal2]
+}
+foreach net {VDD VSS} {
+    set port_at($net) [list [expr {-$edge_x + 0.15}] [dict get $rail_y $net] metal2]
+}
+
+# Mirror-image spans
+foreach {positive negative} $mirror_pairs {
+    foreach found [tracks_of $positive] {
+        lassign $found band i
+        if {[catch {track $band $negative top} j]} continue
+        set a [expr {[tcl::mathfunc::min {*}$track_points($band,$i)]}]
+        set b [expr {[tcl::mathfunc::max {*}$track_points($band,$i)]}]
+        set c [expr {[tcl::mathfunc::min {*}$track_points($band,$j)]}]
+        set d [expr {[tcl::mathfunc::max {*}$track_points($band,$j)]}]
+        set low [expr {min($a, -$d)}]
+        set high [expr {max($b, -$c)}]
+        lappend track_points($band,$i) $low $high
+        lappend track_points($band,$j) [expr {-$high}] [expr {-$low}]
+    }
+}
+
+# Metal 2 tracks
+foreach key [array names track_points] {
+    if {$track_points($key) eq ""} {error "track $key ($track_net($key)) is not used"}
+    set x0 [expr {[tcl::mathfunc::min {*}$track_points($key)] - 0.3}]
+    set x1 [expr {[tcl::mathfunc::max {*}$track_points($key)] + 0.3}]
+    set half [expr {$track_width / 2.0}]
+    rect metal2 $x0 [expr {$track_y($key) - $half}] $x1 [expr {$track_y($key) + $half}]
+}
+
+# Labels
+set n 1
+foreach net $port_order {
+    lassign $port_at($net) x y layer
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make $n
+    incr n
+}
+
+# Output
+select top cell
+set width [expr {2 * $edge_x}]
+puts "weaktel_core: [format %.2f $width] um wide, [format %.2f [expr {-$bottom([expr {[llength $stack] - 1}])}]] um tall"
+writeall force
+gds write weaktel_core.gds
+quit -noprompt
