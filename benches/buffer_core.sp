@@ -14,13 +14,7 @@ Rref ref vcm_ref 1k
 xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel
 Cloadp outp 0 0.5p
 Cloadn outn 0 0.5p
-.include benches/nodesets.spice
-
-* Inner core nodes under their extracted names
-.nodeset v(xdut.xcore.xtele_tail)=0.32 v(xdut.xcore.xtele_xp)=0.54 v(xdut.xcore.xtele_xn)=0.54
-.nodeset v(xdut.xcore.xtele_pp)={vdd-0.4} v(xdut.xcore.xtele_pn)={vdd-0.4}
-.nodeset v(xdut.xcore.xcmfb_dsum)={vdd-0.55} v(xdut.xcore.xcmfb_pd)={vdd-0.4} v(xdut.xcore.xcmfb_pdum)={vdd-0.4}
-.nodeset v(xdut.xcore.xcmfb_sa)=0.24 v(xdut.xcore.xcmfb_sb)=0.24
+.include benches/nodesets_core.spice
 
 * Step source, 1 ns edge, in series with each feedback path
 Vstepp fbp outp pwl(0 0 1u 0 1.001u 50m)
