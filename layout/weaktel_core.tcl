@@ -119,10 +119,20 @@ set stack [list \
     {band gate_tail {VBN VSS}} \
     {rail VSS}]
 
-# Metal 3 columns, outermost first on each side; nets whose spans do not overlap share one
-set columns_left  {{VDD VSS} CTRL OUTP XP {PP INP} {PD SA}}
-set columns_right {{VDD VSS} DSUM OUTN XN {PN INN} {PDUM SB}}
-set columns_centre {TAIL}
+# Metal 3 columns. Margin columns sit outside the ring, outermost first, and nets whose spans do
+# not overlap share one. Inner columns are placed from the axis or from the end of a row.
+set margin_left  {{VDD VSS} OUTP}
+set margin_right {{VDD VSS} OUTN}
+set inner_columns {
+    CTRL axis 0
+    PD   axis -1.5  PDUM axis 1.5
+    DSUM axis -3    DSUM axis 3
+    TAIL axis -4.5  TAIL axis 4.5
+    SA   axis -6    SB   axis 6
+    PP   axis -8    PN   axis 8
+    XP   pair1 -1   XN   pair1 1
+    INP  pair1 -2   INN  pair1 2
+}
 
 # Ports on the edge: net, band and side; the supplies are labelled on their rails
 set port_order {VDD VSS INP INN OUTP OUTN VCM_REF VBN VB_CN VB_CP}
@@ -278,15 +288,15 @@ foreach item $stack {
         stub $channel_band $left $gate_side [expr {$x - $edge}] $channel_start
         stub $channel_band $right $gate_side [expr {$x + $edge}] $channel_start
     }
-    set half_width [expr {($count - 1) / 2.0 * $pitch + $l / 2.0 + 0.29}]
-    set row_extent [expr {max($row_extent, $half_width)}]
+    set row_half($name) [expr {($count - 1) / 2.0 * $pitch + $l / 2.0 + 0.29}]
+    set row_extent [expr {max($row_extent, $row_half($name))}]
     incr index
 }
 
 # Guard rings and wells
 set ring [expr {$row_extent + 1.0}]
 set column_start [expr {$ring + 1.2}]
-set edge_x [expr {$column_start + ([llength $columns_left] - 1) * $column_pitch + 0.6}]
+set edge_x [expr {$column_start + ([llength $margin_left] - 1) * $column_pitch + 0.6}]
 
 proc tap_stripe {type x0 y0 x1 y1} {
     set contact [expr {$type eq "nsubdiff" ? "nsubdiffcont" : "psubdiffcont"}]
@@ -373,12 +383,18 @@ proc column {net x} {
 
 foreach {side sign} {left -1 right 1} {
     set c 0
-    foreach nets [set columns_$side] {
+    foreach nets [set margin_$side] {
         foreach net $nets {column $net [expr {$sign * ($column_start + $c * $column_pitch)}]}
         incr c
     }
 }
-foreach net $columns_centre {column $net 0.0}
+foreach {net anchor offset} $inner_columns {
+    if {$anchor eq "axis"} {
+        column $net $offset
+    } else {
+        column $net [expr {$offset < 0 ? $offset - $row_half($anchor) : $offset + $row_half($anchor)}]
+    }
+}
 
 # Ports on the tracks, extended to the edge
 foreach {net band side} $port_tracks {
