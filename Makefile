@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists layout core check-schematics test signoff headroom startup-slow cmerr-nominal records clean
+.PHONY: all schematics netlists layout core layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records clean
 
 all: netlists
 
@@ -46,6 +46,11 @@ build/netlist/weaktel_core.spice: build/netlist/weaktel_tele.spice build/netlist
 	cat $^ > $@
 
 core: layout build/netlist/weaktel_core.spice
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 test: netlists
 	tclsh tests/all.tcl

@@ -289,6 +289,7 @@ foreach item $stack {
         stub $channel_band $right $gate_side [expr {$x + $edge}] $channel_start
     }
     set row_half($name) [expr {($count - 1) / 2.0 * $pitch + $l / 2.0 + 0.29}]
+    set row_middle($name) [expr {($diff_top + $diff_bottom) / 2.0}]
     set row_extent [expr {max($row_extent, $row_half($name))}]
     incr index
 }
@@ -393,6 +394,43 @@ foreach {net anchor offset} $inner_columns {
         column $net $offset
     } else {
         column $net [expr {$offset < 0 ? $offset - $row_half($anchor) : $offset + $row_half($anchor)}]
+    }
+}
+
+# Lead capacitors beside the sense row, top plate on the output and bottom plate on CTRL. The
+# bottom plate is reached by via2 in its margin outside capm, the top plate by metal 4 to an
+# island of metal 3 beyond the plate.
+if {$lead_caps} {
+    set w [dict get $lead_size w]
+    set l [dict get $lead_size l]
+    box 0um -300um 0um -300um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $w l $l
+    select cell scratch
+    set cap_cell [lindex [lindex [what -list] 2] 0 1]
+    delete
+    set centre [expr {$row_half(sense) + 1.5 + $w / 2.0 + 0.93}]
+    set y_middle $row_middle(sense)
+    set y_ctrl $track_y(sd_sense,[track sd_sense CTRL top])
+    foreach {net sign orientation} {OUTP -1 0 OUTN 1 h} {
+        set x [expr {$sign * $centre}]
+        box [um $x] [um $y_middle] [um $x] [um $y_middle]
+        if {$orientation eq "h"} {
+            getcell $cap_cell h child 0 0 parent [um $x] [um $y_middle]
+        } else {
+            getcell $cap_cell child 0 0 parent [um $x] [um $y_middle]
+        }
+        set via_x [expr {$x - $sign * ($w / 2.0 - 0.15)}]
+        square via2 $via_x $y_ctrl 0.28
+        lappend track_points(sd_sense,[track sd_sense CTRL top]) $via_x
+
+        set i [track gate_sense $net bottom]
+        set y_out $track_y(gate_sense,$i)
+        set island [expr {$x + $sign * ($w / 2.0 + 2.8)}]
+        rect metal3 [expr {$island - 0.3}] [expr {$y_out - 0.3}] [expr {$island + 0.3}] [expr {$y_out + 0.9}]
+        square via2 $island $y_out 0.28
+        square via3 $island [expr {$y_out + 0.6}] 0.4
+        rect metal4 [expr {$island + $sign * 0.3}] [expr {$y_out + 0.3}] [expr {$x + $sign * $w / 2.0}] [expr {$y_out + 0.9}]
+        lappend track_points(gate_sense,$i) $island
     }
 }
 
