@@ -92,23 +92,23 @@ set stack [list \
     {rail VDD} \
     {band gate_load {VDD DSUM CTRL}} \
     [list row load pfet_01v8_lvt $load_size top VDD $load_row] \
-    {band sd_load {VDD PP PN PD PDUM}} \
+    {band sd_load {VDD PP PN VDD PD PDUM}} \
     {tap nsubdiff} \
-    {band sd_pcas {VDD CTRL DSUM PD PDUM OUTP OUTN PP PN}} \
+    {band sd_pcas {CTRL DSUM PD PDUM VDD PP OUTP OUTN PN VDD}} \
     [list row pcas pfet_01v8_lvt $pcas_size bottom VDD $pcas_row] \
     {band gate_pcas {VB_CP VDD}} \
     {tap nsubdiff} \
     {gap} \
     {tap psubdiff} \
-    {band sd_ncas {VSS XN XP OUTN OUTP}} \
+    {band sd_ncas {VSS OUTN XN XP OUTP}} \
     [list row ncas nfet_01v8 $ncas_size bottom VSS $ncas_row] \
     {band gate_ncas {VB_CN VSS}} \
     {tap psubdiff} \
     {band gate_pair1 {VSS INN INP}} \
     [list row pair1 nfet_01v8 $pair_size top VSS $pair_row1] \
-    {band sd_pair {VSS XN XP TAIL XP XN VSS}} \
+    {band sd_pair {VSS XN XP TAIL XN XP VSS}} \
     [list row pair2 nfet_01v8 $pair_size bottom VSS $pair_row2] \
-    {band gate_pair2 {INP INN VSS}} \
+    {band gate_pair2 {INN INP VSS}} \
     {tap psubdiff} \
     {band gate_sense {VSS VCM_REF OUTN OUTP}} \
     [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
