@@ -6,8 +6,9 @@ chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side fro
 bias holds the transconductance over process and temperature. The resistor spread that the bias
 cannot remove is taken out by a 4-bit production trim, searched once per part on the ITEST pin.
 
-This is the first cut. Every block is real transistors on the kit, simulated from its xschem
-schematic with junction areas and estimated wire loads. The core is not drawn yet.
+Every block is real transistors on the kit, simulated from its xschem schematic with junction
+areas. The bias cells carry estimated wire loads. The core (telescopic stage and CMFB) is drawn,
+and its wiring comes from the extraction of that layout, so its leaf schematics carry none.
 
 ```
           TRIM3..TRIM0                        VCM_REF
@@ -58,6 +59,12 @@ corner's process and passives at 27 C.
 | CM tracking slope, stretch | 0.95 to 1.05 | not built | | | model, not built |
 | Model UGBW against transistors (%) | at most 10 | not built | | | model, not built |
 
+These figures were taken while the core's leaf schematics still carried estimated wire loads
+(15 fF on each output, 5 fF on X, P and TAIL, 10 fF on CTRL). Without them the same run gives 2
+to 2.5% more UGBW after trim (76.4 MHz at tt and 27 C, 75.1 MHz at ss), up to 3.5% shorter CMFB
+settling and an untrimmed UGBW error of +1.8% at tt, and the other rows stay within 1% of the
+table. The figures are renewed once the macro's configuration simulates the extracted core.
+
 The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band before VDD reaches
 90% of its final value there, so the time after that point is zero.
 
@@ -92,6 +99,64 @@ DAC's range returns the end code with `in_range = 0`. The search runs once at 27
 the code is then applied unchanged at every supply and temperature. The DAC covers -23% to +20%
 around code 1000 in steps of about 2.9%.
 
+## Drawn core
+
+`layout/weaktel_core.tcl` draws `weaktel_core` in Magic from the kit's device generators, one
+single-finger unit at a time, and wires it with plain metal: metal 1 stubs inside the rows, metal 2
+tracks across, metal 3 columns up and down. `make layout` writes `build/layout/weaktel_core.mag`
+and `.gds`, and `make core` also writes the LVS schematic `build/netlist/weaktel_core.spice` from
+the two leaf netlists. Nothing drawn is committed. The rows stack about a vertical axis, with
+OUTP's half on the left.
+
+| Row, top to bottom | Units (finger W/L in um) | Order |
+|---|---|---|
+| PMOS loads | MLP 8, MLN 8, MDIO 2, MDUM 2 (4/1) | MLP and MLN interleaved, mirrored about the axis, MDUM MDIO MDIO MDUM in the middle, end dummies |
+| PMOS cascodes | MCPP 8, MCPN 8 (3/1), MDCAS 2, MDUMCAS 2 (3/1) | the order of the loads |
+| NMOS cascodes | MCNP 2, MCNN 2 (6/0.5) | MCNP left, MCNN right, end dummies |
+| Input pair | MINP 8, MINN 8 (6/0.5) in two rows | ABBA over BAAB, end dummies, one TAIL strap between the rows |
+| CMFB sense | MSAO, MSBR, MSAR, MSBO (1/1.5) | each pair across the axis, end dummies |
+| Tails | MTAIL 8, MTA 1, MTB 1 (4/2) | MTA and MTB at mirrored places inside MTAIL, end dummies |
+
+MDCAS and MDUMCAS are drawn as two 3 um fingers, the finger of the load cascodes, against one
+6 um device in the schematic. LVS merges the parallel fingers. Dummies have every terminal on
+their row's supply, so LVS drops them. The NMOS rows sit in a P+ ring on VSS and the PMOS rows in
+an N-well with an N+ ring on VDD, with tap stripes between the rows. The sizes stand at the head
+of the script, and a size in the CMFB or tele table must be changed there too. The input pair's
+gates are one list entry per finger, and the CMFB diode's unit count is `diode_fingers`.
+
+The lead capacitors CLP and CLN (OUTP and OUTN to CTRL) are drawn beside the sense row when
+`lead_caps` is 1, with their top plate on the output. They stay off until they are in the CMFB
+table. With them on at 8 um by 8 um and a matching table, DRC and LVS are clean too.
+
+Within each band of metal 2 tracks the two sides of a differential pair are nested about each
+other, so both sides cross the same tracks and have the same neighbours. The extracted
+capacitance of each net (to ground and to every other net, in fF) is:
+
+| OUTP | OUTN | XP | XN | PP | PN | INP | INN | CTRL | TAIL |
+|---|---|---|---|---|---|---|---|---|---|
+| 33.3 | 33.8 | 26.1 | 26.1 | 34.2 | 33.2 | 16.2 | 16.6 | 33.9 | 48.6 |
+
+`signoff run signoff/weaktel_core.toml` (about 5 s) runs DRC in both decks, LVS, the extraction
+(capacitance only) and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck
+includes the bias and cascode-bias netlists itself. `signoff extract signoff/weaktel_core.toml`
+runs only the match and writes `build/extracted/weaktel_core.spice`.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | match, 10 ports |
+| Size | 57.1 um by 95.3 um |
+| Wiring capacitance (`weaktel_core.wiring_fF`) | 500 fF, most of it on VDD and VSS |
+| Buffer error 100 ns after a 100 mV step, extracted | 0.073% tt, 0.106% ss, 0.061% ff (at most 0.5%) |
+
+Extraction flattens the core, so its inner nodes take names such as `xdut.xcore.xtele_tail`,
+`xtele_xp`, `xtele_pp`, `xcmfb_dsum`, `xcmfb_pd` and `xcmfb_sa`, while CTRL stays
+`xdut.xcore.ctrl`. The buffer deck's nodesets (`benches/nodesets_core.spice`) use those names only,
+because ngspice stops with `.nodeset syntax error` when a node is missing and its value is an
+expression such as `{vdd-0.4}`. A missing node with a plain number is only warned about.
+
+`doc/weaktel_core.png` is a picture of the drawn core, written by `make layout-png` with KLayout.
+
 ## Using the project
 
 The project needs ngspice, xschem, Tcl 8.6 with tcllib and tcltest, make, the SKY130 kit under
@@ -107,9 +172,9 @@ and the tests (the tcltest suite of the trim procedure and the measurements):
 
     make test
 
-`.ci/run` installs the packages it needs, builds every netlist from the schematics, runs
-`make test`, runs `signoff run signoff/weaktel.toml` whole, runs `make records` and prints
-`signoff/pending`. It fails on SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about
+`.ci/run` installs the packages it needs, builds every netlist from the schematics and the drawn
+core, runs `make test`, runs `signoff run signoff/weaktel.toml` whole and prints
+`signoff/pending`, runs `signoff run signoff/weaktel_core.toml` whole, then runs `make records`. It fails on SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about
 30 s (a clean clone with an empty HOME, this commit), well inside the 30 minutes that CI may take.
 
 ## Layout of the project
@@ -117,10 +182,12 @@ and the tests (the tcltest suite of the trim procedure and the measurements):
 | Path | Contents |
 |---|---|
 | `xschem/` | the four leaf cells as device tables (`.tab`) and the schematics typed out from them |
+| `layout/weaktel_core.tcl` | the Magic script that draws the core (`make layout`) |
+| `tools/layout_png.py` | the KLayout script behind `make layout-png` |
 | `tools/typeout_sch.tcl` | the generator of the `.sch` files (`make schematics`) |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
 | `benches/` | ngspice decks and the Tcl command benches (loopgain, trimshow) |
 | `tcl/` | the trim procedure, the measurements and the shared bench steps |
 | `tests/` | the tcltest suite and its inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review table and the failure notes |
+| `doc/` | the design review table, the failure notes and the picture of the drawn core |
