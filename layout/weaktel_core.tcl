@@ -1,6 +1,6 @@
 # weaktel_core: telescopic stage and CMFB drawn on the kit's device generators
 
-# Device sizes (um); every row is built from single-finger units
+# Device sizes in um, each row built from single-finger units
 set load_size     {w 4 l 1}
 set load_fingers  8
 set diode_fingers 2
@@ -61,7 +61,7 @@ proc interleave {first second count} {
     return $items
 }
 
-# Inner device in the very middle, outer device around it; odd counts sit in the middle
+# Inner device in the very middle with the outer one around it, odd counts on the axis
 proc middle {inner inner_count outer outer_count} {
     set half [concat [repeat [expr {$outer_count / 2}] $outer] [repeat [expr {$inner_count / 2}] $inner]]
     set odd {}
@@ -86,8 +86,8 @@ set pair_row2 [concat DUMMY $pair_bottom DUMMY]
 set sense_row {DUMMY MSAO MSBR MSAR MSBO DUMMY}
 set tail_row  [concat DUMMY $tail_side MTA $tail_side $tail_side MTB $tail_side DUMMY]
 
-# Floorplan, top to bottom. A row names its gate side and its supply; a band lists its m2
-# tracks top to bottom, and a row finds its net in the band from its own side.
+# Floorplan, top to bottom. A row names its gate side and its supply. A band lists its metal 2
+# tracks from the top, and a row takes the first track of a net counted from its own side.
 set stack [list \
     {rail VDD} \
     {band gate_load {VDD DSUM CTRL}} \
@@ -202,7 +202,6 @@ foreach item $stack {
     set bottom($index) [expr {$y - $height}]
     if {[lindex $item 0] eq "band"} {
         set name [lindex $item 1]
-        set band_index($name) $index
         set i 0
         foreach net [lindex $item 2] {
             set track_y($name,$i) [expr {$y - 0.5 - $i * $track_pitch}]
@@ -304,6 +303,9 @@ proc tap_stripe {type x0 y0 x1 y1} {
     set xm [expr {($x0 + $x1) / 2.0}]
     set ym [expr {($y0 + $y1) / 2.0}]
     rect $type $x0 $y0 $x1 $y1
+
+    # A stripe's contact stops short of the ring sides, whose contact runs the full length, so
+    # that no corner gets an L-shaped contact (licon.2)
     if {$x1 - $x0 > $y1 - $y0} {
         rect locali $x0 [expr {$ym - 0.18}] $x1 [expr {$ym + 0.18}]
         rect $contact [expr {$x0 + 0.5}] [expr {$ym - 0.1}] [expr {$x1 - 0.5}] [expr {$ym + 0.1}]
@@ -315,7 +317,6 @@ proc tap_stripe {type x0 y0 x1 y1} {
 
 set index 0
 set rail_y {}
-set well_top {}
 foreach item $stack {
     set ym [expr {($top($index) + $bottom($index)) / 2.0}]
     switch [lindex $item 0] {
@@ -356,13 +357,20 @@ foreach {type net} {nsubdiff VDD psubdiff VSS} {
 }
 
 # Metal 3 columns
-proc tracks_of {net} {
+proc band_tracks {band net} {
     global band_size track_net
     set found {}
+    for {set i 0} {$i < $band_size($band)} {incr i} {
+        if {$track_net($band,$i) eq $net} {lappend found $i}
+    }
+    return $found
+}
+
+proc tracks_of {net} {
+    global band_size
+    set found {}
     foreach band [array names band_size] {
-        for {set i 0} {$i < $band_size($band)} {incr i} {
-            if {$track_net($band,$i) eq $net} {lappend found [list $band $i]}
-        }
+        foreach i [band_tracks $band $net] {lappend found [list $band $i]}
     }
     return $found
 }
@@ -411,14 +419,10 @@ if {$lead_caps} {
     set centre [expr {$row_half(sense) + 1.5 + $w / 2.0 + 0.93}]
     set y_middle $row_middle(sense)
     set y_ctrl $track_y(sd_sense,[track sd_sense CTRL top])
-    foreach {net sign orientation} {OUTP -1 0 OUTN 1 h} {
+    foreach {net sign orientation} {OUTP -1 {} OUTN 1 h} {
         set x [expr {$sign * $centre}]
         box [um $x] [um $y_middle] [um $x] [um $y_middle]
-        if {$orientation eq "h"} {
-            getcell $cap_cell h child 0 0 parent [um $x] [um $y_middle]
-        } else {
-            getcell $cap_cell child 0 0 parent [um $x] [um $y_middle]
-        }
+        getcell $cap_cell {*}$orientation child 0 0 parent [um $x] [um $y_middle]
         set via_x [expr {$x - $sign * ($w / 2.0 - 0.15)}]
         square via2 $via_x $y_ctrl 0.28
         lappend track_points(sd_sense,[track sd_sense CTRL top]) $via_x
@@ -445,19 +449,20 @@ foreach net {VDD VSS} {
     set port_at($net) [list [expr {-$edge_x + 0.15}] [dict get $rail_y $net] metal2]
 }
 
-# Mirror-image spans
+# Mirror-image spans, the n-th track of one side against the n-th of the other in each band
 foreach {positive negative} $mirror_pairs {
-    foreach found [tracks_of $positive] {
-        lassign $found band i
-        if {[catch {track $band $negative top} j]} continue
-        set a [expr {[tcl::mathfunc::min {*}$track_points($band,$i)]}]
-        set b [expr {[tcl::mathfunc::max {*}$track_points($band,$i)]}]
-        set c [expr {[tcl::mathfunc::min {*}$track_points($band,$j)]}]
-        set d [expr {[tcl::mathfunc::max {*}$track_points($band,$j)]}]
-        set low [expr {min($a, -$d)}]
-        set high [expr {max($b, -$c)}]
-        lappend track_points($band,$i) $low $high
-        lappend track_points($band,$j) [expr {-$high}] [expr {-$low}]
+    foreach band [array names band_size] {
+        foreach i [band_tracks $band $positive] j [band_tracks $band $negative] {
+            if {$i eq "" || $j eq ""} continue
+            set a [expr {[tcl::mathfunc::min {*}$track_points($band,$i)]}]
+            set b [expr {[tcl::mathfunc::max {*}$track_points($band,$i)]}]
+            set c [expr {[tcl::mathfunc::min {*}$track_points($band,$j)]}]
+            set d [expr {[tcl::mathfunc::max {*}$track_points($band,$j)]}]
+            set low [expr {min($a, -$d)}]
+            set high [expr {max($b, -$c)}]
+            lappend track_points($band,$i) $low $high
+            lappend track_points($band,$j) [expr {-$high}] [expr {-$low}]
+        }
     }
 }
 

@@ -134,7 +134,7 @@ capacitance of each net (to ground and to every other net, in fF) is:
 
 | OUTP | OUTN | XP | XN | PP | PN | INP | INN | CTRL | TAIL |
 |---|---|---|---|---|---|---|---|---|---|
-| 33.3 | 33.8 | 26.1 | 26.1 | 34.2 | 33.2 | 16.2 | 16.6 | 33.9 | 48.6 |
+| 33.3 | 33.8 | 26.2 | 26.4 | 34.2 | 33.2 | 16.2 | 16.6 | 33.9 | 48.7 |
 
 `signoff run signoff/weaktel_core.toml` (about 5 s) runs DRC in both decks, LVS, the extraction
 (capacitance only) and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck
