@@ -20,3 +20,4 @@ while not layer.at_end():
 
 view.zoom_fit()
 view.save_image(png, 1000, 1500)
+print("wrote " + png + " from " + gds)

@@ -78,3 +78,12 @@ section. It now averages `-v(vdd)*i(vdd)` over the last microsecond.
 In an ngspice control section `<` and `>` redirect input and output, so the comparisons in `let`
 and `if` were not read as comparisons. The deck now uses `lt` and `ge` and takes the minimum
 arithmetically.
+
+### buffer on the extracted core gave no value
+
+The first core deck included the macro's nodesets, which name the core's inner nodes
+hierarchically (`xdut.xcore.xtele.pp`). Extraction flattens the core, so those nodes do not exist,
+and ngspice stops with `.nodeset syntax error` on a missing node whose value is an expression
+(`{vdd-0.4}`). A missing node with a plain number is only warned about. The core deck now
+includes its own nodesets, which name the inner nodes by their extracted names only
+(`xdut.xcore.xtele_pp`). Writing each nodeset under both names does not avoid the error.
