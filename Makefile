@@ -45,7 +45,7 @@ build/layout/weaktel_core.gds: layout/weaktel_core.tcl
 build/netlist/weaktel_core.spice: build/netlist/weaktel_tele.spice build/netlist/weaktel_cmfb.spice spice/weaktel_core.spice
 	cat $^ > $@
 
-core: layout build/netlist/weaktel_core.spice
+core: netlists layout build/netlist/weaktel_core.spice
 
 # Picture of the drawn core for the documents
 layout-png: layout
