@@ -81,7 +81,3 @@ C {devices/lab_pin.sym} 400.0 450.0 0 0 {name=l_CLN_c0 lab=CTRL}
 C {devices/lab_pin.sym} 400.0 510.0 0 0 {name=l_CLN_c1 lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=CLN W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {as CLP} 440 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 610.0 0 0 {name=l_CW_CTRL_p lab=CTRL}
-C {devices/lab_pin.sym} 400.0 670.0 0 0 {name=l_CW_CTRL_m lab=VSS}
-C {devices/capa.sym} 400 640 0 0 {name=CW_CTRL value=10f}
-T {estimated route from the diode to both load gates} 440 680 0 0 0.2 0.2 {}
