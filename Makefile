@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists layout core layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all schematics netlists layout core extract layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
 
 all: netlists
 
@@ -52,7 +52,12 @@ layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-test: netlists
+# Extracted core, which the nodeset test reads
+extract: core
+	signoff extract signoff/weaktel_core.toml weaktel_core
+	@test -s build/extracted/weaktel_core.spice
+
+test: netlists extract
 	tclsh tests/all.tcl
 
 signoff: netlists
