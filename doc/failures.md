@@ -132,6 +132,16 @@ The final figures at tt, ss and ff are:
 
 Power at tt went from 101.8 to 126.4 uW with the higher bias current.
 
+### UGBW short on the extracted core
+
+With the macro's configuration switched to the extracted core, the trimmed UGBW at tt fell from
+75.0 to 68.1 MHz (loopgain, tt, code 1000). The drawn wiring puts 65 fF on each output and 60 fF
+on CTRL, against the 15 fF and 10 fF that the leaf schematics had estimated, and 50 fF on each P
+node. Raising the ITEST target alone would have moved the ss code to the top of the DAC, so R1
+was shortened from 31.2 to 27.35 um (15.0 to 13.2 kohm) and the target raised from 4.77 to
+5.35 uA. At tt the search now picks 0111 and gives 74.9 MHz, and ss and ff trim to 1011 and 0010
+(trimshow at tt, ss and ff). Power at tt rose from 126.4 to 144.6 uW.
+
 ### Noise at 1 MHz above the stretch row
 
 The first cut gave 23.9 nV/rtHz at 1 MHz, tt. A per-device noise run showed the input pair's flicker
