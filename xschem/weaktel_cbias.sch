@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_MPCAS_D lab=VB_CP}
 C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_MPCAS_G lab=VB_CP}
 C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_MPCAS_S lab=NQ}
 C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_MPCAS_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MPCAS W=12 L=1 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MPCAS W=24 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 T {PMOS cascode density at 1 unit} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 290.0 0 0 {name=l_MNSP_D lab=VB_CP}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_MNSP_G lab=VBN}
@@ -54,11 +54,11 @@ C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MPSCAS_D lab=VB_CN}
 C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MPSCAS_G lab=VB_CP}
 C {devices/lab_pin.sym} 20.0 1090.0 0 0 {name=l_MPSCAS_S lab=NQS}
 C {devices/lab_pin.sym} 20.0 1120.0 0 0 {name=l_MPSCAS_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPSCAS W=6 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPSCAS W=12 L=1 nf=2 model=pfet_01v8_lvt spiceprefix=X}
 T {half of MPCAS, holds NQS at the RTOP drop} 40 1160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420.0 -30.0 0 0 {name=l_MNSH_D lab=VB_CN}
 C {devices/lab_pin.sym} 380.0 0.0 0 0 {name=l_MNSH_G lab=VB_CN}
 C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l_MNSH_S lab=TREP}
 C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l_MNSH_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNSH W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
-T {cascode VGS plus 0.2 V, input pair VDS above 4 Vt + 50 mV} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNSH W=1 L=6 nf=1 model=nfet_01v8 spiceprefix=X}
+T {L 6 for 0.12 V or more of input pair VDS margin at 1.62 V, which the NMOS side output resistance needs} 440 40 0 0 0.2 0.2 {}
