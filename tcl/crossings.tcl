@@ -218,6 +218,46 @@ proc crossings::parse_run {bench where rest} {
     return $run
 }
 
+# Settings of a row's at table, other than VCM_REF, which the crossings run sets itself. A row
+# with any of them runs its bench away from the crossing's own supply or temperature.
+proc crossings::moved_keys {spec} {
+    if {![dict exists $spec at]} {
+        return {}
+    }
+    set text [string trim [dict get $spec at]]
+    if {![regexp {^\{(.*)\}$} $text -> body]} {
+        error "row [dict get $spec name]: at is not an inline table: $text"
+    }
+    set keys {}
+    foreach {match key} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $body] {
+        if {$key ne "vcm_ref" && $key ni $keys} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+# A run at the crossing with more settings, each of them a key that a moved row adds
+proc crossings::is_moved_run {where wanted keys} {
+    set extra [lrange $where 0 end]
+    foreach token $wanted {
+        set index [lsearch -exact $extra $token]
+        if {$index < 0} {
+            return 0
+        }
+        set extra [lreplace $extra $index $index]
+    }
+    if {[llength $extra] == 0} {
+        return 0
+    }
+    foreach token $extra {
+        if {![regexp {^([a-z0-9_]+)=} $token -> key] || $key ni $keys} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Case names are BENCH@CORNER@VCM_REF, with VCM_REF "own" for a bench that sets it itself
 proc crossings::case_name {bench corner vcm} {
     return $bench@$corner@$vcm
@@ -288,6 +328,18 @@ proc crossings::judge_case {case bench_entry specs text} {
     set run_ok 0
     set unmeasured {}
 
+    # Keys that this bench's moved rows add to a run
+    set moved {}
+    foreach spec $specs {
+        if {[lindex [split [dict get $spec figure] .] 0] eq $bench} {
+            foreach key [moved_keys $spec] {
+                if {$key ni $moved} {
+                    lappend moved $key
+                }
+            }
+        }
+    }
+
     if {[string trim $text] eq ""} {
         lappend failures "$bench at $label: no log, so the bench did not run"
     } else {
@@ -313,10 +365,14 @@ proc crossings::judge_case {case bench_entry specs text} {
             lappend failures "$bench at $label: signoff sim exited with status [dict get $log exit]"
         }
 
-        # This bench's run at this case
+        # This bench's run at this case. Rows that move the supply or temperature add runs of
+        # their own, which are not the crossing's.
         set wanted [where $corner $vcm]
         set found 0
         foreach run [dict get $log runs] {
+            if {[dict get $run bench] eq $bench && [is_moved_run [dict get $run where] $wanted $moved]} {
+                continue
+            }
             if {[dict get $run bench] ne $bench || [dict get $run where] ne $wanted} {
                 lappend failures "$bench at $label: unexpected run of [dict get $run bench] at [dict get $run where]"
                 continue
@@ -337,7 +393,7 @@ proc crossings::judge_case {case bench_entry specs text} {
         }
 
         # Rows on this bench's figures, as signoff judged them. Rows that hold at named corners
-        # only are not rows of the crossings.
+        # only, or away from the crossing's supply or temperature, are not rows of the crossings.
         foreach row [dict get $log rows] {
             set spec ""
             foreach candidate $specs {
@@ -349,7 +405,7 @@ proc crossings::judge_case {case bench_entry specs text} {
                 lappend failures "$bench at $label: signoff judged a row that the configuration does not have: [dict get $row name]"
                 continue
             }
-            if {[dict exists $spec corners]} {
+            if {[dict exists $spec corners] || [llength [moved_keys $spec]] > 0} {
                 continue
             }
             lassign [split [dict get $spec figure] .] row_bench row_figure
@@ -369,7 +425,7 @@ proc crossings::judge_case {case bench_entry specs text} {
     set limits [dict create]
     foreach spec $specs {
         lassign [split [dict get $spec figure] .] spec_bench spec_figure
-        if {$spec_bench eq $bench && ![dict exists $spec corners]} {
+        if {$spec_bench eq $bench && ![dict exists $spec corners] && [llength [moved_keys $spec]] == 0} {
             dict lappend limits $spec_figure $spec
         }
     }

@@ -37,7 +37,7 @@ test config-1.2 {rows with their figures, corners and inline tables} -body {
             [expr {[dict exists $spec corners] ? [dict get $spec corners] : "-"}] \
             [expr {[dict exists $spec at] ? [dict get $spec at] : "-"}]
     }
-} -result {{func_tt buffer.err_pct tt -} {func buffer.err_pct - -} {dc_gain loopgain.dc_gain_db - -} {spread trimshow.ugbw_trim_mhz - {{ temp = 27 }}}}
+} -result {{func_tt buffer.err_pct tt -} {func buffer.err_pct - -} {dc_gain loopgain.dc_gain_db - -} {dc_gain_low_supply loopgain.dc_gain_db - {{ vdd = 1.62, vcm_ref = [0.9, 1.1] }}} {spread trimshow.ugbw_trim_mhz - {{ temp = 27 }}}}
 
 test config-1.3 {arrays and comments after a value} -body {
     foreach table [crossings::read_toml [file join $cases crossings_config.toml]] {
@@ -122,6 +122,35 @@ test judge-1.3 {a sweep of VCM_REF inside the bench, one margin below its bound}
     list [dict get $result failures] \
         [lmap entry [dict get $result entries] {list [dict get $entry values] [crossings::status $entry]}]
 } -result {{} {{{0.9 75.616 1.0 71.313 1.1 67.382} {no row}} {{0.9 -10.266 1.0 70.013 1.1 151.38} {BELOW 0 (0.9 V)}}}}
+
+test judge-1.4 {a row that moves the supply adds a run, which is left out with the row} -body {
+    set result [crossings::judge_case loopgain@fast_rc_high@1.1 $loop_bench [specs] [slurp crossings_moved.log]]
+    set entry [lindex [dict get $result entries] 0]
+    list [dict get $result failures] [dict get $entry values] [crossings::status $entry] \
+        [lmap row [dict get $entry rows] {dict get $row name}] \
+        [lmap spec [dict get $entry specs] {dict get $spec name}]
+} -result {{} {1.1 63.451} met dc_gain dc_gain}
+
+test judge-1.5 {settings of moved rows, the crossing's own VCM_REF left alone} -body {
+    list [crossings::moved_keys {name a at "{ vdd = 1.62, vcm_ref = [0.9, 1.1] }"}] \
+        [crossings::moved_keys {name b at "{ vcm_ref = [0.9, 1.1] }"}] \
+        [crossings::moved_keys {name c at "{ temp = [0, 85], vdd = 1.98 }"}] \
+        [crossings::moved_keys {name d}]
+} -result {vdd {} {temp vdd} {}}
+
+test judge-2.8 {an extra run with a setting that no row moves} -body {
+    set text [string map {"vcm_ref=1.1 vdd=1.62:" "vcm_ref=1.1 temp=27:"} [slurp crossings_moved.log]]
+    dict get [crossings::judge_case loopgain@fast_rc_high@1.1 $loop_bench [specs] $text] failures
+} -result {{loopgain at fast_rc_high, VCM_REF 1.1 V: unexpected run of loopgain at fast_rc_high vcm_ref=1.1 temp=27}}
+
+test judge-2.9 {a moved run at another crossing is still unexpected} -body {
+    set text [string map {"fast_rc_high vcm_ref=1.1 vdd=1.62:" "slow_cold vcm_ref=1.1 vdd=1.62:"} [slurp crossings_moved.log]]
+    dict get [crossings::judge_case loopgain@fast_rc_high@1.1 $loop_bench [specs] $text] failures
+} -result {{loopgain at fast_rc_high, VCM_REF 1.1 V: unexpected run of loopgain at slow_cold vcm_ref=1.1 vdd=1.62}}
+
+test judge-2.10 {an at setting that is no inline table} -body {
+    crossings::moved_keys {name e at "vdd = 1.62"}
+} -returnCodes error -result {row e: at is not an inline table: vdd = 1.62}
 
 test judge-2.1 {a bench that crashed} -body {
     set result [crossings::judge_case buffer@slow_cold@1.1 $buffer_bench [specs] [slurp crossings_error.log]]

@@ -143,6 +143,20 @@ proc record {config logs path} {
     set left_text [expr {[llength $left_out] == 0 ? "No row of these benches is held at named corners only."
                          : "Rows that hold at named corners only are left out: [join $left_out {, }]."}]
 
+    # Rows whose at setting moves the bench off the crossing's own supply or temperature
+    set moved {}
+    foreach spec $specs {
+        set bench [lindex [split [dict get $spec figure] .] 0]
+        set keys [crossings::moved_keys $spec]
+        if {[llength $keys] > 0 && ![dict exists $spec corners] && ![catch {bench_entry $bench}]} {
+            lappend moved "[dict get $spec name] ([join $keys {, }])"
+        }
+    }
+    if {[llength $moved] > 0} {
+        append left_text " Rows whose at setting moves the bench off the crossing's own supply or\
+            temperature are left out too, with the runs that they add: [join $moved {, }]."
+    }
+
     set example [lindex [cases $config] 0]
     set intro "WEAKTEL is signed off at tt and at two corners that tie the process to the supply, the\
         temperature and the passives: ss at 1.62 V and 0 C with resistors and capacitors high, and ff at\

@@ -28,6 +28,13 @@ min = 55
 unit = "dB"
 
 [[spec]]
+name = "dc_gain_low_supply"
+figure = "loopgain.dc_gain_db"
+min = 55
+at = { vdd = 1.62, vcm_ref = [0.9, 1.1] }
+unit = "dB"
+
+[[spec]]
 name = "spread"
 figure = "trimshow.ugbw_trim_mhz"
 min = 69
