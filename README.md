@@ -65,14 +65,14 @@ The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band b
 
 The CM loop row comes from the cmloop bench, which breaks the CMFB loop at CTRL between the
 diode and the load gates with a Tian probe. The cmfb bench also prints the overshoot after the
-50 mV VCM_REF step (1.5, 0.1 and 4.6% at tt, ss and ff), which becomes a row on the drawn core.
+50 mV VCM_REF step (1.6, 0.3 and 4.5% at tt, ss and ff), which becomes a row on the drawn core.
 
 Three more benches print figures that no row holds. `make headroom` prints the VDS margin
 (VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. Every margin is
-positive, and the smallest are 33, 33 and 14 mV at tt, ss and ff (the CMFB tails at VCM_REF of
-0.9 V). `make startup-slow` starts the macro on a 10 ms supply ramp. `make cmerr-nominal` gives the
-CM error without mismatch (1.2, 0.5 and 3.3 mV at tt, ss and ff). `.ci/run` runs all three after
-the sign-off.
+positive, and the smallest are 44 and 44 mV at tt and ss (the CMFB tails at VCM_REF of 0.9 V) and
+26 mV at ff (the CMFB diode cascode). `make startup-slow` starts the macro on a 10 ms supply ramp.
+`make cmerr-nominal` gives the CM error without mismatch (1.1, 2.6 and 0.6 mV at tt, ss and ff).
+`.ci/run` runs all three after the sign-off.
 
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors

@@ -132,6 +132,90 @@ The final figures at tt, ss and ff are:
 
 Power at tt went from 101.8 to 126.4 uW with the higher bias current.
 
+### Loop gain at 1.62 V and VCM_REF 1.1 V
+
+The crossings run (`make crossings`) gave 50.2 dB of loop gain at fast_hot_1v62 (ff, 1.62 V, 85 C)
+with VCM_REF at 1.1 V and 54.4 dB at slow_rc_low (ss, 1.62 V, 0 C, resistors and capacitors low),
+below the dc_gain row's 55 dB. slow_cold gave 55.9 dB. At 1.62 V and an output CM of 1.1 V the load
+and the PMOS cascode above each output share 0.52 V. A scratch deck with @m probes (`--schematic`)
+at fast_hot_1v62 and 1.1 V showed the load at 0.243 V of VSD against 0.192 V of VDSAT (gm/gds of
+8.2) and the cascode at 0.273 V against 0.158 V (gm/gds of 15), so the PMOS side came to about 0.8
+Mohm against 6.3 Mohm on the NMOS side. The loads' VSD is the RTOP drop and the cascode takes what
+is left, so the fix lowers the VDSAT of both devices rather than moving the drop.
+
+Each step below is an edit of the tables, followed by `signoff sim benches/crossings.toml loopgain
+--corner CROSSING --at vcm_ref=1.1`, the same for cmloop at ff, and `signoff sim
+benches/crossings.toml headroom --corner CROSSING --schematic`. The diode cascode column is the
+least margin of MDCAS over the crossings and corners, always at fast_rc_high or ff.
+
+| Step | Change | Gain, fast_hot_1v62 (dB) | Gain, slow_rc_low (dB) | cm_pm at ff, 1.1 V (deg) | MDCAS margin (mV) |
+|---|---|---|---|---|---|
+| first cut | loads W=32, cascodes W=48, L of 1 um | 50.2 | 54.4 | 65.9 | 27.5 |
+| 1 | loads W=48 (MDIO, MDUM 12) | 52.7 | 56.4 | 68.0 | -0.2 |
+| 2 | loads W=96 L=2 (MDIO, MDUM 24 by 2) | 55.8 | 58.7 | 43.0 | 14.0 |
+| 3 | loads W=48, PMOS cascodes W=72 | 55.1 | 56.6 | 68.6 | 20.6 |
+| 4 | loads W=64, PMOS cascodes W=96 | 57.9 | 57.7 | 69.3 | 14.1 |
+| 5 | step 4 with RTOP, RSRCA and RSRCB at 95 um | 58.3 | 59.3 | not run | -11.9 |
+| 6 | step 4, sense pairs W=1.8, 6 um fingers in every PMOS cascode | 57.8 | 57.3 | 66.5 | 14.5 |
+| 7 (kept) | step 6 with MNSH L=6 | 58.5 | 57.7 | 66.5 | 14.5 |
+| 8 | step 7 with PMOS cascodes W=144 L=1.5 | 61.5 | 61.6 | 61.6 | 5 |
+
+A longer load (step 2) adds gate area on CTRL, which pulls the CTRL pole below the CM crossover
+that the lead was sized for. A wider diode has less VSG, so MDCAS needs the wider cascodes of steps 3
+and 4 to stay saturated. The RTOP drop carries the resistor spread once the trim has restored the
+current, so resistors low give the loads the least VSD (the gain minimum) and resistors high give
+MDCAS the least room. Step 5 shows that moving the drop only trades one for the other, and step 8
+that a longer cascode costs the CM loop too much at the P node.
+
+Step 6 left the trimmed UGBW at tt at 73.7 MHz. The trim cannot bring it back by the target alone,
+since code 1000 stays the nearest code at tt and a target one LSB higher puts ss on 1101. The row
+dc_gain_low_supply then showed the ff corner itself (resistors low) at 1.62 V and 1.1 V as the
+lowest case, at 56.6 dB, where the NMOS side had started to count (input pair VDS margin 87 mV).
+MNSH at L=6 raises VB_CN by about 50 mV, which gives the pair 120 mV of margin or more and the NMOS
+side 7.6 Mohm there, and it also brings the UGBW at tt back to 74.9 MHz. R1 and the ITEST target are
+therefore unchanged (a scratch run with R1 at 30.6 um and 4.87 uA also gave 75.1 MHz, but step 7
+made it unnecessary).
+
+At fast_hot_1v62 and 1.1 V the load now sits at 0.231 V against 0.142 V of VDSAT (gm/gds of 16) and
+the cascode at 0.288 V against 0.119 V (gm/gds of 30).
+
+### CMFB tail margin at VCM_REF 0.9 V with resistors low
+
+At slow_rc_low and VCM_REF 0.9 V the CMFB tails had -0.8 mV of margin. Their VDS is VCM_REF less
+the sense VGS, so the sense pairs must be wider, and the CM loop then crosses over higher. With the
+loads and cascodes of step 4 above:
+
+| Sense pairs, lead | Tail margin at slow_rc_low, 0.9 V (mV) | cm_pm at ff, 1.1 V (deg) | UGBW at tt, code 1000 (MHz) |
+|---|---|---|---|
+| W=1.5, 8 by 8 um | -1.4 | 69.3 | 73.9 |
+| W=2, 8 by 8 um | 18.9 | 64.9 | not run |
+| W=2, 8.5 by 8.5 um | not run | 67.4 | 72.2 |
+| W=1.8, 8 by 8 um (kept) | 11.9 | 66.4 | not run |
+
+The larger lead keeps the phase but loads the outputs beyond what the trim can take back, so the
+pairs stay at W=1.8 with the 8 by 8 um lead. The final crossings record gives 11.6 mV there.
+
+The final figures, from `signoff sim signoff/weaktel.toml BENCH --corner tt,ss,ff` (power at tt,
+cmerr with `--samples 20`) and `make headroom`, are:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Loop gain (dB) | 63.3 | 63.3 | 62.2 |
+| Least loop gain at 1.62 V, VCM_REF 0.9 and 1.1 V (dB) | 60.1 | 61.8 | 57.0 |
+| Loop UGBW after trim (MHz) | 74.9 | 72.1 | 76.1 |
+| Loop phase margin (deg) | 82.3 | 82.3 | 82.5 |
+| Trim code | 1000 | 1100 | 0011 |
+| UGBW after trim at 27 C (MHz) | 74.9 | 72.5 | 76.0 |
+| CM loop phase margin (deg) | 74.4 | 80.2 | 67.8 |
+| CMFB settling (ns) | 55.3 | 46.5 | 51.9 |
+| CMFB overshoot (%) | 1.6 | 0.3 | 4.5 |
+| Output CM error, 20 samples (mV) | 15.8 | 18.0 | 13.6 |
+| Output CM error without mismatch (mV) | 1.1 | 2.6 | 0.6 |
+| Smallest headroom margin (mV) | 44.0 | 43.8 | 25.5 |
+
+Power at tt is 126.5 uW (126.4 uW before). The wider loads raise the noise at 1 MHz from 18.3 to 18.6
+nV/rtHz, since their gm/Id went from 12 to 15 at ss.
+
 ### Noise at 1 MHz above the stretch row
 
 The first cut gave 23.9 nV/rtHz at 1 MHz, tt. A per-device noise run showed the input pair's flicker
@@ -170,3 +254,18 @@ MHz and takes `inoise_spectrum` from it.
 In an ngspice control section `<` and `>` redirect input and output, so the comparisons in `let` and
 `if` were not read as comparisons. The deck now uses `lt` and `ge` and takes the minimum
 arithmetically.
+
+### Crossings record refused the loop gain rows' runs
+
+With the rows dc_gain_low_supply and dc_gain_high_supply, every loopgain case of `make crossings`
+also ran at 1.62 and 1.98 V, because signoff combines a row's `at` with the `--at vcm_ref` of the
+case. The record generator took those runs as unexpected and failed. Rows whose `at` sets anything
+but VCM_REF now stay out of the crossings record, as rows at named corners do, together with the
+runs they add. A run with any other extra setting, or at another crossing, is still a failure.
+
+### itest_mirror fault patch no longer applied
+
+The fault's patch of the bias table carried the comment of MVBN from before R1 was recentred (3.25
+uA at code 1000), so patch rejected its hunk and signoff run reported the faults check as an error.
+The context line now reads 4.75 uA, and the fault fails ugbw_spread again (`signoff run
+signoff/weaktel.toml --only faults`).
