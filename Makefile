@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists layout core extract layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all schematics netlists layout core extract fault-patches layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
 
 all: netlists
 
@@ -51,6 +51,10 @@ core: netlists layout build/netlist/weaktel_core.spice
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# Planted-fault patches, written again against the current tables and layout script
+fault-patches:
+	bash tools/fault_patches.sh
 
 # Extracted core, which the nodeset test reads
 extract: core

@@ -1,18 +1,18 @@
 # weaktel_core: telescopic stage and CMFB drawn on the kit's device generators
 
 # Device sizes in um, each row built from single-finger units
-set load_size     {w 4 l 1}
+set load_size     {w 8 l 1}
 set load_fingers  8
 set diode_fingers 2
 set dummy_fingers 2
-set pcas_size     {w 3 l 1}
+set pcas_size     {w 6 l 1}
 set pcas_fingers  16
-set dcas_size     {w 3 l 1}
+set dcas_size     {w 6 l 1}
 set dcas_fingers  4
 set ncas_size     {w 6 l 0.5}
 set ncas_fingers  2
 set pair_size     {w 6 l 0.5}
-set sense_size    {w 1.5 l 1.5}
+set sense_size    {w 1.8 l 1.5}
 set tail_size     {w 4 l 2}
 set tail_units    8
 

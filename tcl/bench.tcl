@@ -4,9 +4,8 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Trim target: the ITEST that gives 75 MHz of loop UGBW on the extracted core at tt, 27 C and
-    # 1.8 V (code 0111). R1 sets code 1000 one step high, so that the ss and ff codes keep room on
-    # both sides of the DAC.
-    variable itest_target 5.35e-6
+    # 1.8 V (code 1000), which leaves the ss and ff codes three steps from the ends of the DAC.
+    variable itest_target 5.5e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
     # temperature, then used over the whole supply and temperature range.

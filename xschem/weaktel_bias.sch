@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 0.0 290.0 0 0 {name=l_R1_P lab=NR}
 C {devices/lab_pin.sym} 0.0 350.0 0 0 {name=l_R1_M lab=VSS}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_R1_B lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=27.35 model=res_high_po_0p69 spiceprefix=X}
-T {13.2 kohm, ITEST 5.35 uA at code 0111, tt, with the extracted core} 40 360 0 0 0.2 0.2 {}
+T {13.2 kohm, ITEST 5.5 uA at code 1000, tt, with the extracted core} 40 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MNC1_D lab=N1C}
 C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MNC1_G lab=N1C}
 C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MNC1_S lab=N1}
