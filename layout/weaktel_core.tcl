@@ -12,13 +12,13 @@ set dcas_fingers  4
 set ncas_size     {w 6 l 0.5}
 set ncas_fingers  2
 set pair_size     {w 6 l 0.5}
-set sense_size    {w 1.8 l 1.5}
+set sense_size    {w 2.4 l 1.5}
 set tail_size     {w 4 l 2}
 set tail_units    8
 
 # Lead capacitors CLP and CLN, drawn once they are in the CMFB schematic
 set lead_caps 1
-set lead_size {w 8 l 8}
+set lead_size {w 9 l 9}
 
 # Input pair, common centroid: one entry per finger, device and gate
 set pair_top    {{MINP INP} {MINN INN} {MINN INN} {MINP INP} {MINP INP} {MINN INN} {MINN INN} {MINP INP}}

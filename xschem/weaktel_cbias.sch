@@ -14,7 +14,7 @@ C {devices/opin.sym} -200 100 0 0 {name=p_VB_CP lab=VB_CP}
 C {devices/lab_pin.sym} 0.0 -30.0 0 0 {name=l_RTOP_P lab=VDD}
 C {devices/lab_pin.sym} 0.0 30.0 0 0 {name=l_RTOP_M lab=NQ}
 C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_RTOP_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=RTOP L=85 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=RTOP L=75 model=res_high_po_0p69 spiceprefix=X}
 T {41 kohm, drops 0.18 to 0.24 V (ss to ff), tracking the loads' VDSAT and leaving the CMFB diode cascode room at ff} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_MPCAS_D lab=VB_CP}
 C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_MPCAS_G lab=VB_CP}
@@ -43,12 +43,12 @@ T {input pair density at 2.2 uA, TREP copies the tail} 40 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0.0 770.0 0 0 {name=l_RSRCA_P lab=VDD}
 C {devices/lab_pin.sym} 0.0 830.0 0 0 {name=l_RSRCA_M lab=NQS1}
 C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_RSRCA_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 800 0 0 {name=RSRCA L=85 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 800 0 0 {name=RSRCA L=75 model=res_high_po_0p69 spiceprefix=X}
 T {with RSRCB twice RTOP, so the feed carries half a unit at the RTOP drop} 40 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0.0 930.0 0 0 {name=l_RSRCB_P lab=NQS1}
 C {devices/lab_pin.sym} 0.0 990.0 0 0 {name=l_RSRCB_M lab=NQS}
 C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_RSRCB_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 960 0 0 {name=RSRCB L=85 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 960 0 0 {name=RSRCB L=75 model=res_high_po_0p69 spiceprefix=X}
 T {as RSRCA} 40 1000 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MPSCAS_D lab=VB_CN}
 C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MPSCAS_G lab=VB_CP}

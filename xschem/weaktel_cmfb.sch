@@ -29,26 +29,26 @@ C {devices/lab_pin.sym} 20.0 290.0 0 0 {name=l_MSAO_D lab=DSUM}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_MSAO_G lab=OUTP}
 C {devices/lab_pin.sym} 20.0 350.0 0 0 {name=l_MSAO_S lab=SA}
 C {devices/lab_pin.sym} 20.0 320.0 0 0 {name=l_MSAO_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MSAO W=1.8 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gm 32 uS, W 1.8 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MSAO W=2.4 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {gm 34 uS, W 2.4 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MSAR_D lab=CTRL}
 C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MSAR_G lab=VCM_REF}
 C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MSAR_S lab=SA}
 C {devices/lab_pin.sym} 20.0 480.0 0 0 {name=l_MSAR_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MSAR W=1.8 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gm 32 uS, W 1.8 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MSAR W=2.4 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {gm 34 uS, W 2.4 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 610.0 0 0 {name=l_MSBO_D lab=DSUM}
 C {devices/lab_pin.sym} -20.0 640.0 0 0 {name=l_MSBO_G lab=OUTN}
 C {devices/lab_pin.sym} 20.0 670.0 0 0 {name=l_MSBO_S lab=SB}
 C {devices/lab_pin.sym} 20.0 640.0 0 0 {name=l_MSBO_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSBO W=1.8 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gm 32 uS, W 1.8 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSBO W=2.4 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {gm 34 uS, W 2.4 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 770.0 0 0 {name=l_MSBR_D lab=CTRL}
 C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_MSBR_G lab=VCM_REF}
 C {devices/lab_pin.sym} 20.0 830.0 0 0 {name=l_MSBR_S lab=SB}
 C {devices/lab_pin.sym} 20.0 800.0 0 0 {name=l_MSBR_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSBR W=1.8 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gm 32 uS, W 1.8 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSBR W=2.4 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {gm 34 uS, W 2.4 for the CMFB tail VDS margin at VCM_REF 0.9 V, ss and resistors low} 40 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 990.0 0 0 {name=l_MDIO_D lab=PD}
 C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_MDIO_G lab=CTRL}
 C {devices/lab_pin.sym} 20.0 930.0 0 0 {name=l_MDIO_S lab=VDD}
@@ -75,9 +75,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 160 0 0 {name=MDUMCAS W=24 L=1 nf=4 model
 T {matches MDCAS} 440 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CLP_c0 lab=CTRL}
 C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CLP_c1 lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=CLP W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {134 fF, zero near the CTRL pole for 65 degrees at ff and cap low; bottom plate on the output} 440 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=CLP W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {168 fF, zero near the CTRL pole for 65 degrees at ff and cap low; bottom plate on the output} 440 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 450.0 0 0 {name=l_CLN_c0 lab=CTRL}
 C {devices/lab_pin.sym} 400.0 510.0 0 0 {name=l_CLN_c1 lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=CLN W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=CLN W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {as CLP} 440 520 0 0 0.2 0.2 {}
