@@ -132,16 +132,6 @@ The final figures at tt, ss and ff are:
 
 Power at tt went from 101.8 to 126.4 uW with the higher bias current.
 
-### UGBW short on the extracted core
-
-With the macro's configuration switched to the extracted core, the trimmed UGBW at tt fell from
-75.0 to 68.1 MHz (loopgain, tt, code 1000). The drawn wiring puts 65 fF on each output and 60 fF
-on CTRL, against the 15 fF and 10 fF that the leaf schematics had estimated, and 50 fF on each P
-node. Raising the ITEST target alone would have moved the ss code to the top of the DAC, so R1
-was shortened from 31.2 to 27.35 um (15.0 to 13.2 kohm) and the target raised from 4.77 to
-5.35 uA. At tt the search now picks 0111 and gives 74.9 MHz, and ss and ff trim to 1011 and 0010
-(trimshow at tt, ss and ff). Power at tt rose from 126.4 to 144.6 uW.
-
 ### Loop gain at 1.62 V and VCM_REF 1.1 V
 
 The crossings run (`make crossings`) gave 50.2 dB of loop gain at fast_hot_1v62 (ff, 1.62 V, 85 C)
@@ -226,6 +216,39 @@ cmerr with `--samples 20`) and `make headroom`, are:
 Power at tt is 126.5 uW (126.4 uW before). The wider loads raise the noise at 1 MHz from 18.3 to 18.6
 nV/rtHz, since their gm/Id went from 12 to 15 at ss.
 
+### UGBW short on the extracted core
+
+With the macro's configuration switched to the extracted core, the trimmed UGBW at tt fell from
+75.0 to 68.1 MHz (loopgain, tt, code 1000, before the crossings mends). The drawn wiring puts
+65 fF on each output and 60 fF on CTRL, against the 15 fF and 10 fF that the leaf schematics had
+estimated, and 50 fF on each P node. Raising the ITEST target alone would have moved the ss code to
+the top of the DAC, so R1 was shortened and the target raised with it. Three changes after that
+moved the operating point again, and each was followed by the same re-centring:
+
+| Step | R1 (um) | ITEST target (uA) | Codes tt, ss, ff | Trimmed UGBW at 27 C (MHz) |
+|---|---|---|---|---|
+| schematic with estimated wiring | 31.2 | 4.77 | 1000, 1100, 0011 | 74.9, 72.5, 76.0 |
+| extracted core | 27.35 | 5.35 | 0111, 1011, 0010 | 74.9, 71.8, 76.3 |
+| wider PMOS loads and cascodes | 27.35 | 5.5 | 1000, 1100, 0011 | 75.2, 71.9, 77.2 |
+| sense pairs at W 2.4, lead capacitors at 9 um | 26.3 | 5.72 | 1000, 1100, 0011 | 74.7, 71.2, 77.0 |
+
+The figures are from trimshow at tt, ss and ff. The ss figure sits about 5% below tt at the same
+ITEST because the lead capacitors are kit MIMs, which are high at ss, and their spread is a share
+of the output load that the current trim cannot see. Power at tt rose from 126.4 to 150.6 uW.
+
+### CMFB tail and diode cascode margins lost to the higher current
+
+The re-centred bias carries about 20% more current than the schematic that these margins were set on (ITEST 5.72 against 4.77 uA).
+`make headroom` then gave -1.6 mV on the CMFB diode cascode MDCAS at ff and VCM_REF 0.9 V, and the
+crossings run gave -3.8 mV on the CMFB tails at slow_rc_low and 0.9 V. RTOP carries one VBN unit,
+so its drop had grown with the current and taken VSD from MDCAS. RTOP and the two feed resistors
+went from L 85 to 75 um, which brings the drop back to where the stack was designed. The sense
+pairs went from W 1.8 to 2.4 um, which lowers their VGS and gives the CMFB tails VDS. The wider
+sense pairs raised the CM crossover from 20 to 22 MHz and cost 5 degrees at ff (62.2 degrees,
+cmloop), so the lead capacitors went from 8 to 9 um square (168 fF), which gave 67.2 degrees back.
+The smallest headroom margins are now 41, 43 and 20 mV at tt, ss and ff, and 10.8 mV at the
+crossings (CMFB tails, slow_rc_low, 0.9 V).
+
 ### Noise at 1 MHz above the stretch row
 
 The first cut gave 23.9 nV/rtHz at 1 MHz, tt. A per-device noise run showed the input pair's flicker
@@ -245,7 +268,7 @@ outputs. Attempt 3 is kept, with R1 at 38.6 um and the ITEST target at 3.88 uA t
 back to 74.6 MHz for about 5 uW more. The row stays missed at 19.2 nV/rtHz. In the first cut the
 pair's thermal noise alone came to about 13 nV/rtHz, so the 15 nV/rtHz stretch row needs more tail
 current as well as more pair area. It stays in `signoff/pending` until the whole specification is
-built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gives 18.3 nV/rtHz.
+built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gave 18.3 nV/rtHz, and on the extracted core with R1 at 26.3 um it gives 18.0 nV/rtHz.
 
 ## Benches
 
