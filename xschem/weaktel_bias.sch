@@ -294,3 +294,19 @@ C {devices/lab_pin.sym} 2020.0 990.0 0 0 {name=l_MTEST_S lab=VSS}
 C {devices/lab_pin.sym} 2020.0 960.0 0 0 {name=l_MTEST_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 960 0 0 {name=MTEST W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 T {one unit} 2040 1000 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000.0 1090.0 0 0 {name=l_CW_VBN_p lab=VBN}
+C {devices/lab_pin.sym} 2000.0 1150.0 0 0 {name=l_CW_VBN_m lab=VSS}
+C {devices/capa.sym} 2000 1120 0 0 {name=CW_VBN value=20f}
+T {estimated route to the core's tail row and the cascode bias} 2040 1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400.0 -30.0 0 0 {name=l_CW_PG_p lab=PG}
+C {devices/lab_pin.sym} 2400.0 30.0 0 0 {name=l_CW_PG_m lab=VSS}
+C {devices/capa.sym} 2400 0 0 0 {name=CW_PG value=10f}
+T {estimated gate line along the DAC and the mirror pair} 2440 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400.0 130.0 0 0 {name=l_CW_PCD_p lab=PCD}
+C {devices/lab_pin.sym} 2400.0 190.0 0 0 {name=l_CW_PCD_m lab=VSS}
+C {devices/capa.sym} 2400 160 0 0 {name=CW_PCD value=5f}
+T {estimated cascode gate line} 2440 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400.0 290.0 0 0 {name=l_CW_N1_p lab=N1}
+C {devices/lab_pin.sym} 2400.0 350.0 0 0 {name=l_CW_N1_m lab=VSS}
+C {devices/capa.sym} 2400 320 0 0 {name=CW_N1 value=5f}
+T {estimated short strap} 2440 360 0 0 0.2 0.2 {}

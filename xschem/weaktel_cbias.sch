@@ -62,3 +62,15 @@ C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l_MNSH_S lab=TREP}
 C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l_MNSH_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNSH W=1 L=6 nf=1 model=nfet_01v8 spiceprefix=X}
 T {L 6 for 0.12 V or more of input pair VDS margin at 1.62 V, which the NMOS side output resistance needs} 440 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400.0 130.0 0 0 {name=l_CW_VB_CP_p lab=VB_CP}
+C {devices/lab_pin.sym} 400.0 190.0 0 0 {name=l_CW_VB_CP_m lab=VSS}
+C {devices/capa.sym} 400 160 0 0 {name=CW_VB_CP value=15f}
+T {estimated route to the core's PMOS cascode rows} 440 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CW_VB_CN_p lab=VB_CN}
+C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CW_VB_CN_m lab=VSS}
+C {devices/capa.sym} 400 320 0 0 {name=CW_VB_CN value=10f}
+T {estimated route to the core's NMOS cascode row} 440 360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400.0 450.0 0 0 {name=l_CW_NQ_p lab=NQ}
+C {devices/lab_pin.sym} 400.0 510.0 0 0 {name=l_CW_NQ_m lab=VSS}
+C {devices/capa.sym} 400 480 0 0 {name=CW_NQ value=5f}
+T {estimated short strap} 440 520 0 0 0.2 0.2 {}
