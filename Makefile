@@ -64,7 +64,8 @@ extract: core
 test: netlists extract
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists core
+	signoff run signoff/weaktel_core.toml
 	signoff run $(CONFIG)
 
 # Benches with no row of their own, which signoff run leaves out; each prints its figures at

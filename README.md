@@ -1,14 +1,14 @@
 # WEAKTEL
 
 WEAKTEL is a fully differential telescopic-cascode OTA hard macro for a SKY130 sensor-interface
-chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 125 uW at
+chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 150 uW at
 1.8 V. Its input pair runs in weak inversion near gm/Id of 22, and a weak-inversion beta-multiplier
 bias holds the transconductance over process and temperature. The resistor spread that the bias
 cannot remove is taken out by a 4-bit production trim, searched once per part on the ITEST pin.
 
-Every block is real transistors on the kit, simulated from its xschem schematic with junction
-areas. The bias cells carry estimated wire loads. The core (telescopic stage and CMFB) is drawn,
-and its wiring comes from the extraction of that layout, so its leaf schematics carry none.
+Every block is real transistors on the kit. The core (telescopic stage and CMFB) is drawn, and the
+macro's sign-off simulates its extracted netlist (capacitance only). The bias and cascode-bias
+cells are simulated from their xschem schematics with junction areas and estimated wire loads.
 
 ```
           TRIM3..TRIM0                        VCM_REF
@@ -35,63 +35,80 @@ and its wiring comes from the extraction of that layout, so its leaf schematics 
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet), from the run
-`signoff run signoff/weaktel.toml` that `.ci/run` makes on this commit. Rows after trim use the
-code that the trim search finds at 27 C and 1.8 V with the corner's process and resistors
-(tt 1000, ss 1100, ff 0011). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and
-capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Rows at 27 C use the
-corner's process and passives at 27 C.
+All figures below come from the run `signoff run signoff/weaktel.toml` that `.ci/run` makes on
+this commit, with the core extracted and the bias cells from their schematics (signoff's table says
+"on the schematic" for every row, because the bias cells have no layout). The CM loop row is
+judged on the leaf schematics of the core with the extracted wiring added by its bench. Rows after
+trim use the code that the trim search finds at 27 C and 1.8 V with the corner's process and
+resistors (tt 1000, ss 1100, ff 0011). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Rows at 27 C
+use the corner's process and passives at 27 C.
 
-| Figure | Limit | tt | ss | ff | Source, run |
+| Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Loop gain at 1 kHz (dB) | at least 55 | 61.6 | 60.5 | 60.8 | schematic, sign-off |
-| Loop UGBW after trim (MHz) | at least 60 | 75.0 | 72.2 | 76.4 | schematic, sign-off |
-| UGBW after trim at 27 C (MHz) | 69 to 81 | 75.0 | 72.7 | 76.1 | schematic, sign-off |
-| Loop phase margin after trim (deg) | at least 60 | 82.0 | 81.9 | 82.2 | schematic, sign-off |
-| CM loop phase margin (deg), project row | at least 60 | 74.0 | 80.1 | 67.3 | schematic, sign-off |
-| Output CM error, 20 mismatch samples (mV) | at most 50 | 15.2 | 17.9 | 12.0 | schematic, sign-off |
-| CMFB settling to 1% (ns) | at most 300 | 54.9 | 48.9 | 52.3 | schematic, sign-off |
-| Total power (uW) | at most 220 | 126.4 | | | schematic, sign-off |
-| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.083 | 0.106 | 0.077 | schematic, sign-off |
-| Start-up after 90% VDD (us) | at most 20 | 0.24 | 2.08 | 0 | schematic, sign-off |
-| ITEST shift at 1.62 V, 27 C (%) | -1 to 1 | -0.14 | -0.17 | -0.13 | schematic, sign-off |
-| ITEST shift at 1.98 V, 27 C (%) | -1 to 1 | 0.08 | 0.10 | 0.06 | schematic, sign-off |
-| Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 18.3 (missed) | | | schematic, sign-off |
-| Untrimmed UGBW error at 27 C, stretch (%) | none | 0.0 | -12.2 | +16.9 | schematic, sign-off |
+| Loop gain at 1 kHz (dB) | at least 55 | 63.8 | 63.7 | 62.4 | extracted core |
+| Loop gain at 1.62 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 63.1, 60.1 | 64.5, 62.0 | 60.8, 56.5 | extracted core |
+| Loop gain at 1.98 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 64.8, 64.3 | 66.2, 65.6 | 62.6, 62.1 | extracted core |
+| Loop UGBW after trim (MHz) | at least 60 | 74.7 | 71.0 | 76.8 | extracted core |
+| UGBW after trim at 27 C (MHz) | 69 to 81 | 74.7 | 71.2 | 77.0 | extracted core |
+| Loop phase margin after trim (deg) | at least 60 | 81.5 | 81.5 | 81.6 | extracted core |
+| CM loop phase margin (deg), project row | at least 60 | 73.3 | 78.9 | 67.0 | leaf schematics, extracted wiring |
+| CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 1.5 | 0.4 | 4.4 | extracted core |
+| Output CM error, 20 mismatch samples (mV) | at most 50 | 6.5 | 6.6 | 6.8 | extracted core |
+| CMFB settling to 1% (ns) | at most 300 | 54.4 | 45.9 | 51.1 | extracted core |
+| Total power (uW) | at most 220 | 150.6 | | | extracted core |
+| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.065 | 0.076 | 0.063 | extracted core |
+| Start-up after 90% VDD (us) | at most 20 | 0.22 | 2.08 | 0 | extracted core |
+| ITEST shift at 1.62 V, 27 C (%), project row | -1 to 1 | -0.19 | -0.21 | -0.18 | bias schematic |
+| ITEST shift at 1.98 V, 27 C (%), project row | -1 to 1 | 0.08 | 0.09 | 0.06 | bias schematic |
+| Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 18.0 (missed) | | | extracted core |
+| Untrimmed UGBW error at 27 C, stretch (%) | none | -0.4 | -13.7 | +17.9 | extracted core |
 | CM tracking slope, stretch | 0.95 to 1.05 | not built | | | model, not built |
 | Model UGBW against transistors (%) | at most 10 | not built | | | model, not built |
 
-These figures were taken while the core's leaf schematics still carried estimated wire loads
-(15 fF on each output, 5 fF on X, P and TAIL, 10 fF on CTRL). Without them the same run gives 2
-to 2.5% more UGBW after trim (76.4 MHz at tt and 27 C, 75.1 MHz at ss), up to 3.5% shorter CMFB
-settling and an untrimmed UGBW error of +1.8% at tt, and the other rows stay within 1% of the
-table. The figures are renewed once the macro's configuration simulates the extracted core.
+The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on this commit, gives
+SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, and a
+buffer error of 0.065, 0.076 and 0.063% at tt, ss and ff on the extracted core (at most 0.5%).
 
 The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band before VDD reaches
 90% of its final value there, so the time after that point is zero.
 
 The CM loop row comes from the cmloop bench, which breaks the CMFB loop at CTRL between the
-diode and the load gates with a Tian probe. The cmfb bench also prints the overshoot after the
-50 mV VCM_REF step (1.6, 0.3 and 4.5% at tt, ss and ff), which becomes a row on the drawn core.
+diode and the load gates with a Tian probe. The cut needs CTRL split, which only the leaf
+schematics allow, so the bench includes them itself and adds the extracted wiring of CTRL and of
+the outputs (80 fF each, rounded up from 75 and 79 fF). On the extracted core the CM loop is held
+by the overshoot row, since 9% is what a two-pole loop with 60 degrees gives.
 
 Three more benches print figures that no row holds. `make headroom` prints the VDS margin
 (VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. Every margin is
-positive, and the smallest are 44 and 44 mV at tt and ss (the CMFB tails at VCM_REF of 0.9 V) and
-26 mV at ff (the CMFB diode cascode). `make startup-slow` starts the macro on a 10 ms supply ramp.
-`make cmerr-nominal` gives the CM error without mismatch (1.1, 2.6 and 0.6 mV at tt, ss and ff).
+positive at every corner and VCM_REF, and the smallest are 41, 43 and 20 mV at tt, ss and ff
+(the CMFB tails at VCM_REF of 0.9 V at tt and ss, the CMFB diode cascode at ff). `make
+startup-slow` starts the macro on a 10 ms supply ramp (0 us after 90% VDD at every corner).
+`make cmerr-nominal` gives the CM error without mismatch (0.8, 1.1 and 0.3 mV at tt, ss and ff).
 `.ci/run` runs all three after the sign-off.
 
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
 low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
-outside CI and takes about half a minute on 8 cores. The crossings are corners of
+outside CI and takes about half a minute on 8 cores. The record of this commit shows every row met
+at every crossing, and every headroom margin at 10.8 mV or more. The crossings are corners of
 `benches/crossings.toml`, which includes the sign-off configuration and stays out of `signoff/`
 so that CI does not run it. A bench joins the run with one line in the table of
-`tools/crossings.tcl`.
+`tools/crossings.tcl`. The cases that missed there before the mends (loop gain at 1.62 V and
+VCM_REF of 1.1 V) are kept as the two loop-gain rows over the supply range.
+
+Three planted faults are caught in CI. Each is a patch in `tests/faults/`, written by
+`make fault-patches` (`tools/fault_patches.sh`) against the current tables and layout script.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 107 mV |
+| ITEST mirror at twice its unit count | `itest_mirror.patch` | ugbw_spread, 51 MHz at ss (code 0000) |
+| One input-pair finger on the wrong gate, in the layout script | `pair_finger.patch` | LVS of the core |
 
 Items not met or not built yet stand in `signoff/pending`, which CI prints. At this commit they
-are the model and its rows, the drawn core, the planted faults, the datasheet, the crossings run
-and the noise stretch row.
+are the model, its rows and the CMFB fault's second entry on the model, the datasheet, and the
+noise stretch row.
 
 ## Ports
 
@@ -110,10 +127,17 @@ fault applies.
 ## Trim
 
 The tester holds ITEST at 0.9 V, and `tcl/trim.tcl` searches the code MSB first against the ITEST
-target (4.77 uA), then checks the neighbouring codes and keeps the closest. A target outside the
+target (5.72 uA), then checks the neighbouring codes and keeps the closest. A target outside the
 DAC's range returns the end code with `in_range = 0`. The search runs once at 27 C and 1.8 V, and
 the code is then applied unchanged at every supply and temperature. The DAC covers -23% to +20%
 around code 1000 in steps of about 2.9%.
+
+The target was re-centred on the extracted core. On the schematic with estimated wiring it was
+4.77 uA with R1 at 31.2 um (15.0 kohm). The drawn wiring (65 to 79 fF on each output against the
+15 fF estimate), the wider PMOS devices of the crossings mends and the larger lead capacitors
+took the UGBW at code 1000 down by about 16%, so R1 went to 26.3 um (12.7 kohm) and the target
+to 5.72 uA. Code 1000 now gives 74.7 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
+codes from the ends of the DAC. The steps are in the failure notes.
 
 ## Drawn core
 
@@ -122,27 +146,24 @@ single-finger unit at a time, and wires it with plain metal: metal 1 stubs insid
 tracks across, metal 3 columns up and down. `make layout` writes `build/layout/weaktel_core.mag`
 and `.gds`, and `make core` also writes the LVS schematic `build/netlist/weaktel_core.spice` from
 the two leaf netlists. Nothing drawn is committed. The rows stack about a vertical axis, with
-OUTP's half on the left.
+OUTP's half on the left. The core is 102.7 um wide and 103.7 um tall.
 
 | Row, top to bottom | Units (finger W/L in um) | Order |
 |---|---|---|
-| PMOS loads | MLP 8, MLN 8, MDIO 2, MDUM 2 (4/1) | MLP and MLN interleaved, mirrored about the axis, MDUM MDIO MDIO MDUM in the middle, end dummies |
-| PMOS cascodes | MCPP 8, MCPN 8 (3/1), MDCAS 2, MDUMCAS 2 (3/1) | the order of the loads |
+| PMOS loads | MLP 8, MLN 8, MDIO 2, MDUM 2 (8/1) | MLP and MLN interleaved, mirrored about the axis, MDUM MDIO MDIO MDUM in the middle, end dummies |
+| PMOS cascodes | MCPP 16, MCPN 16, MDCAS 4, MDUMCAS 4 (6/1) | the order of the loads |
 | NMOS cascodes | MCNP 2, MCNN 2 (6/0.5) | MCNP left, MCNN right, end dummies |
 | Input pair | MINP 8, MINN 8 (6/0.5) in two rows | ABBA over BAAB, end dummies, one TAIL strap between the rows |
-| CMFB sense | MSAO, MSBR, MSAR, MSBO (1/1.5) | each pair across the axis, end dummies |
+| CMFB sense | MSAO, MSBR, MSAR, MSBO (2.4/1.5) | each pair across the axis, end dummies |
+| Lead capacitors | CLP, CLN (cap_mim_m3_1, 9 by 9) | beside the sense row, one each side, top plate on CTRL |
 | Tails | MTAIL 8, MTA 1, MTB 1 (4/2) | MTA and MTB at mirrored places inside MTAIL, end dummies |
 
-MDCAS and MDUMCAS are drawn as two 3 um fingers, the finger of the load cascodes, against one
-6 um device in the schematic. LVS merges the parallel fingers. Dummies have every terminal on
-their row's supply, so LVS drops them. The NMOS rows sit in a P+ ring on VSS and the PMOS rows in
-an N-well with an N+ ring on VDD, with tap stripes between the rows. The sizes stand at the head
-of the script, and a size in the CMFB or tele table must be changed there too. The input pair's
-gates are one list entry per finger, and the CMFB diode's unit count is `diode_fingers`.
-
-The lead capacitors CLP and CLN (OUTP and OUTN to CTRL) are drawn beside the sense row when
-`lead_caps` is 1, with their top plate on the output. They stay off until they are in the CMFB
-table. With them on at 8 um by 8 um and a matching table, DRC and LVS are clean too.
+Dummies have every terminal on their row's supply, so LVS drops them. The NMOS rows sit in a P+
+ring on VSS and the PMOS rows in an N-well with an N+ ring on VDD, with tap stripes between the
+rows. The sizes stand at the head of the script, and a size in the CMFB or tele table must be
+changed there too. The input pair's gates are one list entry per finger, and the CMFB diode's
+unit count is `diode_fingers`. The lead capacitors have their bottom plate on the output, where
+its stray capacitance adds to a large load, and their top plate on CTRL.
 
 Within each band of metal 2 tracks the two sides of a differential pair are nested about each
 other, so both sides cross the same tracks and have the same neighbours. The extracted
@@ -150,28 +171,26 @@ capacitance of each net (to ground and to every other net, in fF) is:
 
 | OUTP | OUTN | XP | XN | PP | PN | INP | INN | CTRL | TAIL |
 |---|---|---|---|---|---|---|---|---|---|
-| 33.3 | 33.8 | 26.2 | 26.4 | 34.2 | 33.2 | 16.2 | 16.6 | 33.9 | 48.7 |
+| 78.5 | 78.6 | 26.2 | 26.4 | 69.2 | 66.5 | 18.1 | 19.1 | 75.1 | 49.2 |
 
-`signoff run signoff/weaktel_core.toml` (about 5 s) runs DRC in both decks, LVS, the extraction
-(capacitance only) and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck
-includes the bias and cascode-bias netlists itself. `signoff extract signoff/weaktel_core.toml`
-runs only the match and writes `build/extracted/weaktel_core.spice`.
-
-| Check | Result |
-|---|---|
-| DRC, KLayout deck and Magic full rules | no violation |
-| LVS | match, 10 ports |
-| Size | 57.1 um by 95.3 um |
-| Wiring capacitance (`weaktel_core.wiring_fF`) | 500 fF, most of it on VDD and VSS |
-| Buffer error 100 ns after a 100 mV step, extracted | 0.073% tt, 0.106% ss, 0.061% ff (at most 0.5%) |
+The whole wiring comes to 940 fF (`weaktel_core.wiring_fF`), most of it on VDD and VSS. The
+PMOS cascode row, at 40 units, sets the width, so the output and P tracks run nearly the full width
+of the core. `signoff run signoff/weaktel_core.toml` (about 6 s) runs DRC in both decks, LVS, the
+extraction and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck includes
+the bias and cascode-bias netlists itself. `signoff extract signoff/weaktel_core.toml` runs only
+the match and writes `build/extracted/weaktel_core.spice`.
 
 Extraction flattens the core, so its inner nodes take names such as `xdut.xcore.xtele_tail`,
 `xtele_xp`, `xtele_pp`, `xcmfb_dsum`, `xcmfb_pd` and `xcmfb_sa`, while CTRL stays
-`xdut.xcore.ctrl`. The buffer deck's nodesets (`benches/nodesets_core.spice`) use those names only,
-because ngspice stops with `.nodeset syntax error` when a node is missing and its value is an
-expression such as `{vdd-0.4}`. A missing node with a plain number is only warned about.
+`xdut.xcore.ctrl`. `benches/nodesets.spice` sets every inner core node under both names, and
+`tests/nodesets.test` (run by `make test` after `make extract`) fails when a core nodeset has no
+extracted twin or names no net of the extracted netlist. ngspice stops with `.nodeset syntax
+error` when a node is missing and its value is an expression such as `{vdd-0.4}`, and only warns
+for a plain number, so the inner core nodes take plain numbers.
 
 `doc/weaktel_core.png` is a picture of the drawn core, written by `make layout-png` with KLayout.
+
+![Drawn core](doc/weaktel_core.png)
 
 ## Using the project
 
@@ -180,12 +199,12 @@ The project needs ngspice, xschem, Tcl 8.6 with tcllib and tcltest, make, the SK
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
-From a fresh clone, the sign-off:
+From a fresh clone, the sign-off of both configurations:
 
     make signoff
 
-and the tests (the tcltest suite of the trim procedure, the measurements and the crossings
-record):
+and the tests (the tcltest suite of the trim procedure, the measurements, the crossings record
+and the core nodesets against the extracted core):
 
     make test
 
@@ -194,10 +213,11 @@ Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
 
     signoff sim signoff/weaktel.toml buffer --corner tt --at vcm_ref=0.9
 
-`.ci/run` installs the packages it needs, builds every netlist from the schematics and the drawn
-core, runs `make test`, runs `signoff run signoff/weaktel.toml` whole and prints
-`signoff/pending`, runs `signoff run signoff/weaktel_core.toml` whole, then runs `make records`. It fails on SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about
-30 s (a clean clone with an empty HOME, this commit), well inside the 30 minutes that CI may take.
+`.ci/run` installs the packages it needs, builds every netlist from the schematics, draws and
+extracts the core, runs `make test`, runs `signoff run` whole on `signoff/weaktel_core.toml` and
+then on `signoff/weaktel.toml`, prints `signoff/pending` and runs `make records`. It fails on
+SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about CI_TIME (a clean clone with an
+empty HOME, this commit), well inside the 30 minutes that CI may take.
 
 ## Layout of the project
 
@@ -208,9 +228,10 @@ core, runs `make test`, runs `signoff run signoff/weaktel.toml` whole and prints
 | `tools/layout_png.py` | the KLayout script behind `make layout-png` |
 | `tools/typeout_sch.tcl` | the generator of the `.sch` files (`make schematics`) |
 | `tools/crossings.tcl` | the bench table of the crossings run and the generator of its record |
+| `tools/fault_patches.sh` | the generator of the planted-fault patches in `tests/faults/` (`make fault-patches`) |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
 | `benches/` | ngspice decks, the Tcl command benches (loopgain, trimshow) and the crossings configuration |
 | `tcl/` | the trim procedure, the measurements, the shared bench steps and the crossings record |
-| `tests/` | the tcltest suite and its inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `tests/` | the tcltest suite, its inputs in `tests/cases/` and the fault patches in `tests/faults/` |
+| `signoff/` | the two sign-off configurations, the copies of the locked limits and the pending list |
 | `doc/` | the design review table, the failure notes, the crossings record and the picture of the drawn core |
