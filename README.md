@@ -55,7 +55,7 @@ use the corner's process and passives at 27 C.
 | CM loop phase margin (deg), project row | at least 60 | 73.3 | 78.9 | 67.0 | leaf schematics, extracted wiring |
 | CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 1.5 | 0.4 | 4.4 | extracted core |
 | Output CM error, 20 mismatch samples (mV) | at most 50 | 6.5 | 6.6 | 6.8 | extracted core |
-| CMFB settling to 1% (ns) | at most 300 | 54.4 | 45.9 | 51.1 | extracted core |
+| CMFB settling to 1% (ns) | at most 300 | 54.5 | 46.0 | 51.2 | extracted core |
 | Total power (uW) | at most 220 | 150.6 | | | extracted core |
 | Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.065 | 0.076 | 0.063 | extracted core |
 | Start-up after 90% VDD (us) | at most 20 | 0.22 | 2.08 | 0 | extracted core |
@@ -216,7 +216,7 @@ Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
 `.ci/run` installs the packages it needs, builds every netlist from the schematics, draws and
 extracts the core, runs `make test`, runs `signoff run` whole on `signoff/weaktel_core.toml` and
 then on `signoff/weaktel.toml`, prints `signoff/pending` and runs `make records`. It fails on
-SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about CI_TIME (a clean clone with an
+SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about 75 s (a clean clone with an
 empty HOME, this commit), well inside the 30 minutes that CI may take.
 
 ## Layout of the project
