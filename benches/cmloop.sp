@@ -23,11 +23,11 @@ Cloadn outn 0 0.5p
 Rfbp outp inn 1k
 Rfbn outn inp 1k
 
-* Wiring of the drawn core, rounded up from its extraction (CTRL 75 fF, OUTP and OUTN 79 fF each),
+* Wiring of the drawn core, rounded up from its extraction (CTRL 71 fF, OUTP and OUTN 64 fF each),
 * since the leaf netlists carry none. CTRL's route runs from the sense row to the load gates.
-Cwire_ctrl ctrl_load 0 80f
-Cwire_outp outp 0 80f
-Cwire_outn outn 0 80f
+Cwire_ctrl ctrl_load 0 75f
+Cwire_outp outp 0 65f
+Cwire_outn outn 0 65f
 
 * Tian probe in CTRL, diode side driving the load gates
 Vprobe ctrl_load ctrl_diode dc 0 ac 0

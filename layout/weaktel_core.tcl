@@ -5,10 +5,10 @@ set load_size     {w 8 l 1}
 set load_fingers  8
 set diode_fingers 2
 set dummy_fingers 2
-set pcas_size     {w 6 l 1}
-set pcas_fingers  16
-set dcas_size     {w 6 l 1}
-set dcas_fingers  4
+set pcas_size     {w 12 l 1}
+set pcas_fingers  8
+set dcas_size     {w 12 l 1}
+set dcas_fingers  2
 set ncas_size     {w 6 l 0.5}
 set ncas_fingers  2
 set pair_size     {w 6 l 0.5}

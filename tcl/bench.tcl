@@ -5,7 +5,7 @@ namespace eval bench {
 
     # Trim target: the ITEST that gives 75 MHz of loop UGBW on the extracted core at tt, 27 C and
     # 1.8 V (code 1000), which leaves the ss and ff codes three steps from the ends of the DAC.
-    variable itest_target 5.72e-6
+    variable itest_target 5.62e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
     # temperature, then used over the whole supply and temperature range.

@@ -28,8 +28,8 @@ T {K = 8, gm/Id 24} 40 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0.0 290.0 0 0 {name=l_R1_P lab=NR}
 C {devices/lab_pin.sym} 0.0 350.0 0 0 {name=l_R1_M lab=VSS}
 C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_R1_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=26.3 model=res_high_po_0p69 spiceprefix=X}
-T {12.7 kohm, ITEST 5.7 uA at code 1000, tt, with the extracted core} 40 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=26.7 model=res_high_po_0p69 spiceprefix=X}
+T {12.9 kohm, ITEST 5.6 uA at code 1000, tt, with the extracted core} 40 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MNC1_D lab=N1C}
 C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MNC1_G lab=N1C}
 C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MNC1_S lab=N1}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 1980.0 800.0 0 0 {name=l_MVBN_G lab=VBN}
 C {devices/lab_pin.sym} 2020.0 830.0 0 0 {name=l_MVBN_S lab=VSS}
 C {devices/lab_pin.sym} 2020.0 800.0 0 0 {name=l_MVBN_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MVBN W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {current unit, 5.7 uA at code 1000} 2040 840 0 0 0.2 0.2 {}
+T {current unit, 5.6 uA at code 1000} 2040 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020.0 930.0 0 0 {name=l_MTEST_D lab=ITEST}
 C {devices/lab_pin.sym} 1980.0 960.0 0 0 {name=l_MTEST_G lab=VBN}
 C {devices/lab_pin.sym} 2020.0 990.0 0 0 {name=l_MTEST_S lab=VSS}

@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MDCAS_D lab=CTRL}
 C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MDCAS_G lab=VB_CP}
 C {devices/lab_pin.sym} 20.0 1090.0 0 0 {name=l_MDCAS_S lab=PD}
 C {devices/lab_pin.sym} 20.0 1120.0 0 0 {name=l_MDCAS_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MDCAS W=24 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MDCAS W=24 L=1 nf=2 model=pfet_01v8_lvt spiceprefix=X}
 T {load cascode density, so the diode sees the load VSD} 40 1160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l_MDUM_D lab=PDUM}
 C {devices/lab_pin.sym} 380.0 0.0 0 0 {name=l_MDUM_G lab=DSUM}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 420.0 190.0 0 0 {name=l_MDUMCAS_D lab=DSUM}
 C {devices/lab_pin.sym} 380.0 160.0 0 0 {name=l_MDUMCAS_G lab=VB_CP}
 C {devices/lab_pin.sym} 420.0 130.0 0 0 {name=l_MDUMCAS_S lab=PDUM}
 C {devices/lab_pin.sym} 420.0 160.0 0 0 {name=l_MDUMCAS_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 160 0 0 {name=MDUMCAS W=24 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 160 0 0 {name=MDUMCAS W=24 L=1 nf=2 model=pfet_01v8_lvt spiceprefix=X}
 T {matches MDCAS} 440 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CLP_c0 lab=CTRL}
 C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CLP_c1 lab=OUTP}

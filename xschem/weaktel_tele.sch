@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 20.0 830.0 0 0 {name=l_MCPN_D lab=OUTN}
 C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_MCPN_G lab=VB_CP}
 C {devices/lab_pin.sym} 20.0 770.0 0 0 {name=l_MCPN_S lab=PN}
 C {devices/lab_pin.sym} 20.0 800.0 0 0 {name=l_MCPN_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCPN W=96 L=1 nf=16 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 15, W 96 for a small VDSAT at 1.62 V and VCM_REF 1.1 V and in the CMFB diode cascode, L 1 for the P pole in the CM loop} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCPN W=96 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+T {gm/Id 15, 12 um fingers to match the loads' row, W 96 for a small VDSAT at 1.62 V and VCM_REF 1.1 V and in the CMFB diode cascode, L 1 for the P pole in the CM loop} 40 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 990.0 0 0 {name=l_MCPP_D lab=OUTP}
 C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_MCPP_G lab=VB_CP}
 C {devices/lab_pin.sym} 20.0 930.0 0 0 {name=l_MCPP_S lab=PP}
 C {devices/lab_pin.sym} 20.0 960.0 0 0 {name=l_MCPP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCPP W=96 L=1 nf=16 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 15, W 96 for a small VDSAT at 1.62 V and VCM_REF 1.1 V and in the CMFB diode cascode, L 1 for the P pole in the CM loop} 40 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCPP W=96 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+T {gm/Id 15, 12 um fingers to match the loads' row, W 96 for a small VDSAT at 1.62 V and VCM_REF 1.1 V and in the CMFB diode cascode, L 1 for the P pole in the CM loop} 40 1000 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MLN_D lab=PN}
 C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MLN_G lab=CTRL}
 C {devices/lab_pin.sym} 20.0 1090.0 0 0 {name=l_MLN_S lab=VDD}
