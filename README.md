@@ -46,29 +46,29 @@ use the corner's process and passives at 27 C.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Loop gain at 1 kHz (dB) | at least 55 | 63.8 | 63.7 | 62.4 | extracted core |
-| Loop gain at 1.62 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 63.1, 60.1 | 64.5, 62.0 | 60.8, 56.5 | extracted core |
-| Loop gain at 1.98 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 64.8, 64.3 | 66.2, 65.6 | 62.6, 62.1 | extracted core |
-| Loop UGBW after trim (MHz) | at least 60 | 74.7 | 71.0 | 76.8 | extracted core |
-| UGBW after trim at 27 C (MHz) | 69 to 81 | 74.7 | 71.2 | 77.0 | extracted core |
-| Loop phase margin after trim (deg) | at least 60 | 81.5 | 81.5 | 81.6 | extracted core |
-| CM loop phase margin (deg), project row | at least 60 | 73.3 | 78.9 | 67.0 | leaf schematics, extracted wiring |
-| CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 1.5 | 0.4 | 4.4 | extracted core |
-| Output CM error, 20 mismatch samples (mV) | at most 50 | 6.5 | 6.6 | 6.8 | extracted core |
-| CMFB settling to 1% (ns) | at most 300 | 54.5 | 46.0 | 51.2 | extracted core |
-| Total power (uW) | at most 220 | 150.6 | | | extracted core |
-| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.065 | 0.076 | 0.063 | extracted core |
+| Loop gain at 1 kHz (dB) | at least 55 | 63.6 | 63.7 | 62.1 | extracted core |
+| Loop gain at 1.62 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 63.0, 60.3 | 64.4, 62.2 | 60.5, 56.8 | extracted core |
+| Loop gain at 1.98 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 64.6, 64.1 | 66.0, 65.5 | 62.3, 61.8 | extracted core |
+| Loop UGBW after trim (MHz) | at least 60 | 75.2 | 71.4 | 77.3 | extracted core |
+| UGBW after trim at 27 C (MHz) | 69 to 81 | 75.2 | 71.6 | 77.5 | extracted core |
+| Loop phase margin after trim (deg) | at least 60 | 81.3 | 81.3 | 81.5 | extracted core |
+| CM loop phase margin (deg), project row | at least 60 | 73.3 | 79.0 | 67.1 | leaf schematics, extracted wiring |
+| CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 1.6 | 0.4 | 4.4 | extracted core |
+| Output CM error, 20 mismatch samples (mV) | at most 50 | 10.3 | 11.0 | 9.5 | extracted core |
+| CMFB settling to 1% (ns) | at most 300 | 55.4 | 46.0 | 51.7 | extracted core |
+| Total power (uW) | at most 220 | 148.3 | | | extracted core |
+| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.066 | 0.077 | 0.064 | extracted core |
 | Start-up after 90% VDD (us) | at most 20 | 0.22 | 2.08 | 0 | extracted core |
-| ITEST shift at 1.62 V, 27 C (%), project row | -1 to 1 | -0.19 | -0.21 | -0.18 | bias schematic |
+| ITEST shift at 1.62 V, 27 C (%), project row | -1 to 1 | -0.18 | -0.21 | -0.18 | bias schematic |
 | ITEST shift at 1.98 V, 27 C (%), project row | -1 to 1 | 0.08 | 0.09 | 0.06 | bias schematic |
 | Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 18.0 (missed) | | | extracted core |
-| Untrimmed UGBW error at 27 C, stretch (%) | none | -0.4 | -13.7 | +17.9 | extracted core |
+| Untrimmed UGBW error at 27 C, stretch (%) | none | +0.2 | -13.3 | +18.6 | extracted core |
 | CM tracking slope, stretch | 0.95 to 1.05 | not built | | | model, not built |
 | Model UGBW against transistors (%) | at most 10 | not built | | | model, not built |
 
 The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on this commit, gives
 SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, and a
-buffer error of 0.065, 0.076 and 0.063% at tt, ss and ff on the extracted core (at most 0.5%).
+buffer error of 0.066, 0.077 and 0.064% at tt, ss and ff on the extracted core (at most 0.5%).
 
 The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band before VDD reaches
 90% of its final value there, so the time after that point is zero.
@@ -76,22 +76,22 @@ The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band b
 The CM loop row comes from the cmloop bench, which breaks the CMFB loop at CTRL between the
 diode and the load gates with a Tian probe. The cut needs CTRL split, which only the leaf
 schematics allow, so the bench includes them itself and adds the extracted wiring of CTRL and of
-the outputs (80 fF each, rounded up from 75 and 79 fF). On the extracted core the CM loop is held
+the outputs (75 and 65 fF, rounded up from the extracted 71 and 64 fF). On the extracted core the CM loop is held
 by the overshoot row, since 9% is what a two-pole loop with 60 degrees gives.
 
 Three more benches print figures that no row holds. `make headroom` prints the VDS margin
 (VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. Every margin is
-positive at every corner and VCM_REF, and the smallest are 41, 43 and 20 mV at tt, ss and ff
-(the CMFB tails at VCM_REF of 0.9 V at tt and ss, the CMFB diode cascode at ff). `make
+positive at every corner and VCM_REF, and the smallest are 43, 45 and 22 mV at tt, ss and ff
+(the CMFB tails at VCM_REF of 0.9 V). `make
 startup-slow` starts the macro on a 10 ms supply ramp (0 us after 90% VDD at every corner).
-`make cmerr-nominal` gives the CM error without mismatch (0.8, 1.1 and 0.3 mV at tt, ss and ff).
+`make cmerr-nominal` gives the CM error without mismatch (0.8, 1.1 and 0.4 mV at tt, ss and ff).
 `.ci/run` runs all three after the sign-off.
 
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
 low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
 outside CI and takes about half a minute on 8 cores. The record of this commit shows every row met
-at every crossing, and every headroom margin at 10.8 mV or more. The crossings are corners of
+at every crossing, and every headroom margin at 12.5 mV or more. The crossings are corners of
 `benches/crossings.toml`, which includes the sign-off configuration and stays out of `signoff/`
 so that CI does not run it. A bench joins the run with one line in the table of
 `tools/crossings.tcl`. The cases that missed there before the mends (loop gain at 1.62 V and
@@ -102,8 +102,8 @@ Three planted faults are caught in CI. Each is a patch in `tests/faults/`, writt
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 107 mV |
-| ITEST mirror at twice its unit count | `itest_mirror.patch` | ugbw_spread, 51 MHz at ss (code 0000) |
+| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 90 mV |
+| ITEST mirror at twice its unit count | `itest_mirror.patch` | ugbw_spread, 51.2 MHz at ss (code 0000) |
 | One input-pair finger on the wrong gate, in the layout script | `pair_finger.patch` | LVS of the core |
 
 Items not met or not built yet stand in `signoff/pending`, which CI prints. At this commit they
@@ -127,7 +127,7 @@ fault applies.
 ## Trim
 
 The tester holds ITEST at 0.9 V, and `tcl/trim.tcl` searches the code MSB first against the ITEST
-target (5.72 uA), then checks the neighbouring codes and keeps the closest. A target outside the
+target (5.62 uA), then checks the neighbouring codes and keeps the closest. A target outside the
 DAC's range returns the end code with `in_range = 0`. The search runs once at 27 C and 1.8 V, and
 the code is then applied unchanged at every supply and temperature. The DAC covers -23% to +20%
 around code 1000 in steps of about 2.9%.
@@ -135,8 +135,8 @@ around code 1000 in steps of about 2.9%.
 The target was re-centred on the extracted core. On the schematic with estimated wiring it was
 4.77 uA with R1 at 31.2 um (15.0 kohm). The drawn wiring (65 to 79 fF on each output against the
 15 fF estimate), the wider PMOS devices of the crossings mends and the larger lead capacitors
-took the UGBW at code 1000 down by about 16%, so R1 went to 26.3 um (12.7 kohm) and the target
-to 5.72 uA. Code 1000 now gives 74.7 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
+took the UGBW at code 1000 down by about 15%, so R1 went to 26.7 um (12.9 kohm) and the target
+to 5.62 uA. Code 1000 now gives 75.2 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
 codes from the ends of the DAC. The steps are in the failure notes.
 
 ## Drawn core
@@ -146,12 +146,12 @@ single-finger unit at a time, and wires it with plain metal: metal 1 stubs insid
 tracks across, metal 3 columns up and down. `make layout` writes `build/layout/weaktel_core.mag`
 and `.gds`, and `make core` also writes the LVS schematic `build/netlist/weaktel_core.spice` from
 the two leaf netlists. Nothing drawn is committed. The rows stack about a vertical axis, with
-OUTP's half on the left. The core is 102.7 um wide and 103.7 um tall.
+OUTP's half on the left. The core is 57.1 um wide and 109.7 um tall.
 
 | Row, top to bottom | Units (finger W/L in um) | Order |
 |---|---|---|
 | PMOS loads | MLP 8, MLN 8, MDIO 2, MDUM 2 (8/1) | MLP and MLN interleaved, mirrored about the axis, MDUM MDIO MDIO MDUM in the middle, end dummies |
-| PMOS cascodes | MCPP 16, MCPN 16, MDCAS 4, MDUMCAS 4 (6/1) | the order of the loads |
+| PMOS cascodes | MCPP 8, MCPN 8, MDCAS 2, MDUMCAS 2 (12/1) | the order of the loads |
 | NMOS cascodes | MCNP 2, MCNN 2 (6/0.5) | MCNP left, MCNN right, end dummies |
 | Input pair | MINP 8, MINN 8 (6/0.5) in two rows | ABBA over BAAB, end dummies, one TAIL strap between the rows |
 | CMFB sense | MSAO, MSBR, MSAR, MSBO (2.4/1.5) | each pair across the axis, end dummies |
@@ -171,11 +171,11 @@ capacitance of each net (to ground and to every other net, in fF) is:
 
 | OUTP | OUTN | XP | XN | PP | PN | INP | INN | CTRL | TAIL |
 |---|---|---|---|---|---|---|---|---|---|
-| 78.5 | 78.6 | 26.2 | 26.4 | 69.2 | 66.5 | 18.1 | 19.1 | 75.1 | 49.2 |
+| 64.2 | 64.0 | 26.2 | 26.4 | 57.2 | 56.3 | 16.2 | 16.6 | 71.4 | 49.2 |
 
-The whole wiring comes to 940 fF (`weaktel_core.wiring_fF`), most of it on VDD and VSS. The
-PMOS cascode row, at 40 units, sets the width, so the output and P tracks run nearly the full width
-of the core. `signoff run signoff/weaktel_core.toml` (about 6 s) runs DRC in both decks, LVS, the
+The whole wiring comes to 698 fF (`weaktel_core.wiring_fF`), most of it on VDD and VSS. The
+PMOS cascodes are drawn in 12 um fingers, so their row has the loads' 20 units and the core keeps
+the loads' width. `signoff run signoff/weaktel_core.toml` (about 6 s) runs DRC in both decks, LVS, the
 extraction and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck includes
 the bias and cascode-bias netlists itself. `signoff extract signoff/weaktel_core.toml` runs only
 the match and writes `build/extracted/weaktel_core.spice`.

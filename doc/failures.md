@@ -231,10 +231,14 @@ moved the operating point again, and each was followed by the same re-centring:
 | extracted core | 27.35 | 5.35 | 0111, 1011, 0010 | 74.9, 71.8, 76.3 |
 | wider PMOS loads and cascodes | 27.35 | 5.5 | 1000, 1100, 0011 | 75.2, 71.9, 77.2 |
 | sense pairs at W 2.4, lead capacitors at 9 um | 26.3 | 5.72 | 1000, 1100, 0011 | 74.7, 71.2, 77.0 |
+| PMOS cascodes in 12 um fingers, core 57 um wide | 26.7 | 5.62 | 1000, 1100, 0011 | 75.2, 71.6, 77.5 |
 
 The figures are from trimshow at tt, ss and ff. The ss figure sits about 5% below tt at the same
 ITEST because the lead capacitors are kit MIMs, which are high at ss, and their spread is a share
-of the output load that the current trim cannot see. Power at tt rose from 126.4 to 150.6 uW.
+of the output load that the current trim cannot see. Power at tt rose from 126.4 to 148.3 uW.
+The last step redrew the PMOS cascodes in 12 um fingers, half as many, so that their row matches
+the loads' row and the core shrank from 102.7 to 57.1 um in width. The output wiring fell from
+79 to 64 fF and the P nodes from 69 to 57 fF, and the UGBW at code 1000 rose by 2%.
 
 ### CMFB tail and diode cascode margins lost to the higher current
 
@@ -246,8 +250,8 @@ went from L 85 to 75 um, which brings the drop back to where the stack was desig
 pairs went from W 1.8 to 2.4 um, which lowers their VGS and gives the CMFB tails VDS. The wider
 sense pairs raised the CM crossover from 20 to 22 MHz and cost 5 degrees at ff (62.2 degrees,
 cmloop), so the lead capacitors went from 8 to 9 um square (168 fF), which gave 67.2 degrees back.
-The smallest headroom margins are now 41, 43 and 20 mV at tt, ss and ff, and 10.8 mV at the
-crossings (CMFB tails, slow_rc_low, 0.9 V).
+The smallest headroom margins are now 43, 45 and 22 mV at tt, ss and ff, and 12.5 mV at the
+crossings (CMFB tails, slow_rc_low, 0.9 V), after the last re-centring below.
 
 ### Noise at 1 MHz above the stretch row
 
@@ -268,7 +272,7 @@ outputs. Attempt 3 is kept, with R1 at 38.6 um and the ITEST target at 3.88 uA t
 back to 74.6 MHz for about 5 uW more. The row stays missed at 19.2 nV/rtHz. In the first cut the
 pair's thermal noise alone came to about 13 nV/rtHz, so the 15 nV/rtHz stretch row needs more tail
 current as well as more pair area. It stays in `signoff/pending` until the whole specification is
-built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gave 18.3 nV/rtHz, and on the extracted core with R1 at 26.3 um it gives 18.0 nV/rtHz.
+built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gave 18.3 nV/rtHz, and on the extracted core with R1 at 26.7 um it gives 18.0 nV/rtHz.
 
 ## Benches
 
