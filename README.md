@@ -75,16 +75,15 @@ The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band b
 
 The CM loop row comes from the cmloop bench, which breaks the CMFB loop at CTRL between the
 diode and the load gates with a Tian probe. The cut needs CTRL split, which only the leaf
-schematics allow, so the bench includes them itself and adds the extracted wiring of CTRL and of
-the outputs (75 and 65 fF, rounded up from the extracted 71 and 64 fF). On the extracted core the CM loop is held
-by the overshoot row, since 9% is what a two-pole loop with 60 degrees gives.
+schematics allow, so the bench includes them itself and adds the wiring of CTRL and of the outputs
+(75 and 65 fF, rounded up from the extracted 71 and 64 fF). On the extracted core the CM loop is
+held by the overshoot row, since 9% is what a two-pole loop with 60 degrees gives.
 
 Three more benches print figures that no row holds. `make headroom` prints the VDS margin
 (VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. Every margin is
 positive at every corner and VCM_REF, and the smallest are 43, 45 and 22 mV at tt, ss and ff
-(the CMFB tails at VCM_REF of 0.9 V). `make
-startup-slow` starts the macro on a 10 ms supply ramp (0 us after 90% VDD at every corner).
-`make cmerr-nominal` gives the CM error without mismatch (0.8, 1.1 and 0.4 mV at tt, ss and ff).
+(the CMFB tails at VCM_REF of 0.9 V). `make startup-slow` starts the macro on a 10 ms supply ramp
+(0 us after 90% VDD at every corner). `make cmerr-nominal` gives the CM error without mismatch (0.8, 1.1 and 0.4 mV at tt, ss and ff).
 `.ci/run` runs all three after the sign-off.
 
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
@@ -133,8 +132,8 @@ the code is then applied unchanged at every supply and temperature. The DAC cove
 around code 1000 in steps of about 2.9%.
 
 The target was re-centred on the extracted core. On the schematic with estimated wiring it was
-4.77 uA with R1 at 31.2 um (15.0 kohm). The drawn wiring (65 to 79 fF on each output against the
-15 fF estimate), the wider PMOS devices of the crossings mends and the larger lead capacitors
+4.77 uA with R1 at 31.2 um (15.0 kohm). The drawn wiring (64 fF on each output against the 15 fF
+estimate), the wider PMOS devices of the crossings mends and the larger lead capacitors
 took the UGBW at code 1000 down by about 15%, so R1 went to 26.7 um (12.9 kohm) and the target
 to 5.62 uA. Code 1000 now gives 75.2 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
 codes from the ends of the DAC. The steps are in the failure notes.
@@ -175,8 +174,8 @@ capacitance of each net (to ground and to every other net, in fF) is:
 
 The whole wiring comes to 698 fF (`weaktel_core.wiring_fF`), most of it on VDD and VSS. The
 PMOS cascodes are drawn in 12 um fingers, so their row has the loads' 20 units and the core keeps
-the loads' width. `signoff run signoff/weaktel_core.toml` (about 6 s) runs DRC in both decks, LVS, the
-extraction and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck includes
+the loads' width. `signoff run signoff/weaktel_core.toml` (about 6 s) runs DRC in both decks,
+LVS, the extraction and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck includes
 the bias and cascode-bias netlists itself. `signoff extract signoff/weaktel_core.toml` runs only
 the match and writes `build/extracted/weaktel_core.spice`.
 
@@ -194,8 +193,9 @@ for a plain number, so the inner core nodes take plain numbers.
 
 ## Using the project
 
-The project needs ngspice, xschem, Tcl 8.6 with tcllib and tcltest, make, the SKY130 kit under
-`PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a last line
+The project needs ngspice, xschem, Magic, netgen, KLayout, Tcl 8.6 with tcllib and tcltest,
+make, the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off
+command. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
