@@ -63,7 +63,7 @@ left MDCAS 0.12 V. Two changes fixed it:
 The resistor alone (88 um, first cascodes, scratch copy of the netlists) also gave a positive margin
 at ff (15 mV), but the loads fell to about 0.21 V of VSD at ff, the loop gain at ff fell from 64.0
 to 59.3 dB and the CM loop lost 9 degrees at ff. With the wider cascodes the loop gain was 61.4,
-60.4 and 60.7 dB at tt, ss and ff. The final margins are in the next table, and the smallest (14 mV)
+60.4 and 60.7 dB at tt, ss and ff. The margins of that step are in the next table, and the smallest (14 mV)
 is now the CMFB tail at VCM_REF 0.9 V and ff, as in the first cut.
 
 | Smallest margin, `make headroom` (mV) | tt | ss | ff |
@@ -102,10 +102,10 @@ step below was followed by cmloop and cmfb at tt, ss and ff.
 | diode cascode in saturation | 6 by 6 um | 70.4, 76.9, 63.6 | 3.8, 1.4, 7.9 |
 | lead raised | 7 by 7 um, 103 fF | 76.0, 82.3, 69.2 | 1.3, 0.1, 4.1 |
 | sense pairs at W of 1.5 um | 7 by 7 um | 68.6, 75.2, 61.6 | 4.2, 1.5, 8.7 |
-| lead raised, R1 recentred (final) | 8 by 8 um, 134 fF | 74.0, 80.1, 67.3 | 1.5, 0.1, 4.6 |
+| lead raised, R1 recentred | 8 by 8 um, 134 fF | 74.0, 80.1, 67.3 | 1.5, 0.1, 4.6 |
 
 The middle rows are scratch runs on edited copies of the netlists. Bringing MDCAS into saturation
-cost about 4 degrees at ff. The lead is sized for ff, where the MIM is 11% low. The final cm_err run
+cost about 4 degrees at ff. The lead is sized for ff, where the MIM is 11% low. The cm_err run at this step
 (`signoff sim signoff/weaktel.toml cmerr --corner tt,ss,ff --samples 20`) gave 15.2, 17.9 and 12.0
 mV worst at tt, ss and ff, against 15.2, 17.6 and 16.9 mV on the first cut, because the wider sense
 pairs have more gm and less mismatch. cmerr_nominal gave 1.2, 0.5 and 3.3 mV.
@@ -116,7 +116,7 @@ cut gave 46.9, 49.4 and 43.9 degrees, so the double count costs well under a deg
 core, scratch runs at ff with VCM_REF at 1.1 V, the least stable case, gave 65.9 degrees with the
 deck's 10 fF on CTRL, 63.7 degrees with 60 fF and 61.8 degrees with 110 fF.
 
-The final figures at tt, ss and ff are:
+The figures of that step at tt, ss and ff (schematic) are:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -192,10 +192,12 @@ loads and cascodes of step 4 above:
 | W=2, 8.5 by 8.5 um | not run | 67.4 | 72.2 |
 | W=1.8, 8 by 8 um (kept) | 11.9 | 66.4 | not run |
 
-The larger lead keeps the phase but loads the outputs beyond what the trim can take back, so the
-pairs stay at W=1.8 with the 8 by 8 um lead. The final crossings record gives 11.6 mV there.
+The larger lead keeps the phase but loads the outputs beyond what the trim could then take back,
+so the pairs stayed at W=1.8 with the 8 by 8 um lead, and the crossings record of that schematic
+gave 11.6 mV there. The drawn core's higher current later took this margin away again, and R1 was
+re-centred with it (see the notes on the extracted core below).
 
-The final figures, from `signoff sim signoff/weaktel.toml BENCH --corner tt,ss,ff` (power at tt,
+The figures of that schematic, from `signoff sim signoff/weaktel.toml BENCH --corner tt,ss,ff` (power at tt,
 cmerr with `--samples 20`) and `make headroom`, are:
 
 | Figure | tt | ss | ff |
