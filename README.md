@@ -216,7 +216,7 @@ Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
 `.ci/run` installs the packages it needs, builds every netlist from the schematics, draws and
 extracts the core, runs `make test`, runs `signoff run` whole on `signoff/weaktel_core.toml` and
 then on `signoff/weaktel.toml`, prints `signoff/pending` and runs `make records`. It fails on
-SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about 75 s (a clean clone with an
+SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about 80 s (a clean clone with an
 empty HOME, this commit), well inside the 30 minutes that CI may take.
 
 ## Layout of the project
