@@ -1,7 +1,11 @@
 * buffer: the whole macro as a unity-gain buffer, 100 mV differential step in the feedback
 
-* DUT, VCM_REF from a parameter of signoff's when one is set
+* DUT, VCM_REF from a parameter of signoff's when one is set. The bias netlists are included here
+* for the core's own configuration, which lists only the core; where signoff supplies a cell, its
+* copy comes first and the deck's is not used.
 .param vcm_ref=1.0
+.include build/netlist/weaktel_bias.spice
+.include build/netlist/weaktel_cbias.spice
 .include spice/weaktel_core.spice
 .include spice/weaktel.spice
 Vdd vdd 0 {vdd}

@@ -1,36 +1,0 @@
-* buffer_core: the macro as a unity-gain buffer around the extracted core, 100 mV differential step
-
-* DUT
-.include build/netlist/weaktel_bias.spice
-.include build/netlist/weaktel_cbias.spice
-.include spice/weaktel.spice
-Vdd vdd 0 {vdd}
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-.param vcm_ref=1.0
-Vref ref 0 {vcm_ref}
-Rref ref vcm_ref 1k
-xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel
-Cloadp outp 0 0.5p
-Cloadn outn 0 0.5p
-.include benches/nodesets.spice
-
-* Step source, 1 ns edge, in series with each feedback path
-Vstepp fbp outp pwl(0 0 1u 0 1.001u 50m)
-Vstepn fbn outn pwl(0 0 1u 0 1.001u -50m)
-Rfbp fbp inn 1k
-Rfbn fbn inp 1k
-
-* Measure
-.control
-save v(outp) v(outn)
-tran 0.2n 1.2u
-let vd = v(outp) - v(outn)
-meas tran vd_before find vd at=0.99u
-meas tran vd_after find vd at=1.101u
-let error = 100*abs((vd_after - vd_before) + 0.1)/0.1
-echo "err_pct = $&error"
-.endc
-.end

@@ -175,9 +175,10 @@ capacitance of each net (to ground and to every other net, in fF) is:
 The whole wiring comes to 698 fF (`weaktel_core.wiring_fF`), most of it on VDD and VSS. The
 PMOS cascodes are drawn in 12 um fingers, so their row has the loads' 20 units and the core keeps
 the loads' width. `signoff run signoff/weaktel_core.toml` (about 6 s) runs DRC in both decks,
-LVS, the extraction and the buffer deck `benches/buffer_core.sp` on the extracted core. That deck includes
-the bias and cascode-bias netlists itself. `signoff extract signoff/weaktel_core.toml` runs only
-the match and writes `build/extracted/weaktel_core.spice`.
+LVS, the extraction and the macro's buffer deck `benches/buffer.sp` on the extracted core. That
+deck includes the bias and cascode-bias netlists itself, since this configuration lists only the
+core. `signoff extract signoff/weaktel_core.toml` runs only the match and writes
+`build/extracted/weaktel_core.spice`.
 
 Extraction flattens the core, so its inner nodes take names such as `xdut.xcore.xtele_tail`,
 `xtele_xp`, `xtele_pp`, `xcmfb_dsum`, `xcmfb_pd` and `xcmfb_sa`, while CTRL stays
