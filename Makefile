@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists layout core extract fault-patches layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all schematics netlists layout core extract fault-patches layout-png check-schematics model-test test signoff headroom startup-slow cmerr-nominal records crossings clean
 
 all: netlists
 
@@ -61,7 +61,16 @@ extract: core
 	signoff extract signoff/weaktel_core.toml weaktel_core
 	@test -s build/extracted/weaktel_core.spice
 
-test: netlists extract
+# The real-number model's self-checking testbench in Icarus
+MODEL_SOURCES := model/weaktel.sv model/weaktel_loop.sv
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/weaktel_tb.vvp $(MODEL_SOURCES) model/weaktel_tb.sv
+	vvp -n build/model/weaktel_tb.vvp | tee build/model/weaktel_tb.log
+	@grep -q '^model testbench: \([0-9]*\) checks, \1 passed$$' build/model/weaktel_tb.log
+
+test: netlists extract model-test
 	tclsh tests/all.tcl
 
 signoff: netlists core

@@ -110,7 +110,9 @@ proc measure::fall_through {xs ys level} {
     return {}
 }
 
-proc measure::loop {table} {
+# Log frequency, gain in dB and unwrapped phase in degrees of a loop-gain table of frequency,
+# real and imaginary columns
+proc measure::bode {table} {
     variable pi
 
     lassign [columns $table 3 "loop gain"] frequencies reals imags
@@ -121,7 +123,6 @@ proc measure::loop {table} {
         error "loop gain table has a frequency of zero or below"
     }
 
-    # Magnitude and unwrapped phase
     set logs {}
     set gains {}
     set phases {}
@@ -148,6 +149,12 @@ proc measure::loop {table} {
         error "loop gain phase is [format %.1f [lindex $phases 0]] degrees at the first\
                frequency, so T is not positive at low frequency (check the sign of T)"
     }
+    return [list $logs $gains $phases]
+}
+
+proc measure::loop {table} {
+    lassign [bode $table] logs gains phases
+    set frequencies [lindex [columns $table 3 "loop gain"] 0]
 
     # Gain at 1 kHz
     set reference 3.0
@@ -308,6 +315,11 @@ proc measure::worst {values which} {
 
 # Time average of one column from FROM to the end of the table, by the trapezoid rule
 proc measure::mean_after {table column from} {
+    return [mean_between $table $column $from end]
+}
+
+# Time average of one column from FROM to TO (a time, or end), by the trapezoid rule
+proc measure::mean_between {table column from to} {
     set names [dict get $table names]
     set index [lsearch -exact $names $column]
     if {$index < 1} {
@@ -318,22 +330,35 @@ proc measure::mean_after {table column from} {
     foreach row [dict get $table rows] {
         lappend values [lindex $row $index]
     }
+    if {$to eq "end"} {
+        set to [lindex $times end]
+    }
+    if {![is_number $from] || ![is_number $to]} {
+        error "mean window must be two times, got \"$from\" and \"$to\""
+    }
     if {$from < [lindex $times 0] || $from >= [lindex $times end]} {
         error "mean from $from lies outside the table ([lindex $times 0] to [lindex $times end])"
+    }
+    if {$to <= $from || $to > [lindex $times end]} {
+        error "mean to $to must lie after $from and inside the table (to [lindex $times end])"
     }
 
     set area 0.0
     for {set point 0} {$point < [llength $times] - 1} {incr point} {
         set t0 [lindex $times $point]
         set t1 [lindex $times $point+1]
-        if {$t1 <= $from} continue
+        if {$t1 <= $from || $t0 >= $to} continue
         set y0 [lindex $values $point]
         set y1 [lindex $values $point+1]
         if {$t0 < $from} {
             set y0 [interpolate $t0 $y0 $t1 $y1 $from]
             set t0 $from
         }
+        if {$t1 > $to} {
+            set y1 [interpolate [lindex $times $point] [lindex $values $point] $t1 $y1 $to]
+            set t1 $to
+        }
         set area [expr {$area + 0.5 * ($y0 + $y1) * ($t1 - $t0)}]
     }
-    return [expr {$area / ([lindex $times end] - $from)}]
+    return [expr {$area / ($to - $from)}]
 }
