@@ -138,6 +138,39 @@ took the UGBW at code 1000 down by about 15%, so R1 went to 26.7 um (12.9 kohm) 
 to 5.62 uA. Code 1000 now gives 75.2 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
 codes from the ends of the DAC. The steps are in the failure notes.
 
+## Model
+
+`model/weaktel.sv` is a real-number SystemVerilog model of the macro at one corner, for system
+simulation in Icarus (`iverilog -g2012`). The differential path is the DC gain A0 with two real
+poles, the output CM is VCM_REF plus a static error through one time constant, and ITEST and the
+supply current follow the trim DAC. The DAC gives DAC_FIXED + code units against DAC_FIXED + 8 at
+code 1000. In weak inversion gm follows the current and ro its inverse, so the code scales both
+poles and the CM time constant and leaves A0 alone.
+
+| Parameter | Taken from (transistors, the corner's own conditions, code 1000) |
+|---|---|
+| A0 | loop gain at 100 Hz (Tian probe, the loopgain bench's loop) |
+| FP1 | the point 3 dB below A0 |
+| FP2 | the phase at A0 times FP1, less the dominant pole's share |
+| CM_ERR_0V9, _1V0, _1V1 | output CM less VCM_REF on plateaus at 0.9, 1.0 and 1.1 V (the cmerr loop, no mismatch) |
+| TAU_CM | 63% of the output CM step when VCM_REF falls from 1.0 to 0.9 V |
+| ITEST_MID, DAC_FIXED | ITEST at codes 1000 and 0000 |
+| IDD_MID, IDD_FIXED | supply current at codes 1000 and 0000 |
+
+The model bench (`benches/model.tcl`) measures these, builds the model with them, and runs it in
+the same unity-feedback loop (`model/weaktel_char.sv`, `model/weaktel_loop.sv`). The loop gain of
+the model is read by a 1 mV voltage injection, and its UGBW by halving a frequency bracket. The
+bench prints `ugbw_err_pct` against the transistor loop's UGBW at the same corner and code,
+`cm_slope` from the model's output CM at VCM_REF of 0.9 and 1.1 V, and `cm_err_mv`, the model's CM
+error at 1.0 V. A0 and the poles never use the transistor UGBW. The CM error is read without
+mismatch, so it is the systematic part and stays well under 1 mV. The project row model_cm_err
+holds it to 50 mV, and catches the CMFB ratio slip through the model.
+
+`model/weaktel_tb.sv` is the model's self-checking testbench (`make model-test`, part of
+`make test`). It checks a one-pole loop's UGBW (FP1 times the square root of A0 squared less one)
+and closed-loop step, a two-pole loop's UGBW and phase, the CM parabola and step, and the
+currents at codes 0000, 1000 and 1111 against their closed forms.
+
 ## Drawn core
 
 `layout/weaktel_core.tcl` draws `weaktel_core` in Magic from the kit's device generators, one

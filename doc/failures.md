@@ -321,3 +321,11 @@ The fault's patch carries context lines of the bias table and schematic, and eac
 or of the current unit's comment left it stale, so patch rejected its hunks and signoff run
 reported the faults check as an error. The patch is made again from the tables after every such
 change, and `signoff run signoff/weaktel.toml --only faults` shows it caught.
+
+### Model CM error read across the VCM_REF edge
+
+The model bench first averaged each VCM_REF plateau of its CM run up to the plateau's last
+instant, where the source already ramps to the next level within 1 ns. The mean of VCM_REF then
+sat about 0.17 mV off its level, and the CM error at 1.0 V read 0.63 mV at tt instead of 0.80 mV.
+The test on a synthetic run with known errors failed on it. Each window now stops 5 ns before the
+next edge.
