@@ -6,22 +6,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists layout core extract fault-patches layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all netlists layout core extract fault-patches layout-png test signoff headroom startup-slow cmerr-nominal records crossings clean
 
 all: netlists
-
-# Schematics are typed out from the device tables and committed
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/%.tab tools/typeout_sch.tcl
-	tclsh tools/typeout_sch.tcl $< $@
-
-check-schematics:
-	@mkdir -p build
-	@for cell in $(CELLS); do \
-	  tclsh tools/typeout_sch.tcl xschem/$$cell.tab build/$$cell.sch.check || exit 1; \
-	  cmp -s build/$$cell.sch.check xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: make schematics"; exit 1; }; \
-	done
 
 # xschem needs a HOME with .xschem, and memory undo so that parallel runs do not collide
 build/netlist/%.spice: xschem/%.sch
@@ -52,7 +39,7 @@ layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# Planted-fault patches, written again against the current tables and layout script
+# Planted-fault patches, written again against the current schematics and layout script
 fault-patches:
 	bash tools/fault_patches.sh
 

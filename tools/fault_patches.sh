@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Writes the planted-fault patches of tests/faults/ against the current tables and layout script
-# (make fault-patches). Each fault is a header and a set of sed edits on a scratch copy.
+# Writes the planted-fault patches of tests/faults/ against the current schematics and layout
+# script (make fault-patches). Each fault is a header and a set of sed edits on a scratch copy.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 scratch=$(mktemp -d)
@@ -12,7 +12,7 @@ fault() {
     shift 2
     rm -rf "$scratch/tree"
     mkdir "$scratch/tree"
-    cp -r xschem layout tools "$scratch/tree/"
+    cp -r xschem layout "$scratch/tree/"
     (
         cd "$scratch/tree"
         git init -q && git add -A && git -c user.name=faults -c user.email=faults@localhost commit -qm base
@@ -24,9 +24,6 @@ fault() {
                 exit 1
             fi
             rm "$1.before"
-            case "$1" in
-                xschem/*.tab) tclsh tools/typeout_sch.tcl "$1" "${1%.tab}.sch" ;;
-            esac
             shift 2
         done
         { printf '%s\nWritten by tools/fault_patches.sh; make fault-patches renews it.\n\n' "$header"; git diff; } > "$OLDPWD/tests/faults/$name.patch"
@@ -37,13 +34,15 @@ fault() {
 fault itest_mirror "Deliberate test bug: the ITEST test mirror is drawn at twice its unit count.
 ITEST then reads two VBN units, so the trim search aims the tail current at about half its
 value and pins at code 0000. The trimmed UGBW then falls below the ugbw_spread row at tt and ss." \
-    xschem/weaktel_bias.tab 's/^\(MTEST .*\) W=4 L=2 nf=1 ; one unit$/\1 W=8 L=2 nf=2 ; two units/'
+    xschem/weaktel_bias.sch 's/{name=MTEST W=4 L=2 nf=1 /{name=MTEST W=8 L=2 nf=2 /' \
+    xschem/weaktel_bias.sch 's/^T {one unit} /T {two units} /'
 
 fault cmfb_ratio "Deliberate test bug: the CMFB mirror diode is one unit off its count.
 MDIO has three load fingers instead of two, in the schematic and in the layout script together,
 so LVS stays clean while the loads copy the diode current at 8/3 instead of 8/2 and the output
 CM moves away from VCM_REF." \
-    xschem/weaktel_cmfb.tab 's/^\(MDIO .*\) W=16 L=1 nf=2 ; a quarter of one load, same finger$/\1 W=24 L=1 nf=3 ; three fingers of the load finger/' \
+    xschem/weaktel_cmfb.sch 's/{name=MDIO W=16 L=1 nf=2 /{name=MDIO W=24 L=1 nf=3 /' \
+    xschem/weaktel_cmfb.sch 's/^T {a quarter of one load, same finger} /T {three fingers of the load finger} /' \
     layout/weaktel_core.tcl 's/^set diode_fingers 2$/set diode_fingers 3/'
 
 fault pair_finger "Deliberate test bug: one input-pair finger is wired to the wrong gate.

@@ -4,309 +4,484 @@ K {}
 V {}
 S {}
 E {}
-T {weaktel_bias. Typed out by tools/typeout_sch.tcl from xschem/weaktel_bias.tab, so edit the table.} 0 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} -200 20 0 0 {name=p_VSS lab=VSS}
-C {devices/ipin.sym} -200 40 0 0 {name=p_TRIM3 lab=TRIM3}
-C {devices/ipin.sym} -200 60 0 0 {name=p_TRIM2 lab=TRIM2}
-C {devices/ipin.sym} -200 80 0 0 {name=p_TRIM1 lab=TRIM1}
-C {devices/ipin.sym} -200 100 0 0 {name=p_TRIM0 lab=TRIM0}
-C {devices/opin.sym} -200 120 0 0 {name=p_VBN lab=VBN}
-C {devices/iopin.sym} -200 140 0 0 {name=p_ITEST lab=ITEST}
-C {devices/lab_pin.sym} 20.0 -30.0 0 0 {name=l_M1_D lab=N1}
-C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_M1_G lab=N1}
-C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l_M1_S lab=VSS}
-C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l_M1_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=22 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
-T {unit, gm/Id 22 at 4.7 uA} 40 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_M2_D lab=D2}
-C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_M2_G lab=N1}
-C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_M2_S lab=NR}
-C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_M2_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M2 W=176 L=1 nf=16 model=nfet_01v8 spiceprefix=X}
-T {K = 8, gm/Id 24} 40 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0.0 290.0 0 0 {name=l_R1_P lab=NR}
-C {devices/lab_pin.sym} 0.0 350.0 0 0 {name=l_R1_M lab=VSS}
-C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_R1_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R1 L=26.7 model=res_high_po_0p69 spiceprefix=X}
-T {12.9 kohm, ITEST 5.6 uA at code 1000, tt, with the extracted core} 40 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MNC1_D lab=N1C}
-C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MNC1_G lab=N1C}
-C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MNC1_S lab=N1}
-C {devices/lab_pin.sym} 20.0 480.0 0 0 {name=l_MNC1_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MNC1 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode bias, lvt for headroom at ss} 40 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 610.0 0 0 {name=l_MNC2_D lab=PG}
-C {devices/lab_pin.sym} -20.0 640.0 0 0 {name=l_MNC2_G lab=N1C}
-C {devices/lab_pin.sym} 20.0 670.0 0 0 {name=l_MNC2_S lab=D2}
-C {devices/lab_pin.sym} 20.0 640.0 0 0 {name=l_MNC2_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MNC2 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
-T {keeps M2 drain off VDD} 40 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 830.0 0 0 {name=l_MP1_D lab=X1}
-C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_MP1_G lab=PG}
-C {devices/lab_pin.sym} 20.0 770.0 0 0 {name=l_MP1_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 800.0 0 0 {name=l_MP1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MP1 W=34 L=4 nf=34 model=pfet_01v8_lvt spiceprefix=X}
-T {34 DAC units} 40 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 990.0 0 0 {name=l_MPC1_D lab=N1C}
-C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_MPC1_G lab=PCD}
-C {devices/lab_pin.sym} 20.0 930.0 0 0 {name=l_MPC1_S lab=X1}
-C {devices/lab_pin.sym} 20.0 960.0 0 0 {name=l_MPC1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MPC1 W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-T {same VSD on MP1 and MP2} 40 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MP2_D lab=X2}
-C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MP2_G lab=PG}
-C {devices/lab_pin.sym} 20.0 1090.0 0 0 {name=l_MP2_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 1120.0 0 0 {name=l_MP2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MP2 W=34 L=4 nf=34 model=pfet_01v8_lvt spiceprefix=X}
-T {34 DAC units, DAC reference} 40 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l_MPC2_D lab=PG}
-C {devices/lab_pin.sym} 380.0 0.0 0 0 {name=l_MPC2_G lab=PCD}
-C {devices/lab_pin.sym} 420.0 -30.0 0 0 {name=l_MPC2_S lab=X2}
-C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l_MPC2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPC2 W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-T {same density as MDC} 440 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 190.0 0 0 {name=l_MPB_D lab=PCD}
-C {devices/lab_pin.sym} 380.0 160.0 0 0 {name=l_MPB_G lab=PCD}
-C {devices/lab_pin.sym} 420.0 130.0 0 0 {name=l_MPB_S lab=VDD}
-C {devices/lab_pin.sym} 420.0 160.0 0 0 {name=l_MPB_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 160 0 0 {name=MPB W=1 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {VSD of MP and DAC units 0.2 to 0.35 V} 440 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 290.0 0 0 {name=l_MNB_D lab=PCD}
-C {devices/lab_pin.sym} 380.0 320.0 0 0 {name=l_MNB_G lab=N1}
-C {devices/lab_pin.sym} 420.0 350.0 0 0 {name=l_MNB_S lab=VSS}
-C {devices/lab_pin.sym} 420.0 320.0 0 0 {name=l_MNB_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=MNB W=2.75 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-T {M1 / 8, 0.6 uA} 440 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 510.0 0 0 {name=l_MS1A_D lab=SA}
-C {devices/lab_pin.sym} 380.0 480.0 0 0 {name=l_MS1A_G lab=VSS}
-C {devices/lab_pin.sym} 420.0 450.0 0 0 {name=l_MS1A_S lab=VDD}
-C {devices/lab_pin.sym} 420.0 480.0 0 0 {name=l_MS1A_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MS1A W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
-T {L 100 in five, 0.06 to 0.17 uA} 440 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 670.0 0 0 {name=l_MS1B_D lab=SB}
-C {devices/lab_pin.sym} 380.0 640.0 0 0 {name=l_MS1B_G lab=VSS}
-C {devices/lab_pin.sym} 420.0 610.0 0 0 {name=l_MS1B_S lab=SA}
-C {devices/lab_pin.sym} 420.0 640.0 0 0 {name=l_MS1B_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MS1B W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
-T {as MS1A} 440 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 830.0 0 0 {name=l_MS1C_D lab=SC}
-C {devices/lab_pin.sym} 380.0 800.0 0 0 {name=l_MS1C_G lab=VSS}
-C {devices/lab_pin.sym} 420.0 770.0 0 0 {name=l_MS1C_S lab=SB}
-C {devices/lab_pin.sym} 420.0 800.0 0 0 {name=l_MS1C_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MS1C W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
-T {as MS1A} 440 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 990.0 0 0 {name=l_MS1D_D lab=SD}
-C {devices/lab_pin.sym} 380.0 960.0 0 0 {name=l_MS1D_G lab=VSS}
-C {devices/lab_pin.sym} 420.0 930.0 0 0 {name=l_MS1D_S lab=SC}
-C {devices/lab_pin.sym} 420.0 960.0 0 0 {name=l_MS1D_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 960 0 0 {name=MS1D W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
-T {as MS1A} 440 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 1150.0 0 0 {name=l_MS1E_D lab=SU}
-C {devices/lab_pin.sym} 380.0 1120.0 0 0 {name=l_MS1E_G lab=VSS}
-C {devices/lab_pin.sym} 420.0 1090.0 0 0 {name=l_MS1E_S lab=SD}
-C {devices/lab_pin.sym} 420.0 1120.0 0 0 {name=l_MS1E_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1120 0 0 {name=MS1E W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
-T {as MS1A} 440 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 -30.0 0 0 {name=l_MS2_D lab=SU}
-C {devices/lab_pin.sym} 780.0 0.0 0 0 {name=l_MS2_G lab=N1}
-C {devices/lab_pin.sym} 820.0 30.0 0 0 {name=l_MS2_S lab=VSS}
-C {devices/lab_pin.sym} 820.0 0.0 0 0 {name=l_MS2_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MS2 W=4 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-T {sinks 0.6 uA, over three times the pull-up} 840 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 130.0 0 0 {name=l_MS3_D lab=PG}
-C {devices/lab_pin.sym} 780.0 160.0 0 0 {name=l_MS3_G lab=SU}
-C {devices/lab_pin.sym} 820.0 190.0 0 0 {name=l_MS3_S lab=N1}
-C {devices/lab_pin.sym} 820.0 160.0 0 0 {name=l_MS3_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=MS3 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {kick, VGS below zero once running} 840 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 290.0 0 0 {name=l_MS4_D lab=PCD}
-C {devices/lab_pin.sym} 780.0 320.0 0 0 {name=l_MS4_G lab=SU}
-C {devices/lab_pin.sym} 820.0 350.0 0 0 {name=l_MS4_S lab=N1}
-C {devices/lab_pin.sym} 820.0 320.0 0 0 {name=l_MS4_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=MS4 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {turns the cascodes on from zero} 840 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 510.0 0 0 {name=l_MD26_D lab=XD}
-C {devices/lab_pin.sym} 780.0 480.0 0 0 {name=l_MD26_G lab=PG}
-C {devices/lab_pin.sym} 820.0 450.0 0 0 {name=l_MD26_S lab=VDD}
-C {devices/lab_pin.sym} 820.0 480.0 0 0 {name=l_MD26_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 480 0 0 {name=MD26 W=26 L=4 nf=26 model=pfet_01v8_lvt spiceprefix=X}
-T {26 units always on} 840 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 670.0 0 0 {name=l_MD8_D lab=XD}
-C {devices/lab_pin.sym} 780.0 640.0 0 0 {name=l_MD8_G lab=GB3}
-C {devices/lab_pin.sym} 820.0 610.0 0 0 {name=l_MD8_S lab=VDD}
-C {devices/lab_pin.sym} 820.0 640.0 0 0 {name=l_MD8_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 640 0 0 {name=MD8 W=8 L=4 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {8 units} 840 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 830.0 0 0 {name=l_MD4_D lab=XD}
-C {devices/lab_pin.sym} 780.0 800.0 0 0 {name=l_MD4_G lab=GB2}
-C {devices/lab_pin.sym} 820.0 770.0 0 0 {name=l_MD4_S lab=VDD}
-C {devices/lab_pin.sym} 820.0 800.0 0 0 {name=l_MD4_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MD4 W=4 L=4 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-T {4 units} 840 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 990.0 0 0 {name=l_MD2_D lab=XD}
-C {devices/lab_pin.sym} 780.0 960.0 0 0 {name=l_MD2_G lab=GB1}
-C {devices/lab_pin.sym} 820.0 930.0 0 0 {name=l_MD2_S lab=VDD}
-C {devices/lab_pin.sym} 820.0 960.0 0 0 {name=l_MD2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 960 0 0 {name=MD2 W=2 L=4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
-T {2 units} 840 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820.0 1150.0 0 0 {name=l_MD1_D lab=XD}
-C {devices/lab_pin.sym} 780.0 1120.0 0 0 {name=l_MD1_G lab=GB0}
-C {devices/lab_pin.sym} 820.0 1090.0 0 0 {name=l_MD1_S lab=VDD}
-C {devices/lab_pin.sym} 820.0 1120.0 0 0 {name=l_MD1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1120 0 0 {name=MD1 W=1 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {1 unit} 840 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 30.0 0 0 {name=l_MDC_D lab=VBN}
-C {devices/lab_pin.sym} 1180.0 0.0 0 0 {name=l_MDC_G lab=PCD}
-C {devices/lab_pin.sym} 1220.0 -30.0 0 0 {name=l_MDC_S lab=XD}
-C {devices/lab_pin.sym} 1220.0 0.0 0 0 {name=l_MDC_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MDC W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-T {shared cascode, supply rejection} 1240 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 130.0 0 0 {name=l_MI3N_D lab=TB3}
-C {devices/lab_pin.sym} 1180.0 160.0 0 0 {name=l_MI3N_G lab=TRIM3}
-C {devices/lab_pin.sym} 1220.0 190.0 0 0 {name=l_MI3N_S lab=VSS}
-C {devices/lab_pin.sym} 1220.0 160.0 0 0 {name=l_MI3N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MI3N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {static inverter} 1240 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 350.0 0 0 {name=l_MI3P_D lab=TB3}
-C {devices/lab_pin.sym} 1180.0 320.0 0 0 {name=l_MI3P_G lab=TRIM3}
-C {devices/lab_pin.sym} 1220.0 290.0 0 0 {name=l_MI3P_S lab=VDD}
-C {devices/lab_pin.sym} 1220.0 320.0 0 0 {name=l_MI3P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 320 0 0 {name=MI3P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {static inverter} 1240 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 450.0 0 0 {name=l_MT3N_D lab=GB3}
-C {devices/lab_pin.sym} 1180.0 480.0 0 0 {name=l_MT3N_G lab=TRIM3}
-C {devices/lab_pin.sym} 1220.0 510.0 0 0 {name=l_MT3N_S lab=PG}
-C {devices/lab_pin.sym} 1220.0 480.0 0 0 {name=l_MT3N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MT3N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 1240 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 670.0 0 0 {name=l_MT3P_D lab=GB3}
-C {devices/lab_pin.sym} 1180.0 640.0 0 0 {name=l_MT3P_G lab=TB3}
-C {devices/lab_pin.sym} 1220.0 610.0 0 0 {name=l_MT3P_S lab=PG}
-C {devices/lab_pin.sym} 1220.0 640.0 0 0 {name=l_MT3P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=MT3P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 1240 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 830.0 0 0 {name=l_MO3_D lab=GB3}
-C {devices/lab_pin.sym} 1180.0 800.0 0 0 {name=l_MO3_G lab=TRIM3}
-C {devices/lab_pin.sym} 1220.0 770.0 0 0 {name=l_MO3_S lab=VDD}
-C {devices/lab_pin.sym} 1220.0 800.0 0 0 {name=l_MO3_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MO3 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {off bit gate to VDD} 1240 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 930.0 0 0 {name=l_MI2N_D lab=TB2}
-C {devices/lab_pin.sym} 1180.0 960.0 0 0 {name=l_MI2N_G lab=TRIM2}
-C {devices/lab_pin.sym} 1220.0 990.0 0 0 {name=l_MI2N_S lab=VSS}
-C {devices/lab_pin.sym} 1220.0 960.0 0 0 {name=l_MI2N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MI2N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {static inverter} 1240 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220.0 1150.0 0 0 {name=l_MI2P_D lab=TB2}
-C {devices/lab_pin.sym} 1180.0 1120.0 0 0 {name=l_MI2P_G lab=TRIM2}
-C {devices/lab_pin.sym} 1220.0 1090.0 0 0 {name=l_MI2P_S lab=VDD}
-C {devices/lab_pin.sym} 1220.0 1120.0 0 0 {name=l_MI2P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1120 0 0 {name=MI2P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {static inverter} 1240 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 -30.0 0 0 {name=l_MT2N_D lab=GB2}
-C {devices/lab_pin.sym} 1580.0 0.0 0 0 {name=l_MT2N_G lab=TRIM2}
-C {devices/lab_pin.sym} 1620.0 30.0 0 0 {name=l_MT2N_S lab=PG}
-C {devices/lab_pin.sym} 1620.0 0.0 0 0 {name=l_MT2N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MT2N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 1640 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 190.0 0 0 {name=l_MT2P_D lab=GB2}
-C {devices/lab_pin.sym} 1580.0 160.0 0 0 {name=l_MT2P_G lab=TB2}
-C {devices/lab_pin.sym} 1620.0 130.0 0 0 {name=l_MT2P_S lab=PG}
-C {devices/lab_pin.sym} 1620.0 160.0 0 0 {name=l_MT2P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 160 0 0 {name=MT2P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 1640 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 350.0 0 0 {name=l_MO2_D lab=GB2}
-C {devices/lab_pin.sym} 1580.0 320.0 0 0 {name=l_MO2_G lab=TRIM2}
-C {devices/lab_pin.sym} 1620.0 290.0 0 0 {name=l_MO2_S lab=VDD}
-C {devices/lab_pin.sym} 1620.0 320.0 0 0 {name=l_MO2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 320 0 0 {name=MO2 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {off bit gate to VDD} 1640 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 450.0 0 0 {name=l_MI1N_D lab=TB1}
-C {devices/lab_pin.sym} 1580.0 480.0 0 0 {name=l_MI1N_G lab=TRIM1}
-C {devices/lab_pin.sym} 1620.0 510.0 0 0 {name=l_MI1N_S lab=VSS}
-C {devices/lab_pin.sym} 1620.0 480.0 0 0 {name=l_MI1N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 480 0 0 {name=MI1N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {static inverter} 1640 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 670.0 0 0 {name=l_MI1P_D lab=TB1}
-C {devices/lab_pin.sym} 1580.0 640.0 0 0 {name=l_MI1P_G lab=TRIM1}
-C {devices/lab_pin.sym} 1620.0 610.0 0 0 {name=l_MI1P_S lab=VDD}
-C {devices/lab_pin.sym} 1620.0 640.0 0 0 {name=l_MI1P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 640 0 0 {name=MI1P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {static inverter} 1640 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 770.0 0 0 {name=l_MT1N_D lab=GB1}
-C {devices/lab_pin.sym} 1580.0 800.0 0 0 {name=l_MT1N_G lab=TRIM1}
-C {devices/lab_pin.sym} 1620.0 830.0 0 0 {name=l_MT1N_S lab=PG}
-C {devices/lab_pin.sym} 1620.0 800.0 0 0 {name=l_MT1N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MT1N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 1640 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 990.0 0 0 {name=l_MT1P_D lab=GB1}
-C {devices/lab_pin.sym} 1580.0 960.0 0 0 {name=l_MT1P_G lab=TB1}
-C {devices/lab_pin.sym} 1620.0 930.0 0 0 {name=l_MT1P_S lab=PG}
-C {devices/lab_pin.sym} 1620.0 960.0 0 0 {name=l_MT1P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 960 0 0 {name=MT1P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 1640 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620.0 1150.0 0 0 {name=l_MO1_D lab=GB1}
-C {devices/lab_pin.sym} 1580.0 1120.0 0 0 {name=l_MO1_G lab=TRIM1}
-C {devices/lab_pin.sym} 1620.0 1090.0 0 0 {name=l_MO1_S lab=VDD}
-C {devices/lab_pin.sym} 1620.0 1120.0 0 0 {name=l_MO1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1120 0 0 {name=MO1 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {off bit gate to VDD} 1640 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020.0 -30.0 0 0 {name=l_MI0N_D lab=TB0}
-C {devices/lab_pin.sym} 1980.0 0.0 0 0 {name=l_MI0N_G lab=TRIM0}
-C {devices/lab_pin.sym} 2020.0 30.0 0 0 {name=l_MI0N_S lab=VSS}
-C {devices/lab_pin.sym} 2020.0 0.0 0 0 {name=l_MI0N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MI0N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {static inverter} 2040 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020.0 190.0 0 0 {name=l_MI0P_D lab=TB0}
-C {devices/lab_pin.sym} 1980.0 160.0 0 0 {name=l_MI0P_G lab=TRIM0}
-C {devices/lab_pin.sym} 2020.0 130.0 0 0 {name=l_MI0P_S lab=VDD}
-C {devices/lab_pin.sym} 2020.0 160.0 0 0 {name=l_MI0P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 160 0 0 {name=MI0P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {static inverter} 2040 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020.0 290.0 0 0 {name=l_MT0N_D lab=GB0}
-C {devices/lab_pin.sym} 1980.0 320.0 0 0 {name=l_MT0N_G lab=TRIM0}
-C {devices/lab_pin.sym} 2020.0 350.0 0 0 {name=l_MT0N_S lab=PG}
-C {devices/lab_pin.sym} 2020.0 320.0 0 0 {name=l_MT0N_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 320 0 0 {name=MT0N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 2040 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020.0 510.0 0 0 {name=l_MT0P_D lab=GB0}
-C {devices/lab_pin.sym} 1980.0 480.0 0 0 {name=l_MT0P_G lab=TB0}
-C {devices/lab_pin.sym} 2020.0 450.0 0 0 {name=l_MT0P_S lab=PG}
-C {devices/lab_pin.sym} 2020.0 480.0 0 0 {name=l_MT0P_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 480 0 0 {name=MT0P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {gate switch, L 0.5 for leakage} 2040 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020.0 670.0 0 0 {name=l_MO0_D lab=GB0}
-C {devices/lab_pin.sym} 1980.0 640.0 0 0 {name=l_MO0_G lab=TRIM0}
-C {devices/lab_pin.sym} 2020.0 610.0 0 0 {name=l_MO0_S lab=VDD}
-C {devices/lab_pin.sym} 2020.0 640.0 0 0 {name=l_MO0_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 640 0 0 {name=MO0 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-T {off bit gate to VDD} 2040 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020.0 770.0 0 0 {name=l_MVBN_D lab=VBN}
-C {devices/lab_pin.sym} 1980.0 800.0 0 0 {name=l_MVBN_G lab=VBN}
-C {devices/lab_pin.sym} 2020.0 830.0 0 0 {name=l_MVBN_S lab=VSS}
-C {devices/lab_pin.sym} 2020.0 800.0 0 0 {name=l_MVBN_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MVBN W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {current unit, 5.6 uA at code 1000} 2040 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020.0 930.0 0 0 {name=l_MTEST_D lab=ITEST}
-C {devices/lab_pin.sym} 1980.0 960.0 0 0 {name=l_MTEST_G lab=VBN}
-C {devices/lab_pin.sym} 2020.0 990.0 0 0 {name=l_MTEST_S lab=VSS}
-C {devices/lab_pin.sym} 2020.0 960.0 0 0 {name=l_MTEST_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 960 0 0 {name=MTEST W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {one unit} 2040 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2000.0 1090.0 0 0 {name=l_CW_VBN_p lab=VBN}
-C {devices/lab_pin.sym} 2000.0 1150.0 0 0 {name=l_CW_VBN_m lab=VSS}
-C {devices/capa.sym} 2000 1120 0 0 {name=CW_VBN value=20f}
-T {estimated route to the core's tail row and the cascode bias} 2040 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400.0 -30.0 0 0 {name=l_CW_PG_p lab=PG}
-C {devices/lab_pin.sym} 2400.0 30.0 0 0 {name=l_CW_PG_m lab=VSS}
-C {devices/capa.sym} 2400 0 0 0 {name=CW_PG value=10f}
-T {estimated gate line along the DAC and the mirror pair} 2440 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400.0 130.0 0 0 {name=l_CW_PCD_p lab=PCD}
-C {devices/lab_pin.sym} 2400.0 190.0 0 0 {name=l_CW_PCD_m lab=VSS}
-C {devices/capa.sym} 2400 160 0 0 {name=CW_PCD value=5f}
-T {estimated cascode gate line} 2440 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400.0 290.0 0 0 {name=l_CW_N1_p lab=N1}
-C {devices/lab_pin.sym} 2400.0 350.0 0 0 {name=l_CW_N1_m lab=VSS}
-C {devices/capa.sym} 2400 320 0 0 {name=CW_N1 value=5f}
-T {estimated short strap} 2440 360 0 0 0.2 0.2 {}
+T {weaktel_bias: beta multiplier, start-up, trim DAC and ITEST sink} -320 -680 0 0 0.5 0.5 {}
+T {Beta multiplier} 250 -600 0 0 0.3 0.3 {}
+T {Start-up} 1250 -600 0 0 0.3 0.3 {}
+T {Trim DAC} 2600 -600 0 0 0.3 0.3 {}
+T {Current unit and test sink} 3120 -130 0 0 0.3 0.3 {}
+T {Gate switches, one cell per trim bit} -200 280 0 0 0.3 0.3 {}
+T {34 DAC units} -260 -450 0 0 0.2 0.2 {}
+T {same VSD on MP1 and MP2} -260 -350 0 0 0.2 0.2 {}
+T {cascode bias, lvt for headroom at ss} -260 -230 0 0 0.2 0.2 {}
+T {CW_N1: estimated short strap} -260 -170 0 0 0.2 0.2 {}
+T {unit, gm/Id 22 at 4.7 uA} -260 -110 0 0 0.2 0.2 {}
+T {34 DAC units,
+DAC reference} 600 -458 0 0 0.2 0.2 {}
+T {same density as MDC} 600 -378 0 0 0.2 0.2 {}
+T {keeps M2 drain off VDD} 600 -230 0 0 0.2 0.2 {}
+T {K = 8, gm/Id 24} 600 -85 0 0 0.2 0.2 {}
+T {12.9 kohm, ITEST 5.6 uA
+at code 1000, tt, with
+the extracted core} 620 -10 0 0 0.2 0.2 {}
+T {VSD of MP and DAC units 0.2 to 0.35 V} 900 -450 0 0 0.2 0.2 {}
+T {estimated cascode gate line} 970 -290 0 0 0.2 0.2 {}
+T {M1 / 8, 0.6 uA} 900 -110 0 0 0.2 0.2 {}
+T {L 100 in five, 0.06 to 0.17 uA} 1400 -450 0 0 0.2 0.2 {}
+T {as MS1A} 1400 -360 0 0 0.2 0.2 {}
+T {as MS1A} 1400 -270 0 0 0.2 0.2 {}
+T {as MS1A} 1400 -180 0 0 0.2 0.2 {}
+T {as MS1A} 1400 -90 0 0 0.2 0.2 {}
+T {sinks 0.6 uA, over three
+times the pull-up} 1400 10 0 0 0.2 0.2 {}
+T {MS3: kick, VGS below zero once running} 1700 -170 0 0 0.2 0.2 {}
+T {turns the cascodes on from zero} 2100 -260 0 0 0.2 0.2 {}
+T {26 units always on} 2410 -370 0 0 0.2 0.2 {}
+T {8 units} 2630 -370 0 0 0.2 0.2 {}
+T {4 units} 2850 -370 0 0 0.2 0.2 {}
+T {2 units} 3070 -370 0 0 0.2 0.2 {}
+T {1 unit} 3290 -370 0 0 0.2 0.2 {}
+T {shared cascode, supply rejection} 2940 -310 0 0 0.2 0.2 {}
+T {CW_VBN: estimated route to the core's
+tail row and the cascode bias} 2420 -300 0 0 0.2 0.2 {}
+T {current unit, 5.6 uA at code 1000} 2640 -100 0 0 0.2 0.2 {}
+T {one unit} 3140 -190 0 0 0.2 0.2 {}
+T {estimated gate line along the DAC
+and the mirror pair} 3320 640 0 0 0.2 0.2 {}
+T {static inverter} 210 585 0 0 0.2 0.2 {}
+T {gate switch, L 0.5
+for leakage} 520 545 0 0 0.2 0.2 {}
+T {off bit gate to VDD} 720 370 0 0 0.2 0.2 {}
+T {static inverter} 1010 585 0 0 0.2 0.2 {}
+T {gate switch, L 0.5
+for leakage} 1320 545 0 0 0.2 0.2 {}
+T {off bit gate to VDD} 1520 370 0 0 0.2 0.2 {}
+T {static inverter} 1810 585 0 0 0.2 0.2 {}
+T {gate switch, L 0.5
+for leakage} 2120 545 0 0 0.2 0.2 {}
+T {off bit gate to VDD} 2320 370 0 0 0.2 0.2 {}
+T {static inverter} 2610 585 0 0 0.2 0.2 {}
+T {gate switch, L 0.5
+for leakage} 2920 545 0 0 0.2 0.2 {}
+T {off bit gate to VDD} 3120 370 0 0 0.2 0.2 {}
+N 200 -500 500 -500 {lab=VDD}
+N 500 -500 800 -500 {lab=VDD}
+N 800 -500 1300 -500 {lab=VDD}
+N 200 -500 200 -470 {lab=VDD}
+N 500 -500 500 -470 {lab=VDD}
+N 800 -500 800 -470 {lab=VDD}
+N 1300 -500 1300 -470 {lab=VDD}
+N 200 100 500 100 {lab=VSS}
+N 500 100 800 100 {lab=VSS}
+N 800 100 1300 100 {lab=VSS}
+N 200 -440 160 -440 {lab=VDD}
+N 200 -410 200 -370 {lab=X1}
+N 160 -340 120 -340 {lab=PCD}
+N 200 -340 240 -340 {lab=VDD}
+N 200 -310 200 -280 {lab=N1C}
+N 200 -280 200 -250 {lab=N1C}
+N 200 -280 270 -280 {lab=N1C}
+N 270 -280 270 -220 {lab=N1C}
+N 240 -220 270 -220 {lab=N1C}
+N 270 -220 460 -220 {lab=N1C}
+N 200 -220 160 -220 {lab=VSS}
+N 200 -190 200 -160 {lab=N1}
+N 200 -160 200 -130 {lab=N1}
+N 200 -160 270 -160 {lab=N1}
+N 270 -160 270 -100 {lab=N1}
+N 240 -100 270 -100 {lab=N1}
+N 270 -100 460 -100 {lab=N1}
+N 200 -160 40 -160 {lab=N1}
+N 40 -100 40 -80 {lab=VSS}
+N 200 -100 160 -100 {lab=VSS}
+N 200 -70 200 100 {lab=VSS}
+N 240 -440 350 -440 {lab=PG}
+N 350 -440 460 -440 {lab=PG}
+N 350 -440 350 -280 {lab=PG}
+N 350 -280 500 -280 {lab=PG}
+N 500 -440 540 -440 {lab=VDD}
+N 500 -410 500 -370 {lab=X2}
+N 500 -340 460 -340 {lab=VDD}
+N 500 -310 500 -280 {lab=PG}
+N 500 -280 500 -250 {lab=PG}
+N 500 -220 540 -220 {lab=VSS}
+N 500 -190 500 -130 {lab=D2}
+N 500 -100 540 -100 {lab=VSS}
+N 500 -70 500 -10 {lab=NR}
+N 480 20 440 20 {lab=VSS}
+N 500 50 500 100 {lab=VSS}
+N 540 -340 800 -340 {lab=PCD}
+N 760 -440 740 -440 {lab=PCD}
+N 740 -440 740 -380 {lab=PCD}
+N 740 -380 800 -380 {lab=PCD}
+N 800 -440 840 -440 {lab=VDD}
+N 800 -410 800 -380 {lab=PCD}
+N 800 -380 800 -340 {lab=PCD}
+N 800 -340 800 -300 {lab=PCD}
+N 800 -300 800 -130 {lab=PCD}
+N 800 -300 900 -300 {lab=PCD}
+N 900 -240 900 -220 {lab=VSS}
+N 760 -100 720 -100 {lab=N1}
+N 800 -100 840 -100 {lab=VSS}
+N 800 -70 800 100 {lab=VSS}
+N 1240 -470 1240 -440 {lab=VSS}
+N 1240 -440 1240 -350 {lab=VSS}
+N 1240 -350 1240 -260 {lab=VSS}
+N 1240 -260 1240 -170 {lab=VSS}
+N 1240 -170 1240 -80 {lab=VSS}
+N 1260 -440 1240 -440 {lab=VSS}
+N 1260 -350 1240 -350 {lab=VSS}
+N 1260 -260 1240 -260 {lab=VSS}
+N 1260 -170 1240 -170 {lab=VSS}
+N 1260 -80 1240 -80 {lab=VSS}
+N 1300 -440 1340 -440 {lab=VDD}
+N 1300 -350 1340 -350 {lab=VDD}
+N 1300 -260 1340 -260 {lab=VDD}
+N 1300 -170 1340 -170 {lab=VDD}
+N 1300 -80 1340 -80 {lab=VDD}
+N 1300 -410 1300 -380 {lab=SA}
+N 1300 -320 1300 -290 {lab=SB}
+N 1300 -230 1300 -200 {lab=SC}
+N 1300 -140 1300 -110 {lab=SD}
+N 1300 -50 1300 -10 {lab=SU}
+N 1260 20 1220 20 {lab=N1}
+N 1300 20 1340 20 {lab=VSS}
+N 1300 50 1300 100 {lab=VSS}
+N 1840 -250 1960 -250 {lab=SU}
+N 1800 -250 1760 -250 {lab=VSS}
+N 2000 -250 2040 -250 {lab=VSS}
+N 1800 -280 1800 -320 {lab=PG}
+N 2000 -280 2000 -320 {lab=PCD}
+N 1800 -220 1800 -190 {lab=N1}
+N 2000 -220 2000 -190 {lab=N1}
+N 1800 -190 2000 -190 {lab=N1}
+N 2400 -500 2620 -500 {lab=VDD}
+N 2620 -500 2840 -500 {lab=VDD}
+N 2840 -500 3060 -500 {lab=VDD}
+N 3060 -500 3280 -500 {lab=VDD}
+N 2400 -500 2400 -470 {lab=VDD}
+N 2620 -500 2620 -470 {lab=VDD}
+N 2840 -500 2840 -470 {lab=VDD}
+N 3060 -500 3060 -470 {lab=VDD}
+N 3280 -500 3280 -470 {lab=VDD}
+N 2360 -440 2320 -440 {lab=PG}
+N 2580 -440 2540 -440 {lab=GB3}
+N 2800 -440 2760 -440 {lab=GB2}
+N 3020 -440 2980 -440 {lab=GB1}
+N 3240 -440 3200 -440 {lab=GB0}
+N 2400 -440 2440 -440 {lab=VDD}
+N 2620 -440 2660 -440 {lab=VDD}
+N 2840 -440 2880 -440 {lab=VDD}
+N 3060 -440 3100 -440 {lab=VDD}
+N 3280 -440 3320 -440 {lab=VDD}
+N 2400 -410 2400 -380 {lab=XD}
+N 2620 -410 2620 -380 {lab=XD}
+N 2840 -410 2840 -380 {lab=XD}
+N 3060 -410 3060 -380 {lab=XD}
+N 3280 -410 3280 -380 {lab=XD}
+N 2400 -380 2620 -380 {lab=XD}
+N 2620 -380 2840 -380 {lab=XD}
+N 2840 -380 3060 -380 {lab=XD}
+N 3060 -380 3280 -380 {lab=XD}
+N 2840 -380 2840 -330 {lab=XD}
+N 2800 -300 2760 -300 {lab=PCD}
+N 2840 -300 2880 -300 {lab=VDD}
+N 2840 -270 2840 -240 {lab=VBN}
+N 2840 -240 2840 -210 {lab=VBN}
+N 2840 -240 2940 -240 {lab=VBN}
+N 2940 -240 2940 -180 {lab=VBN}
+N 2880 -180 2940 -180 {lab=VBN}
+N 2940 -180 3000 -180 {lab=VBN}
+N 2840 -240 2700 -240 {lab=VBN}
+N 2700 -180 2700 -160 {lab=VSS}
+N 2840 -180 2800 -180 {lab=VSS}
+N 3040 -180 3080 -180 {lab=VSS}
+N 3040 -210 3040 -250 {lab=ITEST}
+N 2840 -150 2840 -120 {lab=VSS}
+N 3040 -150 3040 -120 {lab=VSS}
+N 2840 -120 3040 -120 {lab=VSS}
+N 740 620 1300 620 {lab=PG}
+N 1540 620 2100 620 {lab=PG}
+N 2340 620 2900 620 {lab=PG}
+N 3140 620 3240 620 {lab=PG}
+N 3240 680 3240 700 {lab=VSS}
+N 200 390 200 360 {lab=VDD}
+N 200 420 240 420 {lab=VDD}
+N 200 450 200 510 {lab=TB3}
+N 200 540 240 540 {lab=VSS}
+N 200 570 200 600 {lab=VSS}
+N 160 420 140 420 {lab=TRIM3}
+N 140 420 140 480 {lab=TRIM3}
+N 140 480 140 540 {lab=TRIM3}
+N 140 540 160 540 {lab=TRIM3}
+N 140 480 100 480 {lab=TRIM3}
+N 620 350 620 320 {lab=VDD}
+N 620 380 660 380 {lab=VDD}
+N 580 380 540 380 {lab=TRIM3}
+N 620 410 620 440 {lab=GB3}
+N 500 470 500 440 {lab=GB3}
+N 740 470 740 440 {lab=GB3}
+N 500 440 620 440 {lab=GB3}
+N 620 440 740 440 {lab=GB3}
+N 460 500 420 500 {lab=TRIM3}
+N 500 500 540 500 {lab=VSS}
+N 700 500 660 500 {lab=TB3}
+N 740 500 780 500 {lab=VDD}
+N 500 530 500 620 {lab=PG}
+N 740 530 740 620 {lab=PG}
+N 500 620 740 620 {lab=PG}
+N 1000 390 1000 360 {lab=VDD}
+N 1000 420 1040 420 {lab=VDD}
+N 1000 450 1000 510 {lab=TB2}
+N 1000 540 1040 540 {lab=VSS}
+N 1000 570 1000 600 {lab=VSS}
+N 960 420 940 420 {lab=TRIM2}
+N 940 420 940 480 {lab=TRIM2}
+N 940 480 940 540 {lab=TRIM2}
+N 940 540 960 540 {lab=TRIM2}
+N 940 480 900 480 {lab=TRIM2}
+N 1420 350 1420 320 {lab=VDD}
+N 1420 380 1460 380 {lab=VDD}
+N 1380 380 1340 380 {lab=TRIM2}
+N 1420 410 1420 440 {lab=GB2}
+N 1300 470 1300 440 {lab=GB2}
+N 1540 470 1540 440 {lab=GB2}
+N 1300 440 1420 440 {lab=GB2}
+N 1420 440 1540 440 {lab=GB2}
+N 1260 500 1220 500 {lab=TRIM2}
+N 1300 500 1340 500 {lab=VSS}
+N 1500 500 1460 500 {lab=TB2}
+N 1540 500 1580 500 {lab=VDD}
+N 1300 530 1300 620 {lab=PG}
+N 1540 530 1540 620 {lab=PG}
+N 1300 620 1540 620 {lab=PG}
+N 1800 390 1800 360 {lab=VDD}
+N 1800 420 1840 420 {lab=VDD}
+N 1800 450 1800 510 {lab=TB1}
+N 1800 540 1840 540 {lab=VSS}
+N 1800 570 1800 600 {lab=VSS}
+N 1760 420 1740 420 {lab=TRIM1}
+N 1740 420 1740 480 {lab=TRIM1}
+N 1740 480 1740 540 {lab=TRIM1}
+N 1740 540 1760 540 {lab=TRIM1}
+N 1740 480 1700 480 {lab=TRIM1}
+N 2220 350 2220 320 {lab=VDD}
+N 2220 380 2260 380 {lab=VDD}
+N 2180 380 2140 380 {lab=TRIM1}
+N 2220 410 2220 440 {lab=GB1}
+N 2100 470 2100 440 {lab=GB1}
+N 2340 470 2340 440 {lab=GB1}
+N 2100 440 2220 440 {lab=GB1}
+N 2220 440 2340 440 {lab=GB1}
+N 2060 500 2020 500 {lab=TRIM1}
+N 2100 500 2140 500 {lab=VSS}
+N 2300 500 2260 500 {lab=TB1}
+N 2340 500 2380 500 {lab=VDD}
+N 2100 530 2100 620 {lab=PG}
+N 2340 530 2340 620 {lab=PG}
+N 2100 620 2340 620 {lab=PG}
+N 2600 390 2600 360 {lab=VDD}
+N 2600 420 2640 420 {lab=VDD}
+N 2600 450 2600 510 {lab=TB0}
+N 2600 540 2640 540 {lab=VSS}
+N 2600 570 2600 600 {lab=VSS}
+N 2560 420 2540 420 {lab=TRIM0}
+N 2540 420 2540 480 {lab=TRIM0}
+N 2540 480 2540 540 {lab=TRIM0}
+N 2540 540 2560 540 {lab=TRIM0}
+N 2540 480 2500 480 {lab=TRIM0}
+N 3020 350 3020 320 {lab=VDD}
+N 3020 380 3060 380 {lab=VDD}
+N 2980 380 2940 380 {lab=TRIM0}
+N 3020 410 3020 440 {lab=GB0}
+N 2900 470 2900 440 {lab=GB0}
+N 3140 470 3140 440 {lab=GB0}
+N 2900 440 3020 440 {lab=GB0}
+N 3020 440 3140 440 {lab=GB0}
+N 2860 500 2820 500 {lab=TRIM0}
+N 2900 500 2940 500 {lab=VSS}
+N 3100 500 3060 500 {lab=TB0}
+N 3140 500 3180 500 {lab=VDD}
+N 2900 530 2900 620 {lab=PG}
+N 3140 530 3140 620 {lab=PG}
+N 2900 620 3140 620 {lab=PG}
+C {devices/iopin.sym} -320 -460 0 1 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -320 -430 0 1 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -320 -380 0 0 {name=p_TRIM3 lab=TRIM3}
+C {devices/ipin.sym} -320 -350 0 0 {name=p_TRIM2 lab=TRIM2}
+C {devices/ipin.sym} -320 -320 0 0 {name=p_TRIM1 lab=TRIM1}
+C {devices/ipin.sym} -320 -290 0 0 {name=p_TRIM0 lab=TRIM0}
+C {devices/opin.sym} 3500 -240 0 0 {name=p_VBN lab=VBN}
+C {devices/iopin.sym} 3500 -210 0 0 {name=p_ITEST lab=ITEST}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 1 {name=M1 W=22 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M2 W=176 L=1 nf=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 20 0 0 {name=R1 L=26.7 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -220 0 1 {name=MNC1 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -220 0 0 {name=MNC2 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -440 0 1 {name=MP1 W=34 L=4 nf=34 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -340 0 0 {name=MPC1 W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -440 0 0 {name=MP2 W=34 L=4 nf=34 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -340 0 1 {name=MPC2 W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -440 0 0 {name=MPB W=1 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=MNB W=2.75 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -440 0 0 {name=MS1A W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -350 0 0 {name=MS1B W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -260 0 0 {name=MS1C W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -170 0 0 {name=MS1D W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -80 0 0 {name=MS1E W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 20 0 0 {name=MS2 W=4 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 -250 0 1 {name=MS3 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -250 0 0 {name=MS4 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -440 0 0 {name=MD26 W=26 L=4 nf=26 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -440 0 0 {name=MD8 W=8 L=4 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 -440 0 0 {name=MD4 W=4 L=4 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -440 0 0 {name=MD2 W=2 L=4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 -440 0 0 {name=MD1 W=1 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 -300 0 0 {name=MDC W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 540 0 0 {name=MI3N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 180 420 0 0 {name=MI3P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 500 0 0 {name=MT3N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 500 2 1 {name=MT3P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 380 0 0 {name=MO3 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 540 0 0 {name=MI2N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 420 0 0 {name=MI2P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 500 0 0 {name=MT2N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 500 2 1 {name=MT2P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 380 0 0 {name=MO2 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 540 0 0 {name=MI1N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 420 0 0 {name=MI1P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 500 0 0 {name=MT1N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 500 2 1 {name=MT1P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 380 0 0 {name=MO1 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 540 0 0 {name=MI0N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 420 0 0 {name=MI0P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 500 0 0 {name=MT0N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 500 2 1 {name=MT0P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 380 0 0 {name=MO0 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 -180 0 1 {name=MVBN W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3020 -180 0 0 {name=MTEST W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/capa.sym} 2700 -210 0 0 {name=CW_VBN value=20f}
+C {devices/capa.sym} 3240 650 0 0 {name=CW_PG value=10f}
+C {devices/capa.sym} 900 -270 0 0 {name=CW_PCD value=5f}
+C {devices/capa.sym} 40 -130 0 0 {name=CW_N1 value=5f}
+C {devices/lab_wire.sym} 1000 -500 0 0 {name=l1 lab=VDD}
+C {devices/lab_wire.sym} 1000 100 0 0 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 160 -440 0 0 {name=l3 lab=VDD}
+C {devices/lab_wire.sym} 200 -390 0 0 {name=l4 lab=X1}
+C {devices/lab_pin.sym} 120 -340 0 0 {name=l5 lab=PCD}
+C {devices/lab_pin.sym} 240 -340 0 1 {name=l6 lab=VDD}
+C {devices/lab_wire.sym} 250 -280 0 0 {name=l7 lab=N1C}
+C {devices/lab_pin.sym} 160 -220 0 0 {name=l8 lab=VSS}
+C {devices/lab_wire.sym} 250 -160 0 0 {name=l9 lab=N1}
+C {devices/lab_pin.sym} 40 -80 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 160 -100 0 0 {name=l11 lab=VSS}
+C {devices/lab_wire.sym} 440 -280 0 0 {name=l12 lab=PG}
+C {devices/lab_pin.sym} 540 -440 0 1 {name=l13 lab=VDD}
+C {devices/lab_wire.sym} 500 -390 0 1 {name=l14 lab=X2}
+C {devices/lab_pin.sym} 460 -340 0 0 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 540 -220 0 1 {name=l16 lab=VSS}
+C {devices/lab_wire.sym} 500 -160 0 1 {name=l17 lab=D2}
+C {devices/lab_pin.sym} 540 -100 0 1 {name=l18 lab=VSS}
+C {devices/lab_wire.sym} 500 -40 0 1 {name=l19 lab=NR}
+C {devices/lab_pin.sym} 440 20 0 0 {name=l20 lab=VSS}
+C {devices/lab_wire.sym} 680 -340 0 0 {name=l21 lab=PCD}
+C {devices/lab_pin.sym} 840 -440 0 1 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 900 -220 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 720 -100 0 0 {name=l24 lab=N1}
+C {devices/lab_pin.sym} 840 -100 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1240 -470 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1340 -440 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 1340 -350 0 1 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} 1340 -260 0 1 {name=l29 lab=VDD}
+C {devices/lab_pin.sym} 1340 -170 0 1 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 1340 -80 0 1 {name=l31 lab=VDD}
+C {devices/lab_wire.sym} 1300 -395 0 1 {name=l32 lab=SA}
+C {devices/lab_wire.sym} 1300 -305 0 1 {name=l33 lab=SB}
+C {devices/lab_wire.sym} 1300 -215 0 1 {name=l34 lab=SC}
+C {devices/lab_wire.sym} 1300 -125 0 1 {name=l35 lab=SD}
+C {devices/lab_wire.sym} 1300 -30 0 1 {name=l36 lab=SU}
+C {devices/lab_pin.sym} 1220 20 0 0 {name=l37 lab=N1}
+C {devices/lab_pin.sym} 1340 20 0 1 {name=l38 lab=VSS}
+C {devices/lab_wire.sym} 1930 -250 0 0 {name=l39 lab=SU}
+C {devices/lab_pin.sym} 1760 -250 0 0 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 2040 -250 0 1 {name=l41 lab=VSS}
+C {devices/lab_pin.sym} 1800 -320 0 0 {name=l42 lab=PG}
+C {devices/lab_pin.sym} 2000 -320 0 1 {name=l43 lab=PCD}
+C {devices/lab_wire.sym} 1930 -190 0 0 {name=l44 lab=N1}
+C {devices/lab_wire.sym} 2980 -500 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 2320 -440 0 0 {name=l46 lab=PG}
+C {devices/lab_pin.sym} 2540 -440 0 0 {name=l47 lab=GB3}
+C {devices/lab_pin.sym} 2760 -440 0 0 {name=l48 lab=GB2}
+C {devices/lab_pin.sym} 2980 -440 0 0 {name=l49 lab=GB1}
+C {devices/lab_pin.sym} 3200 -440 0 0 {name=l50 lab=GB0}
+C {devices/lab_pin.sym} 2440 -440 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 2660 -440 0 1 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 2880 -440 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 3100 -440 0 1 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 3320 -440 0 1 {name=l55 lab=VDD}
+C {devices/lab_wire.sym} 2760 -380 0 0 {name=l56 lab=XD}
+C {devices/lab_pin.sym} 2760 -300 0 0 {name=l57 lab=PCD}
+C {devices/lab_pin.sym} 2880 -300 0 1 {name=l58 lab=VDD}
+C {devices/lab_wire.sym} 2920 -240 0 0 {name=l59 lab=VBN}
+C {devices/lab_pin.sym} 2700 -160 0 0 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 2800 -180 0 0 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 3080 -180 0 1 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 3040 -250 0 1 {name=l63 lab=ITEST}
+C {devices/lab_wire.sym} 2960 -120 0 0 {name=l64 lab=VSS}
+C {devices/lab_wire.sym} 900 620 0 0 {name=l65 lab=PG}
+C {devices/lab_pin.sym} 3240 700 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 200 360 0 0 {name=l301 lab=VDD}
+C {devices/lab_pin.sym} 240 420 0 1 {name=l302 lab=VDD}
+C {devices/lab_wire.sym} 200 480 0 1 {name=l303 lab=TB3}
+C {devices/lab_pin.sym} 240 540 0 1 {name=l304 lab=VSS}
+C {devices/lab_pin.sym} 200 600 0 0 {name=l305 lab=VSS}
+C {devices/lab_pin.sym} 100 480 0 0 {name=l306 lab=TRIM3}
+C {devices/lab_pin.sym} 620 320 0 0 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 660 380 0 1 {name=l308 lab=VDD}
+C {devices/lab_pin.sym} 540 380 0 0 {name=l309 lab=TRIM3}
+C {devices/lab_wire.sym} 710 440 0 0 {name=l310 lab=GB3}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l311 lab=TRIM3}
+C {devices/lab_pin.sym} 540 500 0 1 {name=l312 lab=VSS}
+C {devices/lab_pin.sym} 660 500 0 0 {name=l313 lab=TB3}
+C {devices/lab_pin.sym} 780 500 0 1 {name=l314 lab=VDD}
+C {devices/lab_pin.sym} 1000 360 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 1040 420 0 1 {name=l202 lab=VDD}
+C {devices/lab_wire.sym} 1000 480 0 1 {name=l203 lab=TB2}
+C {devices/lab_pin.sym} 1040 540 0 1 {name=l204 lab=VSS}
+C {devices/lab_pin.sym} 1000 600 0 0 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 900 480 0 0 {name=l206 lab=TRIM2}
+C {devices/lab_pin.sym} 1420 320 0 0 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} 1460 380 0 1 {name=l208 lab=VDD}
+C {devices/lab_pin.sym} 1340 380 0 0 {name=l209 lab=TRIM2}
+C {devices/lab_wire.sym} 1510 440 0 0 {name=l210 lab=GB2}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l211 lab=TRIM2}
+C {devices/lab_pin.sym} 1340 500 0 1 {name=l212 lab=VSS}
+C {devices/lab_pin.sym} 1460 500 0 0 {name=l213 lab=TB2}
+C {devices/lab_pin.sym} 1580 500 0 1 {name=l214 lab=VDD}
+C {devices/lab_pin.sym} 1800 360 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 1840 420 0 1 {name=l102 lab=VDD}
+C {devices/lab_wire.sym} 1800 480 0 1 {name=l103 lab=TB1}
+C {devices/lab_pin.sym} 1840 540 0 1 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 1800 600 0 0 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 1700 480 0 0 {name=l106 lab=TRIM1}
+C {devices/lab_pin.sym} 2220 320 0 0 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 2260 380 0 1 {name=l108 lab=VDD}
+C {devices/lab_pin.sym} 2140 380 0 0 {name=l109 lab=TRIM1}
+C {devices/lab_wire.sym} 2310 440 0 0 {name=l110 lab=GB1}
+C {devices/lab_pin.sym} 2020 500 0 0 {name=l111 lab=TRIM1}
+C {devices/lab_pin.sym} 2140 500 0 1 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 2260 500 0 0 {name=l113 lab=TB1}
+C {devices/lab_pin.sym} 2380 500 0 1 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 2600 360 0 0 {name=l001 lab=VDD}
+C {devices/lab_pin.sym} 2640 420 0 1 {name=l002 lab=VDD}
+C {devices/lab_wire.sym} 2600 480 0 1 {name=l003 lab=TB0}
+C {devices/lab_pin.sym} 2640 540 0 1 {name=l004 lab=VSS}
+C {devices/lab_pin.sym} 2600 600 0 0 {name=l005 lab=VSS}
+C {devices/lab_pin.sym} 2500 480 0 0 {name=l006 lab=TRIM0}
+C {devices/lab_pin.sym} 3020 320 0 0 {name=l007 lab=VDD}
+C {devices/lab_pin.sym} 3060 380 0 1 {name=l008 lab=VDD}
+C {devices/lab_pin.sym} 2940 380 0 0 {name=l009 lab=TRIM0}
+C {devices/lab_wire.sym} 3110 440 0 0 {name=l010 lab=GB0}
+C {devices/lab_pin.sym} 2820 500 0 0 {name=l011 lab=TRIM0}
+C {devices/lab_pin.sym} 2940 500 0 1 {name=l012 lab=VSS}
+C {devices/lab_pin.sym} 3060 500 0 0 {name=l013 lab=TB0}
+C {devices/lab_pin.sym} 3180 500 0 1 {name=l014 lab=VDD}

@@ -4,73 +4,110 @@ K {}
 V {}
 S {}
 E {}
-T {weaktel_cbias. Typed out by tools/typeout_sch.tcl from xschem/weaktel_cbias.tab, so edit the table.} 0 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} -200 20 0 0 {name=p_VSS lab=VSS}
-C {devices/ipin.sym} -200 40 0 0 {name=p_VBN lab=VBN}
-C {devices/ipin.sym} -200 60 0 0 {name=p_VCM_REF lab=VCM_REF}
-C {devices/opin.sym} -200 80 0 0 {name=p_VB_CN lab=VB_CN}
-C {devices/opin.sym} -200 100 0 0 {name=p_VB_CP lab=VB_CP}
-C {devices/lab_pin.sym} 0.0 -30.0 0 0 {name=l_RTOP_P lab=VDD}
-C {devices/lab_pin.sym} 0.0 30.0 0 0 {name=l_RTOP_M lab=NQ}
-C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_RTOP_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=RTOP L=75 model=res_high_po_0p69 spiceprefix=X}
-T {41 kohm, drops 0.18 to 0.24 V (ss to ff), tracking the loads' VDSAT and leaving the CMFB diode cascode room at ff} 40 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_MPCAS_D lab=VB_CP}
-C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_MPCAS_G lab=VB_CP}
-C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_MPCAS_S lab=NQ}
-C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_MPCAS_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MPCAS W=24 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-T {PMOS cascode density at 1 unit} 40 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 290.0 0 0 {name=l_MNSP_D lab=VB_CP}
-C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_MNSP_G lab=VBN}
-C {devices/lab_pin.sym} 20.0 350.0 0 0 {name=l_MNSP_S lab=VSS}
-C {devices/lab_pin.sym} 20.0 320.0 0 0 {name=l_MNSP_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNSP W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {1 VBN unit} 40 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MNSR_D lab=TREP}
-C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MNSR_G lab=VBN}
-C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MNSR_S lab=VSS}
-C {devices/lab_pin.sym} 20.0 480.0 0 0 {name=l_MNSR_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNSR W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {1 VBN unit, shared by MREP and MNSH} 40 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 610.0 0 0 {name=l_MREP_D lab=VDD}
-C {devices/lab_pin.sym} -20.0 640.0 0 0 {name=l_MREP_G lab=VCM_REF}
-C {devices/lab_pin.sym} 20.0 670.0 0 0 {name=l_MREP_S lab=TREP}
-C {devices/lab_pin.sym} 20.0 640.0 0 0 {name=l_MREP_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MREP W=5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-T {input pair density at 2.2 uA, TREP copies the tail} 40 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0.0 770.0 0 0 {name=l_RSRCA_P lab=VDD}
-C {devices/lab_pin.sym} 0.0 830.0 0 0 {name=l_RSRCA_M lab=NQS1}
-C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_RSRCA_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 800 0 0 {name=RSRCA L=75 model=res_high_po_0p69 spiceprefix=X}
-T {with RSRCB twice RTOP, so the feed carries half a unit at the RTOP drop} 40 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0.0 930.0 0 0 {name=l_RSRCB_P lab=NQS1}
-C {devices/lab_pin.sym} 0.0 990.0 0 0 {name=l_RSRCB_M lab=NQS}
-C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_RSRCB_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 960 0 0 {name=RSRCB L=75 model=res_high_po_0p69 spiceprefix=X}
-T {as RSRCA} 40 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MPSCAS_D lab=VB_CN}
-C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MPSCAS_G lab=VB_CP}
-C {devices/lab_pin.sym} 20.0 1090.0 0 0 {name=l_MPSCAS_S lab=NQS}
-C {devices/lab_pin.sym} 20.0 1120.0 0 0 {name=l_MPSCAS_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPSCAS W=12 L=1 nf=2 model=pfet_01v8_lvt spiceprefix=X}
-T {half of MPCAS, holds NQS at the RTOP drop} 40 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 -30.0 0 0 {name=l_MNSH_D lab=VB_CN}
-C {devices/lab_pin.sym} 380.0 0.0 0 0 {name=l_MNSH_G lab=VB_CN}
-C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l_MNSH_S lab=TREP}
-C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l_MNSH_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNSH W=1 L=6 nf=1 model=nfet_01v8 spiceprefix=X}
-T {L 6 for 0.12 V or more of input pair VDS margin at 1.62 V, which the NMOS side output resistance needs} 440 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 130.0 0 0 {name=l_CW_VB_CP_p lab=VB_CP}
-C {devices/lab_pin.sym} 400.0 190.0 0 0 {name=l_CW_VB_CP_m lab=VSS}
-C {devices/capa.sym} 400 160 0 0 {name=CW_VB_CP value=15f}
-T {estimated route to the core's PMOS cascode rows} 440 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 290.0 0 0 {name=l_CW_VB_CN_p lab=VB_CN}
-C {devices/lab_pin.sym} 400.0 350.0 0 0 {name=l_CW_VB_CN_m lab=VSS}
-C {devices/capa.sym} 400 320 0 0 {name=CW_VB_CN value=10f}
-T {estimated route to the core's NMOS cascode row} 440 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400.0 450.0 0 0 {name=l_CW_NQ_p lab=NQ}
-C {devices/lab_pin.sym} 400.0 510.0 0 0 {name=l_CW_NQ_m lab=VSS}
-C {devices/capa.sym} 400 480 0 0 {name=CW_NQ value=5f}
-T {estimated short strap} 440 520 0 0 0.2 0.2 {}
+T {weaktel_cbias: cascode gate bias} -240 -520 0 0 0.5 0.5 {}
+T {VB_CP stack below VDD} 120 -460 0 0 0.3 0.3 {}
+T {VB_CN from an input pair replica} 560 -460 0 0 0.3 0.3 {}
+T {41 kohm, drops 0.18 to 0.24 V (ss to ff),
+tracking the loads' VDSAT and leaving
+the CMFB diode cascode room at ff} -200 -360 0 0 0.2 0.2 {}
+T {CW_NQ: estimated short strap} -200 -210 0 0 0.2 0.2 {}
+T {PMOS cascode density at 1 unit} -200 -140 0 0 0.2 0.2 {}
+T {CW_VB_CP: estimated route to the core's
+PMOS cascode rows} -200 10 0 0 0.2 0.2 {}
+T {1 VBN unit} -200 90 0 0 0.2 0.2 {}
+T {with RSRCB twice RTOP, so the feed carries
+half a unit at the RTOP drop} 620 -360 0 0 0.2 0.2 {}
+T {as RSRCA} 620 -240 0 0 0.2 0.2 {}
+T {half of MPCAS, holds NQS at the RTOP drop} 620 -150 0 0 0.2 0.2 {}
+T {estimated route to the core's
+NMOS cascode row} 730 -75 0 0 0.2 0.2 {}
+T {L 6 for 0.12 V or more of input pair VDS margin at 1.62 V,
+which the NMOS side output resistance needs} 520 30 0 0 0.2 0.2 {}
+T {input pair density at 2.2 uA,
+TREP copies the tail} 990 -110 0 0 0.2 0.2 {}
+T {1 VBN unit, shared by MREP and MNSH} 1060 90 0 0 0.2 0.2 {}
+N 200 -400 500 -400 {lab=VDD}
+N 500 -400 960 -400 {lab=VDD}
+N 200 -400 200 -360 {lab=VDD}
+N 500 -400 500 -360 {lab=VDD}
+N 960 -400 960 -60 {lab=VDD}
+N 180 -330 140 -330 {lab=VSS}
+N 200 -300 200 -230 {lab=NQ}
+N 200 -230 200 -160 {lab=NQ}
+N 200 -230 100 -230 {lab=NQ}
+N 100 -170 100 -150 {lab=VSS}
+N 200 -130 160 -130 {lab=VDD}
+N 240 -130 260 -130 {lab=VB_CP}
+N 260 -130 460 -130 {lab=VB_CP}
+N 260 -130 260 -70 {lab=VB_CP}
+N 200 -70 260 -70 {lab=VB_CP}
+N 200 -100 200 -70 {lab=VB_CP}
+N 200 -70 200 0 {lab=VB_CP}
+N 200 0 200 70 {lab=VB_CP}
+N 200 0 100 0 {lab=VB_CP}
+N 100 60 100 160 {lab=VSS}
+N 200 100 160 100 {lab=VSS}
+N 480 -330 440 -330 {lab=VSS}
+N 500 -300 500 -260 {lab=NQS1}
+N 480 -230 440 -230 {lab=VSS}
+N 500 -200 500 -160 {lab=NQS}
+N 500 -130 540 -130 {lab=VDD}
+N 500 -100 500 -80 {lab=VB_CN}
+N 500 -80 500 -60 {lab=VB_CN}
+N 460 -30 440 -30 {lab=VB_CN}
+N 440 -30 440 -80 {lab=VB_CN}
+N 440 -80 500 -80 {lab=VB_CN}
+N 500 -80 640 -80 {lab=VB_CN}
+N 640 -20 640 0 {lab=VSS}
+N 500 -30 540 -30 {lab=VSS}
+N 500 0 500 20 {lab=TREP}
+N 500 20 960 20 {lab=TREP}
+N 1000 -30 1040 -30 {lab=VCM_REF}
+N 960 -30 920 -30 {lab=VSS}
+N 960 0 960 20 {lab=TREP}
+N 960 20 960 70 {lab=TREP}
+N 240 100 920 100 {lab=VBN}
+N 960 100 1000 100 {lab=VSS}
+N 200 130 200 160 {lab=VSS}
+N 960 130 960 160 {lab=VSS}
+N 100 160 200 160 {lab=VSS}
+N 200 160 960 160 {lab=VSS}
+C {devices/iopin.sym} -240 -420 0 1 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -240 -390 0 1 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -240 -240 0 0 {name=p_VBN lab=VBN}
+C {devices/ipin.sym} -240 -270 0 0 {name=p_VCM_REF lab=VCM_REF}
+C {devices/opin.sym} 1260 -100 0 0 {name=p_VB_CN lab=VB_CN}
+C {devices/opin.sym} 1260 -130 0 0 {name=p_VB_CP lab=VB_CP}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 -330 0 0 {name=RTOP L=75 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -130 0 1 {name=MPCAS W=24 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 1 {name=MNSP W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MNSR W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -30 0 1 {name=MREP W=5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 -330 0 0 {name=RSRCA L=75 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 -230 0 0 {name=RSRCB L=75 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -130 0 0 {name=MPSCAS W=12 L=1 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -30 0 0 {name=MNSH W=1 L=6 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/capa.sym} 100 30 0 0 {name=CW_VB_CP value=15f}
+C {devices/capa.sym} 640 -50 0 0 {name=CW_VB_CN value=10f}
+C {devices/capa.sym} 100 -200 0 0 {name=CW_NQ value=5f}
+C {devices/lab_wire.sym} 700 -400 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 140 -330 0 0 {name=l2 lab=VSS}
+C {devices/lab_wire.sym} 200 -270 0 0 {name=l3 lab=NQ}
+C {devices/lab_pin.sym} 100 -150 0 0 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 160 -130 0 0 {name=l5 lab=VDD}
+C {devices/lab_wire.sym} 400 -130 0 0 {name=l6 lab=VB_CP}
+C {devices/lab_pin.sym} 160 100 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 440 -330 0 0 {name=l8 lab=VSS}
+C {devices/lab_wire.sym} 500 -280 0 1 {name=l9 lab=NQS1}
+C {devices/lab_pin.sym} 440 -230 0 0 {name=l10 lab=VSS}
+C {devices/lab_wire.sym} 500 -180 0 1 {name=l11 lab=NQS}
+C {devices/lab_pin.sym} 540 -130 0 1 {name=l12 lab=VDD}
+C {devices/lab_wire.sym} 600 -80 0 0 {name=l13 lab=VB_CN}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 540 -30 0 1 {name=l15 lab=VSS}
+C {devices/lab_wire.sym} 760 20 0 0 {name=l16 lab=TREP}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l17 lab=VCM_REF}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l18 lab=VSS}
+C {devices/lab_wire.sym} 700 100 0 0 {name=l19 lab=VBN}
+C {devices/lab_pin.sym} 1000 100 0 1 {name=l20 lab=VSS}
+C {devices/lab_wire.sym} 700 160 0 0 {name=l21 lab=VSS}

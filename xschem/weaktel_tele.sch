@@ -4,68 +4,99 @@ K {}
 V {}
 S {}
 E {}
-T {weaktel_tele. Typed out by tools/typeout_sch.tcl from xschem/weaktel_tele.tab, so edit the table.} 0 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -200 0 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} -200 20 0 0 {name=p_VSS lab=VSS}
-C {devices/ipin.sym} -200 40 0 0 {name=p_INP lab=INP}
-C {devices/ipin.sym} -200 60 0 0 {name=p_INN lab=INN}
-C {devices/opin.sym} -200 80 0 0 {name=p_OUTP lab=OUTP}
-C {devices/opin.sym} -200 100 0 0 {name=p_OUTN lab=OUTN}
-C {devices/ipin.sym} -200 120 0 0 {name=p_VBN lab=VBN}
-C {devices/ipin.sym} -200 140 0 0 {name=p_VB_CN lab=VB_CN}
-C {devices/ipin.sym} -200 160 0 0 {name=p_VB_CP lab=VB_CP}
-C {devices/ipin.sym} -200 180 0 0 {name=p_CTRL lab=CTRL}
-C {devices/lab_pin.sym} 20.0 -30.0 0 0 {name=l_MTAIL_D lab=TAIL}
-C {devices/lab_pin.sym} -20.0 0.0 0 0 {name=l_MTAIL_G lab=VBN}
-C {devices/lab_pin.sym} 20.0 30.0 0 0 {name=l_MTAIL_S lab=VSS}
-C {devices/lab_pin.sym} 20.0 0.0 0 0 {name=l_MTAIL_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTAIL W=32 L=2 nf=8 model=nfet_01v8 spiceprefix=X}
-T {8 VBN units, 37 uA at tt} 40 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 130.0 0 0 {name=l_MINP_D lab=XN}
-C {devices/lab_pin.sym} -20.0 160.0 0 0 {name=l_MINP_G lab=INP}
-C {devices/lab_pin.sym} 20.0 190.0 0 0 {name=l_MINP_S lab=TAIL}
-C {devices/lab_pin.sym} 20.0 160.0 0 0 {name=l_MINP_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MINP W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 22 at 18 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 290.0 0 0 {name=l_MINN_D lab=XP}
-C {devices/lab_pin.sym} -20.0 320.0 0 0 {name=l_MINN_G lab=INN}
-C {devices/lab_pin.sym} 20.0 350.0 0 0 {name=l_MINN_S lab=TAIL}
-C {devices/lab_pin.sym} 20.0 320.0 0 0 {name=l_MINN_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MINN W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 22 at 18 uA, area for flicker noise at 1 MHz, wider loads OUT with more gate} 40 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 450.0 0 0 {name=l_MCNN_D lab=OUTN}
-C {devices/lab_pin.sym} -20.0 480.0 0 0 {name=l_MCNN_G lab=VB_CN}
-C {devices/lab_pin.sym} 20.0 510.0 0 0 {name=l_MCNN_S lab=XN}
-C {devices/lab_pin.sym} 20.0 480.0 0 0 {name=l_MCNN_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MCNN W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 18, small drain on OUT, X pole far above 360 MHz} 40 520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 610.0 0 0 {name=l_MCNP_D lab=OUTP}
-C {devices/lab_pin.sym} -20.0 640.0 0 0 {name=l_MCNP_G lab=VB_CN}
-C {devices/lab_pin.sym} 20.0 670.0 0 0 {name=l_MCNP_S lab=XP}
-C {devices/lab_pin.sym} 20.0 640.0 0 0 {name=l_MCNP_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MCNP W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
-T {gm/Id 18, small drain on OUT, X pole far above 360 MHz} 40 680 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 830.0 0 0 {name=l_MCPN_D lab=OUTN}
-C {devices/lab_pin.sym} -20.0 800.0 0 0 {name=l_MCPN_G lab=VB_CP}
-C {devices/lab_pin.sym} 20.0 770.0 0 0 {name=l_MCPN_S lab=PN}
-C {devices/lab_pin.sym} 20.0 800.0 0 0 {name=l_MCPN_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCPN W=96 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 15, 12 um fingers to match the loads' row, W 96 for a small VDSAT at 1.62 V and VCM_REF 1.1 V and in the CMFB diode cascode, L 1 for the P pole in the CM loop} 40 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 990.0 0 0 {name=l_MCPP_D lab=OUTP}
-C {devices/lab_pin.sym} -20.0 960.0 0 0 {name=l_MCPP_G lab=VB_CP}
-C {devices/lab_pin.sym} 20.0 930.0 0 0 {name=l_MCPP_S lab=PP}
-C {devices/lab_pin.sym} 20.0 960.0 0 0 {name=l_MCPP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCPP W=96 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 15, 12 um fingers to match the loads' row, W 96 for a small VDSAT at 1.62 V and VCM_REF 1.1 V and in the CMFB diode cascode, L 1 for the P pole in the CM loop} 40 1000 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20.0 1150.0 0 0 {name=l_MLN_D lab=PN}
-C {devices/lab_pin.sym} -20.0 1120.0 0 0 {name=l_MLN_G lab=CTRL}
-C {devices/lab_pin.sym} 20.0 1090.0 0 0 {name=l_MLN_S lab=VDD}
-C {devices/lab_pin.sym} 20.0 1120.0 0 0 {name=l_MLN_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MLN W=64 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 15 at ss 0 C, saturated at 0.18 V VSD, W 64 for the PMOS side output resistance at 1.62 V and VCM_REF 1.1 V} 40 1160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420.0 30.0 0 0 {name=l_MLP_D lab=PP}
-C {devices/lab_pin.sym} 380.0 0.0 0 0 {name=l_MLP_G lab=CTRL}
-C {devices/lab_pin.sym} 420.0 -30.0 0 0 {name=l_MLP_S lab=VDD}
-C {devices/lab_pin.sym} 420.0 0.0 0 0 {name=l_MLP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MLP W=64 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-T {gm/Id 15 at ss 0 C, saturated at 0.18 V VSD, W 64 for the PMOS side output resistance at 1.62 V and VCM_REF 1.1 V} 440 40 0 0 0.2 0.2 {}
+T {weaktel_tele: telescopic cascode stage} -40 -480 0 0 0.5 0.5 {}
+T {OUTP half} 300 -420 0 0 0.3 0.3 {}
+T {OUTN half} 620 -420 0 0 0.3 0.3 {}
+T {gm/Id 15 at ss 0 C, saturated at 0.18 V VSD,
+W 64 for the PMOS side output resistance
+at 1.62 V and VCM_REF 1.1 V} 20 -320 0 0 0.2 0.2 {}
+T {gm/Id 15, 12 um fingers to match the loads' row,
+W 96 for a small VDSAT at 1.62 V and
+VCM_REF 1.1 V and in the CMFB diode cascode,
+L 1 for the P pole in the CM loop} 20 -230 0 0 0.2 0.2 {}
+T {gm/Id 18, small drain on OUT,
+X pole far above 360 MHz} 20 -100 0 0 0.2 0.2 {}
+T {gm/Id 22 at 18 uA, area for flicker noise
+at 1 MHz, wider loads OUT with more gate} 20 40 0 0 0.2 0.2 {}
+T {as MLP} 760 -310 0 0 0.2 0.2 {}
+T {as MCPP} 760 -210 0 0 0.2 0.2 {}
+T {as MCNP} 760 -90 0 0 0.2 0.2 {}
+T {as MINN} 760 40 0 0 0.2 0.2 {}
+T {8 VBN units, 37 uA at tt} 620 130 0 0 0.2 0.2 {}
+N 400 -360 600 -360 {lab=VDD}
+N 400 -360 400 -330 {lab=VDD}
+N 600 -360 600 -330 {lab=VDD}
+N 440 -300 560 -300 {lab=CTRL}
+N 400 -300 360 -300 {lab=VDD}
+N 600 -300 640 -300 {lab=VDD}
+N 400 -270 400 -230 {lab=PP}
+N 600 -270 600 -230 {lab=PN}
+N 440 -200 560 -200 {lab=VB_CP}
+N 400 -200 360 -200 {lab=VDD}
+N 600 -200 640 -200 {lab=VDD}
+N 400 -170 400 -140 {lab=OUTP}
+N 400 -140 400 -110 {lab=OUTP}
+N 400 -140 340 -140 {lab=OUTP}
+N 600 -170 600 -140 {lab=OUTN}
+N 600 -140 600 -110 {lab=OUTN}
+N 600 -140 660 -140 {lab=OUTN}
+N 440 -80 560 -80 {lab=VB_CN}
+N 400 -80 360 -80 {lab=VSS}
+N 600 -80 640 -80 {lab=VSS}
+N 400 -50 400 -10 {lab=XP}
+N 600 -50 600 -10 {lab=XN}
+N 360 20 320 20 {lab=INN}
+N 640 20 680 20 {lab=INP}
+N 400 20 440 20 {lab=VSS}
+N 600 20 560 20 {lab=VSS}
+N 400 50 400 80 {lab=TAIL}
+N 600 50 600 80 {lab=TAIL}
+N 400 80 500 80 {lab=TAIL}
+N 500 80 600 80 {lab=TAIL}
+N 500 80 500 110 {lab=TAIL}
+N 460 140 420 140 {lab=VBN}
+N 500 140 540 140 {lab=VSS}
+N 500 170 500 200 {lab=VSS}
+C {devices/iopin.sym} -20 -380 0 1 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -20 -350 0 1 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -20 -300 0 0 {name=p_INP lab=INP}
+C {devices/ipin.sym} -20 -270 0 0 {name=p_INN lab=INN}
+C {devices/opin.sym} 960 -160 0 0 {name=p_OUTP lab=OUTP}
+C {devices/opin.sym} 960 -130 0 0 {name=p_OUTN lab=OUTN}
+C {devices/ipin.sym} -20 -240 0 0 {name=p_VBN lab=VBN}
+C {devices/ipin.sym} -20 -210 0 0 {name=p_VB_CN lab=VB_CN}
+C {devices/ipin.sym} -20 -180 0 0 {name=p_VB_CP lab=VB_CP}
+C {devices/ipin.sym} -20 -150 0 0 {name=p_CTRL lab=CTRL}
+C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=MTAIL W=32 L=2 nf=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 20 0 1 {name=MINP W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 20 0 0 {name=MINN W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -80 0 0 {name=MCNN W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -80 0 1 {name=MCNP W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -200 0 0 {name=MCPN W=96 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -200 0 1 {name=MCPP W=96 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -300 0 0 {name=MLN W=64 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -300 0 1 {name=MLP W=64 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_wire.sym} 530 -360 0 0 {name=l1 lab=VDD}
+C {devices/lab_wire.sym} 530 -300 0 0 {name=l2 lab=CTRL}
+C {devices/lab_pin.sym} 360 -300 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 640 -300 0 1 {name=l4 lab=VDD}
+C {devices/lab_wire.sym} 400 -250 0 0 {name=l5 lab=PP}
+C {devices/lab_wire.sym} 600 -250 0 1 {name=l6 lab=PN}
+C {devices/lab_wire.sym} 540 -200 0 0 {name=l7 lab=VB_CP}
+C {devices/lab_pin.sym} 360 -200 0 0 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 640 -200 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 340 -140 0 0 {name=l10 lab=OUTP}
+C {devices/lab_pin.sym} 660 -140 0 1 {name=l11 lab=OUTN}
+C {devices/lab_wire.sym} 540 -80 0 0 {name=l12 lab=VB_CN}
+C {devices/lab_pin.sym} 360 -80 0 0 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 640 -80 0 1 {name=l14 lab=VSS}
+C {devices/lab_wire.sym} 400 -30 0 0 {name=l15 lab=XP}
+C {devices/lab_wire.sym} 600 -30 0 1 {name=l16 lab=XN}
+C {devices/lab_pin.sym} 320 20 0 0 {name=l17 lab=INN}
+C {devices/lab_pin.sym} 680 20 0 1 {name=l18 lab=INP}
+C {devices/lab_pin.sym} 440 20 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 560 20 0 0 {name=l20 lab=VSS}
+C {devices/lab_wire.sym} 470 80 0 0 {name=l21 lab=TAIL}
+C {devices/lab_pin.sym} 420 140 0 0 {name=l22 lab=VBN}
+C {devices/lab_pin.sym} 540 140 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 500 200 0 0 {name=l24 lab=VSS}
