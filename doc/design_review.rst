@@ -76,7 +76,7 @@ its rows are not built yet and are listed in ``signoff/pending``.
      - Once the core is drawn, a CMFB fault patched into the schematic alone leaves the extracted
        core clean.
      - The CMFB mirror-ratio fault patches the schematic and the layout script together.
-     - Now: the cmfb_ratio fault, a patch of the CMFB table and the layout script together.
+     - Now: the cmfb_ratio fault, a patch of the CMFB schematic and the layout script together.
        LVS stays clean and cm_err fails (up to 90 mV) on the extracted core in CI. Its second
        entry on the model comes with the model.
    * - R8

@@ -97,7 +97,7 @@ so that CI does not run it. A bench joins the run with one line in the table of
 VCM_REF of 1.1 V) are kept as the two loop-gain rows over the supply range.
 
 Three planted faults are caught in CI. Each is a patch in `tests/faults/`, written by
-`make fault-patches` (`tools/fault_patches.sh`) against the current tables and layout script.
+`make fault-patches` (`tools/fault_patches.sh`) against the current schematics and layout script.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -159,7 +159,7 @@ OUTP's half on the left. The core is 57.1 um wide and 109.7 um tall.
 
 Dummies have every terminal on their row's supply, so LVS drops them. The NMOS rows sit in a P+
 ring on VSS and the PMOS rows in an N-well with an N+ ring on VDD, with tap stripes between the
-rows. The sizes stand at the head of the script, and a size in the CMFB or tele table must be
+rows. The sizes stand at the head of the script, and a size in the CMFB or tele schematic must be
 changed there too. The input pair's gates are one list entry per finger, and the CMFB diode's
 unit count is `diode_fingers`. The lead capacitors have their bottom plate on the output, where
 its stray capacitance adds to a large load, and their top plate on CTRL.
@@ -209,6 +209,15 @@ and the core nodesets against the extracted core):
 
     make test
 
+The leaf schematics are edited in xschem with the kit's set-up, for example
+
+    xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc xschem/weaktel_tele.sch
+
+and `make netlists` writes their netlists to `build/netlist/`. An edit near MTEST in the bias
+schematic or MDIO in the CMFB schematic needs `make fault-patches` as well, because the fault
+patches carry those lines as context. `make schematic-png` writes a picture of each schematic to
+`doc/schematics/` from xschem's SVG print, converted with ImageMagick.
+
 Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
 `SIGNOFF_VCM_REF`, both 1.0 V unless signoff sets them, so one bench runs at another VCM_REF with
 
@@ -224,10 +233,9 @@ empty HOME, this commit), well inside the 30 minutes that CI may take.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the four leaf cells as device tables (`.tab`) and the schematics typed out from them |
+| `xschem/` | the four leaf cells as drawn xschem schematics, edited by hand |
 | `layout/weaktel_core.tcl` | the Magic script that draws the core (`make layout`) |
 | `tools/layout_png.py` | the KLayout script behind `make layout-png` |
-| `tools/typeout_sch.tcl` | the generator of the `.sch` files (`make schematics`) |
 | `tools/crossings.tcl` | the bench table of the crossings run and the generator of its record |
 | `tools/fault_patches.sh` | the generator of the planted-fault patches in `tests/faults/` (`make fault-patches`) |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |

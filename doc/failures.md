@@ -317,7 +317,9 @@ runs they add. A run with any other extra setting, or at another crossing, is st
 
 ### itest_mirror fault patch no longer applied
 
-The fault's patch carries context lines of the bias table and schematic, and each change of R1
+The fault's patch carried context lines of the bias table and schematic, and each change of R1
 or of the current unit's comment left it stale, so patch rejected its hunks and signoff run
-reported the faults check as an error. The patch is made again from the tables after every such
-change, and `signoff run signoff/weaktel.toml --only faults` shows it caught.
+reported the faults check as an error. The patch was made again from the tables after every such
+change, and `signoff run signoff/weaktel.toml --only faults` showed it caught. The tables have
+since given way to the drawn schematics, and `make fault-patches` now writes the patch from the
+bias schematic, which must be done again after any edit near MTEST.
