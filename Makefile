@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout core extract fault-patches layout-png test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all netlists layout core extract fault-patches layout-png schematic-png test signoff headroom startup-slow cmerr-nominal records crossings clean
 
 all: netlists
 
@@ -38,6 +38,21 @@ core: netlists layout build/netlist/weaktel_core.spice
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# Pictures of the leaf schematics for the datasheet. xschem prints SVG in batch (its PNG print
+# needs a display), and ImageMagick converts that. The bias sheet is twice as wide as the others.
+SCHEMATIC_PNGS := $(CELLS:%=doc/schematics/%.png)
+SCHEMATIC_WIDTH = $(if $(filter weaktel_bias,$*),3600,1800)
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl
+	@mkdir -p build/schematics doc/schematics $${HOME:-/tmp}/.xschem
+	rm -f build/schematics/$*.svg
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg build/schematics/$*.svg $(SCHEMATIC_WIDTH) 1200; xschem exit closewindow force' $<
+	@test -s build/schematics/$*.svg || { echo "xschem printed no build/schematics/$*.svg"; exit 1; }
+	tclsh tools/schematic_png.tcl build/schematics/$*.svg $@
 
 # Planted-fault patches, written again against the current schematics and layout script
 fault-patches:

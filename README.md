@@ -236,6 +236,7 @@ empty HOME, this commit), well inside the 30 minutes that CI may take.
 | `xschem/` | the four leaf cells as drawn xschem schematics, edited by hand |
 | `layout/weaktel_core.tcl` | the Magic script that draws the core (`make layout`) |
 | `tools/layout_png.py` | the KLayout script behind `make layout-png` |
+| `tools/schematic_png.tcl` | the SVG to PNG step behind `make schematic-png` |
 | `tools/crossings.tcl` | the bench table of the crossings run and the generator of its record |
 | `tools/fault_patches.sh` | the generator of the planted-fault patches in `tests/faults/` (`make fault-patches`) |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
@@ -243,4 +244,4 @@ empty HOME, this commit), well inside the 30 minutes that CI may take.
 | `tcl/` | the trim procedure, the measurements, the shared bench steps and the crossings record |
 | `tests/` | the tcltest suite, its inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits and the pending list |
-| `doc/` | the design review table, the failure notes, the crossings record and the picture of the drawn core |
+| `doc/` | the design review table, the failure notes, the crossings record, the picture of the drawn core and, in `doc/schematics/`, the pictures of the leaf schematics |
