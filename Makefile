@@ -6,22 +6,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists layout core extract fault-patches layout-png check-schematics model-test test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all netlists layout core extract fault-patches layout-png schematic-png model-test test signoff headroom startup-slow cmerr-nominal records crossings clean
 
 all: netlists
-
-# Schematics are typed out from the device tables and committed
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/%.tab tools/typeout_sch.tcl
-	tclsh tools/typeout_sch.tcl $< $@
-
-check-schematics:
-	@mkdir -p build
-	@for cell in $(CELLS); do \
-	  tclsh tools/typeout_sch.tcl xschem/$$cell.tab build/$$cell.sch.check || exit 1; \
-	  cmp -s build/$$cell.sch.check xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: make schematics"; exit 1; }; \
-	done
 
 # xschem needs a HOME with .xschem, and memory undo so that parallel runs do not collide
 build/netlist/%.spice: xschem/%.sch
@@ -52,7 +39,22 @@ layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# Planted-fault patches, written again against the current tables and layout script
+# Pictures of the leaf schematics for the datasheet. xschem prints SVG in batch (its PNG print
+# needs a display), and ImageMagick converts that. The bias sheet is twice as wide as the others.
+SCHEMATIC_PNGS := $(CELLS:%=doc/schematics/%.png)
+SCHEMATIC_WIDTH = $(if $(filter weaktel_bias,$*),3600,1800)
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl
+	@mkdir -p build/schematics doc/schematics $${HOME:-/tmp}/.xschem
+	rm -f build/schematics/$*.svg
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg build/schematics/$*.svg $(SCHEMATIC_WIDTH) 1200; xschem exit closewindow force' $<
+	@test -s build/schematics/$*.svg || { echo "xschem printed no build/schematics/$*.svg"; exit 1; }
+	tclsh tools/schematic_png.tcl build/schematics/$*.svg $@
+
+# Planted-fault patches, written again against the current schematics and layout script
 fault-patches:
 	bash tools/fault_patches.sh
 
