@@ -6,19 +6,9 @@
 .param vcm_ref=1.0
 .include build/netlist/weaktel_bias.spice
 .include build/netlist/weaktel_cbias.spice
-.include spice/weaktel_core.spice
-.include spice/weaktel.spice
-Vdd vdd 0 {vdd}
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
-xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel
-Cloadp outp 0 0.5p
-Cloadn outn 0 0.5p
-.include benches/nodesets.spice
+.include benches/macro.spice
 
 * Step source, 1 ns edge, in series with each feedback path
 Vstepp fbp outp pwl(0 0 1u 0 1.001u 50m)
