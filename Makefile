@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all schematics netlists layout core extract fault-patches layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all schematics netlists layout core extract fault-patches layout-png check-schematics test signoff headroom startup-slow cmerr-nominal records crossings datasheet-records plots clean
 
 all: netlists
 
@@ -104,6 +104,25 @@ $(CROSSINGS_LOGS)/%.log:
 	set -- $$words; \
 	echo "$$*"; \
 	{ echo "command: $$*"; "$$@" 2>&1; echo "exit: $$?"; } > $@
+
+# Datasheet sweeps, outside CI. Each runs one bench of benches/datasheet.toml at tt, ss and ff and
+# writes its record in doc/records/; a sweep with a failed run or a missing value still writes
+# the record, then fails. datasheet-records runs them all, one after the other.
+DATASHEET_CONFIG := benches/datasheet.toml
+DATASHEET_RUNS := build/datasheet
+DATASHEET_RECORDS := doc/records
+DATASHEET_SWEEPS := swing slew offset rejection noisespec startup trimsweep loopgain cmfb
+DATASHEET_TARGETS := $(DATASHEET_SWEEPS:%=datasheet-%)
+
+.PHONY: $(DATASHEET_TARGETS)
+
+$(DATASHEET_TARGETS): datasheet-%: netlists
+	tclsh tools/datasheet.tcl run $(DATASHEET_CONFIG) $* $(DATASHEET_RUNS) $(DATASHEET_RECORDS)
+
+datasheet-records: netlists
+	@status=0; for sweep in $(DATASHEET_SWEEPS); do \
+	  $(MAKE) --no-print-directory datasheet-$$sweep || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
