@@ -124,5 +124,22 @@ datasheet-records: netlists
 	  $(MAKE) --no-print-directory datasheet-$$sweep || status=1; \
 	done; exit $$status
 
+# Datasheet plots from the sweep runs in build/datasheet (make datasheet-records first); needs gnuplot
+PLOT_DATA := $(foreach corner,tt ss ff,\
+  $(DATASHEET_RUNS)/loopgain/spec/loopgain/$(corner)/loop_trimmed.txt \
+  $(DATASHEET_RUNS)/trimsweep/spec/trimsweep/$(corner)/trim.txt \
+  $(DATASHEET_RUNS)/cmfb/spec/cmfb/$(corner)/cmfb.txt \
+  $(DATASHEET_RUNS)/noisespec/spec/noisespec/$(corner)/noise.txt \
+  $(DATASHEET_RUNS)/startup/spec/startup/$(corner)/startup.txt)
+
+plots:
+	@command -v gnuplot >/dev/null || { echo "make plots needs gnuplot"; exit 1; }
+	@for file in $(PLOT_DATA); do test -s $$file || { echo "no $$file: make datasheet-records first"; exit 1; }; done
+	@mkdir -p doc/plots
+	gnuplot -e "runs='$(DATASHEET_RUNS)'; out='doc/plots'" tools/plots.gp
+	@for file in doc/plots/*.png; do \
+	  size=$$(wc -c < $$file); test $$size -lt 100000 || { echo "$$file is $$size bytes, over 100 kB"; exit 1; }; \
+	done
+
 clean:
 	rm -rf build

@@ -49,8 +49,9 @@ proc datasheet::runs {out bench corners samples} {
     return $runs
 }
 
-# Figures of every run, as a dict corner -> figure -> list of values in sample order, and the
-# failures: a missing run folder or log, a garbled figure, a required figure with no value
+# Figures of every run (deck, post script or command bench log), as a dict corner -> figure ->
+# list of values in sample order, and the failures: a missing run folder or log, a garbled
+# figure, a required figure with no value
 proc datasheet::collect {out bench corners samples required {optional {}}} {
     set values [dict create]
     set failures {}
@@ -62,7 +63,7 @@ proc datasheet::collect {out bench corners samples required {optional {}}} {
         set where [expr {$sample > 0 ? "$corner sample $sample" : $corner}]
         set text ""
         set logs 0
-        foreach log {run.log post.log} {
+        foreach log {run.log post.log command.log} {
             set path [file join $folder $log]
             if {[file isfile $path]} {
                 append text [read_text $path] \n

@@ -96,6 +96,14 @@ so that CI does not run it. A bench joins the run with one line in the table of
 `tools/crossings.tcl`. The cases that missed there before the mends (loop gain at 1.62 V and
 VCM_REF of 1.1 V) are kept as the two loop-gain rows over the supply range.
 
+`make datasheet-records` runs the datasheet sweeps of `benches/datasheet.toml` (output swing,
+slew rate, input offset, PSRR and CMRR, the noise spectrum, start-up, the trim range, the loop
+gain and the CMFB step) at tt, ss and ff, outside CI, and writes one record per sweep in
+`doc/records/`. Each sweep has its own target (`make datasheet-swing` and so on), and a sweep
+with a failed run or a missing value writes its record and then fails. `make plots` draws the
+datasheet's plots into `doc/plots/` from what the sweeps leave in `build/datasheet/`, and needs
+gnuplot (`apt-get install -y gnuplot-nox`). The datasheet itself is `doc/datasheet.md`.
+
 Three planted faults are caught in CI. Each is a patch in `tests/faults/`, written by
 `make fault-patches` (`tools/fault_patches.sh`) against the current tables and layout script.
 
@@ -235,4 +243,5 @@ empty HOME, this commit), well inside the 30 minutes that CI may take.
 | `tcl/` | the trim procedure, the measurements, the shared bench steps and the crossings record |
 | `tests/` | the tcltest suite, its inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits and the pending list |
-| `doc/` | the design review table, the failure notes, the crossings record and the picture of the drawn core |
+| `tools/datasheet.tcl`, `tools/plots.gp` | the sweep table and record generator of the datasheet sweeps, and the gnuplot script of `make plots` |
+| `doc/` | the datasheet, its sweep records and plots, the design review table, the failure notes, the crossings record and the picture of the drawn core |
