@@ -1,0 +1,248 @@
+# WEAKTEL datasheet
+
+WEAKTEL is a fully differential telescopic-cascode OTA hard macro on SKY130 (sky130A). In unity
+feedback it gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side at typical, from
+148 uW at 1.8 V. The input pair runs in weak inversion, and a weak-inversion beta-multiplier bias
+holds its transconductance over process and temperature. What that bias cannot remove, the spread
+of the poly resistor, is taken out by a 4-bit trim of the bias current, found once per part on the
+ITEST pin at 27 C and 1.8 V. A continuous-time CMFB holds the output common mode at the VCM_REF
+pin. The macro has no clock and no logic.
+
+Every figure below comes from ngspice on the kit's device models. The core (telescopic stage and
+CMFB) is drawn, and its extracted netlist (capacitance only) is what is simulated. The bias and
+cascode-bias cells have no layout yet, so they are simulated from their xschem schematics with
+junction areas and estimated wire loads. For that reason signoff labels every row of
+`signoff/weaktel.toml` "on the schematic", although the core in those runs is extracted. No figure
+here comes from the real-number model, which is not built yet.
+
+## Block diagram
+
+```
+              TRIM3..TRIM0                      VCM_REF
+                   |                               |
+   +---------------v----------+  VBN   +-----------v-------------+
+   | weaktel_bias             |------->| weaktel_cbias           |
+   |  beta multiplier (R1)    |        |  VB_CN: replica of the  |
+   |  start-up branch         |        |  input device on VCM_REF|
+   |  4-bit PMOS trim DAC     |        |  VB_CP: stack below VDD |
+   |  VBN diode, ITEST sink   |        +-----+-------------+-----+
+   +---+-----------+----------+              | VB_CN       | VB_CP
+       |           | VBN                     |             |
+     ITEST         v                         v             v
+   +----------------------------------------------------------------+
+   | weaktel_core (drawn)                                           |
+   |  weaktel_tele: tail, nfet_01v8 input pair, NMOS cascodes,      |
+   |                lvt PMOS cascodes, lvt PMOS loads on CTRL       |
+   |  weaktel_cmfb: two sense pairs against VCM_REF, cascoded lvt   |
+   |                diode on CTRL, MIM lead from each output to CTRL|
+   +--------------------------------+-------------------------------+
+        INP, INN  ----------------->|----------------->  OUTP, OUTN
+```
+
+VBN is mirrored by the tail, the CMFB tails and the cascode-bias sinks, so the trim moves every
+current of the macro together.
+
+## Schematics and netlists
+
+| Cell | Source | Contents |
+|---|---|---|
+| `weaktel_bias` | `xschem/weaktel_bias.sch` | beta multiplier on res_high_po, start-up branch, trim DAC, VBN unit, ITEST sink |
+| `weaktel_cbias` | `xschem/weaktel_cbias.sch` | VB_CN from an input-device replica, VB_CP from a resistor and PMOS stack below VDD |
+| `weaktel_tele` | `xschem/weaktel_tele.sch` | telescopic stage |
+| `weaktel_cmfb` | `xschem/weaktel_cmfb.sch` | double differential pair CMFB and lead capacitors |
+| `weaktel_core` | `spice/weaktel_core.spice`, layout `layout/weaktel_core.tcl` | tele and cmfb, drawn as one cell (57.1 by 109.7 um) |
+| `weaktel` | `spice/weaktel.spice` | the macro: bias, cascode bias and core |
+
+The schematics are typed out from the device tables beside them (`xschem/*.tab`) by
+`tools/typeout_sch.tcl`. A picture of the drawn core is in `doc/weaktel_core.png`.
+
+## Ports
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| INP, INN | input | differential input, MOS gates only, common mode at VCM_REF |
+| OUTP, OUTN | output | differential output, designed for 0.5 pF per side, common mode at VCM_REF |
+| VCM_REF | input | output common-mode reference, 0.9 to 1.1 V, MOS gates only (CMFB sense pairs and the VB_CN replica) |
+| TRIM3 to TRIM0 | input | static CMOS levels from the host's trim register, TRIM3 is the MSB, 1000 untrimmed |
+| ITEST | output (sink) | sinks one VBN unit (an eighth of the tail current) when held near 0.9 V by the tester, tied to VSS in use |
+
+The trim pins drive static inverters and gate switches inside the DAC, so they must be held at
+VSS or VDD and never left floating. In every bench the macro's inputs are driven through 1 kohm
+per side and each output also carries the opposite input gate through the feedback path.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 85 | C |
+| VCM_REF (and input CM) | 0.9 | 1.0 | 1.1 | V |
+| Load per output | | 0.5 | | pF |
+
+The figures are given at three corners, the same ones that the sign-off uses:
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss | ss | 1.62 | 0 | high |
+| ff | ff | 1.98 | 85 | low |
+
+Rows marked 27 C run at the corner's process and passives but at 27 C. The crossings between the
+corners (ss at 1.62 V with resistors low, ff at 1.62 V, and so on) are covered by `make crossings`
+and its record `doc/crossings.md`.
+
+## Trim
+
+The bias current is set by R1 in the beta multiplier, whose sheet resistance spreads by +13.8% and
+-14.8% over the kit's corners. The DAC copies the beta-multiplier current into the VBN unit
+scaled by (26 + code)/34, so code 1000 passes the reference current itself and each code adds an
+equal step of 1/34 (2.9%) of it.
+
+The part is trimmed once, at 27 C and 1.8 V:
+
+1. Hold ITEST at 0.9 V and measure the current that it sinks.
+2. Search the code MSB first against the ITEST target of 5.62 uA: a bit is kept when the current
+   at the trial code is at or below the target.
+3. Measure the two neighbours of the result and keep the code whose current is closest to the
+   target.
+4. If the target lies below the current at 0000 or above the current at 1111, the end code is
+   kept and flagged as out of range (`in_range = 0`).
+5. Write the code to the host's trim register. It is applied unchanged at every supply and
+   temperature.
+
+`tcl/trim.tcl` holds the search and `tcl/bench.tcl` the target and the trim conditions. The target
+is the ITEST at which the extracted core gives 75 MHz at tt, 27 C and 1.8 V. The codes that the
+search finds at the three corners are 1000 (tt), 1100 (ss) and 0011 (ff).
+
+The sweep of every code at trim conditions (`make datasheet-trimsweep`,
+`doc/records/trimsweep.md`, bias cell from its schematic):
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| ITEST at 0000 | 4.33 | 3.85 | 5.04 | uA |
+| ITEST at 1000 | 5.64 | 5.00 | 6.57 | uA |
+| ITEST at 1111 | 6.78 | 5.99 | 7.91 | uA |
+| Range against the target, 0000 to 1111 | -22.9 to +20.6 | -31.5 to +6.6 | -10.3 to +40.8 | % |
+| Step per code, of the target (least to greatest) | 2.88 to 2.91 | 2.43 to 2.83 | 3.08 to 3.53 | % |
+| Code found | 1000 | 1100 | 0011 | |
+
+The target lies inside the range at every corner, with three codes of room beyond the ss and ff
+codes. The residual trim error is at most half a step, which is 1.8% of the target at ff.
+
+![ITEST against trim code](plots/trim_itest.png)
+
+## Electrical characteristics
+
+The rows of the specification and the project's own rows on the transistors. Min and max are
+taken over tt, ss and ff, and typ is the tt figure. Unless a row says otherwise it is from the run
+`signoff run signoff/weaktel.toml` on commit c68203e (SIGNOFF OPEN: the only open item is the model
+row, which is not built yet), with the core extracted and the bias cells from their schematics.
+Rows after trim use the code found at the corner (1000, 1100, 0011), every other row code 1000.
+
+| Parameter | Condition | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Loop gain at 1 kHz | unity feedback, after trim | at least 55 | 62.1 | 63.6 | 63.7 | dB | extracted core |
+| Loop gain at 1 kHz | 1.62 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 56.8 | 60.3 | 64.4 | dB | extracted core |
+| Loop gain at 1 kHz | 1.98 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 61.8 | 64.1 | 66.0 | dB | extracted core |
+| Loop-gain UGBW | after trim | at least 60 | 71.4 | 75.2 | 77.3 | MHz | extracted core |
+| Loop-gain UGBW | after trim, 27 C | 69 to 81 | 71.6 | 75.2 | 77.5 | MHz | extracted core |
+| Loop-gain phase margin | after trim | at least 60 | 81.3 | 81.3 | 81.5 | deg | extracted core |
+| UGBW error untrimmed (stretch) | code 1000, 27 C, against 75 MHz | none | -13.3 | +0.2 | +18.6 | % | extracted core |
+| Output CM error | VCM_REF 1.0 V, code 1000, 20 mismatch samples a corner | at most 50 | | 10.3 | 11.0 | mV | extracted core |
+| CMFB settling to 1% | 50 mV VCM_REF step | at most 300 | 46.0 | 55.4 | 55.4 | ns | extracted core |
+| CM overshoot | 50 mV VCM_REF step (project row) | at most 9 | 0.39 | 1.60 | 4.44 | % | extracted core |
+| CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 67.1 | 73.3 | 79.0 | deg | leaf schematics of the core with its extracted wiring |
+| Total power | tt, 1.8 V, 27 C, idle | at most 220 | | 148.3 | | uW | extracted core |
+| Buffer error | 100 mV differential step, 100 ns after it | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core |
+| Buffer error, drawn core's own run | as above | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core, `signoff run signoff/weaktel_core.toml` on c68203e |
+| Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0.22 | 2.08 | us | extracted core |
+| ITEST shift at 1.62 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | -0.21 | -0.18 | -0.18 | % | bias schematic |
+| ITEST shift at 1.98 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | 0.06 | 0.08 | 0.09 | % | bias schematic |
+| Input-referred noise (stretch) | 1 MHz, open loop, tt only | at most 15 | | 18.0 | | nV/rtHz | extracted core |
+
+In the two supply rows typ is the tt figure at VCM_REF of 1.1 V (60.3 and 64.1 dB) and at 0.9 V it
+is 63.0 and 64.6 dB. The CM error row is judged on every sample, so min stays empty and typ and
+max are the worst sample at tt and over all corners (the smallest sample is 0.21 mV). The noise
+row missed its stretch limit, because the input pair's flicker noise still dominates at 1 MHz,
+and it stands in the pending list. The start-up time of 0 at ff is real: the output CM enters its
+band before VDD reaches 90% of its final value.
+
+The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on commit c68203e,
+gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, and the buffer row above on the
+extracted core with the bias cells from their schematics.
+
+## Further characteristics
+
+These come from the datasheet sweeps (`make datasheet-records`, on commit f58f7e7), which run
+outside CI at tt, ss and ff with the core extracted and the bias cells from their schematics. Each
+record in `doc/records/` gives the command, the set-up and every figure per corner.
+
+| Parameter | Condition | tt | ss | ff | Unit | Record |
+|---|---|---|---|---|---|---|
+| Output swing, differential | CM moved by 10 mV or buffer error doubled | ±380 | ±339 | ±390 | mV | `swing.md` |
+| Limited by | | CM | CM | buffer error | | `swing.md` |
+| Slew rate, differential | 0.6 V step, 20 to 80% | 46.0 | 37.2 | 62.9 | V/us | `slew.md` |
+| Input offset, mean | 20 mismatch samples | 0.07 | 0.09 | 0.05 | mV | `offset.md` |
+| Input offset, sigma | 20 mismatch samples | 1.93 | 1.98 | 1.88 | mV | `offset.md` |
+| Input offset, worst magnitude | 20 mismatch samples | 3.63 | 3.81 | 3.45 | mV | `offset.md` |
+| PSRR at 1 kHz | worst of 20 samples | 81.4 | 79.7 | 83.7 | dB | `rejection.md` |
+| PSRR at 1 MHz | worst of 20 samples | 78.6 | 76.2 | 81.3 | dB | `rejection.md` |
+| CMRR at 1 kHz | worst of 20 samples | 74.2 | 69.7 | 77.8 | dB | `rejection.md` |
+| CMRR at 1 MHz | worst of 20 samples | 74.1 | 69.7 | 78.0 | dB | `rejection.md` |
+| Supply to output CM at 1 kHz | worst of 20 samples | 54.5 | 52.2 | 56.2 | dB | `rejection.md` |
+| Supply to output CM at 1 MHz | worst of 20 samples | 23.0 | 21.2 | 25.0 | dB | `rejection.md` |
+| Input-referred noise at 1 kHz | open loop | 251 | 248 | 258 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 10 kHz | open loop | 96.0 | 94.9 | 98.8 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 100 kHz | open loop | 38.0 | 37.6 | 39.2 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 1 MHz | open loop | 18.0 | 17.8 | 18.8 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 10 MHz | open loop | 12.8 | 12.7 | 13.5 | nV/rtHz | `noisespec.md` |
+| Start-up | as the start-up row | 0.22 | 2.08 | 0 | us | `startup.md` |
+
+The output swing is the differential level v(outp) - v(outn) in the unity-gain buffer, so each
+output moves by half of it around VCM_REF. On each side of zero it ends where the output CM has
+moved by 10 mV from its value at zero level, or where the buffer error (100 ns after a 100 mV step
+at that level) has doubled, whichever comes first. At tt and ss the CM limit comes first (the
+buffer error doubles only at about ±560 and ±630 mV), while at ff both limits meet near ±390 mV.
+The sweep takes every step downward, so the two sides are not measured alike and differ by up to
+20 mV.
+
+PSRR and CMRR are taken in the unity-gain loop, where the closed-loop gain is 1. The response at
+the output is therefore the input-referred one: PSRR is the supply signal over the differential
+input that it is equivalent to, which equals the open-loop ratio of differential gain to supply
+gain within 1/T. Without mismatch the differential responses are zero, so each figure is the
+worst of the 20 samples at the corner. The supply to output-CM rejection falls from about 54 dB
+at 1 kHz to about 23 dB at 1 MHz, so supply noise near the CM loop's bandwidth reaches the output
+CM with little attenuation.
+
+The offset is v(inp) - v(inn) in the unity-feedback loop at zero input, which is where the pair
+balances, so it is input-referred without correction.
+
+## Plots
+
+Every plot is drawn by `make plots` (`tools/plots.gp`) from the runs of `make datasheet-records`
+on commit f58f7e7, with the core extracted and the bias cells from their schematics.
+
+Loop gain after trim at the three corners (loopgain bench):
+
+![Loop-gain Bode](plots/loopgain_bode.png)
+
+Output CM after a 50 mV VCM_REF step, code 1000 (cmfb bench):
+
+![CMFB step](plots/cmfb_step.png)
+
+Input-referred noise of the open loop, code 1000 (noisespec bench):
+
+![Noise](plots/noise.png)
+
+Start-up on a 10 us supply ramp from zero with no nodesets (startup bench). The upper panel shows
+the supply and the output CM, the lower one the supply current:
+
+![Start-up](plots/startup.png)
+
+## Not yet characterised
+
+The real-number model and its rows (model agreement, CM tracking slope and the model's CM error)
+are not built, so they are left out here. The bias cells have no layout, and no figure here
+includes their extracted wiring.
