@@ -123,6 +123,9 @@ proc datasheet::number {value} {
     if {$value == round($value) && abs($value) < 1e6} {
         return [expr {int(round($value))}]
     }
+    if {abs($value) < 1e-3} {
+        return [format "%.3g" $value]
+    }
     set digits [expr {max(0, 3 - int(floor(log10(abs($value)))) - 1)}]
     return [format "%.${digits}f" $value]
 }

@@ -66,6 +66,11 @@ test summary-1.4 {one value and none} -body {
     list [dict get [datasheet::summary {0.06636} ""] text] [dict get [datasheet::summary {} ""] text]
 } -result {0.0664 {no value}}
 
+test number-1.1 {three significant digits, whole numbers and small values} -body {
+    list [datasheet::number 379.71] [datasheet::number 0.06636] [datasheet::number -13.2705] \
+         [datasheet::number 12.0] [datasheet::number 8.3e-9] [datasheet::number 0.0]
+} -result {380 0.0664 -13.3 12 8.3e-09 0}
+
 test summary-2.1 {several values with no rule for the worst} -body {
     datasheet::summary {1.0 2.0} ""
 } -returnCodes error -match glob -result {*magnitude or smallest*}
