@@ -175,7 +175,7 @@ extracted core with the bias cells from their schematics.
 
 ## Further characteristics
 
-These come from the datasheet sweeps (`make datasheet-records`, on commit f58f7e7), which run
+These come from the datasheet sweeps (`make datasheet-records`, on commit 4914ccf), which run
 outside CI at tt, ss and ff with the core extracted and the bias cells from their schematics. Each
 record in `doc/records/` gives the command, the set-up and every figure per corner.
 
@@ -222,7 +222,7 @@ balances, so it is input-referred without correction.
 ## Plots
 
 Every plot is drawn by `make plots` (`tools/plots.gp`) from the runs of `make datasheet-records`
-on commit f58f7e7, with the core extracted and the bias cells from their schematics.
+on commit 4914ccf, with the core extracted and the bias cells from their schematics.
 
 Loop gain after trim at the three corners (loopgain bench):
 
