@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout core extract fault-patches layout-png schematic-png model-test test signoff headroom startup-slow cmerr-nominal records crossings clean
+.PHONY: all netlists layout core extract fault-patches layout-png schematic-png model-test test signoff headroom startup-slow cmerr-nominal records crossings datasheet-records plots clean
 
 all: netlists
 
@@ -115,6 +115,42 @@ $(CROSSINGS_LOGS)/%.log:
 	set -- $$words; \
 	echo "$$*"; \
 	{ echo "command: $$*"; "$$@" 2>&1; echo "exit: $$?"; } > $@
+
+# Datasheet sweeps, outside CI. Each runs one bench of benches/datasheet.toml at tt, ss and ff and
+# writes its record in doc/records/; a sweep with a failed run or a missing value still writes
+# the record, then fails. datasheet-records runs them all, one after the other.
+DATASHEET_CONFIG := benches/datasheet.toml
+DATASHEET_RUNS := build/datasheet
+DATASHEET_RECORDS := doc/records
+DATASHEET_SWEEPS := swing slew offset rejection noisespec startup trimsweep loopgain cmfb
+DATASHEET_TARGETS := $(DATASHEET_SWEEPS:%=datasheet-%)
+
+.PHONY: $(DATASHEET_TARGETS)
+
+$(DATASHEET_TARGETS): datasheet-%: netlists
+	tclsh tools/datasheet.tcl run $(DATASHEET_CONFIG) $* $(DATASHEET_RUNS) $(DATASHEET_RECORDS)
+
+datasheet-records: netlists
+	@status=0; for sweep in $(DATASHEET_SWEEPS); do \
+	  $(MAKE) --no-print-directory datasheet-$$sweep || status=1; \
+	done; exit $$status
+
+# Datasheet plots from the sweep runs in build/datasheet (make datasheet-records first); needs gnuplot
+PLOT_DATA := $(foreach corner,tt ss ff,\
+  $(DATASHEET_RUNS)/loopgain/spec/loopgain/$(corner)/loop_trimmed.txt \
+  $(DATASHEET_RUNS)/trimsweep/spec/trimsweep/$(corner)/trim.txt \
+  $(DATASHEET_RUNS)/cmfb/spec/cmfb/$(corner)/cmfb.txt \
+  $(DATASHEET_RUNS)/noisespec/spec/noisespec/$(corner)/noise.txt \
+  $(DATASHEET_RUNS)/startup/spec/startup/$(corner)/startup.txt)
+
+plots:
+	@command -v gnuplot >/dev/null || { echo "make plots needs gnuplot"; exit 1; }
+	@for file in $(PLOT_DATA); do test -s $$file || { echo "no $$file: make datasheet-records first"; exit 1; }; done
+	@mkdir -p doc/plots
+	gnuplot -e "runs='$(DATASHEET_RUNS)'; out='doc/plots'" tools/plots.gp
+	@for file in doc/plots/*.png; do \
+	  size=$$(wc -c < $$file); test $$size -lt 100000 || { echo "$$file is $$size bytes, over 100 kB"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build
