@@ -6,8 +6,7 @@ limits and the plan, and each finding came with a worked failing case. A second 
 plan added cases S1 and S2, and the review of the first cut added R10 to R15. The table gives each
 finding with the fix that the design carries and the test or run that covers it now. Every figure
 named here is from the run ``signoff run signoff/weaktel.toml`` of the same commit, with the core
-extracted and the bias cells from their schematics, unless another run is named. The model and
-its rows are not built yet and are listed in ``signoff/pending``.
+extracted and the bias cells from their schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +77,8 @@ its rows are not built yet and are listed in ``signoff/pending``.
      - The CMFB mirror-ratio fault patches the schematic and the layout script together.
      - Now: the cmfb_ratio fault, a patch of the CMFB schematic and the layout script together.
        LVS stays clean and cm_err fails (up to 90 mV) on the extracted core in CI. Its second
-       entry on the model comes with the model.
+       entry, cmfb_ratio_model, fails the model's CM-error row model_cm_err (61 to 79 mV at
+       tt, ss and ff), because the model reads its CM error from the faulty netlist.
    * - R8
      - serious
      - The trim absorbs a weight slip inside the DAC, and a search that fails on an
