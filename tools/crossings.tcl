@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl crossings.tcl]
+source [file join $root tcl records.tcl]
 
 # One line a bench. vcm "at" runs the bench at each of the VCM_REF levels through --at, "own"
 # runs it once a crossing because it sets VCM_REF itself. least is a bound of the bench's own
@@ -95,23 +96,6 @@ proc read_log {path} {
     }
 }
 
-# Commit of the run; changes to the record itself do not count
-proc commit {} {
-    global root
-    set here [pwd]
-    cd $root
-    try {
-        set hash [exec git rev-parse --short HEAD]
-        set changes [exec git status --porcelain -- . ":(exclude)doc/crossings.md"]
-    } finally {
-        cd $here
-    }
-    if {[string trim $changes] ne ""} {
-        append hash " with uncommitted changes"
-    }
-    return $hash
-}
-
 proc record {config logs path} {
     global root benches levels record_command record_generator
     set configuration [crossings::read_config $config $root]
@@ -124,7 +108,7 @@ proc record {config logs path} {
     }
 
     set run_failures {}
-    if {[catch {commit} hash]} {
+    if {[catch {records::commit $root doc/crossings.md} hash]} {
         lappend run_failures "the commit of the run is unknown: $hash"
         set hash unknown
     }

@@ -1,7 +1,7 @@
 # Datasheet sweeps: one signoff sim run a sweep at tt, ss and ff, then its record in doc/records/
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {measure trim sweep crossings datasheet} {
+foreach file {measure trim sweep crossings datasheet records} {
     source [file join $root tcl $file.tcl]
 }
 
@@ -75,23 +75,6 @@ proc command_words {config entry out} {
     return $words
 }
 
-# Commit of the run; changes to the records themselves do not count
-proc commit {} {
-    global root
-    set here [pwd]
-    cd $root
-    try {
-        set hash [exec git rev-parse --short HEAD]
-        set changes [exec git status --porcelain -- . ":(exclude)doc/records"]
-    } finally {
-        cd $here
-    }
-    if {[string trim $changes] ne ""} {
-        append hash " with uncommitted changes"
-    }
-    return $hash
-}
-
 proc run {config name runs records} {
     global root corners
     set entry [sweep_entry $name]
@@ -125,7 +108,7 @@ proc run {config name runs records} {
                        [dict get $entry figures] [dict get $entry optional]]
     lappend failures {*}[dict get $collected failures]
 
-    if {[catch {commit} hash]} {
+    if {[catch {records::commit $root doc/records} hash]} {
         lappend failures "the commit of the run is unknown: $hash"
         set hash unknown
     }
