@@ -63,8 +63,9 @@ use the corner's process and passives at 27 C.
 | ITEST shift at 1.98 V, 27 C (%), project row | -1 to 1 | 0.08 | 0.09 | 0.06 | bias schematic |
 | Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 18.0 (missed) | | | extracted core |
 | Untrimmed UGBW error at 27 C, stretch (%) | none | +0.2 | -13.3 | +18.6 | extracted core |
-| CM tracking slope, stretch | 0.95 to 1.05 | not built | | | model, not built |
-| Model UGBW against transistors (%) | at most 10 | not built | | | model, not built |
+| CM tracking slope, stretch | 0.95 to 1.05 | 1.008 | 1.007 | 1.017 | model |
+| Model UGBW against transistors (%) | at most 10 | 0.39 | 0.43 | 0.41 | model against extracted core |
+| Model CM error at VCM_REF 1.0 V (mV), project row | at most 50 | 0.80 | 1.12 | 0.37 | model |
 
 The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on this commit, gives
 SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, and a
@@ -104,18 +105,30 @@ with a failed run or a missing value writes its record and then fails. `make plo
 datasheet's plots into `doc/plots/` from what the sweeps leave in `build/datasheet/`, and needs
 gnuplot (`apt-get install -y gnuplot-nox`). The datasheet itself is `doc/datasheet.md`.
 
-Three planted faults are caught in CI. Each is a patch in `tests/faults/`, written by
-`make fault-patches` (`tools/fault_patches.sh`) against the current schematics and layout script.
+Three planted faults are caught in CI, one of them by two rows. Each is a patch in
+`tests/faults/`, written by `make fault-patches` (`tools/fault_patches.sh`) against the current
+schematics and layout script.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 90 mV |
+| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 90 mV, and model_cm_err through the model, 61 to 79 mV |
 | ITEST mirror at twice its unit count | `itest_mirror.patch` | ugbw_spread, 51.2 MHz at ss (code 0000) |
 | One input-pair finger on the wrong gate, in the layout script | `pair_finger.patch` | LVS of the core |
 
-Items not met or not built yet stand in `signoff/pending`, which CI prints. At this commit they
-are the model, its rows and the CMFB fault's second entry on the model, the datasheet, and the
-noise stretch row.
+Items not met stand in `signoff/pending`, which CI prints. At this commit it holds one row, the
+noise stretch row, missed at 18.0 nV/rtHz after the three attempts recorded in the failure notes.
+Every other row of the specification is met.
+
+### Release
+
+`signoff run --release` was run once on each configuration, on commit 0aff318 in a clean clone
+placed beside the locked limits, so the lock was compared. `signoff/weaktel_core.toml` ended
+SIGNOFF PASS (lock, DRC, LVS, extraction, its two rows and the pair_finger fault).
+`signoff/weaktel.toml` ended SIGNOFF PASS (lock, 18 of 18 rows and 3 of 3 faults). The stretch
+rows are printed and gate nothing: cm_slope is met, the untrimmed UGBW error has no limit, and the
+noise row stays missed at 18.0 nV/rtHz with its pending row. The commits after 0aff318 change the
+README and the datasheet only. The datasheet (`doc/datasheet.md`) gives every figure of that run
+with its source, beside the sweeps of `make datasheet-records`.
 
 ## Ports
 
@@ -235,8 +248,8 @@ for a plain number, so the inner core nodes take plain numbers.
 
 ## Using the project
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, Tcl 8.6 with tcllib and tcltest,
-make, the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off
+The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (`iverilog`, `vvp`),
+Tcl 8.6 with tcllib and tcltest, make, the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off
 command. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
@@ -245,8 +258,9 @@ From a fresh clone, the sign-off of both configurations:
 
     make signoff
 
-and the tests (the tcltest suite of the trim procedure, the measurements, the crossings record
-and the core nodesets against the extracted core):
+and the tests (the model's testbench in Icarus, then the tcltest suite of the trim procedure,
+the measurements, the model bench's parameter extraction, the datasheet sweeps' measurements, the
+crossings record and the core nodesets against the extracted core):
 
     make test
 
@@ -257,7 +271,8 @@ The leaf schematics are edited in xschem with the kit's set-up, for example
 and `make netlists` writes their netlists to `build/netlist/`. An edit near MTEST in the bias
 schematic or MDIO in the CMFB schematic needs `make fault-patches` as well, because the fault
 patches carry those lines as context. `make schematic-png` writes a picture of each schematic to
-`doc/schematics/` from xschem's SVG print, converted with ImageMagick.
+`doc/schematics/` from xschem's SVG print, converted with ImageMagick (`convert`, with the DejaVu
+fonts). Neither `make schematic-png` nor `make plots` runs in CI.
 
 Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
 `SIGNOFF_VCM_REF`, both 1.0 V unless signoff sets them, so one bench runs at another VCM_REF with
@@ -281,8 +296,9 @@ empty HOME, this commit), well inside the 30 minutes that CI may take.
 | `tools/crossings.tcl` | the bench table of the crossings run and the generator of its record |
 | `tools/fault_patches.sh` | the generator of the planted-fault patches in `tests/faults/` (`make fault-patches`) |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
-| `benches/` | ngspice decks, the Tcl command benches (loopgain, trimshow) and the crossings configuration |
-| `tcl/` | the trim procedure, the measurements, the shared bench steps and the crossings record |
+| `model/` | the real-number SystemVerilog model, its loop and characterisation tops, and its testbench |
+| `benches/` | ngspice decks, their shared macro include, the Tcl command benches (loopgain, trimshow, model), the crossings and datasheet configurations |
+| `tcl/` | the trim procedure, the measurements, the shared bench steps, the model's parameters, the datasheet sweeps and the crossings record |
 | `tests/` | the tcltest suite, its inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits and the pending list |
 | `tools/datasheet.tcl`, `tools/plots.gp` | the sweep table and record generator of the datasheet sweeps, and the gnuplot script of `make plots` |

@@ -12,8 +12,8 @@ Every figure below comes from ngspice on the kit's device models. The core (tele
 CMFB) is drawn, and its extracted netlist (capacitance only) is what is simulated. The bias and
 cascode-bias cells have no layout yet, so they are simulated from their xschem schematics with
 junction areas and estimated wire loads. For that reason signoff labels every row of
-`signoff/weaktel.toml` "on the schematic", although the core in those runs is extracted. No figure
-here comes from the real-number model, which is not built yet.
+`signoff/weaktel.toml` "on the schematic", although the core in those runs is extracted. The
+three rows on the real-number model say so in their source column.
 
 ## Block diagram
 
@@ -53,8 +53,19 @@ current of the macro together.
 | `weaktel_core` | `spice/weaktel_core.spice`, layout `layout/weaktel_core.tcl` | tele and cmfb, drawn as one cell (57.1 by 109.7 um) |
 | `weaktel` | `spice/weaktel.spice` | the macro: bias, cascode bias and core |
 
-The schematics are typed out from the device tables beside them (`xschem/*.tab`) by
-`tools/typeout_sch.tcl`. A picture of the drawn core is in `doc/weaktel_core.png`.
+The leaf cells are drawn and edited as xschem schematics, with the reason for each size beside
+its device. `make schematic-png` prints the pictures below. A picture of the drawn core is in
+`doc/weaktel_core.png` (`make layout-png`).
+
+![weaktel_bias](schematics/weaktel_bias.png)
+
+![weaktel_cbias](schematics/weaktel_cbias.png)
+
+![weaktel_tele](schematics/weaktel_tele.png)
+
+![weaktel_cmfb](schematics/weaktel_cmfb.png)
+
+![Drawn core](weaktel_core.png)
 
 ## Ports
 
@@ -98,7 +109,9 @@ and its record `doc/crossings.md`.
 The bias current is set by R1 in the beta multiplier, whose sheet resistance spreads by +13.8% and
 -14.8% over the kit's corners. The DAC copies the beta-multiplier current into the VBN unit
 scaled by (26 + code)/34, so code 1000 passes the reference current itself and each code adds an
-equal step of 1/34 (2.9%) of it.
+equal step of 1/34 (2.9%) of the corner's own current at code 1000. Against the fixed ITEST
+target the step is larger where that current is higher (up to 3.5% at ff) and smaller where it
+is lower.
 
 The part is trimmed once, at 27 C and 1.8 V:
 
@@ -135,10 +148,11 @@ codes. The residual trim error is at most half a step, which is 1.8% of the targ
 
 ## Electrical characteristics
 
-The rows of the specification and the project's own rows on the transistors. Min and max are
-taken over tt, ss and ff, and typ is the tt figure. Unless a row says otherwise it is from the run
-`signoff run signoff/weaktel.toml` on commit c68203e (SIGNOFF OPEN: the only open item is the model
-row, which is not built yet), with the core extracted and the bias cells from their schematics.
+The rows of the specification and the project's own rows, on the transistors and on the model.
+Min and max are taken over tt, ss and ff, and typ is the tt figure. Unless a row says otherwise it
+is from the run `signoff run signoff/weaktel.toml --release` on commit 0aff318 (SIGNOFF PASS, with
+the lock compared and every fault caught), with the core extracted and the bias cells from their
+schematics. The model rows take their parameters from the same transistors at each corner.
 Rows after trim use the code found at the corner (1000, 1100, 0011), every other row code 1000.
 
 | Parameter | Condition | Limit | Min | Typ | Max | Unit | Source |
@@ -156,11 +170,14 @@ Rows after trim use the code found at the corner (1000, 1100, 0011), every other
 | CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 67.1 | 73.3 | 79.0 | deg | leaf schematics of the core with its extracted wiring |
 | Total power | tt, 1.8 V, 27 C, idle | at most 220 | | 148.3 | | uW | extracted core |
 | Buffer error | 100 mV differential step, 100 ns after it | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core |
-| Buffer error, drawn core's own run | as above | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core, `signoff run signoff/weaktel_core.toml` on c68203e |
+| Buffer error, drawn core's own run | as above | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core, `signoff run signoff/weaktel_core.toml --release` on 0aff318 |
 | Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0.22 | 2.08 | us | extracted core |
 | ITEST shift at 1.62 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | -0.21 | -0.18 | -0.18 | % | bias schematic |
 | ITEST shift at 1.98 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | 0.06 | 0.08 | 0.09 | % | bias schematic |
 | Input-referred noise (stretch) | 1 MHz, open loop, tt only | at most 15 | | 18.0 | | nV/rtHz | extracted core |
+| Model UGBW against the transistors | code 1000, same corner | at most 10 | 0.39 | 0.39 | 0.43 | % | model, parameters from the extracted core |
+| Model CM error (project row) | VCM_REF 1.0 V, code 1000 | at most 50 | 0.37 | 0.80 | 1.12 | mV | model, parameters from the extracted core |
+| CM tracking slope (stretch) | VCM_REF 0.9 to 1.1 V | 0.95 to 1.05 | 1.007 | 1.008 | 1.017 | | model, parameters from the extracted core |
 
 In the two supply rows typ is the tt figure at VCM_REF of 1.1 V (60.3 and 64.1 dB) and at 0.9 V it
 is 63.0 and 64.6 dB. The CM error row is judged on every sample, so min stays empty and typ and
@@ -169,8 +186,8 @@ row missed its stretch limit, because the input pair's flicker noise still domin
 and it stands in the pending list. The start-up time of 0 at ff is real: the output CM enters its
 band before VDD reaches 90% of its final value.
 
-The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on commit c68203e,
-gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, and the buffer row above on the
+The drawn core's own configuration, `signoff run signoff/weaktel_core.toml --release` on commit
+0aff318, gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, and the buffer row above on the
 extracted core with the bias cells from their schematics.
 
 ## Further characteristics
@@ -239,10 +256,44 @@ Input-referred noise of the open loop, code 1000 (noisespec bench):
 Start-up on a 10 us supply ramp from zero with no nodesets (startup bench). The upper panel shows
 the supply and the output CM, the lower one the supply current:
 
+At ss the ramped copy's supply current alternates by about 0.3 uA from one time point to the next
+long after the ramp has ended, while its output CM is flat to 30 uV. The mean of the alternation
+equals the reference copy's current (67.97 uA) to four digits, and its amplitude decays slowly,
+as the trapezoidal rule's ringing on a capacitor current does after the corner at the top of the
+ramp. The same ss deck run once more by hand with Gear integration (`.option method=gear`, not
+part of any make target) gives a flat 68.00 uA from 30 to 40 us, so the alternation comes from the
+integration and not from the circuit.
+
 ![Start-up](plots/startup.png)
 
-## Not yet characterised
+## Model
 
-The real-number model and its rows (model agreement, CM tracking slope and the model's CM error)
-are not built, so they are left out here. The bias cells have no layout, and no figure here
-includes their extracted wiring.
+`model/weaktel.sv` is a real-number SystemVerilog model of the macro for system simulation in
+Icarus (`iverilog -g2012`), one corner at a time. Its ports are those of the macro as `real`
+voltages, with the trim code as a 4-bit input and the supply and ITEST currents as `real` outputs.
+It carries the DC gain A0 with two real poles, the output CM as VCM_REF plus a static error through
+one time constant, and the currents. The trim code scales both poles, the CM time constant and the
+currents by (DAC_FIXED + code)/(DAC_FIXED + 8) and leaves A0 alone. The model has no output limit,
+so keep the differential level inside the swing above.
+
+The model bench (`benches/model.tcl`) takes the parameters from the transistors at each corner
+and code 1000 and runs the model in the unity-feedback loop. The parameters and figures of the
+run `signoff sim signoff/weaktel.toml model --corner tt,ss,ff` (model, parameters from the
+extracted core with the bias cells from their schematics):
+
+| Parameter | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| A0 | 63.56 | 62.26 | 63.88 | dB |
+| FP1 | 50.3 | 50.3 | 57.1 | kHz |
+| FP2 | 491 | 425 | 580 | MHz |
+| TAU_CM | 18.5 | 21.7 | 15.9 | ns |
+| DAC_FIXED | 26.55 | 26.78 | 26.45 | units |
+| Supply current at code 1000 | 82.4 | 68.0 | 109.6 | uA |
+| ITEST at code 1000 | 5.64 | 4.69 | 7.45 | uA |
+| Model loop UGBW | 74.9 | 64.5 | 88.3 | MHz |
+| Transistor loop UGBW, code 1000 | 75.2 | 64.8 | 88.7 | MHz |
+| Model phase margin | 81.4 | 81.4 | 81.4 | deg |
+
+TAU_CM is read at 63% of the output CM's response to a 100 mV VCM_REF step. The transistor
+response starts later and ends faster than one pole, so the model is right in its settled CM and
+only roughly right in the shape of a CM step.
