@@ -282,8 +282,9 @@ Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
 `.ci/run` installs the packages it needs, builds every netlist from the schematics, draws and
 extracts the core, runs `make test`, runs `signoff run` whole on `signoff/weaktel_core.toml` and
 then on `signoff/weaktel.toml`, prints `signoff/pending` and runs `make records`. It fails on
-SIGNOFF FAIL or ERROR. On this machine's 8 cores it takes about 80 s (a clean clone with an
-empty HOME, this commit), well inside the 30 minutes that CI may take.
+SIGNOFF FAIL or ERROR, and its last line gives its wall time. In the release runs on 0aff318
+(this machine's 8 cores) the macro's sign-off took 34 s for its rows and 40 s for its faults, and
+the core's under 15 s in all, so CI stays far inside the 30 minutes that it may take.
 
 ## Layout of the project
 
