@@ -8,8 +8,9 @@ foreach file {trim measure bench model} {
 set dir [bench::setting DIR]
 
 # Transistor loop gain: A0 and poles for the model, and the UGBW it is judged against
-set loop [bench::loop middle 8]
-set poles [model::poles [measure::read_table [file join $dir loop_middle.txt]]]
+set table [bench::loop_table middle 8]
+set loop [measure::loop $table]
+set poles [model::poles $table]
 
 # CM error at three VCM_REF levels, CM time constant, supply and ITEST at two codes
 bench::run model_cm [model::cm_deck]

@@ -151,10 +151,15 @@ proc bench::loop_deck {tag code temp vdd} {
     return $text
 }
 
-proc bench::loop {tag code {temp ""} {vdd ""}} {
+# The loop's table of frequency, real and imaginary T
+proc bench::loop_table {tag code {temp ""} {vdd ""}} {
     set name loop_$tag
     run $name [loop_deck $tag $code $temp $vdd]
-    return [measure::loop [measure::read_table [file join [setting DIR] $name.txt]]]
+    return [measure::read_table [file join [setting DIR] $name.txt]]
+}
+
+proc bench::loop {tag code {temp ""} {vdd ""}} {
+    return [measure::loop [loop_table $tag $code $temp $vdd]]
 }
 
 proc bench::print {name value} {

@@ -110,8 +110,8 @@ proc measure::fall_through {xs ys level} {
     return {}
 }
 
-# Log frequency, gain in dB and unwrapped phase in degrees of a loop-gain table of frequency,
-# real and imaginary columns
+# Frequency, log frequency, gain in dB and unwrapped phase in degrees of a loop-gain table of
+# frequency, real and imaginary columns
 proc measure::bode {table} {
     variable pi
 
@@ -149,12 +149,11 @@ proc measure::bode {table} {
         error "loop gain phase is [format %.1f [lindex $phases 0]] degrees at the first\
                frequency, so T is not positive at low frequency (check the sign of T)"
     }
-    return [list $logs $gains $phases]
+    return [list $frequencies $logs $gains $phases]
 }
 
 proc measure::loop {table} {
-    lassign [bode $table] logs gains phases
-    set frequencies [lindex [columns $table 3 "loop gain"] 0]
+    lassign [bode $table] frequencies logs gains phases
 
     # Gain at 1 kHz
     set reference 3.0
@@ -313,6 +312,16 @@ proc measure::worst {values which} {
     return [tcl::mathfunc::$which {*}$values]
 }
 
+# Position of a named column other than the scale
+proc measure::column_index {table column} {
+    set names [dict get $table names]
+    set index [lsearch -exact $names $column]
+    if {$index < 1} {
+        error "table has no column $column besides its scale ([join $names {, }])"
+    }
+    return $index
+}
+
 # Time average of one column from FROM to the end of the table, by the trapezoid rule
 proc measure::mean_after {table column from} {
     return [mean_between $table $column $from end]
@@ -320,11 +329,8 @@ proc measure::mean_after {table column from} {
 
 # Time average of one column from FROM to TO (a time, or end), by the trapezoid rule
 proc measure::mean_between {table column from to} {
+    set index [column_index $table $column]
     set names [dict get $table names]
-    set index [lsearch -exact $names $column]
-    if {$index < 1} {
-        error "table has no column $column besides its scale ([join $names {, }])"
-    }
     lassign [columns $table [llength $names] "mean"] times
     set values {}
     foreach row [dict get $table rows] {

@@ -21,8 +21,7 @@ namespace eval model {
 # A0, the dominant pole (-3 dB point) and the second pole, from the phase at A0 times the
 # dominant pole, where a two-pole loop crosses unity
 proc model::poles {table} {
-    lassign [measure::bode $table] logs gains phases
-    set frequencies [lindex [measure::columns $table 3 "loop gain"] 0]
+    lassign [measure::bode $table] frequencies logs gains phases
 
     set a0_db [lindex $gains 0]
     if {$a0_db < 20.0} {
@@ -60,11 +59,7 @@ proc model::poles {table} {
 
 # First time after T0 at which a column reaches FRACTION of the way from BEFORE to AFTER
 proc model::step_time {table column t0 before after fraction} {
-    set names [dict get $table names]
-    set index [lsearch -exact $names $column]
-    if {$index < 1} {
-        error "table has no column $column besides its scale ([join $names {, }])"
-    }
+    set index [measure::column_index $table $column]
     if {$after == $before} {
         error "no step: the values before and after are both $before"
     }
@@ -126,7 +121,6 @@ proc model::cm_parameters {table} {
     variable current_window
     variable low_current_window
 
-    lassign [measure::columns $table 5 "model CM"] times
     set names [dict get $table names]
     if {$names ne {time vocm v(ref) supply sink}} {
         error "model CM table has columns [join $names {, }], expected time, vocm, v(ref), supply, sink"
