@@ -243,6 +243,22 @@ proc measure::startup {table vdd band} {
     return [expr {max(0.0, $t_in - $t90) * 1e6}]
 }
 
+# First time after FROM that the values pass LEVEL in the direction of SWING
+proc measure::crossing_after {times values level from to swing} {
+    set sign [expr {$swing > 0.0 ? 1.0 : -1.0}]
+    for {set index 0} {$index < [llength $times] - 1} {incr index} {
+        set time [lindex $times $index+1]
+        if {$time <= $from} continue
+        if {[lindex $times $index] > $to} break
+        set y0 [expr {$sign * ([lindex $values $index] - $level)}]
+        set y1 [expr {$sign * ([lindex $values $index+1] - $level)}]
+        if {$y0 < 0.0 && $y1 >= 0.0} {
+            return [interpolate $y0 [lindex $times $index] $y1 $time 0.0]
+        }
+    }
+    return ""
+}
+
 proc measure::settle {table t0 tol} {
     if {![is_number $t0]} {
         error "T0 must be a time in seconds, got \"$t0\""

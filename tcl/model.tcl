@@ -67,19 +67,15 @@ proc model::step_time {table column t0 before after fraction} {
         error "step fraction must lie between 0 and 1, got $fraction"
     }
     set level [expr {$before + $fraction * ($after - $before)}]
-    set sign [expr {$after > $before ? 1.0 : -1.0}]
 
-    set previous {}
-    foreach row [dict get $table rows] {
-        set time [lindex $row 0]
-        set value [expr {$sign * ([lindex $row $index] - $level)}]
-        if {$time >= $t0 && $previous ne "" && [lindex $previous 1] < 0.0 && $value >= 0.0} {
-            set crossing [measure::interpolate [lindex $previous 1] [lindex $previous 0] $value $time 0.0]
-            return [expr {max($crossing, $t0) - $t0}]
-        }
-        set previous [list $time $value]
+    set columns [measure::columns $table [llength [dict get $table names]] "step"]
+    set times [lindex $columns 0]
+    set crossing [measure::crossing_after $times [lindex $columns $index] $level $t0 \
+                      [lindex $times end] [expr {$after - $before}]]
+    if {$crossing eq ""} {
+        error "$column never reaches [format %.6g $level] after $t0 s"
     }
-    error "$column never reaches [format %.6g $level] after $t0 s"
+    return [expr {max($crossing, $t0) - $t0}]
 }
 
 # The transistor run for the CM error, its time constant and the two currents

@@ -125,8 +125,8 @@ proc sweep::slope {table t0 t1} {
     }
     set low [expr {$initial + 0.2 * $swing}]
     set high [expr {$initial + 0.8 * $swing}]
-    set t20 [crossing_after $times $values $low $t0 $t1 $swing]
-    set t80 [crossing_after $times $values $high $t0 $t1 $swing]
+    set t20 [measure::crossing_after $times $values $low $t0 $t1 $swing]
+    set t80 [measure::crossing_after $times $values $high $t0 $t1 $swing]
     if {$t20 eq "" || $t80 eq ""} {
         error "the edge between $t0 and $t1 s does not pass both 20 and 80% of its swing"
     }
@@ -145,22 +145,6 @@ proc sweep::value_at {times values time} {
         }
     }
     return [lindex $values end]
-}
-
-# First time after FROM that the values pass LEVEL in the direction of SWING
-proc sweep::crossing_after {times values level from to swing} {
-    set sign [expr {$swing > 0.0 ? 1.0 : -1.0}]
-    for {set index 0} {$index < [llength $times] - 1} {incr index} {
-        set time [lindex $times $index+1]
-        if {$time <= $from} continue
-        if {[lindex $times $index] > $to} break
-        set y0 [expr {$sign * ([lindex $values $index] - $level)}]
-        set y1 [expr {$sign * ([lindex $values $index+1] - $level)}]
-        if {$y0 < 0.0 && $y1 >= 0.0} {
-            return [measure::interpolate $y0 [lindex $times $index] $y1 $time 0.0]
-        }
-    }
-    return ""
 }
 
 # Value of a spectrum at one frequency, interpolated in log-log
