@@ -127,7 +127,10 @@ SIGNOFF PASS (lock, DRC, LVS, extraction, its two rows and the pair_finger fault
 `signoff/weaktel.toml` ended SIGNOFF PASS (lock, 18 of 18 rows and 3 of 3 faults). The stretch
 rows are printed and gate nothing: cm_slope is met, the untrimmed UGBW error has no limit, and the
 noise row stays missed at 18.0 nV/rtHz with its pending row. The commits after 0aff318 change the
-README and the datasheet only. The datasheet (`doc/datasheet.md`) gives every figure of that run
+README, the datasheet and CI's time print, and make two measurement helpers shared (the loop
+table read once, one column lookup, one signed level crossing). With those, `signoff sim` at tt
+gave the same model, loopgain, trimshow and slew figures to every printed digit, and `.ci/run`
+passed on a clean clone. The datasheet (`doc/datasheet.md`) gives every figure of that run
 with its source, beside the sweeps of `make datasheet-records`.
 
 ## Ports
