@@ -9,6 +9,7 @@
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 .include benches/macro.spice
+.include benches/nodesets_extracted.spice
 
 * Step source, 1 ns edge, in series with each feedback path
 Vstepp fbp outp pwl(0 0 1u 0 1.001u 50m)

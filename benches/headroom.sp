@@ -8,6 +8,7 @@
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 .include benches/macro.spice
+.include benches/nodesets_schematic.spice
 Rfbp outp inn 1k
 Rfbn outn inp 1k
 

@@ -1,5 +1,6 @@
 * Macro at trim code 1000 with its 0.5 pF loads, for the plain decks. The including deck sets
-* .param vcm_ref, drives the net vcm_ref and closes the loop around inp, inn, outp and outn.
+* .param vcm_ref, drives the net vcm_ref, closes the loop around inp, inn, outp and outn, and
+* includes the core nodesets of the netlist it runs on.
 .include spice/weaktel_core.spice
 .include spice/weaktel.spice
 Vdd vdd 0 {vdd}

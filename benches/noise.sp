@@ -15,6 +15,7 @@ xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 0 weaktel
 Cloadp outp 0 0.5p
 Cloadn outn 0 0.5p
 .include benches/nodesets.spice
+.include benches/nodesets_extracted.spice
 
 * Differential source through noiseless 1 kohm, AC-coupled
 Vsig sig 0 dc 0 ac 1

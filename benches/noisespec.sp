@@ -5,6 +5,7 @@
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k noisy=0
 .include benches/macro.spice
+.include benches/nodesets_extracted.spice
 
 * Differential source through noiseless 1 kohm, AC-coupled, as in the noise bench
 Vsig sig 0 dc 0 ac 1

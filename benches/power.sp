@@ -5,6 +5,7 @@
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 .include benches/macro.spice
+.include benches/nodesets_extracted.spice
 Rfbp outp inn 1k
 Rfbn outn inp 1k
 

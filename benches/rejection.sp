@@ -5,6 +5,7 @@
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 .include benches/macro.spice
+.include benches/nodesets_extracted.spice
 
 * Input CM source, in phase in series with each feedback path
 Vcmp fbp outp dc 0 ac 0

@@ -5,6 +5,7 @@
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 .include benches/macro.spice
+.include benches/nodesets_extracted.spice
 
 * Steps with 1 ns edges in series with each feedback path: v(outp) - v(outn) goes from -0.3 V to
 * +0.3 V at 1 us and back at 1.5 us

@@ -28,6 +28,7 @@ Cloadn outn 0 0.5p
 Rfbp outp inn 1k
 Rfbn outn inp 1k
 .include benches/nodesets.spice
+.include benches/nodesets_extracted.spice
 
 * Record for startup_post.tcl
 .control

@@ -5,6 +5,7 @@
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
 .include benches/macro.spice
+.include benches/nodesets_extracted.spice
 
 * Level and the buffer bench's 100 mV step, in series with each feedback path. The loop holds
 * v(outp) - v(outn) at vlevn - vlevp, and the step takes it from level + 50 mV to level - 50 mV,

@@ -5,7 +5,8 @@ namespace eval bench {
 
     # Trim target: the ITEST that gives 75 MHz of loop UGBW on the extracted core at tt, 27 C and
     # 1.8 V (code 1000), which leaves the ss and ff codes three steps from the ends of the DAC.
-    variable itest_target 5.62e-6
+    # MTEST is four tail units, so ITEST reads half the tail current.
+    variable itest_target 22.48e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
     # temperature, then used over the whole supply and temperature range.
@@ -32,6 +33,35 @@ proc bench::vcm_ref {} {
         error "SIGNOFF_VCM_REF must be a voltage between 0 and 2 V, got \"$value\""
     }
     return $value
+}
+
+source [file join $bench::root tcl netlist.tcl]
+
+# Cells that the command line claims are extracted (--extracted CELL)
+namespace eval bench {
+    variable extracted {}
+}
+
+# Command-line options of a command bench
+proc bench::options {arguments} {
+    variable extracted
+    set extracted {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --extracted {
+                if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+                    error "--extracted needs a cell name"
+                }
+                set arguments [lassign $arguments cell]
+                lappend extracted [string tolower $cell]
+            }
+            default {
+                error "unknown option \"$option\": a bench takes only --extracted CELL"
+            }
+        }
+    }
+    return $extracted
 }
 
 # ngspice in the run folder, one thread
@@ -68,9 +98,40 @@ proc bench::run {name text} {
     return $output
 }
 
-# Corner header, optionally overriding temperature and supply (the last .temp and .param win)
+# An extracted cell is flat: its body instances kit devices and no subcircuit of ours
+proc bench::is_extracted {cells cell} {
+    set masters [dict values [dict get $cells $cell]]
+    if {[llength $masters] == 0} {
+        return 0
+    }
+    foreach master $masters {
+        if {![string match sky130_fd_pr__* $master]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Corner header, optionally overriding temperature and supply (the last .temp and .param win).
+# A project SPICE file comes after signoff's cells only when it defines none of them, so no
+# cell of ours relies on ngspice keeping the first of two .subckt of one name.
 proc bench::header {{temp ""} {vdd ""}} {
     variable root
+    variable extracted
+    set netlist [setting NETLIST]
+    set cells [netlist::cells $netlist]
+
+    foreach cell $extracted {
+        if {![dict exists $cells $cell]} {
+            error "--extracted $cell: the cells file $netlist defines no $cell"
+        }
+        if {![is_extracted $cells $cell]} {
+            set masters [lsort -unique [dict values [dict get $cells $cell]]]
+            error "--extracted $cell: $cell in $netlist is not the extracted, flat netlist\
+                   (it instances [join $masters {, }]), as under signoff's --schematic"
+        }
+    }
+
     set text ".include [setting HEADER]\n"
     if {$temp ne ""} {
         append text ".temp $temp\n"
@@ -78,9 +139,34 @@ proc bench::header {{temp ""} {vdd ""}} {
     if {$vdd ne ""} {
         append text ".param vdd=$vdd\n"
     }
-    append text ".include [setting NETLIST]\n"
-    append text ".include $root/spice/weaktel_core.spice\n"
-    append text ".include $root/spice/weaktel.spice\n"
+    append text ".include $netlist\n"
+    foreach name {weaktel_core weaktel} {
+        set path [file join $root spice $name.spice]
+        set defined 0
+        foreach cell [dict keys [netlist::cells $path]] {
+            if {[dict exists $cells $cell]} {
+                set defined 1
+            }
+        }
+        if {!$defined} {
+            append text ".include $path\n"
+        }
+    }
+    return $text
+}
+
+# Nodesets of the macro: bias cells and ports, then the core's under the names of the netlist in
+# use, since an expression on a node that is not there stops ngspice
+proc bench::nodesets {} {
+    variable root
+    set cells [netlist::cells [setting NETLIST]]
+    if {[dict exists $cells weaktel_core] && [is_extracted $cells weaktel_core]} {
+        set core extracted
+    } else {
+        set core schematic
+    }
+    set text ".include [file join $root benches nodesets.spice]\n"
+    append text ".include [file join $root benches nodesets_$core.spice]\n"
     return $text
 }
 
@@ -108,24 +194,24 @@ proc bench::itest_deck {code temp vdd} {
 }
 
 proc bench::itest {code temp vdd} {
-    return [trim::read_itest [itest_text $temp $vdd $code]]
+    return [trim::read_itest [itest_text itest $temp $vdd $code]]
 }
 
-# Code search at trim conditions with the corner's process and resistors
+# Code search at trim conditions with the corner's process and resistors. The verify runs
+# repeat codes of the search, so their decks and logs get a name of their own.
 proc bench::search {} {
     variable itest_target
     variable trim_temp
     variable trim_vdd
-    return [trim::search $itest_target [list bench::itest_text $trim_temp $trim_vdd]]
+    return [trim::search $itest_target [list bench::itest_text itest $trim_temp $trim_vdd] \
+        [list bench::itest_text itest_verify $trim_temp $trim_vdd]]
 }
 
-proc bench::itest_text {temp vdd code} {
-    return [run itest_[trim::format $code]_[string map {. p} $vdd]_$temp [itest_deck $code $temp $vdd]]
+proc bench::itest_text {stem temp vdd code} {
+    return [run ${stem}_[trim::format $code]_[string map {. p} $vdd]_$temp [itest_deck $code $temp $vdd]]
 }
 
-# Unity-feedback loop, each output onto the opposite input through a differential Tian probe.
-# The probe's voltage and current injections are antisymmetric, so only the differential mode
-# is excited; T then follows from Middlebrook's double injection.
+# Unity-feedback loop, each output onto the opposite input through a differential Tian probe
 proc bench::loop_deck {tag code temp vdd} {
     variable root
     set text "* Differential loop gain at code [trim::format $code]\n"
@@ -137,17 +223,28 @@ proc bench::loop_deck {tag code temp vdd} {
     append text "Cloadp outp 0 0.5p\nCloadn outn 0 0.5p\n"
     append text "Vprobep fbp outp dc 0 ac 0\nIprobep 0 outp dc 0 ac 0\nRwirep fbp inn 1\n"
     append text "Vproben fbn outn dc 0 ac 0\nIproben 0 outn dc 0 ac 0\nRwiren fbn inp 1\n"
-    append text ".include $root/benches/nodesets.spice\n"
-    append text ".control\n"
+    append text [nodesets]
+    append text [loop_readout loop_$tag.txt]
+    append text ".end\n"
+    return $text
+}
+
+# Control section of a differential Tian probe (Vprobep, Iprobep on outp; Vproben, Iproben on
+# outn), writing frequency, real and imaginary T to FILE.
+# Both injections are antisymmetric and both sides are read, half their difference. A mismatched
+# netlist turns part of the drive into common mode, and one side alone then reads that too.
+# T follows from Middlebrook's double injection.
+proc bench::loop_readout {file} {
+    set text ".control\n"
     append text "alter @vprobep\[acmag\] = 1\nalter @vproben\[acmag\] = 1\nalter @vproben\[acphase\] = 180\n"
-    append text "ac dec 20 100 10g\nlet b = v(outp)\n"
+    append text "ac dec 20 100 10g\nlet b = (v(outp) - v(outn))/2\n"
     append text "alter @vprobep\[acmag\] = 0\nalter @vproben\[acmag\] = 0\n"
     append text "alter @iprobep\[acmag\] = 1\nalter @iproben\[acmag\] = 1\nalter @iproben\[acphase\] = 180\n"
-    append text "ac dec 20 100 10g\nlet c = i(vprobep)\n"
+    append text "ac dec 20 100 10g\nlet c = (i(vprobep) - i(vproben))/2\n"
     append text "let tv = -ac1.b/(1 + ac1.b)\nlet ti = -(1 + c)/c\nlet t = (tv*ti - 1)/(tv + ti + 2)\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
-    append text "wrdata loop_$tag.txt real(t) imag(t)\n"
-    append text ".endc\n.end\n"
+    append text "wrdata $file real(t) imag(t)\n"
+    append text ".endc\n"
     return $text
 }
 

@@ -1,4 +1,4 @@
-# Nets of a SPICE subcircuit and node names of nodeset lines
+# Subcircuits, nets and instances of SPICE files, and node names of nodeset lines
 
 namespace eval netlist {}
 
@@ -24,6 +24,64 @@ proc netlist::lines {path} {
         lappend joined $line
     }
     return $joined
+}
+
+# Name, terminals and subcircuit of an X line, the subcircuit being the last word before any
+# key=value
+proc netlist::instance {path line words} {
+    set positional {}
+    foreach word $words {
+        if {[string first = $word] >= 0} break
+        lappend positional $word
+    }
+    if {[llength $positional] < 3} {
+        error "$path: cannot read the terminals of '$line'"
+    }
+    return $positional
+}
+
+# Every .subckt of a file, in lower case, as a dict of each one's X instances and their
+# subcircuits. A name defined twice keeps its first body, as in ngspice.
+proc netlist::cells {path} {
+    set cells [dict create]
+    set cell ""
+    foreach line [lines $path] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {$cell ne ""} {
+                    error "$path: .subckt [lindex $words 1] inside .subckt $cell"
+                }
+                set cell [lindex $words 1]
+                if {$cell eq ""} {
+                    error "$path: .subckt with no name"
+                }
+                set first [expr {![dict exists $cells $cell]}]
+                if {$first} {
+                    dict set cells $cell [dict create]
+                }
+            }
+            .ends {
+                if {$cell eq ""} {
+                    error "$path: .ends with no .subckt"
+                }
+                set cell ""
+            }
+            x* {
+                if {$cell ne "" && $first} {
+                    set positional [instance $path $line $words]
+                    dict set cells $cell [lindex $positional 0] [lindex $positional end]
+                }
+            }
+        }
+    }
+    if {$cell ne ""} {
+        error "$path: .subckt $cell has no .ends"
+    }
+    if {[dict size $cells] == 0} {
+        error "$path: no .subckt"
+    }
+    return $cells
 }
 
 # Every net of .subckt CELL, in lower case: its ports and each element's terminals
@@ -52,16 +110,7 @@ proc netlist::nets {path cell} {
         }
         switch -- [string index $first 0] {
             x {
-                # Terminals run up to the subcircuit name, the last word before any key=value
-                set positional {}
-                foreach word [lrange $words 1 end] {
-                    if {[string first = $word] >= 0} break
-                    lappend positional $word
-                }
-                if {[llength $positional] < 2} {
-                    error "$path: cannot read the terminals of '$line'"
-                }
-                set terminals [lrange $positional 0 end-1]
+                set terminals [lrange [instance $path $line $words] 1 end-1]
             }
             m { set terminals [lrange $words 1 4] }
             c - r - d - l { set terminals [lrange $words 1 2] }
@@ -82,25 +131,35 @@ proc netlist::nets {path cell} {
     return [lsort [dict keys $nets]]
 }
 
-# Node names of every .nodeset entry, in lower case, in the order given
-proc netlist::nodesets {path} {
-    set names {}
+# Node name and value of every .nodeset entry, in lower case, in the order given, as one list
+# of name value pairs
+proc netlist::nodeset_values {path} {
+    set pattern {v\(([^()]+)\)\s*=\s*(\{[^{}]*\}|[-+0-9.e]+)}
+    set pairs {}
     foreach line [lines $path] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] ne ".nodeset"} continue
         set rest [join [lrange $words 1 end] " "]
-        set entries [regexp -all -inline {v\([^()]+\)\s*=\s*(?:\{[^{}]*\}|[-+0-9.eE]+)} $rest]
-        set left [regsub -all {v\([^()]+\)\s*=\s*(?:\{[^{}]*\}|[-+0-9.eE]+)} $rest ""]
+        set entries [regexp -all -inline $pattern $rest]
+        set left [regsub -all $pattern $rest ""]
         if {[string trim $left] ne "" || [llength $entries] == 0} {
             error "$path: cannot read '$line'"
         }
-        foreach entry $entries {
-            regexp {v\(([^()]+)\)} $entry -> name
-            lappend names $name
+        foreach {entry name value} $entries {
+            lappend pairs $name $value
         }
     }
-    if {[llength $names] == 0} {
+    if {[llength $pairs] == 0} {
         error "$path: no .nodeset entries"
+    }
+    return $pairs
+}
+
+# Node names of every .nodeset entry, in lower case, in the order given
+proc netlist::nodesets {path} {
+    set names {}
+    foreach {name value} [nodeset_values $path] {
+        lappend names $name
     }
     return $names
 }

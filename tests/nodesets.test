@@ -43,46 +43,123 @@ test nodesets-none "a file with no nodeset fails" -body {
     netlist::nodesets [file join $cases netlist_flat.spice]
 } -returnCodes error -result "[file join $cases netlist_flat.spice]: no .nodeset entries"
 
-# The macro's nodesets against the extracted core (make extract writes it)
+test cells-flat "each subcircuit with its instances and their subcircuits" -body {
+    netlist::cells [file join $cases netlist_flat.spice]
+} -result {core {x0 sky130_fd_pr__nfet_01v8 x1 sky130_fd_pr__nfet_01v8} other {}}
 
-set extracted [file join $root build extracted weaktel_core.spice]
-set nodesets [file join $root benches nodesets.spice]
+test cells-unterminated "a subcircuit with no .ends fails" -body {
+    netlist::cells [file join $cases netlist_unterminated.spice]
+} -returnCodes error -match glob -result {*has no .ends}
+
+test cells-none "a file with no subcircuit fails" -body {
+    netlist::cells [file join $cases nodesets_good.spice]
+} -returnCodes error -result "[file join $cases nodesets_good.spice]: no .subckt"
+
+test nodeset-values "names with their values, expressions in braces" -body {
+    netlist::nodeset_values [file join $cases nodesets_good.spice]
+} -result {xdut.xcore.xtele.tail 0.32 xdut.xcore.xtele_tail 0.32 xdut.xcore.ctrl {{vdd-0.55}} outp 1.0}
+
+# The macro's core nodesets against the two core netlists (make extract writes the extracted one)
+
+set benches [file join $root benches]
 set prefix xdut.xcore.
 
-proc core_names {names} {
+# Core nodesets of a file as a dict of path below xdut.xcore and value
+proc core_values {path} {
     global prefix
-    set core {}
-    foreach name $names {
-        if {[string match $prefix* $name]} {
-            lappend core [string range $name [string length $prefix] end]
+    set values [dict create]
+    foreach {name value} [netlist::nodeset_values $path] {
+        if {![string match $prefix* $name]} {
+            error "$path sets $name, which is not a core node"
         }
+        dict set values [string range $name [string length $prefix] end] $value
     }
-    return $core
+    return $values
 }
 
-test core-twins "every schematic-name core nodeset has its extracted twin" -body {
-    set core [core_names [netlist::nodesets $nodesets]]
+proc missing_nets {paths nets_of} {
     set missing {}
-    foreach name $core {
-        if {[string first . $name] >= 0 && [string map {. _} $name] ni $core} {
-            lappend missing $name
+    foreach path $paths {
+        if {[{*}$nets_of $path] eq ""} {
+            lappend missing $path
         }
     }
-    set missing
+    return $missing
+}
+
+# A core path is a net of weaktel_core, or INSTANCE.NET of one of its leaf cells
+proc extracted_net {path} {
+    global root
+    set nets [netlist::nets [file join $root build extracted weaktel_core.spice] weaktel_core]
+    return [expr {$path in $nets ? $path : ""}]
+}
+
+proc schematic_net {path} {
+    global root
+    set core [file join $root spice weaktel_core.spice]
+    set parts [split $path .]
+    if {[llength $parts] == 1} {
+        return [expr {$path in [netlist::nets $core weaktel_core] ? $path : ""}]
+    }
+    if {[llength $parts] != 2} {
+        return ""
+    }
+    lassign $parts instance net
+    set instances [dict get [netlist::cells $core] weaktel_core]
+    if {![dict exists $instances $instance]} {
+        return ""
+    }
+    set cell [dict get $instances $instance]
+    set nets [netlist::nets [file join $root build netlist $cell.spice] $cell]
+    return [expr {$net in $nets ? $path : ""}]
+}
+
+test core-expressions "every core nodeset of both netlists is an expression" -body {
+    set literal {}
+    foreach view {extracted schematic} {
+        dict for {path value} [core_values [file join $benches nodesets_$view.spice]] {
+            if {![string match "\{*\}" $value]} {
+                lappend literal $view:$path
+            }
+        }
+    }
+    set literal
 } -result {}
 
-test core-extracted "every extracted-name core nodeset names a net of the extracted core" -body {
-    set nets [netlist::nets $extracted weaktel_core]
-    set missing {}
-    set checked 0
-    foreach name [core_names [netlist::nodesets $nodesets]] {
-        if {[string first . $name] >= 0} continue
-        incr checked
-        if {$name ni $nets} {
-            lappend missing $name
+test core-extracted "every extracted core nodeset names a net of the extracted core" -body {
+    set paths [dict keys [core_values [file join $benches nodesets_extracted.spice]]]
+    list [llength $paths] [missing_nets $paths extracted_net]
+} -match glob -result {1[0-9] {}}
+
+test core-schematic "every schematic core nodeset names a net of the leaf netlists" -body {
+    set paths [dict keys [core_values [file join $benches nodesets_schematic.spice]]]
+    list [llength $paths] [missing_nets $paths schematic_net]
+} -match glob -result {1[0-9] {}}
+
+test core-twins "both files set the same nodes to the same values, flat names against hierarchical" -body {
+    set extracted [core_values [file join $benches nodesets_extracted.spice]]
+    set schematic [dict create]
+    dict for {path value} [core_values [file join $benches nodesets_schematic.spice]] {
+        dict set schematic [string map {. _} $path] $value
+    }
+    set differ {}
+    foreach path [lsort -unique [concat [dict keys $extracted] [dict keys $schematic]]] {
+        if {![dict exists $extracted $path] || ![dict exists $schematic $path]
+                || [dict get $extracted $path] ne [dict get $schematic $path]} {
+            lappend differ $path
         }
     }
-    list $checked $missing
-} -match glob -result {[1-9]* {}}
+    list [dict size $extracted] [dict size $schematic] $differ
+} -match glob -result {1[0-9] 1[0-9] {}}
+
+test core-not-shared "the shared file sets no core node" -body {
+    set core {}
+    foreach name [netlist::nodesets [file join $benches nodesets.spice]] {
+        if {[string match $prefix* $name]} {
+            lappend core $name
+        }
+    }
+    set core
+} -result {}
 
 cleanupTests

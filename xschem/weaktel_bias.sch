@@ -14,13 +14,13 @@ T {34 DAC units} -260 -450 0 0 0.2 0.2 {}
 T {same VSD on MP1 and MP2} -260 -350 0 0 0.2 0.2 {}
 T {cascode bias, lvt for headroom at ss} -260 -230 0 0 0.2 0.2 {}
 T {CW_N1: estimated short strap} -260 -170 0 0 0.2 0.2 {}
-T {unit, gm/Id 22 at 4.7 uA} -260 -110 0 0 0.2 0.2 {}
+T {unit, gm/Id 21 at 5.6 uA} -260 -110 0 0 0.2 0.2 {}
 T {34 DAC units,
 DAC reference} 600 -458 0 0 0.2 0.2 {}
 T {same density as MDC} 600 -378 0 0 0.2 0.2 {}
 T {keeps M2 drain off VDD} 600 -230 0 0 0.2 0.2 {}
 T {K = 8, gm/Id 24} 600 -85 0 0 0.2 0.2 {}
-T {12.9 kohm, ITEST 5.6 uA
+T {12.9 kohm, ITEST 22.6 uA
 at code 1000, tt, with
 the extracted core} 620 -10 0 0 0.2 0.2 {}
 T {VSD of MP and DAC units 0.2 to 0.35 V} 900 -450 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ T {shared cascode, supply rejection} 2940 -310 0 0 0.2 0.2 {}
 T {CW_VBN: estimated route to the core's
 tail row and the cascode bias} 2420 -300 0 0 0.2 0.2 {}
 T {current unit, 5.6 uA at code 1000} 2640 -100 0 0 0.2 0.2 {}
-T {one unit} 3140 -190 0 0 0.2 0.2 {}
+T {four tail units} 3140 -190 0 0 0.2 0.2 {}
 T {estimated gate line along the DAC
 and the mirror pair} 3320 640 0 0 0.2 0.2 {}
 T {static inverter} 210 585 0 0 0.2 0.2 {}
@@ -358,7 +358,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2880 500 0 0 {name=MT0N W=0.42 L=0.5 nf=1 model=n
 C {sky130_fd_pr/pfet_01v8.sym} 3120 500 2 1 {name=MT0P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 380 0 0 {name=MO0 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 -180 0 1 {name=MVBN W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3020 -180 0 0 {name=MTEST W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3020 -180 0 0 {name=MTEST W=16 L=2 nf=4 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 2700 -210 0 0 {name=CW_VBN value=20f}
 C {devices/capa.sym} 3240 650 0 0 {name=CW_PG value=10f}
 C {devices/capa.sym} 900 -270 0 0 {name=CW_PCD value=5f}

@@ -16,13 +16,13 @@ VCM_REF 1.1 V and in the CMFB diode cascode,
 L 1 for the P pole in the CM loop} 20 -230 0 0 0.2 0.2 {}
 T {gm/Id 18, small drain on OUT,
 X pole far above 360 MHz} 20 -100 0 0 0.2 0.2 {}
-T {gm/Id 22 at 18 uA, area for flicker noise
+T {gm/Id 21 at 22 uA, area for flicker noise
 at 1 MHz, wider loads OUT with more gate} 20 40 0 0 0.2 0.2 {}
 T {as MLP} 760 -310 0 0 0.2 0.2 {}
 T {as MCPP} 760 -210 0 0 0.2 0.2 {}
 T {as MCNP} 760 -90 0 0 0.2 0.2 {}
 T {as MINN} 760 40 0 0 0.2 0.2 {}
-T {8 VBN units, 37 uA at tt} 620 130 0 0 0.2 0.2 {}
+T {8 VBN units, 43 uA at tt} 620 130 0 0 0.2 0.2 {}
 N 400 -360 600 -360 {lab=VDD}
 N 400 -360 400 -330 {lab=VDD}
 N 600 -360 600 -330 {lab=VDD}
