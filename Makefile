@@ -83,38 +83,41 @@ signoff: netlists core
 # the three corners and fails when a run gives no value
 CORNERS := tt,ss,ff
 
-headroom: netlists
+headroom: core
 	signoff sim $(CONFIG) headroom --corner $(CORNERS) --schematic
 
-startup-slow: netlists
+startup-slow: core
 	signoff sim $(CONFIG) startup_slow --corner $(CORNERS)
 
-cmerr-nominal: netlists
+cmerr-nominal: core
 	signoff sim $(CONFIG) cmerr_nominal --corner $(CORNERS)
 
 records: headroom startup-slow cmerr-nominal
 
-# Crossings run, outside CI. benches/crossings.toml holds the crossings and tools/crossings.tcl
-# the benches, one a line with the reason for each. A case that fails still leaves its log, and
-# the record is written before the target fails.
+# Crossings run, outside CI. benches/crossings.toml holds the crossings for signoff, and
+# tools/crossings.tcl the same crossings and the benches, one a line with the reason for each.
+# Each case leaves signoff's run folder, its console log and its exit status, and the record is
+# written from the run folders before the target fails.
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_RECORD := doc/crossings.md
-CROSSINGS_LOGS := build/crossings
+CROSSINGS_RUNS := build/crossings
 CROSSINGS_JOBS := 4
 CROSSINGS_CASES = $(shell tclsh tools/crossings.tcl cases $(CROSSINGS_CONFIG))
 
-crossings: netlists
-	rm -rf $(CROSSINGS_LOGS)
-	@$(MAKE) --no-print-directory -j $(CROSSINGS_JOBS) $(CROSSINGS_CASES:%=$(CROSSINGS_LOGS)/%.log)
-	tclsh tools/crossings.tcl record $(CROSSINGS_CONFIG) $(CROSSINGS_LOGS) $(CROSSINGS_RECORD)
+crossings: core
+	rm -rf $(CROSSINGS_RUNS)
+	@$(MAKE) --no-print-directory -j $(CROSSINGS_JOBS) $(CROSSINGS_CASES:%=$(CROSSINGS_RUNS)/%.exit)
+	tclsh tools/crossings.tcl record $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) $(CROSSINGS_RECORD)
 
-# One case, BENCH@CORNER@VCM_REF; the log keeps the command and its exit status for the record
-$(CROSSINGS_LOGS)/%.log:
+# One case, BENCH@CORNER@VCM_REF, in the run folder CASE with its console in CASE.log. The exit
+# status goes beside them in CASE.exit, since a refused configuration leaves no run folder.
+$(CROSSINGS_RUNS)/%.exit:
 	@mkdir -p $(@D)
-	@words=$$(tclsh tools/crossings.tcl command $(CROSSINGS_CONFIG) $* $(CROSSINGS_LOGS)/$*) || exit 0; \
+	@words=$$(tclsh tools/crossings.tcl command $(CROSSINGS_CONFIG) $* $(CROSSINGS_RUNS)/$*) || exit 0; \
 	set -- $$words; \
 	echo "$$*"; \
-	{ echo "command: $$*"; "$$@" 2>&1; echo "exit: $$?"; } > $@
+	"$$@" > $(CROSSINGS_RUNS)/$*.log 2>&1; \
+	echo $$? > $@
 
 # Datasheet sweeps, outside CI. Each runs one bench of benches/datasheet.toml at tt, ss and ff and
 # writes its record in doc/records/; a sweep with a failed run or a missing value still writes
@@ -127,10 +130,10 @@ DATASHEET_TARGETS := $(DATASHEET_SWEEPS:%=datasheet-%)
 
 .PHONY: $(DATASHEET_TARGETS)
 
-$(DATASHEET_TARGETS): datasheet-%: netlists
+$(DATASHEET_TARGETS): datasheet-%: core
 	tclsh tools/datasheet.tcl run $(DATASHEET_CONFIG) $* $(DATASHEET_RUNS) $(DATASHEET_RECORDS)
 
-datasheet-records: netlists
+datasheet-records: core
 	@status=0; for sweep in $(DATASHEET_SWEEPS); do \
 	  $(MAKE) --no-print-directory datasheet-$$sweep || status=1; \
 	done; exit $$status

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {trim measure bench} {
     source [file join $root tcl $file.tcl]
 }
+bench::options $argv
 
 set nominal 75.0
 set middle [bench::loop middle 8]

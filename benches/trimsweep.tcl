@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {trim measure bench sweep} {
     source [file join $root tcl $file.tcl]
 }
+bench::options $argv
 
 set currents {}
 for {set code 0} {$code < $trim::codes} {incr code} {

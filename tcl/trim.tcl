@@ -93,20 +93,25 @@ proc trim::measure_code {simulate code currentsVar triedVar} {
     if {[dict exists $currents $code]} {
         return [dict get $currents $code]
     }
-    set label [format $code]
-    try {
-        set output [{*}$simulate $code]
-        set current [read_itest $output]
-    } on error {message options} {
-        dict set options -errorinfo "trim code $label: $message\n[dict get $options -errorinfo]"
-        return -options $options "trim code $label: $message"
-    }
+    set current [reading $simulate $code [format $code]]
     dict set currents $code $current
     lappend tried [list $code $current]
     return $current
 }
 
-proc trim::search {target simulate} {
+proc trim::reading {simulate code label} {
+    try {
+        set output [{*}$simulate $code]
+        return [read_itest $output]
+    } on error {message options} {
+        dict set options -errorinfo "trim code $label: $message\n[dict get $options -errorinfo]"
+        return -options $options "trim code $label: $message"
+    }
+}
+
+# The verify runs go through their own command when one is given, so that their decks and logs
+# stay apart from the search's
+proc trim::search {target simulate {verify ""}} {
     variable codes
     variable itest_max
 
@@ -114,6 +119,9 @@ proc trim::search {target simulate} {
         error "trim target must be a positive current in amperes, got \"$target\""
     }
     set target [expr {double($target)}]
+    if {$verify eq ""} {
+        set verify $simulate
+    }
     set currents [dict create]
     set tried {}
 
@@ -127,40 +135,38 @@ proc trim::search {target simulate} {
     }
     set last [expr {$codes - 1}]
 
-    # Verify against the neighbours
-    set candidates {}
+    # Verify the code and its neighbours on fresh runs. A cached reading would carry any error
+    # of the search's own run into the choice.
+    set verified {}
     foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
         if {$neighbour >= 0 && $neighbour <= $last} {
-            measure_code $simulate $neighbour currents tried
-            lappend candidates $neighbour
+            lappend verified [list $neighbour [reading $verify $neighbour "[format $neighbour] (verify)"]]
         }
     }
     set best {}
-    foreach candidate $candidates {
-        set distance [expr {abs([dict get $currents $candidate] - $target)}]
+    foreach pair $verified {
+        lassign $pair candidate current
+        set distance [expr {abs($current - $target)}]
         if {$best eq "" || $distance < $best_distance} {
             set best $candidate
+            set best_current $current
             set best_distance $distance
         }
     }
 
-    # Out of range pins to the end code, which is a result and not an error
+    # An end code on the far side of the target is a result, not an error
     set in_range 1
-    if {$code == 0 && $target < [dict get $currents 0]} {
-        set best 0
-        set in_range 0
-    } elseif {$code == $last && $target > [dict get $currents $last]} {
-        set best $last
+    if {($best == 0 && $target < $best_current) || ($best == $last && $target > $best_current)} {
         set in_range 0
     }
 
-    set current [dict get $currents $best]
     return [dict create \
         code $best \
-        current $current \
+        current $best_current \
         target $target \
         in_range $in_range \
-        error_pct [expr {100.0 * ($current - $target) / $target}] \
-        runs [llength $tried] \
-        tried $tried]
+        error_pct [expr {100.0 * ($best_current - $target) / $target}] \
+        runs [expr {[llength $tried] + [llength $verified]}] \
+        tried $tried \
+        verify $verified]
 }

@@ -10,6 +10,7 @@ set cases [file join $root tests cases]
 namespace eval fake {
     variable iref 3.25e-6
     variable calls {}
+    variable seen {}
 
     proc current {code} {
         variable iref
@@ -27,7 +28,9 @@ namespace eval fake {
 
     proc reset {} {
         variable calls
+        variable seen
         set calls {}
+        set seen {}
     }
 
     # Ideal DAC, I = Iref*(26+code)/34
@@ -44,6 +47,26 @@ namespace eval fake {
         return [output [lindex $currents $code]]
     }
 
+    # Ideal DAC whose first reading of one code is off by a factor, as after a bad first settle
+    proc first_off {bad factor code} {
+        variable calls
+        variable seen
+        lappend calls $code
+        set current [current $code]
+        if {$code == $bad && $code ni $seen} {
+            set current [expr {$factor * $current}]
+        }
+        lappend seen $code
+        return [output $current]
+    }
+
+    # Ideal DAC that logs its calls under a tag
+    proc tagged {tag code} {
+        variable calls
+        lappend calls $tag$code
+        return [output [current $code]]
+    }
+
     proc text {text code} {
         return $text
     }
@@ -55,9 +78,9 @@ namespace eval fake {
         return [dac $code]
     }
 
-    proc codes {result} {
+    proc codes {result {key tried}} {
         set codes {}
-        foreach pair [dict get $result tried] {
+        foreach pair [dict get $result $key] {
             lappend codes [lindex $pair 0]
         }
         return $codes
@@ -202,13 +225,14 @@ test search-1.1 {target at each code gives that code} -setup fake::reset -body {
 
 test search-1.2 {target on code 0101, successive approximation order} -setup fake::reset -body {
     set result [trim::search [fake::current 5] fake::dac]
-    list [dict get $result code] [fake::codes $result] [dict get $result runs] $fake::calls
-} -result {5 {8 4 6 5} 4 {8 4 6 5}}
+    list [dict get $result code] [fake::codes $result] [fake::codes $result verify] \
+        [dict get $result runs] $fake::calls
+} -result {5 {8 4 6 5} {4 5 6} 7 {8 4 6 5 4 5 6}}
 
 test search-1.3 {target on code 1000 needs code 0111 checked} -setup fake::reset -body {
     set result [trim::search [fake::current 8] fake::dac]
-    list [dict get $result code] [fake::codes $result] [dict get $result runs]
-} -result {8 {8 12 10 9 7} 5}
+    list [dict get $result code] [fake::codes $result] [fake::codes $result verify] [dict get $result runs]
+} -result {8 {8 12 10 9} {7 8 9} 7}
 
 test search-1.4 {between codes, nearer the lower} -setup fake::reset -body {
     set target [expr {[fake::current 10] + 0.3 * ([fake::current 11] - [fake::current 10])}]
@@ -235,32 +259,44 @@ test search-1.7 {returned fields} -setup fake::reset -body {
     list [lsort [dict keys $result]] [expr {$current == [fake::current 9]}] \
         [expr {[dict get $result target] == 3.3e-6}] \
         [expr {abs([dict get $result error_pct] - 100.0 * ($current - 3.3e-6) / 3.3e-6) < 1e-9}]
-} -result {{code current error_pct in_range runs target tried} 1 1 1}
+} -result {{code current error_pct in_range runs target tried verify} 1 1 1}
 
-test search-1.8 {no code is simulated twice} -setup fake::reset -body {
-    set repeats {}
+# The search runs each code once; the verify step runs the code and its neighbours once more
+test search-1.8 {runs of the search and of the verify step} -setup fake::reset -body {
+    set wrong {}
     for {set step 0} {$step < 70} {incr step} {
         fake::reset
-        trim::search [expr {3.0e-6 + $step * 0.03e-6}] fake::dac
-        if {[llength [lsort -unique $fake::calls]] != [llength $fake::calls]} {
-            lappend repeats $step $fake::calls
+        set result [trim::search [expr {3.0e-6 + $step * 0.03e-6}] fake::dac]
+        set searched [fake::codes $result]
+        set verified [fake::codes $result verify]
+        set first [lindex $verified 0]
+        set expected {}
+        for {set code [expr {max($first, 0)}]} {$code <= min($first + 2, 15)} {incr code} {
+            lappend expected $code
+        }
+        if {[llength [lsort -unique $searched]] != [llength $searched]
+                || $fake::calls ne [concat $searched $verified]
+                || $verified ne $expected || [dict get $result code] ni $verified
+                || ([llength $verified] == 2) != ($first == 0 || $first == 14)} {
+            lappend wrong $step $fake::calls
         }
     }
-    set repeats
+    set wrong
 } -result {}
 
 # search, out of range
 
 test search-2.1 {target below code 0} -setup fake::reset -body {
     set result [trim::search 2.0e-6 fake::dac]
-    list [dict get $result code] [dict get $result in_range] [fake::codes $result]
-} -result {0 0 {8 4 2 1 0}}
+    list [dict get $result code] [dict get $result in_range] [fake::codes $result] \
+        [fake::codes $result verify]
+} -result {0 0 {8 4 2 1} {0 1}}
 
 test search-2.2 {target above code 15} -setup fake::reset -body {
     set result [trim::search 5.0e-6 fake::dac]
     list [dict get $result code] [dict get $result in_range] [fake::codes $result] \
-        [format %.2f [dict get $result error_pct]]
-} -result [list 15 0 {8 12 14 15} [format %.2f [expr {100.0 * ([fake::current 15] - 5e-6) / 5e-6}]]]
+        [fake::codes $result verify] [format %.2f [dict get $result error_pct]]
+} -result [list 15 0 {8 12 14 15} {14 15} [format %.2f [expr {100.0 * ([fake::current 15] - 5e-6) / 5e-6}]]]
 
 test search-2.3 {target exactly on the end codes is in range} -setup fake::reset -body {
     set low [trim::search [fake::current 0] fake::dac]
@@ -275,16 +311,18 @@ test search-3.1 {wide step, the lower neighbour is nearest} -setup fake::reset -
     lset currents 9 [expr {(26 + 9.8) * $lsb}]
     set target [expr {(26 + 8.7) * $lsb}]
     set result [trim::search $target [list fake::table $currents]]
-    list [dict get $result code] [dict get $result in_range] [fake::codes $result]
-} -result {8 1 {8 12 10 9 7}}
+    list [dict get $result code] [dict get $result in_range] [fake::codes $result] \
+        [fake::codes $result verify]
+} -result {8 1 {8 12 10 9} {7 8 9}}
 
 test search-3.2 {narrow step, the upper neighbour is nearest} -setup fake::reset -body {
     set currents $dyadic
     lset currents 9 [expr {(26 + 8.2) * $lsb}]
     set target [expr {(26 + 8.15) * $lsb}]
     set result [trim::search $target [list fake::table $currents]]
-    list [dict get $result code] [dict get $result in_range] [fake::codes $result]
-} -result {9 1 {8 12 10 9 7}}
+    list [dict get $result code] [dict get $result in_range] [fake::codes $result] \
+        [fake::codes $result verify]
+} -result {9 1 {8 12 10 9} {7 8 9}}
 
 # Code 1000 falls below 0111, so the search stops at 1000 and only the verify step finds 0111
 test search-3.3 {major carry falls, the verify step picks 0111} -setup fake::reset -body {
@@ -292,8 +330,9 @@ test search-3.3 {major carry falls, the verify step picks 0111} -setup fake::res
     lset currents 8 [expr {(26 + 6.0) * $lsb}]
     set target [expr {(26 + 6.8) * $lsb}]
     set result [trim::search $target [list fake::table $currents]]
-    list [dict get $result code] [trim::format [dict get $result code]] [fake::codes $result]
-} -result {7 0111 {8 12 10 9 7}}
+    list [dict get $result code] [trim::format [dict get $result code]] [fake::codes $result] \
+        [fake::codes $result verify]
+} -result {7 0111 {8 12 10 9} {7 8 9}}
 
 # search, failures
 
@@ -324,11 +363,63 @@ test search-4.6 {simulator error propagates with its code} -setup fake::reset -b
 
 test search-4.7 {failure in the verify step propagates} -setup fake::reset -body {
     trim::search [fake::current 8] {fake::broken 7}
-} -returnCodes error -result {trim code 0111: ngspice exited with status 1}
+} -returnCodes error -result {trim code 0111 (verify): ngspice exited with status 1}
 
 test search-4.8 {bad target} -body {
     list [catch {trim::search 0 fake::dac}] [catch {trim::search abc fake::dac}] \
         [catch {trim::search nan fake::dac}] [catch {trim::search -3e-6 fake::dac}]
 } -result {1 1 1 1}
+
+test search-4.9 {garbled output in a verify run fails} -body {
+    set runs 0
+    trim::search [fake::current 8] [list apply {{code} {
+        upvar #0 runs runs
+        incr runs
+        if {$runs > 4} {
+            return "itest = 3.3e-06 x"
+        }
+        return [fake::output [fake::current $code]]
+    }}]
+} -returnCodes error -match glob -result {trim code 0111 (verify): unexpected text after the ITEST value*}
+
+# search, verify on fresh runs
+
+# A first reading of 1000 3% high: the search settles on 0111 (-2.8%), and the fresh readings
+# bring back 1000 (+0.1%)
+test search-5.1 {first reading of 1000 high, verify returns 1000} -setup fake::reset -body {
+    set target [expr {[fake::current 8] / 1.001}]
+    set result [trim::search $target {fake::first_off 8 1.03}]
+    set verify {}
+    foreach pair [dict get $result verify] {
+        lassign $pair code current
+        lappend verify $code [expr {$current == [fake::current $code]}]
+    }
+    list [dict get $result code] [dict get $result in_range] [format %.3f [dict get $result error_pct]] \
+        [expr {[dict get $result current] == [fake::current 8]}] \
+        [fake::codes $result] [format %.4f [expr {[lindex [dict get $result tried] 0 1] / [fake::current 8]}]] \
+        $verify [dict get $result runs]
+} -result {8 1 0.100 1 {8 4 6 7} 1.0300 {6 1 7 1 8 1} 7}
+
+# A first reading of 1111 3% low makes the target look beyond the top; the fresh reading is above it
+test search-5.2 {end code judged in range on its fresh reading} -setup fake::reset -body {
+    set target [expr {[fake::current 14] + 0.8 * ([fake::current 15] - [fake::current 14])}]
+    set result [trim::search $target {fake::first_off 15 0.97}]
+    list [dict get $result code] [dict get $result in_range] [fake::codes $result] \
+        [expr {[dict get $result error_pct] > 0}]
+} -result {15 1 {8 12 14 15} 1}
+
+# A first reading of 0001 5% low makes code 0001 look reachable; the fresh readings show the
+# target below code 0000
+test search-5.3 {out of range found on the fresh readings} -setup fake::reset -body {
+    set target [expr {[fake::current 0] * 0.995}]
+    set result [trim::search $target {fake::first_off 1 0.95}]
+    list [dict get $result code] [dict get $result in_range] [fake::codes $result] \
+        [fake::codes $result verify] [format %.3f [dict get $result error_pct]]
+} -result [list 0 0 {8 4 2 1} {0 1 2} [format %.3f [expr {100.0 * (1 / 0.995 - 1)}]]]
+
+test search-5.4 {verify runs go through their own command} -setup fake::reset -body {
+    set result [trim::search [fake::current 5] {fake::tagged s} {fake::tagged v}]
+    list [dict get $result code] $fake::calls
+} -result {5 {s8 s4 s6 s5 v4 v5 v6}}
 
 cleanupTests

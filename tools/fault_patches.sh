@@ -32,10 +32,12 @@ fault() {
 }
 
 fault itest_mirror "Deliberate test bug: the ITEST test mirror is drawn at twice its unit count.
-ITEST then reads two VBN units, so the trim search aims the tail current at about half its
-value and pins at code 0000. The trimmed UGBW then falls below the ugbw_spread row at tt and ss." \
-    xschem/weaktel_bias.sch 's/{name=MTEST W=4 L=2 nf=1 /{name=MTEST W=8 L=2 nf=2 /' \
-    xschem/weaktel_bias.sch 's/^T {one unit} /T {two units} /'
+MTEST has eight tail units instead of four, so ITEST reads the whole tail current, the trim
+search aims the tail at about half its value and pins at code 0000 with the target out of
+range. The trimmed UGBW then falls below the ugbw_spread row at tt and ss, and the in_range
+row fails at every corner." \
+    xschem/weaktel_bias.sch 's/{name=MTEST W=16 L=2 nf=4 /{name=MTEST W=32 L=2 nf=8 /' \
+    xschem/weaktel_bias.sch 's/^T {four tail units} /T {eight tail units} /'
 
 fault cmfb_ratio "Deliberate test bug: the CMFB mirror diode is one unit off its count.
 MDIO has three load fingers instead of two, in the schematic and in the layout script together,
