@@ -1,261 +1,248 @@
-# Crossings record: configuration, signoff sim logs and the figures they give
+# Crossings record: the run folders of signoff sim and the figures they give
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval crossings {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable table_header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
 }
 
-proc crossings::is_number {value} {
-    variable number
-    return [regexp $number $value]
+# Figures are shown to five significant digits, as signoff's own table gives them
+proc crossings::shown {value} {
+    return [format %.5g $value]
 }
 
-# TOML, as far as the project's configurations use it: one key or header a line, values that
-# are strings, numbers, booleans, one-line arrays of those, or inline tables (kept as text)
-proc crossings::strip_comment {line} {
+# One line of a CSV file, with fields in double quotes where they hold commas or quotes
+proc crossings::csv_fields {line} {
+    set fields {}
+    set field ""
     set quoted 0
-    for {set index 0} {$index < [string length $line]} {incr index} {
+    set length [string length $line]
+    for {set index 0} {$index < $length} {incr index} {
         set char [string index $line $index]
-        if {$quoted && $char eq "\\"} {
-            incr index
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char eq "#"} {
-            return [string range $line 0 $index-1]
+        if {$quoted} {
+            if {$char eq "\"" && [string index $line $index+1] eq "\""} {
+                append field \"
+                incr index
+            } elseif {$char eq "\""} {
+                set quoted 0
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\"" && $field eq ""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
         }
     }
     if {$quoted} {
-        error "unterminated string"
+        error "unterminated quote"
     }
-    return $line
+    lappend fields $field
+    return $fields
 }
 
-proc crossings::scalar {text} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> body]} {
-        return [subst -nocommands -novariables $body]
-    }
-    if {$text in {true false} || [is_number $text]} {
-        return $text
-    }
-    error "cannot read the value \"$text\""
-}
-
-proc crossings::value {text} {
-    set text [string trim $text]
-    if {[string index $text 0] eq "\{"} {
-        if {[string index $text end] ne "\}"} {
-            error "unterminated inline table \"$text\""
+# spec/values.csv: a dict for each value, by the columns row, where, value, unit and netlist
+proc crossings::read_values {path} {
+    set lines [split [string trimright [measure::read_text $path] \n] \n]
+    set columns [csv_fields [lindex $lines 0]]
+    set wanted {row where value unit netlist}
+    foreach column $wanted {
+        if {$column ni $columns} {
+            error "$path has no column $column"
         }
-        return $text
-    }
-    if {[string index $text 0] ne "\["} {
-        return [scalar $text]
-    }
-    if {![regexp {^\[(.*)\]$} $text -> body]} {
-        error "unterminated array \"$text\""
-    }
-    set items {}
-    foreach item [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^,\s][^,]*} $body] {
-        lappend items [scalar $item]
-    }
-    return $items
-}
-
-# A list of tables, each {header kind fields}: the top level has header "" and kind top,
-# [name] has kind table and [[name]] kind array
-proc crossings::read_toml {path} {
-    if {![file isfile $path]} {
-        error "no configuration file $path"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
     }
 
-    set tables {}
-    set header ""
-    set kind top
-    set fields [dict create]
-    set number 0
-    foreach line [split $text \n] {
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
         incr number
-        try {
-            set line [string trim [strip_comment $line]]
-        } on error message {
-            error "$path line $number: $message"
+        if {[catch {csv_fields $line} fields] || [llength $fields] != [llength $columns]} {
+            error "$path line $number is not a line of [llength $columns] fields: $line"
         }
-        if {$line eq ""} {
+        set value [dict create]
+        foreach column $columns field $fields {
+            if {$column in $wanted} {
+                dict set value $column $field
+            }
+        }
+        if {![measure::is_number [dict get $value value]]} {
+            error "$path line $number: the value \"[dict get $value value]\" is not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# spec/table.md: a dict for each row, by the columns of signoff's header
+proc crossings::read_table {path} {
+    variable table_header
+    set lines [split [string trimright [measure::read_text $path] \n] \n]
+    if {[lindex $lines 0] ne $table_header || ![regexp {^(\|---)+\|$} [lindex $lines 1]]} {
+        error "$path does not begin with signoff's header: [lindex $lines 0]"
+    }
+
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set cells {}
+        if {[regexp {^\| (.*) \|$} $line -> body]} {
+            # An escaped bar belongs to the text of its cell
+            set cells [lmap cell [split [string map {\\| \x01} $body] |] {
+                string map {\x01 |} [string trim $cell]
+            }]
+        }
+        if {[llength $cells] != 8} {
+            error "$path line $number is not a row of 8 cells: $line"
+        }
+        lappend rows [dict create line $number {*}[concat {*}[lmap key {about limit worst unit where least greatest status} cell $cells {
+            list $key $cell
+        }]]]
+    }
+    return $rows
+}
+
+# "met on the schematic (stretch)" and the like
+proc crossings::parse_status {text} {
+    if {![regexp {^(not measured|measured|met|missed)( on the schematic)?( \(stretch\))?$} $text -> word schematic stretch]} {
+        error "the status \"$text\" is none of signoff's"
+    }
+    return [dict create word $word schematic [expr {$schematic ne ""}] stretch [expr {$stretch ne ""}]]
+}
+
+# Rows of one run, each with its name, limit, unit, status, netlist and values. Both files list
+# the rows in the same order, and values.csv leaves out a row with no value, so each row of
+# table.md that has a worst value pairs with the next row of values.csv. The pair must agree on
+# the unit, the worst value with its place, and the least and greatest values.
+proc crossings::join_rows {values table} {
+    set groups {}
+    set names {}
+    foreach value $values {
+        set name [dict get $value row]
+        if {[llength $groups] > 0 && [dict get [lindex $groups end] name] eq $name} {
+            set group [lindex $groups end]
+            dict lappend group values [list [dict get $value value] [dict get $value where]]
+            lset groups end $group
             continue
         }
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.]+)\s*\]\]$} $line -> name]
-                || [regexp {^\[\s*([A-Za-z0-9_.]+)\s*\]$} $line -> name]} {
-            lappend tables [list $header $kind $fields]
-            set header $name
-            set kind [expr {[string match {\[\[*} $line] ? "array" : "table"}]
-            set fields [dict create]
+        if {$name in $names} {
+            error "values.csv lists row $name in two places"
+        }
+        lappend names $name
+        lappend groups [dict create name $name unit [dict get $value unit] netlist [dict get $value netlist] \
+                            values [list [list [dict get $value value] [dict get $value where]]]]
+    }
+
+    set rows {}
+    set unmeasured {}
+    set next 0
+    foreach line $table {
+        set status [parse_status [dict get $line status]]
+        set about [dict get $line about]
+        if {[dict get $line worst] eq ""} {
+            if {[dict get $status word] ne "not measured"} {
+                error "table.md line [dict get $line line] ($about) has no worst value but is [dict get $line status]"
+            }
+            lappend unmeasured $about
             continue
         }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.+)$} $line -> key rest]} {
-            error "$path line $number: cannot read \"$line\""
+        if {$next >= [llength $groups]} {
+            error "table.md line [dict get $line line] ($about) has no row in values.csv"
         }
-        if {[dict exists $fields $key]} {
-            error "$path line $number: $key is given twice"
-        }
-        try {
-            dict set fields $key [value $rest]
-        } on error message {
-            error "$path line $number: $message"
-        }
-    }
-    lappend tables [list $header $kind $fields]
-    return $tables
-}
-
-# Corners and rows of a configuration and of everything it includes, each corner with the
-# file that defines it
-proc crossings::read_config {path {root .} {seen {}}} {
-    if {$path in $seen} {
-        error "configuration $path includes itself"
-    }
-    lappend seen $path
-    set corners {}
-    set specs {}
-    foreach table [read_toml [file join $root $path]] {
-        lassign $table header kind fields
-        switch -- $header {
-            "" {
-                if {[dict exists $fields include]} {
-                    foreach included [dict get $fields include] {
-                        set inner [read_config $included $root $seen]
-                        lappend corners {*}[dict get $inner corners]
-                        lappend specs {*}[dict get $inner specs]
-                    }
-                }
-            }
-            corner {
-                foreach key {name process vdd temp} {
-                    if {![dict exists $fields $key]} {
-                        error "$path: a corner has no $key"
-                    }
-                }
-                lappend corners [dict merge {res "" cap ""} $fields [list file $path]]
-            }
-            spec {
-                foreach key {name figure} {
-                    if {![dict exists $fields $key]} {
-                        error "$path: a spec row has no $key"
-                    }
-                }
-                lappend specs [dict merge {stretch false} $fields]
+        set group [lindex $groups $next]
+        incr next
+        set name [dict get $group name]
+        lassign [extremes [dict get $group values]] least greatest
+        set worst [lsearch -inline -all -exact -index 1 [dict get $group values] [dict get $line where]]
+        set found [list unit [dict get $group unit] \
+                       worst [lsort -unique [lmap pair $worst {shown [lindex $pair 0]}]] \
+                       least [shown [lindex $least 0]] greatest [shown [lindex $greatest 0]]]
+        foreach {key value} $found {
+            if {$key eq "worst" ? [dict get $line worst] ni $value : [dict get $line $key] ne $value} {
+                error "table.md line [dict get $line line] ($about) does not match row $name of values.csv:\
+                       $key [dict get $line $key] against [expr {$value eq "" ? "none" : [join $value {, }]}]"
             }
         }
+        if {[dict get $status schematic] != ([dict get $group netlist] eq "schematic")} {
+            error "table.md line [dict get $line line] ($about) is [dict get $line status],\
+                   but values.csv gives the netlist [dict get $group netlist]"
+        }
+        if {[dict get $status word] eq "not measured"} {
+            error "table.md line [dict get $line line] ($about) is not measured but has values"
+        }
+        lappend rows [dict create name $name about $about limit [dict get $line limit] unit [dict get $group unit] \
+                          status [dict get $status word] stretch [dict get $status stretch] \
+                          netlist [dict get $group netlist] values [dict get $group values]]
     }
-    return [dict create corners $corners specs $specs]
+    if {$next < [llength $groups]} {
+        error "row [dict get [lindex $groups $next] name] of values.csv has no line in table.md"
+    }
+    return [dict create rows $rows unmeasured $unmeasured]
 }
 
-# One signoff sim log as the crossings target writes it: a command line, signoff's own
-# output, and the exit status. Every line must be one of these.
-proc crossings::parse_log {text} {
-    set result [dict create command "" exit "" source "" runs {} rows {} unparsed {}]
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        } elseif {[regexp {^command: (.+)$} $line -> command]} {
-            dict set result command $command
-        } elseif {[regexp {^exit: (-?[0-9]+)$} $line -> status]} {
-            dict set result exit $status
-        } elseif {[regexp {^Not a sign-off\. (.+); runs in \S+$} $line -> source]} {
-            dict set result source $source
-        } elseif {[regexp {^row (\S+), (.*)$} $line -> name rest]} {
-            set row [parse_row $name $rest]
-            if {$row eq ""} {
-                dict lappend result unparsed $line
-            } else {
-                dict lappend result rows $row
+# Figures that a bench printed as "name = number" in its own output: command.log for a command
+# bench, run.log and post.log for a deck. A name printed twice with two values is an error.
+proc crossings::read_figures {folder} {
+    set logs {}
+    foreach name {command.log run.log post.log} {
+        if {[file isfile [file join $folder $name]]} {
+            lappend logs [file join $folder $name]
+        }
+    }
+    if {[llength $logs] == 0} {
+        error "no command.log, run.log or post.log in $folder"
+    }
+    set figures [dict create]
+    foreach path $logs {
+        foreach {line name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} [measure::read_text $path]] {
+            if {![measure::is_number $value]} {
+                continue
             }
-        } elseif {[regexp {^([a-z][a-z0-9_]*) ([A-Za-z0-9_]+(?: [a-z0-9_]+=[^\s:]+)*): (.*)$} $line -> bench where rest]} {
-            dict lappend result runs [parse_run $bench $where $rest]
-        } else {
-            dict lappend result unparsed $line
+            if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
+                error "$name is printed as [dict get $figures $name] and as $value in $folder"
+            }
+            dict set figures $name $value
         }
     }
-    return $result
+    return $figures
 }
 
-# "met on the schematic: 0.0734 % (at most 0.5) at tt", or "not measured: why"
-proc crossings::parse_row {name rest} {
-    if {[regexp {^not measured: (.+)$} $rest -> why]} {
-        return [dict create name $name status "not measured" why $why]
+# Process, passives, temperature and supply of the deck that signoff wrote for one run, against
+# the crossing's own line. The header of a command bench holds them, and the deck of a deck bench.
+proc crossings::check_corner {folder corner} {
+    set path [file join $folder header.spice]
+    if {![file isfile $path]} {
+        set path [file join $folder run.sp]
     }
-    if {![regexp {^(met|missed|measured)(?: on the ([^:]+))?: (.+)$} $rest -> status source rest]} {
-        return ""
-    }
-    if {![regexp {^(\S+)(?: (\S+))? \(([^()]+)\) at ([^;]+)(?:; .*)?$} $rest -> value unit limit where]} {
-        return ""
-    }
-    if {![is_number $value]} {
-        return ""
-    }
-    return [dict create name $name status $status source $source value $value unit $unit \
-                limit $limit where [string trim $where]]
-}
+    set text [measure::read_text $path]
 
-# Figures "a=1, b=2", or an error that signoff gave in their place
-proc crossings::parse_run {bench where rest} {
-    set run [dict create bench $bench where $where figures {} error ""]
-    set items [split $rest ,]
-    set figures {}
-    foreach item $items {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $item -> name value]} {
-            dict set run error $rest
-            return $run
+    set processes [lsort -unique [lmap {match process} [regexp -all -inline -line {^\.include \S*/corners/(\w+)\.spice$} $text] {set process}]]
+    set passives [lsort -unique [lmap {match res cap} [regexp -all -inline -line {^\.include \S*/rescap/res_(\w+)__cap_([a-z]+)\.spice$} $text] {list $res $cap}]]
+    set temps [lmap {match temp} [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $text] {set temp}]
+    set supplies [lmap {match vdd} [regexp -all -inline -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $text] {set vdd}]
+    foreach {what found} [list "process corner" $processes "resistor and capacitor corner" $passives \
+                              temperature $temps supply $supplies] {
+        if {[llength $found] == 0} {
+            error "$path gives no $what"
         }
-        lappend figures $name $value
     }
-    dict set run figures $figures
-    return $run
-}
+    if {[llength $processes] > 1 || [llength $passives] > 1} {
+        error "$path gives more than one process or passive corner"
+    }
 
-# Settings of a row's at table, other than VCM_REF, which the crossings run sets itself. A row
-# with any of them runs its bench away from the crossing's own supply or temperature.
-proc crossings::moved_keys {spec} {
-    if {![dict exists $spec at]} {
-        return {}
-    }
-    set text [string trim [dict get $spec at]]
-    if {![regexp {^\{(.*)\}$} $text -> body]} {
-        error "row [dict get $spec name]: at is not an inline table: $text"
-    }
-    set keys {}
-    foreach {match key} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $body] {
-        if {$key ne "vcm_ref" && $key ni $keys} {
-            lappend keys $key
+    # The last .param and .temp hold, as in ngspice
+    set ran [dict create process [lindex $processes 0] res [lindex $passives 0 0] cap [lindex $passives 0 1] \
+                 temp [lindex $temps end] vdd [lindex $supplies end]]
+    foreach key {process res cap temp vdd} {
+        set want [dict get $corner $key]
+        set got [dict get $ran $key]
+        if {$key in {temp vdd} ? !([measure::is_number $got] && $got == $want) : $got ne $want} {
+            error "$path ran $key $got, where [dict get $corner name] has $want"
         }
     }
-    return $keys
-}
-
-# A run at the crossing with more settings, each of them a key that a moved row adds
-proc crossings::is_moved_run {where wanted keys} {
-    set extra [lrange $where 0 end]
-    foreach token $wanted {
-        set index [lsearch -exact $extra $token]
-        if {$index < 0} {
-            return 0
-        }
-        set extra [lreplace $extra $index $index]
-    }
-    if {[llength $extra] == 0} {
-        return 0
-    }
-    foreach token $extra {
-        if {![regexp {^([a-z0-9_]+)=} $token -> key] || $key ni $keys} {
-            return 0
-        }
-    }
-    return 1
 }
 
 # Case names are BENCH@CORNER@VCM_REF, with VCM_REF "own" for a bench that sets it itself
@@ -269,7 +256,7 @@ proc crossings::parse_case {case} {
         error "case \"$case\" is not BENCH@CORNER@VCM_REF"
     }
     lassign $parts bench corner vcm
-    if {$vcm ne "own" && ![is_number $vcm]} {
+    if {$vcm ne "own" && ![measure::is_number $vcm]} {
         error "case \"$case\" has no VCM_REF value"
     }
     return $parts
@@ -279,8 +266,13 @@ proc crossings::where {corner vcm} {
     return [expr {$vcm eq "own" ? $corner : "$corner vcm_ref=$vcm"}]
 }
 
-# Values of one figure in one run, by VCM_REF. A run at one VCM_REF gives the figure itself,
-# and a bench that sweeps VCM_REF prints FIGURE_vcm09 and so on.
+# signoff names a run's folder after its place, with spaces and equals signs as underscores
+proc crossings::run_folder {folder bench where} {
+    return [file join $folder spec $bench [string map {" " _ = _} $where]]
+}
+
+# Values of one figure from a bench's own output, by VCM_REF. A run at one VCM_REF gives the
+# figure itself, and a bench that sweeps VCM_REF prints FIGURE_vcm09 and so on.
 proc crossings::figure_values {figures name vcm} {
     set values [dict create]
     dict for {printed value} $figures {
@@ -302,7 +294,7 @@ proc crossings::extremes {pairs} {
     set greatest $least
     foreach pair $pairs {
         lassign $pair value
-        if {![is_number $value]} {
+        if {![measure::is_number $value]} {
             error "\"$value\" is not a number"
         }
         if {$value < [lindex $least 0]} {
@@ -315,166 +307,150 @@ proc crossings::extremes {pairs} {
     return [list $least $greatest]
 }
 
-# Everything the record says about one case: an entry for each figure shown and a list of
-# failures. A missing log, a line that is not understood, a non-zero exit, an error in place
-# of figures and a figure with no value are all failures.
-proc crossings::judge_case {case bench_entry specs text} {
-    lassign [parse_case $case] bench corner vcm
-    set label [expr {$vcm eq "own" ? $corner : "$corner, VCM_REF $vcm V"}]
+# Everything the record says about one case: an entry for each figure of the bench and a list
+# of failures. BENCH is the bench's line of the bench table and CORNER the crossing's line.
+# FOLDER is the case's run folder, and FOLDER.exit holds the exit status of signoff sim. A
+# missing or garbled file, a row that the two tables or the bench table do not agree on, a
+# failed exit and a figure with no value are all failures.
+proc crossings::judge_case {case bench corner folder} {
+    lassign [parse_case $case] name corner_name vcm
+    set label [expr {$vcm eq "own" ? $corner_name : "$corner_name, VCM_REF $vcm V"}]
+    set wanted [where $corner_name $vcm]
     set failures {}
+    set rows {}
     set figures {}
-    set rows [dict create]
-    set source ""
-    set run_ok 0
-    set unmeasured {}
+    set read_ok 0
 
-    # Keys that this bench's moved rows add to a run
-    set moved {}
-    foreach spec $specs {
-        if {[lindex [split [dict get $spec figure] .] 0] eq $bench} {
-            foreach key [moved_keys $spec] {
-                if {$key ni $moved} {
-                    lappend moved $key
-                }
-            }
-        }
-    }
+    set figure_rows [dict get $bench figures]
+    set left_out [concat [dict keys [dict get $bench corners]] [dict keys [dict get $bench moved]]]
+    set listed [concat {*}[dict values $figure_rows]]
 
-    if {[string trim $text] eq ""} {
-        lappend failures "$bench at $label: no log, so the bench did not run"
+    if {![file isdirectory $folder]} {
+        lappend failures "no run folder, so the bench did not run"
     } else {
-        set log [parse_log $text]
-        set source [dict get $log source]
-        foreach line [dict get $log unparsed] {
-            lappend failures "$bench at $label: signoff printed a line that is not understood: $line"
+        set read_ok 1
+        try {
+            set joined [join_rows [read_values [file join $folder spec values.csv]] \
+                            [read_table [file join $folder spec table.md]]]
+            set rows [dict get $joined rows]
+            foreach about [dict get $joined unmeasured] {
+                lappend failures "signoff measured no value for the row \"$about\""
+            }
+        } on error message {
+            lappend failures $message
+            set read_ok 0
         }
-        foreach key {command exit source} {
-            if {[dict get $log $key] eq ""} {
-                lappend failures "$bench at $label: the log has no $key"
-            }
-        }
-
-        # signoff sim exits with 1 on a missed binding row, which is a miss and not a failure
-        set missed 0
-        foreach row [dict get $log rows] {
-            if {[dict get $row status] eq "missed"} {
-                set missed 1
-            }
-        }
-        if {[dict get $log exit] ni {"" 0} && !([dict get $log exit] == 1 && $missed)} {
-            lappend failures "$bench at $label: signoff sim exited with status [dict get $log exit]"
-        }
-
-        # This bench's run at this case. Rows that move the supply or temperature add runs of
-        # their own, which are not the crossing's.
-        set wanted [where $corner $vcm]
-        set found 0
-        foreach run [dict get $log runs] {
-            if {[dict get $run bench] eq $bench && [is_moved_run [dict get $run where] $wanted $moved]} {
-                continue
-            }
-            if {[dict get $run bench] ne $bench || [dict get $run where] ne $wanted} {
-                lappend failures "$bench at $label: unexpected run of [dict get $run bench] at [dict get $run where]"
-                continue
-            }
-            incr found
-            if {[dict get $run error] ne ""} {
-                lappend failures "$bench at $label: no figures, signoff printed: [dict get $run error]"
-            } else {
-                set figures [dict get $run figures]
-            }
-        }
-        if {$found == 0} {
-            lappend failures "$bench at $label: signoff printed no result for the bench"
-        } elseif {$found > 1} {
-            lappend failures "$bench at $label: signoff printed $found results for the bench"
-        } elseif {[llength $figures] > 0} {
-            set run_ok 1
-        }
-
-        # Rows on this bench's figures, as signoff judged them. Rows that hold at named corners
-        # only, or away from the crossing's supply or temperature, are not rows of the crossings.
-        foreach row [dict get $log rows] {
-            set spec ""
-            foreach candidate $specs {
-                if {[dict get $candidate name] eq [dict get $row name]} {
-                    set spec $candidate
-                }
-            }
-            if {$spec eq ""} {
-                lappend failures "$bench at $label: signoff judged a row that the configuration does not have: [dict get $row name]"
-                continue
-            }
-            if {[dict exists $spec corners] || [llength [moved_keys $spec]] > 0} {
-                continue
-            }
-            lassign [split [dict get $spec figure] .] row_bench row_figure
-            if {$row_bench ne $bench} {
-                continue
-            }
-            if {[dict get $row status] eq "not measured"} {
-                lappend failures "$bench at $label: row [dict get $row name] not measured: [dict get $row why]"
-                lappend unmeasured [dict get $row name]
-                continue
-            }
-            dict lappend rows $row_figure [dict merge $row [list stretch [dict get $spec stretch]]]
+        set run [run_folder $folder $name $wanted]
+        try {
+            check_corner $run $corner
+            set figures [read_figures $run]
+        } on error message {
+            lappend failures $message
+            set read_ok 0
         }
     }
 
-    # Rows of the configuration that hold at every corner, on this bench's figures
-    set limits [dict create]
-    foreach spec $specs {
-        lassign [split [dict get $spec figure] .] spec_bench spec_figure
-        if {$spec_bench eq $bench && ![dict exists $spec corners] && [llength [moved_keys $spec]] == 0} {
-            dict lappend limits $spec_figure $spec
-        }
+    # signoff sim exits with 1 on a missed row, which is a miss and not a failure
+    set missed [expr {"missed" in [lmap row $rows {dict get $row status}]}]
+    if {[catch {string trim [measure::read_text $folder.exit]} status]} {
+        lappend failures "no exit status, so signoff sim did not finish"
+    } elseif {![string is integer -strict $status]} {
+        lappend failures "the exit status of signoff sim is garbled: $status"
+    } elseif {$status != 0 && !($status == 1 && $missed)} {
+        lappend failures "signoff sim exited with status $status"
     }
 
-    set shown [dict get $bench_entry figures]
-    foreach name [concat [dict keys $rows] [dict keys $limits]] {
-        if {$name ni $shown} {
-            lappend shown $name
+    # Rows against the bench table. Rows at named corners only, or away from the crossing's
+    # supply or temperature, are not rows of the crossings.
+    set by_name [dict create]
+    foreach row $rows {
+        set row_name [dict get $row name]
+        if {$row_name in $left_out} {
+            continue
         }
+        if {$row_name ni $listed} {
+            lappend failures "signoff judged row $row_name, which the bench table does not list"
+            continue
+        }
+        set places [lsort -unique [lmap pair [dict get $row values] {lindex $pair 1}]]
+        if {$places ne [list $wanted] || [llength [dict get $row values]] != 1} {
+            lappend failures "row $row_name has values at [join $places {, }], not once at $wanted"
+            continue
+        }
+        dict set by_name $row_name $row
     }
+    set netlists [lsort -unique [lmap row [dict values $by_name] {dict get $row netlist}]]
+    if {[dict exists $bench schematic] && [dict get $bench schematic]} {
+        set netlists [lsort -unique [concat $netlists schematic]]
+    }
+
     set entries {}
-    foreach name $shown {
-        set values [figure_values $figures $name $vcm]
-        set entry [dict create bench $bench corner $corner vcm $vcm figure $name values $values \
-                       rows [expr {[dict exists $rows $name] ? [dict get $rows $name] : {}}] \
-                       specs [expr {[dict exists $limits $name] ? [dict get $limits $name] : {}}] \
-                       failed [expr {!$run_ok}] below {} source $source]
-        if {$run_ok} {
-            foreach spec [dict get $entry specs] {
-                set judged 0
-                foreach row [dict get $entry rows] {
-                    if {[dict get $row name] eq [dict get $spec name]} {
-                        set judged 1
-                    }
+    dict for {figure names} $figure_rows {
+        set entry [dict create bench $name corner $corner_name vcm $vcm figure $figure values {} \
+                       rows {} failed [expr {!$read_ok}] below {} \
+                       source [expr {[llength $netlists] == 1 ? [lindex $netlists 0] : ""}]]
+        if {[dict exists $bench least]} {
+            dict set entry least [dict get $bench least]
+        }
+        foreach row_name $names {
+            if {[dict exists $by_name $row_name]} {
+                dict lappend entry rows [dict get $by_name $row_name]
+            } elseif {$read_ok} {
+                lappend failures "signoff gave no value for row $row_name"
+                dict set entry failed 1
+            }
+        }
+        if {[llength [dict get $entry rows]] > 0} {
+            dict set entry source [dict get [lindex [dict get $entry rows] 0] netlist]
+        }
+
+        # Values of a row's figure are signoff's, the others the bench's own
+        if {$vcm ne "own" && [llength $names] > 0} {
+            set printed [lsort -unique [lmap row [dict get $entry rows] {lindex [dict get $row values] 0 0}]]
+            if {[llength $printed] > 1} {
+                lappend failures "the rows of $figure give different values: [join $printed {, }]"
+                dict set entry failed 1
+            } elseif {[llength $printed] == 1} {
+                dict set entry values [dict create [format %.1f $vcm] [lindex $printed 0]]
+            }
+        } else {
+            dict set entry values [figure_values $figures $figure $vcm]
+        }
+        if {$read_ok && $vcm eq "own"} {
+            set levels [lmap level [dict get $bench sweep] {format %.1f $level}]
+            foreach level $levels {
+                if {![dict exists $entry values $level]} {
+                    lappend failures "no value for $figure at VCM_REF $level V"
+                    dict set entry failed 1
                 }
-                if {!$judged && [dict get $spec name] ni $unmeasured} {
-                    lappend failures "$bench at $label: signoff gave no verdict on row [dict get $spec name]"
+            }
+            foreach level [dict keys [dict get $entry values]] {
+                if {$level ni $levels} {
+                    lappend failures "$figure has a value at VCM_REF $level V, which the bench does not sweep"
                     dict set entry failed 1
                 }
             }
         }
-        if {[dict exists $bench_entry least]} {
-            dict set entry least [dict get $bench_entry least]
-        }
-        if {$run_ok && [dict size $values] == 0} {
-            lappend failures "$bench at $label: no value for $name"
+        if {$read_ok && ![dict get $entry failed] && [dict size [dict get $entry values]] == 0} {
+            lappend failures "no value for $figure"
             dict set entry failed 1
         }
-        dict for {level value} $values {
-            if {![is_number $value]} {
-                lappend failures "$bench at $label: $name is not a number ($value)"
+        dict for {level value} [dict get $entry values] {
+            if {![measure::is_number $value]} {
+                lappend failures "$figure is not a number ($value)"
                 dict set entry failed 1
-            } elseif {[dict exists $entry least] && $value < [dict get $entry least]} {
+                continue
+            }
+            dict set entry values $level [shown $value]
+            if {[dict exists $entry least] && $value < [dict get $entry least]} {
                 dict lappend entry below $level
             }
         }
         lappend entries $entry
     }
-    return [dict create case $case entries $entries failures $failures]
+    return [dict create case $case entries $entries failures [lmap failure $failures {
+        string cat "$name at $label: " $failure
+    }]]
 }
 
 # Status of one entry: FAILED, the row verdicts, and BELOW for a bound of the bench's own
@@ -501,47 +477,26 @@ proc crossings::status {entry} {
     return [join $words ", "]
 }
 
-proc crossings::limit_text {entry} {
+# Limits as signoff's table gives them, each with its row. "" when a row of the figure gave no
+# line, as for a case that failed.
+proc crossings::limit_text {entry figure_rows} {
+    if {[llength $figure_rows] == 0} {
+        if {[dict exists $entry least]} {
+            return "at least [dict get $entry least] (no row)"
+        }
+        return "no row"
+    }
     set limits {}
-    foreach spec [dict get $entry specs] {
-        if {[dict exists $spec min] && [dict exists $spec max]} {
-            set text "[dict get $spec min] to [dict get $spec max]"
-        } elseif {[dict exists $spec min]} {
-            set text "at least [dict get $spec min]"
-        } elseif {[dict exists $spec max]} {
-            set text "at most [dict get $spec max]"
-        } else {
-            set text "none"
+    foreach name $figure_rows {
+        set row [lsearch -inline -exact -index 1 [lmap row [dict get $entry rows] {list $row [dict get $row name]}] $name]
+        if {$row eq ""} {
+            return ""
         }
-        if {[dict exists $spec unit]} {
-            append text " [dict get $spec unit]"
-        }
-        set name [dict get $spec name]
-        if {[dict get $spec stretch]} {
-            append name ", stretch"
-        }
-        lappend limits "$text ($name)"
+        set row [lindex $row 0]
+        set text [string trim "[dict get $row limit] [dict get $row unit]"]
+        lappend limits "$text ($name[expr {[dict get $row stretch] ? ", stretch" : ""}])"
     }
-    if {[llength $limits] > 0} {
-        return [join $limits "; "]
-    }
-    if {[dict exists $entry least]} {
-        return "at least [dict get $entry least] (no row)"
-    }
-    return "no row"
-}
-
-proc crossings::source_text {entry} {
-    foreach row [dict get $entry rows] {
-        if {[dict get $row source] ne ""} {
-            return [dict get $row source]
-        }
-    }
-    set source [dict get $entry source]
-    if {[regexp {^Schematic of } $source]} {
-        return schematic
-    }
-    return $source
+    return [join $limits "; "]
 }
 
 # A missed row, a failure, or a value below the bench's own bound
@@ -572,38 +527,53 @@ proc crossings::wrap {text {width 100} {indent ""}} {
 proc crossings::passives {corner} {
     set res [dict get $corner res]
     set cap [dict get $corner cap]
-    if {$res eq "" && $cap eq ""} {
-        return typical
-    }
     if {$res eq $cap} {
         return $res
     }
-    return "resistors [expr {$res eq "" ? "typical" : $res}], capacitors [expr {$cap eq "" ? "typical" : $cap}]"
-}
-
-proc crossings::level_text {level} {
-    return [expr {$level eq "own" ? "" : "$level V"}]
+    return "resistors $res, capacitors $cap"
 }
 
 # The record in Markdown. CONTEXT holds the run (generator, command, commit, date), the
-# crossing corners, the bench table, the VCM_REF levels, the rows left out and an example of
-# the signoff command. JUDGED is a list of judge_case results.
+# crossing corners, the bench table, the VCM_REF levels, and the introduction and method
+# paragraphs. JUDGED is a list of judge_case results.
 proc crossings::record {context judged} {
     set levels [lsort -real -unique [concat [dict get $context levels] 1.0]]
     set corners [dict get $context corners]
 
-    # Entries by bench and figure, in the bench table's order
+    # Rows of each figure, and the entries by bench and figure in the bench table's order
     set order {}
+    set figure_rows [dict create]
+    foreach bench [dict get $context benches] {
+        dict for {figure names} [dict get $bench figures] {
+            set key [list [dict get $bench name] $figure]
+            lappend order $key
+            dict set figure_rows $key $names
+            dict set by_figure $key {}
+        }
+    }
     set failures {}
     foreach result $judged {
         lappend failures {*}[dict get $result failures]
         foreach entry [dict get $result entries] {
             set key [list [dict get $entry bench] [dict get $entry figure]]
             if {$key ni $order} {
-                lappend order $key
+                error "[lindex $key 0] [lindex $key 1] is no figure of the bench table"
             }
             dict lappend by_figure $key $entry
         }
+    }
+
+    # One limit text for each figure, from whichever case gave its rows
+    set limits [dict create]
+    foreach key $order {
+        set texts {}
+        foreach entry [dict get $by_figure $key] {
+            set text [limit_text $entry [dict get $figure_rows $key]]
+            if {$text ne "" && $text ni $texts} {
+                lappend texts $text
+            }
+        }
+        dict set limits $key [expr {[llength $texts] == 0 ? "unknown" : [join $texts "; "]}]
     }
 
     set text "# WEAKTEL crossings\n\n"
@@ -628,7 +598,7 @@ proc crossings::record {context judged} {
         } else {
             set how "swept by the bench"
         }
-        append text "| [dict get $bench name] | $how | [join [dict get $bench figures] {, }]\
+        append text "| [dict get $bench name] | $how | [join [dict keys [dict get $bench figures]] {, }]\
                      | [dict get $bench why] |\n"
     }
     append text "\n[wrap [dict get $context method]]\n"
@@ -640,14 +610,10 @@ proc crossings::record {context judged} {
         lassign $key bench figure
         set pairs {}
         set found {}
-        set limit ""
         foreach entry [dict get $by_figure $key] {
             dict for {level value} [dict get $entry values] {
-                if {[is_number $value]} {
-                    lappend pairs [list $value "[dict get $entry corner], $level V"]
-                }
+                lappend pairs [list $value "[dict get $entry corner], $level V"]
             }
-            set limit [limit_text $entry]
             set where [dict get $entry corner]
             if {[dict get $entry vcm] ne "own"} {
                 append where ", [dict get $entry vcm] V"
@@ -664,12 +630,16 @@ proc crossings::record {context judged} {
             set least_text none
             set greatest_text none
         }
-        if {[llength $found] == 0} {
-            set verdict [expr {[regexp {no row} $limit] ? "no row" : "met at every crossing"}]
-        } else {
+        if {[llength $found] > 0} {
             set verdict [join $found "; "]
+        } elseif {[llength [dict get $by_figure $key]] == 0} {
+            set verdict "not run"
+        } elseif {[llength [dict get $figure_rows $key]] == 0} {
+            set verdict "no row"
+        } else {
+            set verdict "met at every crossing"
         }
-        append text "| $bench | $figure | $limit | $least_text | $greatest_text | $verdict |\n"
+        append text "| $bench | $figure | [dict get $limits $key] | $least_text | $greatest_text | $verdict |\n"
     }
 
     # Findings
@@ -685,7 +655,7 @@ proc crossings::record {context judged} {
                 lappend values "$value at $level V"
             }
             lappend findings "- [dict get $entry bench] [dict get $entry figure] at [dict get $entry corner]:\
-                              [join $values {, }]. [status $entry], limit [limit_text $entry]."
+                              [join $values {, }]. [status $entry], limit [dict get $limits $key]."
         }
     }
     foreach failure $failures {
@@ -714,7 +684,6 @@ proc crossings::record {context judged} {
             set cells [dict create]
             set statuses {}
             set sources {}
-            set limit ""
             foreach entry [dict get $by_figure $key] {
                 if {[dict get $entry corner] ne $name} {
                     continue
@@ -727,16 +696,15 @@ proc crossings::record {context judged} {
                     set word "$word at [dict get $entry vcm] V"
                 }
                 lappend statuses [list [dict get $entry vcm] $word]
-                set source [source_text $entry]
+                set source [dict get $entry source]
                 if {$source ne "" && $source ni $sources} {
                     lappend sources $source
                 }
-                set limit [limit_text $entry]
             }
             if {[llength $statuses] == 0} {
                 continue
             }
-            append text "| $bench | $figure | $limit |"
+            append text "| $bench | $figure | [dict get $limits $key] |"
             foreach level $levels {
                 set level [format %.1f $level]
                 append text " [expr {[dict exists $cells $level] ? [dict get $cells $level] : ""}] |"

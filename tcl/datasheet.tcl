@@ -25,15 +25,6 @@ proc datasheet::read_figures {text names} {
     return $figures
 }
 
-proc datasheet::read_text {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
 # Run folders that signoff sim leaves under OUT for BENCH: one a corner, or one a sample
 proc datasheet::runs {out bench corners samples} {
     set runs {}
@@ -66,7 +57,7 @@ proc datasheet::collect {out bench corners samples required {optional {}}} {
         foreach log {run.log post.log command.log} {
             set path [file join $folder $log]
             if {[file isfile $path]} {
-                append text [read_text $path] \n
+                append text [measure::read_text $path] \n
                 incr logs
             }
         }

@@ -17,16 +17,24 @@ proc measure::check_positive {name value} {
     return [expr {double($value)}]
 }
 
+# Whole text of a file
+proc measure::read_text {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 proc measure::read_table {path} {
     if {![file isfile $path]} {
         error "no table file $path"
     }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [read_text $path]
 
     set lines {}
     set number 0

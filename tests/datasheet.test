@@ -11,15 +11,15 @@ set runs [file join $cases datasheet_run]
 # read_figures
 
 test read_figures-1.1 {echo, meas and post lines, other names ignored} -body {
-    datasheet::read_figures [datasheet::read_text [file join $runs spec demo tt run.log]] {psrr_1k_db swing_mv}
+    datasheet::read_figures [measure::read_text [file join $runs spec demo tt run.log]] {psrr_1k_db swing_mv}
 } -result {psrr_1k_db 89.403 swing_mv 379.71}
 
 test read_figures-2.1 {a figure printed as nan} -body {
-    datasheet::read_figures [datasheet::read_text [file join $runs spec demo ss run.log]] {psrr_1k_db swing_mv}
+    datasheet::read_figures [measure::read_text [file join $runs spec demo ss run.log]] {psrr_1k_db swing_mv}
 } -returnCodes error -match glob -result {psrr_1k_db is printed as "nan"*}
 
 test read_figures-2.2 {a figure printed twice} -body {
-    datasheet::read_figures [datasheet::read_text [file join $runs spec pair tt_sample_2 run.log]] {offset_mv}
+    datasheet::read_figures [measure::read_text [file join $runs spec pair tt_sample_2 run.log]] {offset_mv}
 } -returnCodes error -result {offset_mv is printed twice}
 
 test read_figures-2.3 {a figure with no value} -body {

@@ -4,16 +4,28 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl crossings.tcl]
 source [file join $root tcl records.tcl]
 
+# The crossings, as benches/crossings.toml defines them for signoff. Each case checks that
+# signoff ran its crossing's process, passives, temperature and supply.
+set crossings {
+    {name slow_cold process ss vdd 1.62 temp 0 res typical cap typical}
+    {name fast_hot_1v62 process ff vdd 1.62 temp 85 res typical cap typical}
+    {name slow_rc_low process ss vdd 1.62 temp 0 res low cap low}
+    {name fast_rc_high process ff vdd 1.98 temp 85 res high cap high}
+}
+
 # One line a bench. vcm "at" runs the bench at each of the VCM_REF levels through --at, "own"
-# runs it once a crossing because it sets VCM_REF itself. least is a bound of the bench's own
-# for figures that no row holds.
+# runs it once a crossing because it steps VCM_REF through the levels of sweep itself. figures
+# gives the rows on each figure, corners the rows that hold at named corners only, and moved
+# the rows whose at setting moves the bench off the crossing's supply or temperature. A row that
+# signoff judges and this table does not list fails the case, so a new row on one of these
+# benches must be added here. least is a bound of the bench's own for figures that no row holds.
 set benches {
-    {name buffer vcm at figures {err_pct} why "The whole macro (bias, cascode bias, core and CMFB) as a unity-gain buffer. One 1.2 us transient shows it settling a 100 mV step, and it holds the func row."}
-    {name cmfb vcm at figures {settle_ns overshoot_pct} why "The CMFB block. A 50 mV VCM_REF step in a 2 us transient gives the CM loop's settling and overshoot together, where cmerr needs 20 mismatch samples and says nothing of stability."}
-    {name headroom vcm own schematic 1 least 0 figures {margin_tail_mv margin_x_mv margin_out_low_mv margin_out_high_mv margin_p_mv margin_ctrl_mv margin_sense_out_mv margin_sense_source_mv} why "The telescopic stack and the sense pairs. One operating point for each VCM_REF gives the VDS margin of every signal-path device, and nothing is shorter."}
-    {name loopgain vcm at figures {dc_gain_db ugbw_mhz pm_deg} why "The differential loop. One trim search at 27 C and 1.8 V and one AC run at the crossing give gain, UGBW and phase margin, where trimshow stays at 27 C."}
-    {name startup vcm at figures {startup_us} why "The bias generator and its start-up branch. A 10 us ramp from zero with no nodesets, against about 10 s for each run of startup_slow on its 10 ms ramp."}
-    {name cmloop vcm at figures {cm_pm_deg cm_ugbw_mhz} why "The CM loop, broken at CTRL by a Tian probe on the leaf schematics. One AC run gives its phase margin and crossover, which the CMFB step shows only through its overshoot."}
+    {name buffer vcm at figures {err_pct func} corners {func_tt tt} why "The whole macro (bias, cascode bias, core and CMFB) as a unity-gain buffer. One 1.2 us transient shows it settling a 100 mV step, and it holds the func row."}
+    {name cmfb vcm at figures {settle_ns cmfb_settle overshoot_pct cm_overshoot} why "The CMFB block. A 50 mV VCM_REF step in a 2 us transient gives the CM loop's settling and overshoot together, where cmerr needs 20 mismatch samples and says nothing of stability."}
+    {name headroom vcm own sweep {0.9 1.0 1.1} schematic 1 least 0 figures {margin_tail_mv {} margin_x_mv {} margin_out_low_mv {} margin_out_high_mv {} margin_p_mv {} margin_ctrl_mv {} margin_sense_out_mv {} margin_sense_source_mv {}} why "The telescopic stack and the sense pairs. One operating point for each VCM_REF gives the VDS margin of every signal-path device, and nothing is shorter."}
+    {name loopgain vcm at figures {dc_gain_db dc_gain ugbw_mhz ugbw pm_deg pm} corners {dc_gain_mismatch ss} moved {dc_gain_low_supply vdd dc_gain_high_supply vdd} why "The differential loop. One trim search at 27 C and 1.8 V and one AC run at the crossing give gain, UGBW and phase margin, where trimshow stays at 27 C."}
+    {name startup vcm at figures {startup_us startup} why "The bias generator and its start-up branch. A 10 us ramp from zero with no nodesets, against about 10 s for each run of startup_slow on its 10 ms ramp."}
+    {name cmloop vcm at figures {cm_pm_deg cm_pm cm_ugbw_mhz {}} why "The CM loop, broken at CTRL by a Tian probe on the leaf schematics. One AC run gives its phase margin and crossover, which the CMFB step shows only through its overshoot."}
 }
 
 set levels {0.9 1.1}
@@ -21,7 +33,7 @@ set record_command "make crossings"
 set record_generator "tools/crossings.tcl"
 
 proc usage {} {
-    puts stderr "usage: tclsh tools/crossings.tcl cases CONFIG | command CONFIG CASE OUT | record CONFIG LOGS RECORD"
+    puts stderr "usage: tclsh tools/crossings.tcl cases CONFIG | command CONFIG CASE OUT | record CONFIG RUNS RECORD"
     exit 2
 }
 
@@ -29,31 +41,40 @@ proc bench_entry {name} {
     global benches
     foreach bench $benches {
         if {[dict get $bench name] eq $name} {
-            return [dict merge {schematic 0} $bench]
+            return [dict merge {schematic 0 sweep {} corners {} moved {}} $bench]
         }
     }
     error "$name is not a bench of the crossings run"
 }
 
-# Corners that the crossings configuration itself defines, not those it includes
-proc crossing_corners {config} {
-    global root
-    set corners {}
-    foreach corner [dict get [crossings::read_config $config $root] corners] {
-        if {[dict get $corner file] eq $config} {
-            lappend corners $corner
+proc crossing_entry {name} {
+    global crossings
+    foreach corner $crossings {
+        if {[dict get $corner name] eq $name} {
+            return $corner
         }
     }
-    if {[llength $corners] == 0} {
-        error "$config defines no corner of its own"
+    error "$name is not a crossing of the crossings run"
+}
+
+# A corner added to the configuration alone would never run, so the two must list as many
+proc check_config {config} {
+    global root crossings
+    set path [file join $root $config]
+    if {![file isfile $path]} {
+        error "no configuration file $config"
     }
-    return $corners
+    set count [regexp -all -line {^\s*\[\[\s*corner\s*\]\]\s*(#.*)?$} [measure::read_text $path]]
+    if {$count != [llength $crossings]} {
+        error "$config defines $count corners, the crossings table of tools/crossings.tcl [llength $crossings]"
+    }
 }
 
 proc cases {config} {
-    global benches levels
+    global benches crossings levels
+    check_config $config
     set cases {}
-    foreach corner [crossing_corners $config] {
+    foreach corner $crossings {
         foreach bench $benches {
             if {[dict get $bench vcm] eq "at"} {
                 foreach level $levels {
@@ -80,31 +101,18 @@ proc command {config case out} {
     if {[dict get $bench schematic]} {
         lappend words --schematic
     }
-    lappend words -j 1 --out $out
+    lappend words --samples 0 -j 1 --out $out
     return $words
 }
 
-proc read_log {path} {
-    if {![file isfile $path]} {
-        return ""
-    }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
-proc record {config logs path} {
-    global root benches levels record_command record_generator
-    set configuration [crossings::read_config $config $root]
-    set specs [dict get $configuration specs]
+proc record {config runs path} {
+    global root benches crossings levels record_command record_generator
 
     set judged {}
     foreach case [cases $config] {
-        set bench [bench_entry [lindex [crossings::parse_case $case] 0]]
-        lappend judged [crossings::judge_case $case $bench $specs [read_log [file join $logs $case.log]]]
+        lassign [crossings::parse_case $case] bench corner
+        lappend judged [crossings::judge_case $case [bench_entry $bench] [crossing_entry $corner] \
+                            [file join $runs $case]]
     }
 
     set run_failures {}
@@ -116,26 +124,20 @@ proc record {config logs path} {
         lappend judged [dict create case "" entries {} failures $run_failures]
     }
 
-    # Rows that hold at named corners only, on benches of this run
-    set left_out {}
-    foreach spec $specs {
-        set bench [lindex [split [dict get $spec figure] .] 0]
-        if {[dict exists $spec corners] && ![catch {bench_entry $bench}]} {
-            lappend left_out "[dict get $spec name] (at [join [dict get $spec corners] {, }])"
-        }
-    }
-    set left_text [expr {[llength $left_out] == 0 ? "No row of these benches is held at named corners only."
-                         : "Rows that hold at named corners only are left out: [join $left_out {, }]."}]
-
-    # Rows whose at setting moves the bench off the crossing's own supply or temperature
+    # Rows left out, as the bench table names them
+    set named {}
     set moved {}
-    foreach spec $specs {
-        set bench [lindex [split [dict get $spec figure] .] 0]
-        set keys [crossings::moved_keys $spec]
-        if {[llength $keys] > 0 && ![dict exists $spec corners] && ![catch {bench_entry $bench}]} {
-            lappend moved "[dict get $spec name] ([join $keys {, }])"
+    foreach bench $benches {
+        set bench [bench_entry [dict get $bench name]]
+        dict for {row corners} [dict get $bench corners] {
+            lappend named "$row (at [join $corners {, }])"
+        }
+        dict for {row keys} [dict get $bench moved] {
+            lappend moved "$row ([join $keys {, }])"
         }
     }
+    set left_text [expr {[llength $named] == 0 ? "No row of these benches is held at named corners only."
+                         : "Rows that hold at named corners only are left out: [join $named {, }]."}]
     if {[llength $moved] > 0} {
         append left_text " Rows whose at setting moves the bench off the crossing's own supply or\
             temperature are left out too, with the runs that they add: [join $moved {, }]."
@@ -151,18 +153,22 @@ proc record {config logs path} {
         here must be mended and the case kept as a row, or the case listed with its figure."
     set method "The crossings are corners of `$config`, which includes `signoff/weaktel.toml` and so uses\
         its cells, benches and rows unchanged. Each case is one `signoff sim` run of one bench at one\
-        crossing, for example `[join [command $config $example [file join $logs $example]] { }]`.\
+        crossing, for example `[join [command $config $example [file join $runs $example]] { }]`.\
         VCM_REF reaches the decks as the parameter vcm_ref and the Tcl command benches as\
         SIGNOFF_VCM_REF. headroom runs with --schematic for its device probes and without --at, since it\
-        steps VCM_REF through 0.9, 1.0 and 1.1 V itself. Limits and verdicts are signoff's, from the rows\
+        steps VCM_REF through 0.9, 1.0 and 1.1 V itself. Every case runs with --samples 0, without\
+        mismatch: the rows with mismatch samples hold at their named corners in the sign-off runs. Limits and verdicts are signoff's, from the rows\
         of the specification's locked limits (`signoff/weaktel.limits.toml`) and the project's rows\
         (`signoff/weaktel.toml`) on the same figure. $left_text A headroom margin is VDS - VDSAT in mV,\
-        and one below zero means that the device has left saturation. Values are as signoff printed them."
+        and one below zero means that the device has left saturation. The values of rows are signoff's, from\
+        `spec/values.csv` in the case's run folder, and the others are the bench's own output there. All\
+        are given to five significant digits, as in signoff's `spec/table.md`."
 
     set context [dict create \
         generator $record_generator command $record_command commit $hash \
         date [clock format [clock seconds] -gmt 1 -format "%Y-%m-%d %H:%M UTC"] \
-        intro $intro method $method corners [crossing_corners $config] benches $benches \
+        intro $intro method $method corners $crossings \
+        benches [lmap bench $benches {bench_entry [dict get $bench name]}] \
         levels $levels]
     set text [crossings::record $context $judged]
     set channel [open $path w]

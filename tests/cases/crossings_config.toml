@@ -1,8 +1,5 @@
-# Crossings of the small configuration
-include = "crossings_limits.toml"
-
-[library]
-cells = ["weaktel_bias", "weaktel_cbias"]   # a comment after a value
+# Two crossings, against the four of the crossings table
+include = "signoff/weaktel.toml"
 
 [[corner]]
 name = "slow_cold"
@@ -10,7 +7,7 @@ process = "ss"
 vdd = 1.62
 temp = 0
 
-[[corner]]
+[[corner]]   # high passives
 name = "fast_rc_high"
 process = "ff"
 vdd = 1.98

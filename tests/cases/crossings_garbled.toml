@@ -1,5 +1,0 @@
-include = "crossings_limits.toml"
-
-[[corner]]
-name = "slow_cold"
-process ss

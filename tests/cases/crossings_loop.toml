@@ -1,1 +1,0 @@
-include = "crossings_loop.toml"
