@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {trim measure bench model} {
     source [file join $root tcl $file.tcl]
 }
+bench::options $argv
 set dir [bench::setting DIR]
 
 # Transistor loop gain: A0 and poles for the model, and the UGBW it is judged against

@@ -3,10 +3,14 @@ WEAKTEL design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the locked
 limits and the plan, and each finding came with a worked failing case. A second reading of the
-plan added cases S1 and S2, and the review of the first cut added R10 to R15. The table gives each
-finding with the fix that the design carries and the test or run that covers it now. Every figure
-named here is from the run ``signoff run signoff/weaktel.toml`` of the same commit, with the core
-extracted and the bias cells from their schematics, unless another run is named.
+plan added cases S1 and S2, the review of the first cut added R10 to R15, and the review of the
+first release added R16 to R36. Of those, R20 to R23 and R27 to R31, on the benches and the trim
+under mismatch, are in the table. The others (R16 to R19, R24 to R26 and R32 to R36), on the
+power, the swing and the drawing of the whole macro, are not fixed yet and are not listed. The
+table gives each finding with the fix that the design carries and the test or run that covers it
+now. Every figure named here is from the run ``signoff run signoff/weaktel.toml`` that ``.ci/run``
+made on commit 3618861, with the core extracted and the bias cells from their schematics, unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +26,7 @@ extracted and the bias cells from their schematics, unless another run is named.
      - With the X and P poles at three times the UGBW, the phase margin is 53 degrees, and the
        trimmed UGBW reaches about 79 MHz at ff and 27 C.
      - Both poles at 4.5 times the highest corner UGBW or more, against the node capacitance.
-     - Now: the pm row at tt, ss and ff on the extracted core (81.3 degrees worst). loopgain
+     - Now: the pm row at tt, ss and ff on the extracted core (81.4 degrees worst). loopgain
        prints where the phase passes -135 and -150 degrees (f135_mhz 380 MHz or more).
    * - R2
      - serious
@@ -30,7 +34,7 @@ extracted and the bias cells from their schematics, unless another run is named.
        ss they fall into triode and the loop gain drops to 46 to 53 dB.
      - Loads near gm/Id 12 at ss and 0 C. The VB_CP stack holds them at about 0.19 V of VSD at
        ss, and the PMOS cascodes have L of 1 um so the PMOS side keeps its output resistance.
-     - Now: the dc_gain row on the extracted core (62.1 dB worst), the rows dc_gain_low_supply
+     - Now: the dc_gain row on the extracted core (62.0 dB worst), the rows dc_gain_low_supply
        and dc_gain_high_supply at 1.62 and 1.98 V with VCM_REF 0.9 and 1.1 V (56.8 dB worst, ff,
        1.62 V, 1.1 V), ``make headroom`` at tt, ss and ff, and the crossings run (load margin
        61 mV or more at every crossing).
@@ -43,7 +47,7 @@ extracted and the bias cells from their schematics, unless another run is named.
      - Now: the cm_err row on the extracted core, 20 samples at each corner (11.0 mV worst), and
        ``make cmerr-nominal`` without mismatch (1.1 mV worst, at ss). The diode cascode stays in
        saturation at every corner and VCM_REF (``make headroom``, 22 mV or more, at ff) and at
-       every crossing (18.9 mV or more).
+       every crossing (19.0 mV or more).
    * - R4
      - serious
      - With pfet_01v8 the CTRL node sits so low at ss, 1.62 V and 0 C that the sense devices
@@ -124,8 +128,8 @@ extracted and the bias cells from their schematics, unless another run is named.
        mirror ratio unchanged.
      - Now: the project row cm_pm from the cmloop bench, a Tian probe in CTRL between the diode
        and the load gates on the leaf schematics with the extracted CTRL and output wiring added
-       (67.1 degrees worst, at ff; 69.2 degrees at ff, 1.62 V, VCM_REF 1.1 V in the crossings
-       run), and the project row cm_overshoot on the extracted core (4.4% worst, at ff).
+       (67.0 degrees worst, at ff; 69.1 degrees at ff, 1.62 V, VCM_REF 1.1 V in the crossings
+       run), and the project row cm_overshoot on the extracted core (4.3% worst, at ff).
    * - R11
      - serious
      - Lowering the sense gm to slow the CM loop doubles the mismatch share of cm_err.
@@ -145,13 +149,15 @@ extracted and the bias cells from their schematics, unless another run is named.
      - serious
      - Extraction flattens the core, so xdut.xcore.xtele.tail becomes xdut.xcore.xtele_tail, and
        a nodeset on the old name no longer reaches the node.
-     - Every inner core nodeset is written under both names. ngspice 45 stops with a syntax
-       error on a missing node whose value is an expression, so the inner core nodes take
-       plain numbers, and only nets that keep their names track the supply.
+     - Each netlist has its own nodeset file: ``benches/nodesets_extracted.spice`` names the
+       flat nets and ``benches/nodesets_schematic.spice`` the hierarchical ones, with the same
+       values, and the shared ``benches/nodesets.spice`` sets no core node. ngspice 45 stops with
+       a syntax error on a missing node whose value is an expression, so each file names only
+       nets of its own netlist, and every core value is an expression of vdd or vcm_ref.
      - Now: ``tests/nodesets.test``, run by ``make test`` after ``make extract`` in CI, fails when
-       a schematic-name core nodeset has no extracted twin or an extracted name is no net of
-       ``build/extracted/weaktel_core.spice`` (11 names checked). Every row runs on the extracted
-       core with these nodesets.
+       an extracted-file name is no net of ``build/extracted/weaktel_core.spice``, a
+       schematic-file name no net of the leaf netlists, or the two files differ in their nodes or
+       values. The bench header picks the file for the core in use (R28).
    * - R14
      - serious
      - Once the core is drawn, the leaf netlists are no longer supplied and lose their wire
@@ -168,3 +174,91 @@ extracted and the bias cells from their schematics, unless another run is named.
      - Now: the layout script's tail row (DUMMY, two MTAIL, MTA, four MTAIL, MTB, two MTAIL,
        DUMMY). LVS checks its connections, and no check or simulation judges the placement or
        stress.
+   * - R20
+     - serious
+     - The loop-gain bench read one side of the Tian probe (v(outp) and i(vprobep)), which is
+       right only for a perfectly symmetric netlist. With mismatch on (seeds 1 to 10, tt, code
+       1000) it gave 39.2 to 50.3 dB or aborted, where half the difference of the two sides gives
+       63.0 to 64.3 dB.
+     - ``bench::loop_readout`` takes both probe readings as half the difference of the two
+       sides, (v(outp) - v(outn))/2 and (i(vprobep) - i(vproben))/2.
+     - Now: ``tests/bench.test`` (loop_readout-1.1 to 1.5) runs a loop of two transconductors
+       with unequal halves (``tests/cases/loop_unequal.spice``) against its closed form, and
+       shows the one-sided reading wrong in sign or far low on it. The project row
+       dc_gain_mismatch holds the loop gain with 10 mismatch samples at ss (62.6 to 64.4 dB in
+       the CI run on commit 3618861; 61.5 dB least over 10 samples a corner at tt, ss and ff in
+       ``make datasheet-loopgain``).
+   * - R21
+     - serious
+     - With the ITEST mirror fault at ff the trim ends at code 0000 with in_range 0 and a trimmed
+       UGBW of 70.1 MHz, which the ugbw_spread row passes. No row held in_range.
+     - The project row in_range (at least 1) at every corner, and a second entry of the
+       itest_mirror fault, itest_mirror_range, that this row must catch.
+     - Now: the in_range row (1 at tt, ss and ff) and the fault entry, caught in the CI run on
+       commit 3618861 (in_range 0 at tt, ss and ff). With MTEST at eight tail
+       units instead of four, ``signoff sim signoff/weaktel.toml trimshow --corner ff`` on a
+       patched copy gave code 0000, in_range 0 and 70.1 MHz at ff, and in_range 0 on all 20
+       mismatch samples there.
+   * - R22
+     - medium
+     - At ss with 20 mismatch samples, seeds 7 and 9 needed code 1111, seed 9 only 0.5% inside
+       the DAC's top, so the datasheet's three codes of room held only without mismatch.
+     - The project row in_range_mismatch (20 samples at ss). The fix of the finding, a DAC range
+       re-centred for at least two codes of room at ss and ff with mismatch, is not made yet.
+     - Now: in_range_mismatch is met (1 on all 20 samples in the CI run on commit 3618861).
+       With MTEST at four tail units (R27) the ss samples need codes 1010 to 1110, so one code of
+       room is left above the highest; the two codes of the fix are not reached. No trim run
+       with samples has been made at ff.
+   * - R23
+     - medium
+     - The trim verify step reused the search's cached readings, so a first reading 3% high at
+       code 1000 made the search return 0111 at -2.8% instead of 1000 at +0.1%.
+     - ``trim::search`` measures the chosen code and both neighbours again after the search,
+       chooses on those readings and reports them (``verify``), with deck names of their own.
+     - Now: ``tests/trim.test`` search-5.1 (first reading of 1000 3% high, 1000 returned from
+       the fresh reading) and the tests around it.
+   * - R27
+     - medium
+     - ITEST and the tail sit in different cells, and MTEST was one 4/2 unit against the tail's
+       eight, so their ratio had a sigma of 1.6% (300 samples, tt) and about 1 to 2% of ss parts
+       would leave the UGBW window after trim.
+     - MTEST is four tail units (W of 16 um, L of 2 um, four fingers), which carries no current
+       in use since ITEST is tied to VSS there. The trim target is 22.48 uA, the same ratio to
+       the code-1000 reading (22.56 uA at tt) as before. Placing MTEST beside the tail row needs
+       the bias cell drawn, which it is not yet.
+     - Now: the ugbw_spread_mismatch row with 20 samples at ss (70.2 to 72.8 MHz in the CI run
+       on commit 3618861) and the in_range_mismatch row. The ratio's sigma was not estimated
+       again with 300 samples.
+   * - R28
+     - low
+     - The command benches included the extracted core and then ``spice/weaktel_core.spice``;
+       only include order made the extracted copy the one simulated.
+     - The bench header leaves out the project's SPICE of any cell that the sign-off netlist
+       already defines, and a bench run with ``--extracted weaktel_core`` fails when the core in
+       use is not the flat extracted one.
+     - Now: ``tests/bench.test`` header-1.1 to header-4.4 and options-1.1 to options-2.2.
+   * - R29
+     - minor
+     - The inner core nodesets were plain numbers, not expressions of VDD as every other nodeset.
+     - One nodeset file for each netlist (``benches/nodesets_extracted.spice`` and
+       ``benches/nodesets_schematic.spice``), each naming only nets of its netlist, so every
+       core value is an expression of vdd or vcm_ref.
+     - Now: ``tests/nodesets.test`` after ``make extract`` in CI (core-expressions,
+       core-extracted, core-schematic, core-twins, core-not-shared).
+   * - R30
+     - low
+     - Outside the range, at ff, 1.62 V and VCM_REF of 1.15 V, the loop gain is 54.3 dB.
+     - The datasheet states it, with the run that gave it.
+     - Now: the datasheet's operating conditions (56.8, 54.3 and 50.3 dB at VCM_REF of 1.1,
+       1.15 and 1.2 V from ``signoff sim signoff/weaktel.toml loopgain --corner ff --at vdd=1.62
+       --at vcm_ref=1.1,1.15,1.2 --samples 0`` on commit 3618861). No row holds it, since the
+       range ends at 1.1 V.
+   * - R31
+     - low
+     - ``tcl/crossings.tcl`` carried its own TOML reader and a parser of signoff's console
+       output, where ``signoff sim`` already writes its values and verdicts in
+       ``spec/values.csv`` and ``spec/table.md``.
+     - The crossings record reads those two files and the benches' own output in the run
+       folders; the TOML reader and the console parser are gone.
+     - Now: ``tests/crossings.test`` and the record of ``make crossings``
+       (``doc/crossings.md``).

@@ -80,7 +80,6 @@ proc model::step_time {table column t0 before after fraction} {
 
 # The transistor run for the CM error, its time constant and the two currents
 proc model::cm_deck {} {
-    variable root
     variable plateaus
     variable code_change
     variable stop
@@ -101,7 +100,7 @@ proc model::cm_deck {} {
     append text "Vitest itest 0 0.9\n"
     append text "Cloadp outp 0 0.5p\nCloadn outn 0 0.5p\n"
     append text "Rfbp outp inn 1k\nRfbn outn inp 1k\n"
-    append text ".include $root/benches/nodesets.spice\n"
+    append text [bench::nodesets]
     append text ".control\nsave v(outp) v(outn) v(ref) i(vdd) i(vitest)\n"
     append text "tran 0.5n [format %.6g $stop]\n"
     append text "let vocm = (v(outp) + v(outn))/2\nlet supply = -i(vdd)\nlet sink = -i(vitest)\n"

@@ -56,7 +56,7 @@ set yrange [*:*]
 set key top left box opaque
 plot for [index=1:3] run_file("trimsweep", word(corners, index), "trim.txt") \
     skip 1 using 1:2 with linespoints ls index pt 7 ps 0.8 title word(corners, index), \
-    5.62 with lines ls 4 title "ITEST target 5.62 uA"
+    22.48 with lines ls 4 title "ITEST target 22.48 uA"
 set xtics auto
 unset title
 

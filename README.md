@@ -35,40 +35,45 @@ cells are simulated from their xschem schematics with junction areas and estimat
 
 ## Results
 
-All figures below come from the run `signoff run signoff/weaktel.toml` that `.ci/run` makes on
-this commit, with the core extracted and the bias cells from their schematics (signoff's table says
+All figures below come from the run `signoff run signoff/weaktel.toml` that `.ci/run` made on
+commit 3618861 in a clean clone with an empty HOME (SIGNOFF PASS, lock compared, 22 of 22 rows and
+4 of 4 faults), with the core extracted and the bias cells from their schematics (signoff's table says
 "on the schematic" for every row, because the bias cells have no layout). The CM loop row is
 judged on the leaf schematics of the core with the extracted wiring added by its bench. Rows after
 trim use the code that the trim search finds at 27 C and 1.8 V with the corner's process and
-resistors (tt 1000, ss 1100, ff 0011). The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+resistors (tt 1000, ss 1100, ff 0011), and each mismatch sample is trimmed on its own. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Rows at 27 C
 use the corner's process and passives at 27 C.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Loop gain at 1 kHz (dB) | at least 55 | 63.6 | 63.7 | 62.1 | extracted core |
+| Loop gain at 1 kHz (dB) | at least 55 | 63.6 | 63.7 | 62.0 | extracted core |
+| Loop gain at 1 kHz, 10 mismatch samples at ss (dB), project row | at least 55 | | 62.6 to 64.4 | | extracted core |
 | Loop gain at 1.62 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 63.0, 60.3 | 64.4, 62.2 | 60.5, 56.8 | extracted core |
 | Loop gain at 1.98 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 64.6, 64.1 | 66.0, 65.5 | 62.3, 61.8 | extracted core |
-| Loop UGBW after trim (MHz) | at least 60 | 75.2 | 71.4 | 77.3 | extracted core |
-| UGBW after trim at 27 C (MHz) | 69 to 81 | 75.2 | 71.6 | 77.5 | extracted core |
-| Loop phase margin after trim (deg) | at least 60 | 81.3 | 81.3 | 81.5 | extracted core |
-| CM loop phase margin (deg), project row | at least 60 | 73.3 | 79.0 | 67.1 | leaf schematics, extracted wiring |
-| CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 1.6 | 0.4 | 4.4 | extracted core |
+| Loop UGBW after trim (MHz) | at least 60 | 75.1 | 71.3 | 77.3 | extracted core |
+| UGBW after trim at 27 C (MHz) | 69 to 81 | 75.1 | 71.6 | 77.5 | extracted core |
+| UGBW after trim at 27 C, 20 mismatch samples at ss (MHz), project row | 69 to 81 | | 70.2 to 72.8 | | extracted core |
+| Trim target inside the DAC's range (in_range), 27 C, project row | at least 1 | 1 | 1 | 1 | bias schematic |
+| The same, 20 mismatch samples at ss, project row | at least 1 | | 1 on every sample | | bias schematic |
+| Loop phase margin after trim (deg) | at least 60 | 81.4 | 81.4 | 81.6 | extracted core |
+| CM loop phase margin (deg), project row | at least 60 | 73.2 | 78.8 | 67.0 | leaf schematics, extracted wiring |
+| CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 1.5 | 0.4 | 4.3 | extracted core |
 | Output CM error, 20 mismatch samples (mV) | at most 50 | 10.3 | 11.0 | 9.5 | extracted core |
-| CMFB settling to 1% (ns) | at most 300 | 55.4 | 46.0 | 51.7 | extracted core |
+| CMFB settling to 1% (ns) | at most 300 | 55.2 | 46.4 | 51.7 | extracted core |
 | Total power (uW) | at most 220 | 148.3 | | | extracted core |
 | Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.066 | 0.077 | 0.064 | extracted core |
-| Start-up after 90% VDD (us) | at most 20 | 0.22 | 2.08 | 0 | extracted core |
+| Start-up after 90% VDD (us) | at most 20 | 0.24 | 2.09 | 0 | extracted core |
 | ITEST shift at 1.62 V, 27 C (%), project row | -1 to 1 | -0.18 | -0.21 | -0.18 | bias schematic |
 | ITEST shift at 1.98 V, 27 C (%), project row | -1 to 1 | 0.08 | 0.09 | 0.06 | bias schematic |
 | Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 18.0 (missed) | | | extracted core |
 | Untrimmed UGBW error at 27 C, stretch (%) | none | +0.2 | -13.3 | +18.6 | extracted core |
 | CM tracking slope, stretch | 0.95 to 1.05 | 1.008 | 1.007 | 1.017 | model |
-| Model UGBW against transistors (%) | at most 10 | 0.39 | 0.43 | 0.41 | model against extracted core |
+| Model UGBW against transistors (%) | at most 10 | 0.81 | 0.77 | 0.86 | model against extracted core |
 | Model CM error at VCM_REF 1.0 V (mV), project row | at most 50 | 0.80 | 1.12 | 0.37 | model |
 
-The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on this commit, gives
-SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, and a
+The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` in the same CI run,
+gave SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, and a
 buffer error of 0.066, 0.077 and 0.064% at tt, ss and ff on the extracted core (at most 0.5%).
 
 The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band before VDD reaches
@@ -90,11 +95,14 @@ positive at every corner and VCM_REF, and the smallest are 43, 45 and 22 mV at t
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
 low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
-outside CI and takes about half a minute on 8 cores. The record of this commit shows every row met
-at every crossing, and every headroom margin at 12.5 mV or more. The crossings are corners of
+outside CI and takes a few minutes on 8 cores. Each case runs without mismatch samples
+(`--samples 0`); the rows with samples hold at their named corners in the sign-off runs. The
+record, run on commit 3618861, shows every row met at every crossing, and every headroom margin at
+12.5 mV or more. The crossings are corners of
 `benches/crossings.toml`, which includes the sign-off configuration and stays out of `signoff/`
 so that CI does not run it. A bench joins the run with one line in the table of
-`tools/crossings.tcl`. The cases that missed there before the mends (loop gain at 1.62 V and
+`tools/crossings.tcl`, which also names every row that signoff judges on that bench; a new row on
+one of these benches must be added to its line, or the case fails. The cases that missed there before the mends (loop gain at 1.62 V and
 VCM_REF of 1.1 V) are kept as the two loop-gain rows over the supply range.
 
 `make datasheet-records` runs the datasheet sweeps of `benches/datasheet.toml` (output swing,
@@ -105,14 +113,14 @@ with a failed run or a missing value writes its record and then fails. `make plo
 datasheet's plots into `doc/plots/` from what the sweeps leave in `build/datasheet/`, and needs
 gnuplot (`apt-get install -y gnuplot-nox`). The datasheet itself is `doc/datasheet.md`.
 
-Three planted faults are caught in CI, one of them by two rows. Each is a patch in
+Three planted faults are caught in CI, two of them by two rows each. Each is a patch in
 `tests/faults/`, written by `make fault-patches` (`tools/fault_patches.sh`) against the current
 schematics and layout script.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 90 mV, and model_cm_err through the model, 61 to 79 mV |
-| ITEST mirror at twice its unit count | `itest_mirror.patch` | ugbw_spread, 51.2 MHz at ss (code 0000) |
+| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 89.7 mV, and model_cm_err through the model, 61.1 to 79.3 mV |
+| ITEST mirror at twice its unit count (MTEST at eight tail units instead of four) | `itest_mirror.patch` | ugbw_spread, 51.2 MHz at ss (code 0000), and in_range (entry itest_mirror_range), 0 at tt, ss and ff |
 | One input-pair finger on the wrong gate, in the layout script | `pair_finger.patch` | LVS of the core |
 
 Items not met stand in `signoff/pending`, which CI prints. At this commit it holds one row, the
@@ -130,8 +138,15 @@ noise row stays missed at 18.0 nV/rtHz with its pending row. The commits after 0
 README, the datasheet and CI's time print, and make two measurement helpers shared (the loop
 table read once, one column lookup, one signed level crossing). With those, `signoff sim` at tt
 gave the same model, loopgain, trimshow and slew figures to every printed digit, and `.ci/run`
-passed on a clean clone. The datasheet (`doc/datasheet.md`) gives every figure of that run
-with its source, beside the sweeps of `make datasheet-records`.
+passed on a clean clone.
+
+The benches and the trim changed after that release: the loop gain is read from both sides of
+the probe, the trim search measures its result and the neighbours again, MTEST is four tail units
+with the trim target at 22.48 uA, and the rows dc_gain_mismatch, in_range, in_range_mismatch and
+ugbw_spread_mismatch and the fault entry itest_mirror_range were added. `signoff run --release`
+has not been run again since. The figures above are from the CI run on 3618861, which compared
+the lock and ended SIGNOFF PASS on both configurations; the datasheet (`doc/datasheet.md`) gives
+every figure of that run with its source, beside the sweeps of `make datasheet-records`.
 
 ## Ports
 
@@ -142,7 +157,7 @@ with its source, beside the sweeps of `make datasheet-records`.
 | OUTP, OUTN | output | differential output, 0.5 pF per side |
 | VCM_REF | input | output common-mode reference, 0.9 to 1.1 V |
 | TRIM3 to TRIM0 | input | static trim code from the host's trim register, 1000 by default |
-| ITEST | input/output | sinks one VBN unit (an eighth of the tail current) when held near 0.9 V |
+| ITEST | input/output | sinks four VBN units (about half the tail current) when held near 0.9 V, tied to VSS in use |
 
 The macro has no logic. The trim pins are static levels, so no reset test, logic flow or logic
 fault applies.
@@ -150,8 +165,11 @@ fault applies.
 ## Trim
 
 The tester holds ITEST at 0.9 V, and `tcl/trim.tcl` searches the code MSB first against the ITEST
-target (5.62 uA), then checks the neighbouring codes and keeps the closest. A target outside the
-DAC's range returns the end code with `in_range = 0`. The search runs once at 27 C and 1.8 V, and
+target (22.48 uA), then measures the code it found and both neighbours again and keeps the code
+whose new reading is closest. The search's own readings are not reused in that choice, so one
+bad reading cannot steer it. A target outside the DAC's range returns the end code with
+`in_range = 0`, and the project rows in_range (every corner) and in_range_mismatch (20 samples at
+ss) hold it at 1. The search runs once at 27 C and 1.8 V, and
 the code is then applied unchanged at every supply and temperature. The DAC covers -23% to +20%
 around code 1000 in steps of about 2.9%.
 
@@ -159,8 +177,15 @@ The target was re-centred on the extracted core. On the schematic with estimated
 4.77 uA with R1 at 31.2 um (15.0 kohm). The drawn wiring (64 fF on each output against the 15 fF
 estimate), the wider PMOS devices of the crossings mends and the larger lead capacitors
 took the UGBW at code 1000 down by about 15%, so R1 went to 26.7 um (12.9 kohm) and the target
-to 5.62 uA. Code 1000 now gives 75.2 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
+to 5.62 uA. Code 1000 now gives 75.1 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
 codes from the ends of the DAC. The steps are in the failure notes.
+
+MTEST was then drawn as four tail units instead of one (W of 16 um, L of 2 um, four fingers), so
+that ITEST tracks the tail more closely under mismatch; it carries no current in use, where ITEST
+is tied to VSS. ITEST at code 1000 went from 5.640 to 22.561 uA at tt, and the target moved with
+it, at the same ratio, to 22.48 uA (`signoff sim signoff/weaktel.toml trimshow --corner tt`). With
+20 mismatch samples at ss the codes needed are 10 to 14, where two of the same seeds needed 1111
+before, so one code of room is left at the top.
 
 ## Model
 
@@ -239,11 +264,18 @@ core. `signoff extract signoff/weaktel_core.toml` runs only the match and writes
 
 Extraction flattens the core, so its inner nodes take names such as `xdut.xcore.xtele_tail`,
 `xtele_xp`, `xtele_pp`, `xcmfb_dsum`, `xcmfb_pd` and `xcmfb_sa`, while CTRL stays
-`xdut.xcore.ctrl`. `benches/nodesets.spice` sets every inner core node under both names, and
-`tests/nodesets.test` (run by `make test` after `make extract`) fails when a core nodeset has no
-extracted twin or names no net of the extracted netlist. ngspice stops with `.nodeset syntax
-error` when a node is missing and its value is an expression such as `{vdd-0.4}`, and only warns
-for a plain number, so the inner core nodes take plain numbers.
+`xdut.xcore.ctrl`. Each core netlist therefore has its own nodeset file:
+`benches/nodesets_extracted.spice` with the flat names and `benches/nodesets_schematic.spice` with
+the hierarchical ones. Both sit beside `benches/nodesets.spice`, which holds the bias cells and the
+ports. Every core value is an expression of VDD or VCM_REF, read from the operating points at
+1.62, 1.8 and 1.98 V (the load drains at `{vdd-0.2}`, the tail at `{vcm_ref-0.68}`). ngspice
+stops with `.nodeset syntax error` when a node with an expression is missing, so a deck run on the other netlist
+fails at once instead of losing its nodesets. The plain decks include the extracted file, and
+`benches/headroom.sp`, which `make headroom` runs with `--schematic`, includes the schematic one.
+The command benches pick the file from the cells that signoff supplies. `tests/nodesets.test`
+(run by `make test` after `make extract`) fails when a core nodeset names no net of its own
+netlist, when a value is a plain number, or when the two files do not set the same nodes to the
+same values.
 
 `doc/weaktel_core.png` is a picture of the drawn core, written by `make layout-png` with KLayout.
 
@@ -287,7 +319,9 @@ extracts the core, runs `make test`, runs `signoff run` whole on `signoff/weakte
 then on `signoff/weaktel.toml`, prints `signoff/pending` and runs `make records`. It fails on
 SIGNOFF FAIL or ERROR, and its last line gives its wall time. In the release runs on 0aff318
 (this machine's 8 cores) the macro's sign-off took 34 s for its rows and 40 s for its faults, and
-the core's under 15 s in all, so CI stays far inside the 30 minutes that it may take.
+the core's under 15 s in all. The CI run on 3618861, with the mismatch rows added and the
+datasheet sweeps running beside it on the same cores, took 196 s in all (78 s for the macro's
+rows, 52 s for its faults), so CI stays far inside the 30 minutes that it may take.
 
 ## Layout of the project
 

@@ -77,7 +77,7 @@ its device. `make schematic-png` prints the pictures below. A picture of the dra
 | OUTP, OUTN | output | differential output, designed for 0.5 pF per side, common mode at VCM_REF |
 | VCM_REF | input | output common-mode reference, 0.9 to 1.1 V, MOS gates only (CMFB sense pairs and the VB_CN replica) |
 | TRIM3 to TRIM0 | input | static CMOS levels from the host's trim register, TRIM3 is the MSB, 1000 untrimmed |
-| ITEST | output (sink) | sinks one VBN unit (an eighth of the tail current) when held near 0.9 V by the tester, tied to VSS in use |
+| ITEST | output (sink) | sinks four VBN units (about half the tail current, 22.6 uA at tt and code 1000) when held near 0.9 V by the tester, tied to VSS in use |
 
 The trim pins drive static inverters and gate switches inside the DAC, so they must be held at
 VSS or VDD and never left floating. In every bench the macro's inputs are driven through 1 kohm
@@ -104,6 +104,16 @@ Rows marked 27 C run at the corner's process and passives but at 27 C. The cross
 corners (ss at 1.62 V with resistors low, ff at 1.62 V, and so on) are covered by `make crossings`
 and its record `doc/crossings.md`.
 
+Outside this range the loop gain is the first figure to go. At ff and 1.62 V it falls below
+55 dB once VCM_REF rises above 1.1 V: 56.8 dB at 1.1 V, 54.3 dB at 1.15 V and 50.3 dB at 1.2 V
+(run `signoff sim signoff/weaktel.toml loopgain --corner ff --at vdd=1.62 --at
+vcm_ref=1.1,1.15,1.2 --samples 0` on commit 3618861, extracted core, code 0011). The telescopic stack then runs out of headroom
+between the output CM and the supply. Keep VCM_REF at 1.1 V or below.
+
+`make headroom`, which prints the VDS margin of every signal-path device, runs on the leaf
+schematics of the core with their wire estimates (`--schematic`), not on the extracted core,
+because it reads the devices' operating points by their hierarchical names.
+
 ## Trim
 
 The bias current is set by R1 in the beta multiplier, whose sheet resistance spreads by +13.8% and
@@ -116,12 +126,14 @@ is lower.
 The part is trimmed once, at 27 C and 1.8 V:
 
 1. Hold ITEST at 0.9 V and measure the current that it sinks.
-2. Search the code MSB first against the ITEST target of 5.62 uA: a bit is kept when the current
+2. Search the code MSB first against the ITEST target of 22.48 uA: a bit is kept when the current
    at the trial code is at or below the target.
-3. Measure the two neighbours of the result and keep the code whose current is closest to the
-   target.
-4. If the target lies below the current at 0000 or above the current at 1111, the end code is
-   kept and flagged as out of range (`in_range = 0`).
+3. Measure the result and its two neighbours again, and keep the code whose new reading is
+   closest to the target. The readings of the search are not reused, so one bad reading cannot
+   steer the choice.
+4. If the kept code is 0000 and the target lies below its new reading, or 1111 and the target
+   lies above it, the code is flagged as out of range (`in_range = 0`). The sign-off holds
+   `in_range` at 1 at every corner and on 20 mismatch samples at ss.
 5. Write the code to the host's trim register. It is applied unchanged at every supply and
    temperature.
 
@@ -129,20 +141,24 @@ The part is trimmed once, at 27 C and 1.8 V:
 is the ITEST at which the extracted core gives 75 MHz at tt, 27 C and 1.8 V. The codes that the
 search finds at the three corners are 1000 (tt), 1100 (ss) and 0011 (ff).
 
-The sweep of every code at trim conditions (`make datasheet-trimsweep`,
+The sweep of every code at trim conditions (`make datasheet-trimsweep` on commit 3618861,
 `doc/records/trimsweep.md`, bias cell from its schematic):
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| ITEST at 0000 | 4.33 | 3.85 | 5.04 | uA |
-| ITEST at 1000 | 5.64 | 5.00 | 6.57 | uA |
-| ITEST at 1111 | 6.78 | 5.99 | 7.91 | uA |
-| Range against the target, 0000 to 1111 | -22.9 to +20.6 | -31.5 to +6.6 | -10.3 to +40.8 | % |
-| Step per code, of the target (least to greatest) | 2.88 to 2.91 | 2.43 to 2.83 | 3.08 to 3.53 | % |
+| ITEST at 0000 | 17.3 | 15.6 | 20.0 | uA |
+| ITEST at 1000 | 22.6 | 20.2 | 26.0 | uA |
+| ITEST at 1111 | 27.1 | 24.2 | 31.4 | uA |
+| Range against the target, 0000 to 1111 | -22.9 to +20.6 | -30.7 to +7.6 | -11.2 to +39.6 | % |
+| Step per code, of the target (least to greatest) | 2.88 to 2.91 | 2.44 to 2.85 | 3.06 to 3.51 | % |
 | Code found | 1000 | 1100 | 0011 | |
 
 The target lies inside the range at every corner, with three codes of room beyond the ss and ff
 codes. The residual trim error is at most half a step, which is 1.8% of the target at ff.
+Mismatch takes part of that room: in the CI run on commit 3618861 the 20 mismatch samples at ss
+needed codes 1010 to 1110 (nine of them 1100, two 1110), so one code is left at the top there,
+and every sample was in range with a trimmed UGBW of 70.2 to 72.8 MHz at 27 C. No run with samples
+has been made at ff.
 
 ![ITEST against trim code](plots/trim_itest.png)
 
@@ -150,32 +166,37 @@ codes. The residual trim error is at most half a step, which is 1.8% of the targ
 
 The rows of the specification and the project's own rows, on the transistors and on the model.
 Min and max are taken over tt, ss and ff, and typ is the tt figure. Unless a row says otherwise it
-is from the run `signoff run signoff/weaktel.toml --release` on commit 0aff318 (SIGNOFF PASS, with
-the lock compared and every fault caught), with the core extracted and the bias cells from their
-schematics. The model rows take their parameters from the same transistors at each corner.
+is from the run `signoff run signoff/weaktel.toml` that `.ci/run` made on commit 3618861 in a
+clean clone with an empty HOME (SIGNOFF PASS, with the lock compared and every fault caught), with
+the core extracted and the bias cells from their schematics. Each mismatch sample is trimmed on
+its own. The model rows take their parameters from the same transistors at each corner.
 Rows after trim use the code found at the corner (1000, 1100, 0011), every other row code 1000.
 
 | Parameter | Condition | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Loop gain at 1 kHz | unity feedback, after trim | at least 55 | 62.1 | 63.6 | 63.7 | dB | extracted core |
+| Loop gain at 1 kHz | unity feedback, after trim | at least 55 | 62.0 | 63.6 | 63.7 | dB | extracted core |
+| Loop gain at 1 kHz | after trim, 10 mismatch samples at ss (project row) | at least 55 | 62.6 | | 64.4 | dB | extracted core |
 | Loop gain at 1 kHz | 1.62 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 56.8 | 60.3 | 64.4 | dB | extracted core |
 | Loop gain at 1 kHz | 1.98 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 61.8 | 64.1 | 66.0 | dB | extracted core |
-| Loop-gain UGBW | after trim | at least 60 | 71.4 | 75.2 | 77.3 | MHz | extracted core |
-| Loop-gain UGBW | after trim, 27 C | 69 to 81 | 71.6 | 75.2 | 77.5 | MHz | extracted core |
-| Loop-gain phase margin | after trim | at least 60 | 81.3 | 81.3 | 81.5 | deg | extracted core |
+| Loop-gain UGBW | after trim | at least 60 | 71.3 | 75.1 | 77.3 | MHz | extracted core |
+| Loop-gain UGBW | after trim, 27 C | 69 to 81 | 71.6 | 75.1 | 77.5 | MHz | extracted core |
+| Loop-gain UGBW | after trim, 27 C, 20 mismatch samples at ss (project row) | 69 to 81 | 70.2 | | 72.8 | MHz | extracted core |
+| Trim target in range | 27 C, 1 when it is (project row) | at least 1 | 1 | 1 | 1 | | bias schematic |
+| Trim target in range | 27 C, 20 mismatch samples at ss (project row) | at least 1 | 1 | | 1 | | bias schematic |
+| Loop-gain phase margin | after trim | at least 60 | 81.4 | 81.4 | 81.6 | deg | extracted core |
 | UGBW error untrimmed (stretch) | code 1000, 27 C, against 75 MHz | none | -13.3 | +0.2 | +18.6 | % | extracted core |
 | Output CM error | VCM_REF 1.0 V, code 1000, 20 mismatch samples a corner | at most 50 | | 10.3 | 11.0 | mV | extracted core |
-| CMFB settling to 1% | 50 mV VCM_REF step | at most 300 | 46.0 | 55.4 | 55.4 | ns | extracted core |
-| CM overshoot | 50 mV VCM_REF step (project row) | at most 9 | 0.39 | 1.60 | 4.44 | % | extracted core |
-| CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 67.1 | 73.3 | 79.0 | deg | leaf schematics of the core with its extracted wiring |
+| CMFB settling to 1% | 50 mV VCM_REF step | at most 300 | 46.4 | 55.2 | 55.2 | ns | extracted core |
+| CM overshoot | 50 mV VCM_REF step (project row) | at most 9 | 0.38 | 1.52 | 4.27 | % | extracted core |
+| CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 67.0 | 73.2 | 78.8 | deg | leaf schematics of the core with its extracted wiring |
 | Total power | tt, 1.8 V, 27 C, idle | at most 220 | | 148.3 | | uW | extracted core |
 | Buffer error | 100 mV differential step, 100 ns after it | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core |
-| Buffer error, drawn core's own run | as above | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core, `signoff run signoff/weaktel_core.toml --release` on 0aff318 |
-| Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0.22 | 2.08 | us | extracted core |
+| Buffer error, drawn core's own run | as above | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core, `signoff run signoff/weaktel_core.toml` in the same CI run |
+| Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0.24 | 2.09 | us | extracted core |
 | ITEST shift at 1.62 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | -0.21 | -0.18 | -0.18 | % | bias schematic |
 | ITEST shift at 1.98 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | 0.06 | 0.08 | 0.09 | % | bias schematic |
 | Input-referred noise (stretch) | 1 MHz, open loop, tt only | at most 15 | | 18.0 | | nV/rtHz | extracted core |
-| Model UGBW against the transistors | code 1000, same corner | at most 10 | 0.39 | 0.39 | 0.43 | % | model, parameters from the extracted core |
+| Model UGBW against the transistors | code 1000, same corner | at most 10 | 0.77 | 0.81 | 0.86 | % | model, parameters from the extracted core |
 | Model CM error (project row) | VCM_REF 1.0 V, code 1000 | at most 50 | 0.37 | 0.80 | 1.12 | mV | model, parameters from the extracted core |
 | CM tracking slope (stretch) | VCM_REF 0.9 to 1.1 V | 0.95 to 1.05 | 1.007 | 1.008 | 1.017 | | model, parameters from the extracted core |
 
@@ -186,13 +207,13 @@ row missed its stretch limit, because the input pair's flicker noise still domin
 and it stands in the pending list. The start-up time of 0 at ff is real: the output CM enters its
 band before VDD reaches 90% of its final value.
 
-The drawn core's own configuration, `signoff run signoff/weaktel_core.toml --release` on commit
-0aff318, gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, and the buffer row above on the
+The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` in the same CI run on
+commit 3618861, gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, and the buffer row above on the
 extracted core with the bias cells from their schematics.
 
 ## Further characteristics
 
-These come from the datasheet sweeps (`make datasheet-records`, on commit 4914ccf), which run
+These come from the datasheet sweeps (`make datasheet-records`, on commit 3618861), which run
 outside CI at tt, ss and ff with the core extracted and the bias cells from their schematics. Each
 record in `doc/records/` gives the command, the set-up and every figure per corner.
 
@@ -200,7 +221,7 @@ record in `doc/records/` gives the command, the set-up and every figure per corn
 |---|---|---|---|---|---|---|
 | Output swing, differential | CM moved by 10 mV or buffer error doubled | ±380 | ±339 | ±390 | mV | `swing.md` |
 | Limited by | | CM | CM | buffer error | | `swing.md` |
-| Slew rate, differential | 0.6 V step, 20 to 80% | 46.0 | 37.2 | 62.9 | V/us | `slew.md` |
+| Slew rate, differential | 0.6 V step, 20 to 80% | 45.9 | 37.1 | 62.7 | V/us | `slew.md` |
 | Input offset, mean | 20 mismatch samples | 0.07 | 0.09 | 0.05 | mV | `offset.md` |
 | Input offset, sigma | 20 mismatch samples | 1.93 | 1.98 | 1.88 | mV | `offset.md` |
 | Input offset, worst magnitude | 20 mismatch samples | 3.63 | 3.81 | 3.45 | mV | `offset.md` |
@@ -215,7 +236,8 @@ record in `doc/records/` gives the command, the set-up and every figure per corn
 | Input-referred noise at 100 kHz | open loop | 38.0 | 37.6 | 39.2 | nV/rtHz | `noisespec.md` |
 | Input-referred noise at 1 MHz | open loop | 18.0 | 17.8 | 18.8 | nV/rtHz | `noisespec.md` |
 | Input-referred noise at 10 MHz | open loop | 12.8 | 12.7 | 13.5 | nV/rtHz | `noisespec.md` |
-| Start-up | as the start-up row | 0.22 | 2.08 | 0 | us | `startup.md` |
+| Start-up | as the start-up row | 0.24 | 2.09 | 0 | us | `startup.md` |
+| Loop gain at 1 kHz | after trim, 10 mismatch samples a corner, least | 62.7 | 62.6 | 61.5 | dB | `loopgain.md` |
 
 The output swing is the differential level v(outp) - v(outn) in the unity-gain buffer, so each
 output moves by half of it around VCM_REF. On each side of zero it ends where the output CM has
@@ -239,7 +261,7 @@ balances, so it is input-referred without correction.
 ## Plots
 
 Every plot is drawn by `make plots` (`tools/plots.gp`) from the runs of `make datasheet-records`
-on commit 4914ccf, with the core extracted and the bias cells from their schematics.
+on commit 3618861, with the core extracted and the bias cells from their schematics.
 
 Loop gain after trim at the three corners (loopgain bench):
 
@@ -278,21 +300,21 @@ so keep the differential level inside the swing above.
 
 The model bench (`benches/model.tcl`) takes the parameters from the transistors at each corner
 and code 1000 and runs the model in the unity-feedback loop. The parameters and figures of the
-run `signoff sim signoff/weaktel.toml model --corner tt,ss,ff` (model, parameters from the
-extracted core with the bias cells from their schematics):
+model bench in the CI run on commit 3618861 (model, parameters from the extracted core with the
+bias cells from their schematics):
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
 | A0 | 63.56 | 62.26 | 63.88 | dB |
-| FP1 | 50.3 | 50.3 | 57.1 | kHz |
-| FP2 | 491 | 425 | 580 | MHz |
-| TAU_CM | 18.5 | 21.7 | 15.9 | ns |
-| DAC_FIXED | 26.55 | 26.78 | 26.45 | units |
+| FP1 | 50.0 | 50.0 | 56.9 | kHz |
+| FP2 | 495 | 429 | 585 | MHz |
+| TAU_CM | 18.4 | 21.7 | 15.9 | ns |
+| DAC_FIXED | 26.55 | 26.91 | 26.34 | units |
 | Supply current at code 1000 | 82.4 | 68.0 | 109.6 | uA |
-| ITEST at code 1000 | 5.64 | 4.69 | 7.45 | uA |
-| Model loop UGBW | 74.9 | 64.5 | 88.3 | MHz |
-| Transistor loop UGBW, code 1000 | 75.2 | 64.8 | 88.7 | MHz |
-| Model phase margin | 81.4 | 81.4 | 81.4 | deg |
+| ITEST at code 1000 | 22.56 | 18.95 | 29.55 | uA |
+| Model loop UGBW | 74.5 | 64.2 | 87.9 | MHz |
+| Transistor loop UGBW, code 1000 | 75.1 | 64.7 | 88.7 | MHz |
+| Model phase margin | 81.5 | 81.5 | 81.5 | deg |
 
 TAU_CM is read at 63% of the output CM's response to a 100 mV VCM_REF step. The transistor
 response starts later and ends faster than one pole, so the model is right in its settled CM and

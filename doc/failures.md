@@ -276,6 +276,15 @@ pair's thermal noise alone came to about 13 nV/rtHz, so the 15 nV/rtHz stretch r
 current as well as more pair area. It stays in `signoff/pending` until the whole specification is
 built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gave 18.3 nV/rtHz, and on the extracted core with R1 at 26.7 um it gives 18.0 nV/rtHz.
 
+### ITEST tracked the tail through one unit
+
+MTEST was one 4/2 unit against the tail's eight, in another cell, so the ratio of ITEST to the
+tail current had a sigma of 1.6% (300 mismatch samples at tt), and at ss with 20 samples two
+parts needed code 1111, one of them only 0.5% inside the DAC's top. MTEST is now four tail units
+(W of 16 um, four fingers), and the trim target moved with it to 22.48 uA. With the same 20 seeds
+at ss the codes needed are now 10 to 14 (`signoff sim signoff/weaktel.toml trimshow --corner ss`,
+extracted core, bias from its schematic).
+
 ## Benches
 
 ### power gave no value
@@ -331,3 +340,24 @@ instant, where the source already ramps to the next level within 1 ns. The mean 
 sat about 0.17 mV off its level, and the CM error at 1.0 V read 0.63 mV at tt instead of 0.80 mV.
 The test on a synthetic run with known errors failed on it. Each window now stops 5 ns before the
 next edge.
+
+### Loop gain read from one side of the probe
+
+The loop-gain deck read v(outp) and i(vprobep) alone, which gives the loop gain only when both
+halves of the netlist are equal. With mismatch on it gave 39.2 to 50.3 dB at tt, or stopped with
+the phase at -180 degrees, where the loop had 63.0 to 64.3 dB. The deck now takes half the
+difference of the two sides for both readings, and a test on a loop with unequal halves and a
+closed-form answer fails with the one-sided reading.
+
+### Trim verify measured nothing new
+
+The search kept every reading, and its neighbour check looked the neighbours up in that cache,
+so a first reading 3% high at code 1000 left the search at 0111 (-2.8%) instead of 1000 (+0.1%).
+The chosen code and both neighbours are now simulated again after the search, and the choice and
+the reported current come from those runs.
+
+### Record targets failed on a fresh checkout
+
+`make crossings`, `make datasheet-records` and the three record targets depended on the netlists
+only, while every configuration lists the extracted core, so on a fresh checkout signoff refused
+each run for the missing `build/netlist/weaktel_core.spice`. They now build the drawn core first.
