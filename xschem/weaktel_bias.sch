@@ -43,8 +43,8 @@ T {1 unit} 3290 -370 0 0 0.2 0.2 {}
 T {shared cascode, supply rejection} 2940 -310 0 0 0.2 0.2 {}
 T {CW_VBN: estimated route to the core's
 tail row and the cascode bias} 2420 -300 0 0 0.2 0.2 {}
-T {current unit, 5.6 uA at code 1000} 2640 -100 0 0 0.2 0.2 {}
-T {four tail units} 3140 -190 0 0 0.2 0.2 {}
+T {two unit fingers, 2/2 each} 2640 -100 0 0 0.2 0.2 {}
+T {eight unit fingers, four tail units} 3140 -190 0 0 0.2 0.2 {}
 T {estimated gate line along the DAC
 and the mirror pair} 3320 640 0 0 0.2 0.2 {}
 T {static inverter} 210 585 0 0 0.2 0.2 {}
@@ -357,8 +357,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 2580 420 0 0 {name=MI0P W=0.84 L=0.15 nf=1 model=
 C {sky130_fd_pr/nfet_01v8.sym} 2880 500 0 0 {name=MT0N W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 500 2 1 {name=MT0P W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 380 0 0 {name=MO0 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 -180 0 1 {name=MVBN W=4 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3020 -180 0 0 {name=MTEST W=16 L=2 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 -180 0 1 {name=MVBN W=4 L=2 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3020 -180 0 0 {name=MTEST W=16 L=2 nf=8 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 2700 -210 0 0 {name=CW_VBN value=20f}
 C {devices/capa.sym} 3240 650 0 0 {name=CW_PG value=10f}
 C {devices/capa.sym} 900 -270 0 0 {name=CW_PCD value=5f}

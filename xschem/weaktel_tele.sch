@@ -22,7 +22,7 @@ T {as MLP} 760 -310 0 0 0.2 0.2 {}
 T {as MCPP} 760 -210 0 0 0.2 0.2 {}
 T {as MCNP} 760 -90 0 0 0.2 0.2 {}
 T {as MINN} 760 40 0 0 0.2 0.2 {}
-T {8 VBN units, 43 uA at tt} 620 130 0 0 0.2 0.2 {}
+T {16 unit fingers, 8 VBN units} 620 130 0 0 0.2 0.2 {}
 N 400 -360 600 -360 {lab=VDD}
 N 400 -360 400 -330 {lab=VDD}
 N 600 -360 600 -330 {lab=VDD}
@@ -67,7 +67,7 @@ C {devices/ipin.sym} -20 -240 0 0 {name=p_VBN lab=VBN}
 C {devices/ipin.sym} -20 -210 0 0 {name=p_VB_CN lab=VB_CN}
 C {devices/ipin.sym} -20 -180 0 0 {name=p_VB_CP lab=VB_CP}
 C {devices/ipin.sym} -20 -150 0 0 {name=p_CTRL lab=CTRL}
-C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=MTAIL W=32 L=2 nf=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=MTAIL W=32 L=2 nf=16 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 620 20 0 1 {name=MINP W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 20 0 0 {name=MINN W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -80 0 0 {name=MCNN W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
