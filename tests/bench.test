@@ -160,14 +160,14 @@ test options-2.2 {an option the benches do not know fails} -body {
 
 set loop_case [file join $root tests cases loop_unequal.spice]
 set loop_runs [file join $root build tests loop_readout]
-set loop_fixed {rin=1meg cp=1p}
+set loop_fixed {rin=1meg cp=1p gcp=0 gcn=0}
 file mkdir $loop_runs
 
 # The benches' readout on the case, and the one-sided reading that it replaced
 proc case_deck {name halves} {
     global loop_case loop_fixed
     set text "* Loop readout case $name\n"
-    append text ".param [join [concat $halves $loop_fixed] { }]\n"
+    append text ".param [join [concat $loop_fixed $halves] { }]\n"
     append text ".include $loop_case\n"
     append text [bench::loop_readout $name.txt]
     append text ".end\n"
@@ -196,25 +196,66 @@ proc loop_run {name text} {
     return [measure::read_table [file join $loop_runs $name.txt]]
 }
 
-# Closed form of the case: one pole, both halves' gains added
-proc loop_expected {halves} {
+# Closed form of the case, T(f) as {re im}; a half's entry overrides the fixed one of its name
+proc loop_values {halves} {
     global loop_fixed
     set values [dict create]
-    foreach entry [concat $halves $loop_fixed] {
+    foreach entry [concat $loop_fixed $halves] {
         lassign [split $entry =] name value
         dict set values $name [string map {meg e6 k e3 m e-3 p e-12} $value]
     }
+    return $values
+}
+
+proc loop_gain {values frequency} {
+    dict with values {}
+    set omega [expr {2.0 * $signal::pi * $frequency}]
+    set rp_loaded [expr {$rp * ($rin + 1) / ($rp + $rin + 1)}]
+    set rn_loaded [expr {$rn * ($rin + 1) / ($rn + $rin + 1)}]
+    set cn [expr {$cp * $rp_loaded / $rn_loaded}]
+    set k [expr {$rin / ($rin + 1)}]
+
+    # Yp, Yn and T = k N / D
+    set yp_re [expr {1.0 / $rp_loaded}]
+    set yp_im [expr {$omega * $cp}]
+    set yn_re [expr {1.0 / $rn_loaded}]
+    set yn_im [expr {$omega * $cn}]
+    set n_re [expr {$k * ($gn * $yp_re + $gp * $yn_re + $gcp * $gn + $gcn * $gp)}]
+    set n_im [expr {$k * ($gn * $yp_im + $gp * $yn_im)}]
+    set d_re [expr {$yp_re * $yn_re - $yp_im * $yn_im + ($gcp * $yn_re + $gcn * $yp_re) / 2.0}]
+    set d_im [expr {$yp_re * $yn_im + $yp_im * $yn_re + ($gcp * $yn_im + $gcn * $yp_im) / 2.0}]
+    set scale [expr {$d_re * $d_re + $d_im * $d_im}]
+    return [list [expr {($n_re * $d_re + $n_im * $d_im) / $scale}] \
+                 [expr {($n_im * $d_re - $n_re * $d_im) / $scale}]]
+}
+
+proc loop_magnitude {values frequency} {
+    lassign [loop_gain $values $frequency] re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc loop_expected {halves} {
+    set values [loop_values $halves]
+    set unity [signal::solve [list loop_magnitude $values] 1.0 1e3 1e11]
+    lassign [loop_gain $values $unity] re im
+    return [dict create \
+        dc_gain_db [expr {20.0 * log10([loop_magnitude $values 1e3])}] \
+        ugbw_hz $unity \
+        pm_deg [expr {180.0 + atan2($im, $re) * 180.0 / $signal::pi}]]
+}
+
+# With no CM loop the closed form is one pole, both halves' gains added
+test loop_closed_form-1.1 {no CM loop: one pole at rp' cp with the gains added} -body {
+    set values [loop_values {gp=1m rp=1meg gn=0.9m rn=800k}]
     dict with values {}
     set rp_loaded [expr {$rp * ($rin + 1) / ($rp + $rin + 1)}]
     set rn_loaded [expr {$rn * ($rin + 1) / ($rn + $rin + 1)}]
     set t0 [expr {$rin / ($rin + 1) * ($gp * $rp_loaded + $gn * $rn_loaded)}]
     set pole [expr {1.0 / (2.0 * $signal::pi * $rp_loaded * $cp)}]
-    set unity [expr {$pole * sqrt($t0 * $t0 - 1.0)}]
-    return [dict create \
-        dc_gain_db [expr {20.0 * log10($t0 / hypot(1.0, 1e3 / $pole))}] \
-        ugbw_hz $unity \
-        pm_deg [expr {180.0 - atan($unity / $pole) * 180.0 / $signal::pi}]]
-}
+    lassign [loop_gain $values $pole] re im
+    list [signal::relative $t0 [lindex [loop_gain $values 0.0] 0] 1e-9] \
+        [signal::relative [expr {$t0 / 2.0}] $re 1e-9] [signal::relative [expr {-$t0 / 2.0}] $im 1e-9]
+} -result {1 1 1}
 
 proc loop_matches {expected result} {
     return [list \
@@ -262,5 +303,31 @@ test loop_readout-1.5 {equal halves: both readings give the same table} -body {
     }
     list [llength $both] [expr {$worst < 1e-6}]
 } -result {161 1}
+
+# The same loop with its CM loop closed and unequal CM gains, so the modes couple
+set cm_strong_p {gp=1m rp=1meg gn=0.9m rn=800k gcp=4m gcn=0.5m}
+set cm_strong_n {gp=0.9m rp=800k gn=1m rn=1meg gcp=0.5m gcn=4m}
+
+test loop_readout-2.1 {CM loop closed, outp half and its CM gain stronger: closed form met} -body {
+    set result [measure::loop [loop_run cm_strong_p [case_deck cm_strong_p $cm_strong_p]]]
+    loop_matches [loop_expected $cm_strong_p] $result
+} -result {1 1 1}
+
+test loop_readout-2.2 {CM loop closed, outn half and its CM gain stronger: closed form met} -body {
+    set result [measure::loop [loop_run cm_strong_n [case_deck cm_strong_n $cm_strong_n]]]
+    loop_matches [loop_expected $cm_strong_n] $result
+} -result {1 1 1}
+
+test loop_readout-2.3 {CM loop closed: its coupling moves the loop gain, so the case tells} -body {
+    set without [loop_expected {gp=1m rp=1meg gn=0.9m rn=800k}]
+    set with [loop_expected $cm_strong_p]
+    expr {abs([dict get $with dc_gain_db] - [dict get $without dc_gain_db]) > 0.5}
+} -result 1
+
+test loop_readout-2.4 {CM loop closed: outp alone misses the closed form's gain and UGBW} -body {
+    set table [loop_run cm_strong_n_one [one_sided [case_deck cm_strong_n_one $cm_strong_n]]]
+    set result [measure::loop $table]
+    lrange [loop_matches [loop_expected $cm_strong_n] $result] 0 1
+} -result {0 0}
 
 cleanupTests
