@@ -14,8 +14,8 @@ Vtrim0 trim0 0 0
 .param vcm_ref=1.0
 Vref ref 0 {vcm_ref}
 Rref ref vcm_ref 1k
-xbias vdd 0 trim3 trim2 trim1 trim0 vbn 0 weaktel_bias
-xcbias vdd 0 vbn vcm_ref vb_cn vb_cp weaktel_cbias
+xbias vdd 0 trim3 trim2 trim1 trim0 vbn vbq 0 weaktel_bias
+xcbias vdd 0 vbq vcm_ref vb_cn vb_cp weaktel_cbias
 xtele vdd 0 inp inn outp outn vbn vb_cn vb_cp ctrl_load weaktel_tele
 xcmfb vdd 0 outp outn vcm_ref vbn vb_cp ctrl_diode weaktel_cmfb
 Cloadp outp 0 0.5p

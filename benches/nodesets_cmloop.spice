@@ -1,7 +1,8 @@
 * Nodesets for the cmloop bench (cells instanced apart at the top), tracking the supply
 
 * Cascode bias
-.nodeset v(vb_cp)={vdd-0.85} v(xcbias.nq)={vdd-0.2} v(xcbias.nqs)={vdd-0.2} v(xcbias.nqs1)={vdd-0.1} v(vb_cn)=1.3 v(xcbias.trep)=0.32
+.nodeset v(vb_cp)={vdd-0.78} v(xcbias.nq)={vdd-0.21} v(xcbias.nqs)={vdd-0.21} v(xcbias.nqs1)={vdd-0.1} v(vb_cn)=1.32 v(xcbias.trep)=0.33
+.nodeset v(xcbias.nsh)=0.54
 
 * Telescopic stage
 .nodeset v(xtele.tail)=0.32 v(xtele.xp)=0.54 v(xtele.xn)=0.54

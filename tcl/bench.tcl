@@ -3,10 +3,11 @@
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Trim target: the ITEST that gives 75 MHz of loop UGBW on the extracted core at tt, 27 C and
-    # 1.8 V (code 1000), which leaves the ss and ff codes three steps from the ends of the DAC.
+    # Trim target: 2% under ITEST at code 1000 at tt, 27 C and 1.8 V, so tt trims to 0111 and the
+    # ss and ff codes keep three steps from the ends of the DAC with mismatch. This is the figure
+    # of the 38 uA tail on the schematics and is set again from the extracted macro's 75 MHz.
     # MTEST is four tail units, so ITEST reads half the tail current.
-    variable itest_target 22.48e-6
+    variable itest_target 19.6e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
     # temperature, then used over the whole supply and temperature range.
@@ -186,7 +187,7 @@ proc bench::itest_deck {code temp vdd} {
     append text "Vdd vdd 0 {vdd}\n"
     append text [trim_sources $code]
     append text "Vitest itest 0 0.9\n"
-    append text "xbias vdd 0 trim3 trim2 trim1 trim0 vbn itest weaktel_bias\n"
+    append text "xbias vdd 0 trim3 trim2 trim1 trim0 vbn vbq itest weaktel_bias\n"
     append text ".include $root/benches/nodesets_bias.spice\n"
     append text ".control\nsave i(vitest)\ntran 10n 4u\nlet sink = -i(vitest)\nmeas tran iavg avg sink from=3u to=4u\n"
     append text "echo \"itest = \$&iavg\"\n.endc\n.end\n"

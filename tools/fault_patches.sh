@@ -36,8 +36,8 @@ MTEST has eight tail units instead of four, so ITEST reads the whole tail curren
 search aims the tail at about half its value and pins at code 0000 with the target out of
 range. The trimmed UGBW then falls below the ugbw_spread row at tt and ss, and the in_range
 row fails at every corner." \
-    xschem/weaktel_bias.sch 's/{name=MTEST W=16 L=2 nf=4 /{name=MTEST W=32 L=2 nf=8 /' \
-    xschem/weaktel_bias.sch 's/^T {four tail units} /T {eight tail units} /'
+    xschem/weaktel_bias.sch 's/{name=MTEST W=16 L=2 nf=8 /{name=MTEST W=32 L=2 nf=16 /' \
+    xschem/weaktel_bias.sch 's/^T {eight unit fingers, four tail units} /T {sixteen unit fingers, eight tail units} /'
 
 fault cmfb_ratio "Deliberate test bug: the CMFB mirror diode is one unit off its count.
 MDIO has three load fingers instead of two, in the schematic and in the layout script together,

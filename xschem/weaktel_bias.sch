@@ -8,24 +8,27 @@ T {weaktel_bias: beta multiplier, start-up, trim DAC and ITEST sink} -320 -680 0
 T {Beta multiplier} 250 -600 0 0 0.3 0.3 {}
 T {Start-up} 1250 -600 0 0 0.3 0.3 {}
 T {Trim DAC} 2600 -600 0 0 0.3 0.3 {}
+T {I(MVBN) = I(M1) (24 + code) / 8, DAC units 2/16 for matching} 2600 -560 0 0 0.2 0.2 {}
 T {Current unit and test sink} 3120 -130 0 0 0.3 0.3 {}
 T {Gate switches, one cell per trim bit} -200 280 0 0 0.3 0.3 {}
-T {34 DAC units} -260 -450 0 0 0.2 0.2 {}
+T {8 DAC units, as MP2} -260 -450 0 0 0.2 0.2 {}
 T {same VSD on MP1 and MP2} -260 -350 0 0 0.2 0.2 {}
 T {cascode bias, lvt for headroom at ss} -260 -230 0 0 0.2 0.2 {}
-T {CW_N1: estimated short strap} -260 -170 0 0 0.2 0.2 {}
-T {unit, gm/Id 21 at 5.6 uA} -260 -110 0 0 0.2 0.2 {}
-T {34 DAC units,
-DAC reference} 600 -458 0 0 0.2 0.2 {}
+T {CW_VBQ: estimated route to the cascode bias} -260 -170 0 0 0.2 0.2 {}
+T {a quarter unit, 1.2 uA at the input pair's density
+(gm/Id 22), so gm tracks ln(K)/R1} -260 -110 0 0 0.2 0.2 {}
+T {8 DAC units,
+DAC reference,
+a quarter of code 1000} 600 -458 0 0 0.2 0.2 {}
 T {same density as MDC} 600 -378 0 0 0.2 0.2 {}
 T {keeps M2 drain off VDD} 600 -230 0 0 0.2 0.2 {}
 T {K = 8, gm/Id 24} 600 -85 0 0 0.2 0.2 {}
-T {12.9 kohm, ITEST 22.6 uA
-at code 1000, tt, with
-the extracted core} 620 -10 0 0 0.2 0.2 {}
-T {VSD of MP and DAC units 0.2 to 0.35 V} 900 -450 0 0 0.2 0.2 {}
+T {61 kohm: tail 38 uA and ITEST 20.0 uA
+at code 1000, tt. Every current scales
+as 1/L, so L moves the whole macro} 620 -10 0 0 0.2 0.2 {}
+T {VSD of MP and DAC units 0.28 to 0.44 V (ss to ff)} 900 -450 0 0 0.2 0.2 {}
 T {estimated cascode gate line} 970 -290 0 0 0.2 0.2 {}
-T {M1 / 8, 0.6 uA} 900 -110 0 0 0.2 0.2 {}
+T {M1 / 8, 0.15 uA} 900 -110 0 0 0.2 0.2 {}
 T {L 100 in five, 0.06 to 0.17 uA} 1400 -450 0 0 0.2 0.2 {}
 T {as MS1A} 1400 -360 0 0 0.2 0.2 {}
 T {as MS1A} 1400 -270 0 0 0.2 0.2 {}
@@ -33,9 +36,10 @@ T {as MS1A} 1400 -180 0 0 0.2 0.2 {}
 T {as MS1A} 1400 -90 0 0 0.2 0.2 {}
 T {sinks 0.6 uA, over three
 times the pull-up} 1400 10 0 0 0.2 0.2 {}
-T {MS3: kick, VGS below zero once running} 1700 -170 0 0 0.2 0.2 {}
+T {MS3: kick to VSS, which M1's VGS would
+starve at ss; off at the few mV of SU} 1700 -170 0 0 0.2 0.2 {}
 T {turns the cascodes on from zero} 2100 -260 0 0 0.2 0.2 {}
-T {26 units always on} 2410 -370 0 0 0.2 0.2 {}
+T {24 units always on} 2410 -370 0 0 0.2 0.2 {}
 T {8 units} 2630 -370 0 0 0.2 0.2 {}
 T {4 units} 2850 -370 0 0 0.2 0.2 {}
 T {2 units} 3070 -370 0 0 0.2 0.2 {}
@@ -84,13 +88,13 @@ N 270 -280 270 -220 {lab=N1C}
 N 240 -220 270 -220 {lab=N1C}
 N 270 -220 460 -220 {lab=N1C}
 N 200 -220 160 -220 {lab=VSS}
-N 200 -190 200 -160 {lab=N1}
-N 200 -160 200 -130 {lab=N1}
-N 200 -160 270 -160 {lab=N1}
-N 270 -160 270 -100 {lab=N1}
-N 240 -100 270 -100 {lab=N1}
-N 270 -100 460 -100 {lab=N1}
-N 200 -160 40 -160 {lab=N1}
+N 200 -190 200 -160 {lab=VBQ}
+N 200 -160 200 -130 {lab=VBQ}
+N 200 -160 270 -160 {lab=VBQ}
+N 270 -160 270 -100 {lab=VBQ}
+N 240 -100 270 -100 {lab=VBQ}
+N 270 -100 460 -100 {lab=VBQ}
+N 200 -160 40 -160 {lab=VBQ}
 N 40 -100 40 -80 {lab=VSS}
 N 200 -100 160 -100 {lab=VSS}
 N 200 -70 200 100 {lab=VSS}
@@ -120,7 +124,7 @@ N 800 -340 800 -300 {lab=PCD}
 N 800 -300 800 -130 {lab=PCD}
 N 800 -300 900 -300 {lab=PCD}
 N 900 -240 900 -220 {lab=VSS}
-N 760 -100 720 -100 {lab=N1}
+N 760 -100 720 -100 {lab=VBQ}
 N 800 -100 840 -100 {lab=VSS}
 N 800 -70 800 100 {lab=VSS}
 N 1240 -470 1240 -440 {lab=VSS}
@@ -143,7 +147,7 @@ N 1300 -320 1300 -290 {lab=SB}
 N 1300 -230 1300 -200 {lab=SC}
 N 1300 -140 1300 -110 {lab=SD}
 N 1300 -50 1300 -10 {lab=SU}
-N 1260 20 1220 20 {lab=N1}
+N 1260 20 1220 20 {lab=VBQ}
 N 1300 20 1340 20 {lab=VSS}
 N 1300 50 1300 100 {lab=VSS}
 N 1840 -250 1960 -250 {lab=SU}
@@ -151,9 +155,9 @@ N 1800 -250 1760 -250 {lab=VSS}
 N 2000 -250 2040 -250 {lab=VSS}
 N 1800 -280 1800 -320 {lab=PG}
 N 2000 -280 2000 -320 {lab=PCD}
-N 1800 -220 1800 -190 {lab=N1}
-N 2000 -220 2000 -190 {lab=N1}
-N 1800 -190 2000 -190 {lab=N1}
+N 1800 -220 1800 -200 {lab=VSS}
+N 2000 -220 2000 -190 {lab=VBQ}
+N 1900 -190 2000 -190 {lab=VBQ}
 N 2400 -500 2620 -500 {lab=VDD}
 N 2620 -500 2840 -500 {lab=VDD}
 N 2840 -500 3060 -500 {lab=VDD}
@@ -311,18 +315,19 @@ C {devices/ipin.sym} -320 -350 0 0 {name=p_TRIM2 lab=TRIM2}
 C {devices/ipin.sym} -320 -320 0 0 {name=p_TRIM1 lab=TRIM1}
 C {devices/ipin.sym} -320 -290 0 0 {name=p_TRIM0 lab=TRIM0}
 C {devices/opin.sym} 3500 -240 0 0 {name=p_VBN lab=VBN}
-C {devices/iopin.sym} 3500 -210 0 0 {name=p_ITEST lab=ITEST}
-C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 1 {name=M1 W=22 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M2 W=176 L=1 nf=16 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 20 0 0 {name=R1 L=26.7 model=res_high_po_0p69 spiceprefix=X}
+C {devices/opin.sym} 3500 -210 0 0 {name=p_VBQ lab=VBQ}
+C {devices/iopin.sym} 3500 -180 0 0 {name=p_ITEST lab=ITEST}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 1 {name=M1 W=10 L=2 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M2 W=80 L=2 nf=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 20 0 0 {name=R1 L=123 model=res_high_po_0p69 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -220 0 1 {name=MNC1 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -220 0 0 {name=MNC2 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -440 0 1 {name=MP1 W=34 L=4 nf=34 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -340 0 0 {name=MPC1 W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -440 0 0 {name=MP2 W=34 L=4 nf=34 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -340 0 1 {name=MPC2 W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -440 0 0 {name=MPB W=1 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=MNB W=2.75 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -440 0 1 {name=MP1 W=16 L=16 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -340 0 0 {name=MPC1 W=4 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -440 0 0 {name=MP2 W=16 L=16 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -340 0 1 {name=MPC2 W=4 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -440 0 0 {name=MPB W=0.42 L=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=MNB W=1.25 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -440 0 0 {name=MS1A W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -350 0 0 {name=MS1B W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -260 0 0 {name=MS1C W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -331,11 +336,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 1280 -80 0 0 {name=MS1E W=0.42 L=20 nf=1 model=pf
 C {sky130_fd_pr/nfet_01v8.sym} 1280 20 0 0 {name=MS2 W=4 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -250 0 1 {name=MS3 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -250 0 0 {name=MS4 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -440 0 0 {name=MD26 W=26 L=4 nf=26 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -440 0 0 {name=MD8 W=8 L=4 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 -440 0 0 {name=MD4 W=4 L=4 nf=4 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -440 0 0 {name=MD2 W=2 L=4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 -440 0 0 {name=MD1 W=1 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -440 0 0 {name=MD24 W=48 L=16 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -440 0 0 {name=MD8 W=16 L=16 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 -440 0 0 {name=MD4 W=8 L=16 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 -440 0 0 {name=MD2 W=4 L=16 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 -440 0 0 {name=MD1 W=2 L=16 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 -300 0 0 {name=MDC W=16 L=1 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 180 540 0 0 {name=MI3N W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 180 420 0 0 {name=MI3P W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -362,7 +367,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3020 -180 0 0 {name=MTEST W=16 L=2 nf=8 model=nfe
 C {devices/capa.sym} 2700 -210 0 0 {name=CW_VBN value=20f}
 C {devices/capa.sym} 3240 650 0 0 {name=CW_PG value=10f}
 C {devices/capa.sym} 900 -270 0 0 {name=CW_PCD value=5f}
-C {devices/capa.sym} 40 -130 0 0 {name=CW_N1 value=5f}
+C {devices/capa.sym} 40 -130 0 0 {name=CW_VBQ value=15f}
 C {devices/lab_wire.sym} 1000 -500 0 0 {name=l1 lab=VDD}
 C {devices/lab_wire.sym} 1000 100 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 160 -440 0 0 {name=l3 lab=VDD}
@@ -371,7 +376,7 @@ C {devices/lab_pin.sym} 120 -340 0 0 {name=l5 lab=PCD}
 C {devices/lab_pin.sym} 240 -340 0 1 {name=l6 lab=VDD}
 C {devices/lab_wire.sym} 250 -280 0 0 {name=l7 lab=N1C}
 C {devices/lab_pin.sym} 160 -220 0 0 {name=l8 lab=VSS}
-C {devices/lab_wire.sym} 250 -160 0 0 {name=l9 lab=N1}
+C {devices/lab_wire.sym} 250 -160 0 0 {name=l9 lab=VBQ}
 C {devices/lab_pin.sym} 40 -80 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 160 -100 0 0 {name=l11 lab=VSS}
 C {devices/lab_wire.sym} 440 -280 0 0 {name=l12 lab=PG}
@@ -386,7 +391,7 @@ C {devices/lab_pin.sym} 440 20 0 0 {name=l20 lab=VSS}
 C {devices/lab_wire.sym} 680 -340 0 0 {name=l21 lab=PCD}
 C {devices/lab_pin.sym} 840 -440 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 900 -220 0 0 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 720 -100 0 0 {name=l24 lab=N1}
+C {devices/lab_pin.sym} 720 -100 0 0 {name=l24 lab=VBQ}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1240 -470 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1340 -440 0 1 {name=l27 lab=VDD}
@@ -399,14 +404,15 @@ C {devices/lab_wire.sym} 1300 -305 0 1 {name=l33 lab=SB}
 C {devices/lab_wire.sym} 1300 -215 0 1 {name=l34 lab=SC}
 C {devices/lab_wire.sym} 1300 -125 0 1 {name=l35 lab=SD}
 C {devices/lab_wire.sym} 1300 -30 0 1 {name=l36 lab=SU}
-C {devices/lab_pin.sym} 1220 20 0 0 {name=l37 lab=N1}
+C {devices/lab_pin.sym} 1220 20 0 0 {name=l37 lab=VBQ}
 C {devices/lab_pin.sym} 1340 20 0 1 {name=l38 lab=VSS}
 C {devices/lab_wire.sym} 1930 -250 0 0 {name=l39 lab=SU}
 C {devices/lab_pin.sym} 1760 -250 0 0 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 2040 -250 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 1800 -320 0 0 {name=l42 lab=PG}
 C {devices/lab_pin.sym} 2000 -320 0 1 {name=l43 lab=PCD}
-C {devices/lab_wire.sym} 1930 -190 0 0 {name=l44 lab=N1}
+C {devices/lab_wire.sym} 1930 -190 0 0 {name=l44 lab=VBQ}
+C {devices/lab_pin.sym} 1800 -200 0 0 {name=l67 lab=VSS}
 C {devices/lab_wire.sym} 2980 -500 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 2320 -440 0 0 {name=l46 lab=PG}
 C {devices/lab_pin.sym} 2540 -440 0 0 {name=l47 lab=GB3}
