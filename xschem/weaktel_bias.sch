@@ -25,7 +25,8 @@ T {keeps M2 drain off VDD} 600 -230 0 0 0.2 0.2 {}
 T {K = 8, gm/Id 24} 600 -85 0 0 0.2 0.2 {}
 T {61 kohm: tail 38 uA and ITEST 20.0 uA
 at code 1000, tt. Every current scales
-as 1/L, so L moves the whole macro} 620 -10 0 0 0.2 0.2 {}
+as 1/L; the cascode-bias resistors
+keep their ratio to R1} 620 -10 0 0 0.2 0.2 {}
 T {VSD of MP and DAC units 0.28 to 0.44 V (ss to ff)} 900 -450 0 0 0.2 0.2 {}
 T {estimated cascode gate line} 970 -290 0 0 0.2 0.2 {}
 T {M1 / 8, 0.15 uA} 900 -110 0 0 0.2 0.2 {}
