@@ -20,7 +20,7 @@ module weaktel #(
     // ITEST and supply current at code 1000, the DAC's fixed unit count, and the part of the
     // supply current that does not follow the code
     parameter real ITEST_MID = 22.6e-6,
-    parameter real DAC_FIXED = 26.0,
+    parameter real DAC_FIXED = 24.0,
     parameter real IDD_MID = 80.0e-6,
     parameter real IDD_FIXED = 10.0e-6,
 

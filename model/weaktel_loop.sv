@@ -13,7 +13,7 @@ module weaktel_loop #(
     parameter real CM_ERR_1V1 = 0.0,
     parameter real TAU_CM = 10.0e-9,
     parameter real ITEST_MID = 22.6e-6,
-    parameter real DAC_FIXED = 26.0,
+    parameter real DAC_FIXED = 24.0,
     parameter real IDD_MID = 80.0e-6,
     parameter real IDD_FIXED = 10.0e-6,
     parameter real STEP = 5.0e-12
