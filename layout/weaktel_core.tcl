@@ -13,12 +13,15 @@ set ncas_size     {w 6 l 0.5}
 set ncas_fingers  2
 set pair_size     {w 6 l 0.5}
 set sense_size    {w 2.4 l 1.5}
-set tail_size     {w 4 l 2}
-set tail_units    8
+set tail_size     {w 2 l 2}
 
 # Lead capacitors CLP and CLN, drawn once they are in the CMFB schematic
 set lead_caps 1
 set lead_size {w 9 l 9}
+
+# Tail row from its end dummy to the axis, 8 of the 16 tail fingers and one CMFB tail finger in
+# two places. The other half is its swapped mirror.
+set tail_half {MTAIL MTAIL MTAIL MTA MTAIL MTAIL MTAIL MTAIL MTA MTAIL}
 
 # Input pair, common centroid: one entry per finger, device and gate
 set pair_top    {{MINP INP} {MINN INN} {MINN INN} {MINP INP} {MINP INP} {MINN INN} {MINN INN} {MINP INP}}
@@ -70,21 +73,34 @@ proc middle {inner inner_count outer outer_count} {
     return [concat $half $odd [lreverse $half]]
 }
 
-proc mirrored {half centre} {
-    return [concat DUMMY $half $centre [lreverse $half] DUMMY]
+# Devices of one half and their twins in the other
+set twins {MLP MLN MCPP MCPN MCNP MCNN MINP MINN MSAO MSBO MSAR MSBR MTA MTB}
+
+proc twin {device} {
+    global twins
+    foreach {first second} $twins {
+        if {$device eq $first} {return $second}
+        if {$device eq $second} {return $first}
+    }
+    return $device
+}
+
+# The right half mirrors the left with every device swapped for its twin, so each half meets one
+# end dummy and one centre device
+proc swapped {half centre} {
+    return [concat DUMMY $half $centre [lmap device [lreverse $half] {twin $device}] DUMMY]
 }
 
 set load_half [interleave MLP MLN [expr {$load_fingers / 2}]]
 set pcas_half [interleave MCPP MCPN [expr {$pcas_fingers / 2}]]
-set tail_side [repeat [expr {$tail_units / 4}] MTAIL]
 
-set load_row  [mirrored $load_half [middle MDIO $diode_fingers MDUM $dummy_fingers]]
-set pcas_row  [mirrored $pcas_half [middle MDCAS $dcas_fingers MDUMCAS $dcas_fingers]]
+set load_row  [swapped $load_half [middle MDIO $diode_fingers MDUM $dummy_fingers]]
+set pcas_row  [swapped $pcas_half [middle MDCAS $dcas_fingers MDUMCAS $dcas_fingers]]
 set ncas_row  [concat DUMMY [repeat $ncas_fingers MCNP] [repeat $ncas_fingers MCNN] DUMMY]
 set pair_row1 [concat DUMMY $pair_top DUMMY]
 set pair_row2 [concat DUMMY $pair_bottom DUMMY]
 set sense_row {DUMMY MSAO MSBR MSAR MSBO DUMMY}
-set tail_row  [concat DUMMY $tail_side MTA $tail_side $tail_side MTB $tail_side DUMMY]
+set tail_row  [swapped $tail_half {}]
 
 # Floorplan, top to bottom. A row names its gate side and its supply. A band lists its metal 2
 # tracks from the top, and a row takes the first track of a net counted from its own side.
@@ -100,15 +116,15 @@ set stack [list \
     {tap nsubdiff} \
     {gap} \
     {tap psubdiff} \
-    {band sd_ncas {VSS OUTN XN XP OUTP}} \
+    {band sd_ncas {VSS OUTN XN XP OUTP VSS}} \
     [list row ncas nfet_01v8 $ncas_size bottom VSS $ncas_row] \
     {band gate_ncas {VB_CN VSS}} \
     {tap psubdiff} \
-    {band gate_pair1 {VSS INN INP}} \
+    {band gate_pair1 {VSS INN INP VSS}} \
     [list row pair1 nfet_01v8 $pair_size top VSS $pair_row1] \
     {band sd_pair {VSS XN XP TAIL XN XP VSS}} \
     [list row pair2 nfet_01v8 $pair_size bottom VSS $pair_row2] \
-    {band gate_pair2 {INN INP VSS}} \
+    {band gate_pair2 {VSS INN INP VSS}} \
     {tap psubdiff} \
     {band gate_sense {VSS VCM_REF OUTN OUTP}} \
     [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
@@ -141,8 +157,10 @@ set port_tracks {
     VCM_REF gate_sense left VBN gate_tail left VB_CN gate_ncas left VB_CP gate_pcas left
 }
 
-# Nets drawn with mirror-image spans
+# Nets drawn with mirror-image spans, and static nets whose tracks reach both edges so that they
+# pass the same columns of either half
 set mirror_pairs {OUTP OUTN XP XN PP PN INP INN SA SB}
+set symmetric_nets {VCM_REF VBN VB_CN VB_CP}
 
 # Painting
 proc um {value} {
@@ -304,14 +322,20 @@ proc tap_stripe {type x0 y0 x1 y1} {
     set ym [expr {($y0 + $y1) / 2.0}]
     rect $type $x0 $y0 $x1 $y1
 
-    # A stripe's contact stops short of the ring sides, whose contact runs the full length, so
-    # that no corner gets an L-shaped contact (licon.2)
+    # Metal 1 runs the full length of every stripe and ring side and meets the rail's, since
+    # local interconnect alone leaves a long stripe a kilohm from its supply. A stripe's contacts
+    # stop short of the ring sides, whose contacts run the full length, so that no corner gets an
+    # L-shaped contact (licon.2).
     if {$x1 - $x0 > $y1 - $y0} {
         rect locali $x0 [expr {$ym - 0.18}] $x1 [expr {$ym + 0.18}]
         rect $contact [expr {$x0 + 0.5}] [expr {$ym - 0.1}] [expr {$x1 - 0.5}] [expr {$ym + 0.1}]
+        rect viali [expr {$x0 + 0.5}] [expr {$ym - 0.1}] [expr {$x1 - 0.5}] [expr {$ym + 0.1}]
+        rect metal1 $x0 [expr {$ym - 0.17}] $x1 [expr {$ym + 0.17}]
     } else {
         rect locali [expr {$xm - 0.18}] $y0 [expr {$xm + 0.18}] $y1
         rect $contact [expr {$xm - 0.1}] [expr {$y0 + 0.2}] [expr {$xm + 0.1}] [expr {$y1 - 0.2}]
+        rect viali [expr {$xm - 0.1}] [expr {$y0 + 0.2}] [expr {$xm + 0.1}] [expr {$y1 - 0.2}]
+        rect metal1 [expr {$xm - 0.17}] $y0 [expr {$xm + 0.17}] $y1
     }
 }
 
@@ -328,7 +352,7 @@ foreach item $stack {
             tap_stripe $type -$ring [{*}$at 0.21] $ring [{*}$at 0.79]
             rect locali -$ring [{*}$at -0.3] $ring [{*}$at 0.5]
             rect viali [expr {-$ring + 0.3}] [{*}$at -0.1] [expr {$ring - 0.3}] [{*}$at 0.1]
-            rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.2]
+            rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.79]
             rect via1 [expr {-$ring + 0.3}] [{*}$at -0.76] [expr {$ring - 0.3}] [{*}$at -0.44]
             rect metal2 -$edge_x [{*}$at -0.95] $edge_x [{*}$at 0.95]
             dict set rail_y $net $ym
@@ -391,10 +415,10 @@ proc column {net x} {
 }
 
 foreach {side sign} {left -1 right 1} {
-    set c 0
+    set c [llength [set margin_$side]]
     foreach nets [set margin_$side] {
+        incr c -1
         foreach net $nets {column $net [expr {$sign * ($column_start + $c * $column_pitch)}]}
-        incr c
     }
 }
 foreach {net anchor offset} $inner_columns {
@@ -465,6 +489,14 @@ foreach {positive negative} $mirror_pairs {
             lappend track_points($band,$i) $low $high
             lappend track_points($band,$j) [expr {-$high}] [expr {-$low}]
         }
+    }
+}
+
+foreach net $symmetric_nets {
+    foreach found [tracks_of $net] {
+        set key [join $found ,]
+        set reach [expr {max(-[tcl::mathfunc::min {*}$track_points($key)], [tcl::mathfunc::max {*}$track_points($key)])}]
+        lappend track_points($key) -$reach $reach
     }
 }
 
