@@ -126,7 +126,7 @@ set stack [list \
     [list row pair2 nfet_01v8 $pair_size bottom VSS $pair_row2] \
     {band gate_pair2 {VSS INN INP VSS}} \
     {tap psubdiff} \
-    {band gate_sense {VSS VCM_REF OUTN OUTP}} \
+    {band gate_sense {VSS OUTN VCM_REF OUTP VSS}} \
     [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
     {band sd_sense {SA SB CTRL DSUM VSS}} \
     {tap psubdiff} \
@@ -453,6 +453,7 @@ if {$lead_caps} {
         set y_out $track_y(gate_sense,$i)
         set via_x [expr {$x - $sign * ($w / 2.0 - 0.15)}]
         square via2 $via_x $y_out 0.28
+        rect metal3 [expr {$via_x - 0.2}] [expr {$y_out + 0.2}] [expr {$via_x + 0.2}] $y_middle
         lappend track_points(gate_sense,$i) $via_x
 
         set island [expr {$x + $sign * ($w / 2.0 + 2.8)}]
