@@ -99,11 +99,13 @@ set pcas_row  [swapped $pcas_half [middle MDCAS $dcas_fingers MDUMCAS $dcas_fing
 set ncas_row  [concat DUMMY [repeat $ncas_fingers MCNP] [repeat $ncas_fingers MCNN] DUMMY]
 set pair_row1 [concat DUMMY $pair_top DUMMY]
 set pair_row2 [concat DUMMY $pair_bottom DUMMY]
-set sense_row {DUMMY MSAO MSBR MSAR MSBO DUMMY}
+set sense_row {DUMMY MSAO MSAR MSBR MSBO DUMMY}
 set tail_row  [swapped $tail_half {}]
 
 # Floorplan, top to bottom. A row names its gate side and its supply. A band lists its metal 2
-# tracks from the top, and a row takes the first track of a net counted from its own side.
+# tracks from the top, and a row takes the first track of a net counted from its own side. The
+# two halves of a split track (SA|SB) lie on one line on either side of the axis, so that twin
+# nets meet the same neighbours.
 set stack [list \
     {rail VDD} \
     {band gate_load {VDD DSUM CTRL}} \
@@ -128,9 +130,9 @@ set stack [list \
     {tap psubdiff} \
     {band gate_sense {VSS OUTN VCM_REF OUTP VSS}} \
     [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
-    {band sd_sense {SA SB CTRL DSUM VSS}} \
+    {band sd_sense {VSS CTRL DSUM SA|SB VSS}} \
     {tap psubdiff} \
-    {band sd_tail {VSS SB SA TAIL}} \
+    {band sd_tail {VSS SA|SB TAIL}} \
     [list row tail nfet_01v8 $tail_size bottom VSS $tail_row] \
     {band gate_tail {VBN VSS}} \
     {rail VSS}]
@@ -172,7 +174,10 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The centre goes on the grid first, so that a cut keeps its full size whatever the rounding
 proc square {layer x y size} {
+    set x [expr {round($x * 200.0) / 200.0}]
+    set y [expr {round($y * 200.0) / 200.0}]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -240,15 +245,26 @@ proc track {band net from} {
     for {set i 0} {$i < $band_size($band)} {incr i} {lappend order $i}
     if {$from eq "bottom"} {set order [lreverse $order]}
     foreach i $order {
-        if {$track_net($band,$i) eq $net} {return $i}
+        if {$net in [split $track_net($band,$i) |]} {return $i}
     }
     error "no track for $net in band $band"
+}
+
+# A split track (LEFT|RIGHT) carries one net left of the axis and its twin right of it
+proc check_side {band i net x} {
+    global track_net
+    set nets [split $track_net($band,$i) |]
+    if {[llength $nets] == 2 && $net ne [lindex $nets [expr {$x > 0}]]} {
+        error "$net reaches the split track $band $track_net($band,$i) on the wrong side"
+    }
 }
 
 # Stub from a device terminal to a track, with the via
 proc stub {band net from x y_start} {
     global track_y track_points
+    set x [expr {round($x * 200.0) / 200.0}]
     set i [track $band $net $from]
+    check_side $band $i $net $x
     set y_track $track_y($band,$i)
     set reach [expr {$from eq "top" ? -0.26 : 0.26}]
     rect metal1 [expr {$x - 0.115}] $y_start [expr {$x + 0.115}] [expr {$y_track + $reach}]
@@ -385,7 +401,7 @@ proc band_tracks {band net} {
     global band_size track_net
     set found {}
     for {set i 0} {$i < $band_size($band)} {incr i} {
-        if {$track_net($band,$i) eq $net} {lappend found $i}
+        if {$net in [split $track_net($band,$i) |]} {lappend found $i}
     }
     return $found
 }
@@ -480,7 +496,7 @@ foreach net {VDD VSS} {
 foreach {positive negative} $mirror_pairs {
     foreach band [array names band_size] {
         foreach i [band_tracks $band $positive] j [band_tracks $band $negative] {
-            if {$i eq "" || $j eq ""} continue
+            if {$i eq "" || $j eq "" || $i == $j} continue
             set a [expr {[tcl::mathfunc::min {*}$track_points($band,$i)]}]
             set b [expr {[tcl::mathfunc::max {*}$track_points($band,$i)]}]
             set c [expr {[tcl::mathfunc::min {*}$track_points($band,$j)]}]
@@ -502,12 +518,24 @@ foreach net $symmetric_nets {
 }
 
 # Metal 2 tracks
+set half [expr {$track_width / 2.0}]
 foreach key [array names track_points] {
     if {$track_points($key) eq ""} {error "track $key ($track_net($key)) is not used"}
-    set x0 [expr {[tcl::mathfunc::min {*}$track_points($key)] - 0.3}]
-    set x1 [expr {[tcl::mathfunc::max {*}$track_points($key)] + 0.3}]
-    set half [expr {$track_width / 2.0}]
-    rect metal2 $x0 [expr {$track_y($key) - $half}] $x1 [expr {$track_y($key) + $half}]
+    set low [expr {[tcl::mathfunc::min {*}$track_points($key)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$track_points($key)] + 0.3}]
+    if {[string first | $track_net($key)] < 0} {
+        rect metal2 $low [expr {$track_y($key) - $half}] $high [expr {$track_y($key) + $half}]
+        continue
+    }
+
+    # Split track, both pieces as one mirror-image span
+    set left [lmap x $track_points($key) {expr {$x < 0 ? $x : -$x}}]
+    set low [expr {[tcl::mathfunc::min {*}$left] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$left] + 0.3}]
+    if {$high > -0.5} {error "the pieces of split track $key ($track_net($key)) meet at the axis"}
+    foreach sign {-1 1} {
+        rect metal2 [expr {$sign * $low}] [expr {$track_y($key) - $half}] [expr {$sign * $high}] [expr {$track_y($key) + $half}]
+    }
 }
 
 # Labels
