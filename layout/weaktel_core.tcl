@@ -118,7 +118,7 @@ set stack [list \
     {tap nsubdiff} \
     {gap} \
     {tap psubdiff} \
-    {band sd_ncas {VSS OUTN XN XP OUTP VSS}} \
+    {band sd_ncas {VSS OUTP|OUTN XP|XN VSS}} \
     [list row ncas nfet_01v8 $ncas_size bottom VSS $ncas_row] \
     {band gate_ncas {VB_CN VSS}} \
     {tap psubdiff} \
@@ -128,7 +128,7 @@ set stack [list \
     [list row pair2 nfet_01v8 $pair_size bottom VSS $pair_row2] \
     {band gate_pair2 {VSS INN INP VSS}} \
     {tap psubdiff} \
-    {band gate_sense {VSS OUTN VCM_REF OUTP VSS}} \
+    {band gate_sense {VSS OUTP|OUTN VCM_REF VSS}} \
     [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
     {band sd_sense {VSS CTRL DSUM SA|SB VSS}} \
     {tap psubdiff} \
@@ -532,7 +532,7 @@ foreach key [array names track_points] {
     set left [lmap x $track_points($key) {expr {$x < 0 ? $x : -$x}}]
     set low [expr {[tcl::mathfunc::min {*}$left] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}$left] + 0.3}]
-    if {$high > -0.5} {error "the pieces of split track $key ($track_net($key)) meet at the axis"}
+    if {$high > -0.15} {error "the pieces of split track $key ($track_net($key)) meet at the axis"}
     foreach sign {-1 1} {
         rect metal2 [expr {$sign * $low}] [expr {$track_y($key) - $half}] [expr {$sign * $high}] [expr {$track_y($key) + $half}]
     }
