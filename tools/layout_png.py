@@ -1,4 +1,5 @@
 # Renders the drawn core to a PNG: klayout -zz -r tools/layout_png.py -rd gds=IN -rd png=OUT -rd lyp=LAYERS
+import os
 import pya
 
 view = pya.LayoutView()
@@ -20,4 +21,9 @@ while not layer.at_end():
 
 view.zoom_fit()
 view.save_image(png, 1000, 1500)
+
+# The picture is committed, so it must stay small
+size = os.path.getsize(png)
+if size >= 100000:
+    raise RuntimeError(png + " is " + str(size) + " bytes, over 100 kB")
 print("wrote " + png + " from " + gds)
