@@ -19,7 +19,7 @@ foreach tag 09 10 11
   alter vref dc = $&vcmv
   op
   * tail node: tail device
-  let m_tail = @m.xdut.xcore.xtele.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtele.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+  let m_tail = @m.xdut.xcore.xtele.xmtail1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtele.xmtail1.msky130_fd_pr__nfet_01v8[vdsat]
   * X: input pair, both sides
   let m_xa = @m.xdut.xcore.xtele.xminp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtele.xminp.msky130_fd_pr__nfet_01v8[vdsat]
   let m_xb = @m.xdut.xcore.xtele.xminn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtele.xminn.msky130_fd_pr__nfet_01v8[vdsat]
@@ -42,9 +42,13 @@ foreach tag 09 10 11
   let m_ctrl = (m_ca lt m_cb) * m_ca + (m_ca ge m_cb) * m_cb
   * Output-side sense devices into the dummy
   let m_so = @m.xdut.xcore.xcmfb.xmsao.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmsao.msky130_fd_pr__nfet_01v8[vdsat]
-  * Sense sources: CMFB tails
-  let m_sa = @m.xdut.xcore.xcmfb.xmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmta.msky130_fd_pr__nfet_01v8[vdsat]
-  let m_sb = @m.xdut.xcore.xcmfb.xmtb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+  * Sense sources: CMFB half tails
+  let m_sao = @m.xdut.xcore.xcmfb.xmtao.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmtao.msky130_fd_pr__nfet_01v8[vdsat]
+  let m_sar = @m.xdut.xcore.xcmfb.xmtar.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmtar.msky130_fd_pr__nfet_01v8[vdsat]
+  let m_sbo = @m.xdut.xcore.xcmfb.xmtbo.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmtbo.msky130_fd_pr__nfet_01v8[vdsat]
+  let m_sbr = @m.xdut.xcore.xcmfb.xmtbr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmtbr.msky130_fd_pr__nfet_01v8[vdsat]
+  let m_sa = (m_sao lt m_sar) * m_sao + (m_sao ge m_sar) * m_sar
+  let m_sb = (m_sbo lt m_sbr) * m_sbo + (m_sbo ge m_sbr) * m_sbr
   let m_src = (m_sa lt m_sb) * m_sa + (m_sa ge m_sb) * m_sb
   let t_mv = 1000 * m_tail
   let x_mv = 1000 * m_x
