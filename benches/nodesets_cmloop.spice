@@ -11,4 +11,4 @@
 * CMFB, both sides of the probe
 .nodeset v(ctrl_diode)={vdd-0.55} v(ctrl_load)={vdd-0.55} v(xcmfb.dsum)={vdd-0.55}
 .nodeset v(xcmfb.pd)={vdd-0.4} v(xcmfb.pdum)={vdd-0.4}
-.nodeset v(xcmfb.sa)=0.24 v(xcmfb.sb)=0.24
+.nodeset v(xcmfb.sao)={vcm_ref-0.75} v(xcmfb.sar)={vcm_ref-0.75} v(xcmfb.sbo)={vcm_ref-0.75} v(xcmfb.sbr)={vcm_ref-0.75}

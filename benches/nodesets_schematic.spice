@@ -8,6 +8,7 @@
 .nodeset v(xdut.xcore.xtele.pp)={vdd-0.2} v(xdut.xcore.xtele.pn)={vdd-0.2}
 
 * CMFB
-.nodeset v(xdut.xcore.xcmfb.sa)={vcm_ref-0.75} v(xdut.xcore.xcmfb.sb)={vcm_ref-0.75}
+.nodeset v(xdut.xcore.xcmfb.sao)={vcm_ref-0.75} v(xdut.xcore.xcmfb.sar)={vcm_ref-0.75}
+.nodeset v(xdut.xcore.xcmfb.sbo)={vcm_ref-0.75} v(xdut.xcore.xcmfb.sbr)={vcm_ref-0.75}
 .nodeset v(xdut.xcore.xcmfb.pd)={vdd-0.2} v(xdut.xcore.xcmfb.pdum)={vdd-0.2} v(xdut.xcore.xcmfb.dsum)={vdd-0.55}
 .nodeset v(xdut.xcore.ctrl)={vdd-0.55}
