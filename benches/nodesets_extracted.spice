@@ -8,6 +8,7 @@
 .nodeset v(xdut.xcore.xtele_pp)={vdd-0.2} v(xdut.xcore.xtele_pn)={vdd-0.2}
 
 * CMFB
-.nodeset v(xdut.xcore.xcmfb_sa)={vcm_ref-0.75} v(xdut.xcore.xcmfb_sb)={vcm_ref-0.75}
+.nodeset v(xdut.xcore.xcmfb_sao)={vcm_ref-0.75} v(xdut.xcore.xcmfb_sar)={vcm_ref-0.75}
+.nodeset v(xdut.xcore.xcmfb_sbo)={vcm_ref-0.75} v(xdut.xcore.xcmfb_sbr)={vcm_ref-0.75}
 .nodeset v(xdut.xcore.xcmfb_pd)={vdd-0.2} v(xdut.xcore.xcmfb_pdum)={vdd-0.2} v(xdut.xcore.xcmfb_dsum)={vdd-0.55}
 .nodeset v(xdut.xcore.ctrl)={vdd-0.55}

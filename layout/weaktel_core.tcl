@@ -12,16 +12,18 @@ set dcas_fingers  2
 set ncas_size     {w 6 l 0.5}
 set ncas_fingers  2
 set pair_size     {w 6 l 0.5}
-set sense_size    {w 2.4 l 1.5}
+set sense_size    {w 12 l 1}
 set tail_size     {w 2 l 2}
+set res_size      {w 0.69 l 25}
+set res_segments  7
 
-# Lead capacitors CLP and CLN, drawn once they are in the CMFB schematic
+# Lead capacitors CLP and CLN
 set lead_caps 1
-set lead_size {w 9 l 9}
+set lead_size {w 4.25 l 4.25}
 
-# Tail row from its end dummy to the axis, 8 of the 16 tail fingers and one CMFB tail finger in
-# two places. The other half is its swapped mirror.
-set tail_half {MTAIL MTAIL MTAIL MTA MTAIL MTAIL MTAIL MTAIL MTA MTAIL}
+# Tail row from its end dummy to the axis: 8 of the 16 tail fingers and the two half tails of the
+# OUTP sense pair. The other half is its swapped mirror.
+set tail_half {MTAIL MTAIL MTAIL MTAO MTAIL MTAIL MTAIL MTAIL MTAR MTAIL}
 
 # Input pair, common centroid: one entry per finger, device and gate
 set pair_top    {{MINP INP} {MINN INN} {MINN INN} {MINP INP} {MINP INP} {MINN INN} {MINN INN} {MINP INP}}
@@ -33,15 +35,15 @@ set channel {
     MCPP {PP OUTP} MCPN {PN OUTN} MDCAS {PD CTRL} MDUMCAS {PDUM DSUM}
     MCNP {XP OUTP} MCNN {XN OUTN}
     MINP {TAIL XN} MINN {TAIL XP}
-    MSAO {SA DSUM} MSAR {SA CTRL} MSBO {SB DSUM} MSBR {SB CTRL}
-    MTAIL {VSS TAIL} MTA {VSS SA} MTB {VSS SB}
+    MSAO {SAO DSUM} MSAR {SAR CTRL} MSBO {SBO DSUM} MSBR {SBR CTRL}
+    MTAIL {VSS TAIL} MTAO {VSS SAO} MTAR {VSS SAR} MTBO {VSS SBO} MTBR {VSS SBR}
 }
 set gate {
     MLP CTRL MLN CTRL MDIO CTRL MDUM DSUM
     MCPP VB_CP MCPN VB_CP MDCAS VB_CP MDUMCAS VB_CP
     MCNP VB_CN MCNN VB_CN
     MSAO OUTP MSAR VCM_REF MSBO OUTN MSBR VCM_REF
-    MTAIL VBN MTA VBN MTB VBN
+    MTAIL VBN MTAO VBN MTAR VBN MTBO VBN MTBR VBN
 }
 
 # Drawing rules (um)
@@ -50,6 +52,8 @@ set track_pitch 0.8
 set track_width 0.3
 set column_width 0.4
 set column_pitch 1.0
+set res_pitch   1.17
+set res_margin  0.6
 
 # Row sequences
 proc repeat {count item} {
@@ -74,7 +78,7 @@ proc middle {inner inner_count outer outer_count} {
 }
 
 # Devices of one half and their twins in the other
-set twins {MLP MLN MCPP MCPN MCNP MCNN MINP MINN MSAO MSBO MSAR MSBR MTA MTB}
+set twins {MLP MLN MCPP MCPN MCNP MCNN MINP MINN MSAO MSBO MSAR MSBR MTAO MTBO MTAR MTBR}
 
 proc twin {device} {
     global twins
@@ -130,9 +134,10 @@ set stack [list \
     {tap psubdiff} \
     {band gate_sense {VSS OUTP|OUTN VCM_REF VSS}} \
     [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
-    {band sd_sense {VSS CTRL DSUM SA|SB VSS}} \
+    {band sd_sense {VSS CTRL DSUM SAR|SBR SAO|SBO}} \
     {tap psubdiff} \
-    {band sd_tail {VSS SA|SB TAIL}} \
+    [list resistors degeneration $res_size $res_segments {RDA SAO SAR RA} {RDB SBO SBR RB}] \
+    {band sd_tail {VSS SAO|SBO SAR|SBR TAIL}} \
     [list row tail nfet_01v8 $tail_size bottom VSS $tail_row] \
     {band gate_tail {VBN VSS}} \
     {rail VSS}]
@@ -146,7 +151,8 @@ set inner_columns {
     PD   axis -1.5  PDUM axis 1.5
     DSUM axis -3    DSUM axis 3
     TAIL axis -4.5  TAIL axis 4.5
-    SA   axis -6    SB   axis 6
+    SAR  axis -6    SBR  axis 6
+    SAO  axis -7    SBO  axis 7
     PP   axis -8    PN   axis 8
     XP   pair1 -1   XN   pair1 1
     INP  pair1 -2   INN  pair1 2
@@ -161,7 +167,7 @@ set port_tracks {
 
 # Nets drawn with mirror-image spans, and static nets whose tracks reach both edges so that they
 # pass the same columns of either half
-set mirror_pairs {OUTP OUTN XP XN PP PN INP INN SA SB}
+set mirror_pairs {OUTP OUTN XP XN PP PN INP INN SAO SBO SAR SBR}
 set symmetric_nets {VCM_REF VBN VB_CN VB_CP}
 
 # Painting
@@ -206,13 +212,14 @@ proc place {cell x y} {
 set row_margin_gate 0.6
 set row_margin_far 0.3
 proc item_height {item} {
-    global track_pitch row_margin_gate row_margin_far
+    global track_pitch row_margin_gate row_margin_far res_pitch res_margin
     switch [lindex $item 0] {
         rail {return 2.0}
         band {return [expr {[llength [lindex $item 2]] * $track_pitch + 0.2}]}
         row {return [expr {[dict get [lindex $item 3] w] + $row_margin_gate + $row_margin_far}]}
         tap {return 1.0}
         gap {return 1.6}
+        resistors {return [expr {([lindex $item 3] + 2) * $res_pitch + 2 * $res_margin}]}
     }
 }
 
@@ -320,9 +327,121 @@ foreach item $stack {
         stub $gate_band $gate_net $toward_gate $x $pad_y
         stub $channel_band $left $gate_side [expr {$x - $edge}] $channel_start
         stub $channel_band $right $gate_side [expr {$x + $edge}] $channel_start
+        lappend stubs_x($name) [expr {$x - $edge}] [expr {$x + $edge}]
     }
     set row_half($name) [expr {($count - 1) / 2.0 * $pitch + $l / 2.0 + 0.29}]
     set row_middle($name) [expr {($diff_top + $diff_bottom) / 2.0}]
+    set row_extent [expr {max($row_extent, $row_half($name))}]
+    incr index
+}
+
+# Degeneration resistors above the tail band: on each side of the axis one chain of equal
+# horizontal segments, with a dummy segment at either end. A chain starts at the inner end of the
+# segment next to the band and snakes away from it. Its two ends drop into the band halfway
+# between stubs of the tail row, whose VSS stubs cross the whole band.
+proc resistor_unit {size} {
+    box 0um -400um 0um -400um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 scratch {*}$size nx 1 guard 0
+    select cell scratch
+    set cell [lindex [lindex [what -list] 2] 0 1]
+    delete
+    return $cell
+}
+
+# Distances from the axis at which a stub can drop between the stubs of a row, the last one
+# beyond the row's end
+proc gaps {row} {
+    global stubs_x
+    set xs [lsort -real -unique [lmap x $stubs_x($row) {expr {abs($x)}}]]
+    set found {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a >= 0.9} {lappend found [expr {round(($a + $b) * 100.0) / 200.0}]}
+    }
+    lappend found [expr {[lindex $xs end] + 0.6}]
+    return $found
+}
+
+proc first_gap {row from} {
+    foreach x [gaps $row] {
+        if {$x >= $from} {return $x}
+    }
+    error "no gap in row $row beyond $from um"
+}
+
+proc last_gap {row below} {
+    set found ""
+    foreach x [gaps $row] {
+        if {$x <= $below} {set found $x}
+    }
+    if {$found eq ""} {error "no gap in row $row within $below um"}
+    return $found
+}
+
+set index 0
+foreach item $stack {
+    if {[lindex $item 0] ne "resistors"} {incr index; continue}
+    lassign $item - name size segments first second
+    set l [dict get $size l]
+    set cell [resistor_unit $size]
+    set band [lindex $stack [expr {$index + 1}] 1]
+    set row [lindex $stack [expr {$index + 2}] 1]
+    set tap_y [expr {($top([expr {$index - 1}]) + $bottom([expr {$index - 1}])) / 2.0}]
+
+    # Metal 1 pads of a segment lie l/2 - 0.055 to l/2 + 2.05 from its centre
+    set pad_centre [expr {$l / 2.0 + 0.9975}]
+    set pad_half 1.0525
+    for {set k 0} {$k < $segments + 2} {incr k} {
+        set segment_y($k) [expr {$bottom($index) + $res_margin + ($k + 0.5) * $res_pitch}]
+    }
+    set start_x [first_gap $row 1.0]
+    set inner [expr {round(($start_x + 0.6 + $pad_half) * 200.0) / 200.0}]
+    set centre [expr {$inner + $pad_centre}]
+    set outer [expr {$centre + $pad_centre}]
+    if {$segments % 2} {
+        set end_x [first_gap $row [expr {$outer + $pad_half + 0.6}]]
+    } else {
+        set end_x [last_gap $row [expr {$start_x - 0.6}]]
+    }
+
+    foreach chain [list $first $second] sign {-1 1} {
+        lassign $chain device start end middle
+        for {set k 0} {$k < $segments + 2} {incr k} {
+            set x [expr {$sign * $centre}]
+            box [um $x] [um $segment_y($k)] [um $x] [um $segment_y($k)]
+            getcell $cell 90 child 0 0 parent [um $x] [um $segment_y($k)]
+        }
+
+        # Dummies on VSS, the near one through the band and the far one to the tap
+        foreach end_pad [list $inner $outer] {
+            set x [expr {$sign * $end_pad}]
+            stub $band VSS top $x $segment_y(0)
+            rect metal1 [expr {$x - 0.3}] $segment_y([expr {$segments + 1}]) [expr {$x + 0.3}] $tap_y
+        }
+
+        # Snake. Series resistors merge in LVS, so the inner nets are labelled with the flat names
+        # that extraction gives the schematic's nets (xcmfb_ra1 and so on).
+        for {set k 1} {$k < $segments} {incr k} {
+            set x [expr {$sign * ($k % 2 ? $outer : $inner)}]
+            rect metal1 [expr {$x - 0.3}] $segment_y($k) [expr {$x + 0.3}] $segment_y([expr {$k + 1}])
+            box [um [expr {$x - 0.1}]] [um [expr {$segment_y($k) - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$segment_y($k) + 0.1}]]
+            label [string tolower xcmfb_$middle$k] c metal1
+        }
+
+        # Chain ends
+        set x [expr {$sign * $start_x}]
+        rect metal1 [expr {$sign * ($inner - $pad_half + 0.3)}] [expr {$segment_y(1) - 0.15}] [expr {$x - $sign * 0.115}] [expr {$segment_y(1) + 0.15}]
+        stub $band $start top $x $segment_y(1)
+        set x [expr {$sign * $end_x}]
+        if {$segments % 2} {
+            set pad_edge [expr {$sign * ($outer + $pad_half - 0.3)}]
+            rect metal1 $pad_edge [expr {$segment_y($segments) - 0.15}] [expr {$x + $sign * 0.115}] [expr {$segment_y($segments) + 0.15}]
+        } else {
+            set pad_edge [expr {$sign * ($inner - $pad_half + 0.3)}]
+            rect metal1 $pad_edge [expr {$segment_y($segments) - 0.15}] [expr {$x - $sign * 0.115}] [expr {$segment_y($segments) + 0.15}]
+        }
+        stub $band $end top $x $segment_y($segments)
+    }
+    set row_half($name) [expr {max($outer + $pad_half, $end_x) + 1.0}]
     set row_extent [expr {max($row_extent, $row_half($name))}]
     incr index
 }
@@ -446,8 +565,9 @@ foreach {net anchor offset} $inner_columns {
 }
 
 # Lead capacitors beside the sense row, top plate on CTRL and bottom plate on the output, so the
-# bottom plate's larger stray capacitance lands on the output. The bottom plate is reached by via2
-# in its margin outside capm, the top plate by metal 4 to an island of metal 3 beyond the plate.
+# bottom plate's larger stray capacitance lands on the output. Each sits within the height of the
+# sense row, so no track passes under it. The bottom plate is reached by a metal 3 strap from the
+# output track, the top plate by a metal 4 L from an island of metal 3 on the CTRL track.
 if {$lead_caps} {
     set w [dict get $lead_size w]
     set l [dict get $lead_size l]
@@ -476,7 +596,8 @@ if {$lead_caps} {
         rect metal3 [expr {$island - 0.3}] [expr {$y_ctrl - 0.3}] [expr {$island + 0.3}] [expr {$y_ctrl + 0.9}]
         square via2 $island $y_ctrl 0.28
         square via3 $island [expr {$y_ctrl + 0.6}] 0.4
-        rect metal4 [expr {$island + $sign * 0.3}] [expr {$y_ctrl + 0.3}] [expr {$x + $sign * $w / 2.0}] [expr {$y_ctrl + 0.9}]
+        rect metal4 [expr {$island - 0.3}] [expr {$y_ctrl + 0.3}] [expr {$island + 0.3}] [expr {$y_middle + 0.3}]
+        rect metal4 $island [expr {$y_middle - 0.3}] [expr {$x + $sign * $w / 2.0}] [expr {$y_middle + 0.3}]
         lappend track_points(sd_sense,$ctrl_track) $island
     }
 }

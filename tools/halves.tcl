@@ -11,7 +11,14 @@ namespace eval halves {
         xtele_xp/xtele_xn
         xtele_pp/xtele_pn
         INP/INN
-        xcmfb_sa/xcmfb_sb
+        xcmfb_sao/xcmfb_sbo
+        xcmfb_sar/xcmfb_sbr
+        xcmfb_ra1/xcmfb_rb1
+        xcmfb_ra2/xcmfb_rb2
+        xcmfb_ra3/xcmfb_rb3
+        xcmfb_ra4/xcmfb_rb4
+        xcmfb_ra5/xcmfb_rb5
+        xcmfb_ra6/xcmfb_rb6
     }
     variable limit_pct 3.0
 }
