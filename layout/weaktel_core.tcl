@@ -108,8 +108,9 @@ set tail_row  [swapped $tail_half {}]
 
 # Floorplan, top to bottom. A row names its gate side and its supply. A band lists its metal 2
 # tracks from the top, and a row takes the first track of a net counted from its own side. The
-# two halves of a split track (SA|SB) lie on one line on either side of the axis, so that twin
-# nets meet the same neighbours.
+# two halves of a split track (SAO|SBO) lie on one line on either side of the axis, so that twin
+# nets meet the same neighbours. A resistors item gives the segment size and count, then one
+# chain for each side: its device, its two ends and the prefix of its inner nets.
 set stack [list \
     {rail VDD} \
     {band gate_load {VDD DSUM CTRL}} \
