@@ -12,13 +12,18 @@ set dcas_fingers  2
 set ncas_size     {w 6 l 0.5}
 set ncas_fingers  2
 set pair_size     {w 6 l 0.5}
-set sense_size    {w 2.4 l 1.5}
-set tail_size     {w 4 l 2}
-set tail_units    8
+set sense_size    {w 12 l 1}
+set tail_size     {w 2 l 2}
+set res_size      {w 0.69 l 25}
+set res_segments  7
 
-# Lead capacitors CLP and CLN, drawn once they are in the CMFB schematic
+# Lead capacitors CLP and CLN
 set lead_caps 1
-set lead_size {w 9 l 9}
+set lead_size {w 4.25 l 4.25}
+
+# Tail row from its end dummy to the axis: 8 of the 16 tail fingers and the two half tails of the
+# OUTP sense pair. The other half is its swapped mirror.
+set tail_half {MTAIL MTAIL MTAIL MTAO MTAIL MTAIL MTAIL MTAIL MTAR MTAIL}
 
 # Input pair, common centroid: one entry per finger, device and gate
 set pair_top    {{MINP INP} {MINN INN} {MINN INN} {MINP INP} {MINP INP} {MINN INN} {MINN INN} {MINP INP}}
@@ -30,15 +35,15 @@ set channel {
     MCPP {PP OUTP} MCPN {PN OUTN} MDCAS {PD CTRL} MDUMCAS {PDUM DSUM}
     MCNP {XP OUTP} MCNN {XN OUTN}
     MINP {TAIL XN} MINN {TAIL XP}
-    MSAO {SA DSUM} MSAR {SA CTRL} MSBO {SB DSUM} MSBR {SB CTRL}
-    MTAIL {VSS TAIL} MTA {VSS SA} MTB {VSS SB}
+    MSAO {SAO DSUM} MSAR {SAR CTRL} MSBO {SBO DSUM} MSBR {SBR CTRL}
+    MTAIL {VSS TAIL} MTAO {VSS SAO} MTAR {VSS SAR} MTBO {VSS SBO} MTBR {VSS SBR}
 }
 set gate {
     MLP CTRL MLN CTRL MDIO CTRL MDUM DSUM
     MCPP VB_CP MCPN VB_CP MDCAS VB_CP MDUMCAS VB_CP
     MCNP VB_CN MCNN VB_CN
     MSAO OUTP MSAR VCM_REF MSBO OUTN MSBR VCM_REF
-    MTAIL VBN MTA VBN MTB VBN
+    MTAIL VBN MTAO VBN MTAR VBN MTBO VBN MTBR VBN
 }
 
 # Drawing rules (um)
@@ -47,6 +52,8 @@ set track_pitch 0.8
 set track_width 0.3
 set column_width 0.4
 set column_pitch 1.0
+set res_pitch   1.17
+set res_margin  0.6
 
 # Row sequences
 proc repeat {count item} {
@@ -70,24 +77,40 @@ proc middle {inner inner_count outer outer_count} {
     return [concat $half $odd [lreverse $half]]
 }
 
-proc mirrored {half centre} {
-    return [concat DUMMY $half $centre [lreverse $half] DUMMY]
+# Devices of one half and their twins in the other
+set twins {MLP MLN MCPP MCPN MCNP MCNN MINP MINN MSAO MSBO MSAR MSBR MTAO MTBO MTAR MTBR}
+
+proc twin {device} {
+    global twins
+    foreach {first second} $twins {
+        if {$device eq $first} {return $second}
+        if {$device eq $second} {return $first}
+    }
+    return $device
+}
+
+# The right half mirrors the left with every device swapped for its twin, so each half meets one
+# end dummy and one centre device
+proc swapped {half centre} {
+    return [concat DUMMY $half $centre [lmap device [lreverse $half] {twin $device}] DUMMY]
 }
 
 set load_half [interleave MLP MLN [expr {$load_fingers / 2}]]
 set pcas_half [interleave MCPP MCPN [expr {$pcas_fingers / 2}]]
-set tail_side [repeat [expr {$tail_units / 4}] MTAIL]
 
-set load_row  [mirrored $load_half [middle MDIO $diode_fingers MDUM $dummy_fingers]]
-set pcas_row  [mirrored $pcas_half [middle MDCAS $dcas_fingers MDUMCAS $dcas_fingers]]
+set load_row  [swapped $load_half [middle MDIO $diode_fingers MDUM $dummy_fingers]]
+set pcas_row  [swapped $pcas_half [middle MDCAS $dcas_fingers MDUMCAS $dcas_fingers]]
 set ncas_row  [concat DUMMY [repeat $ncas_fingers MCNP] [repeat $ncas_fingers MCNN] DUMMY]
 set pair_row1 [concat DUMMY $pair_top DUMMY]
 set pair_row2 [concat DUMMY $pair_bottom DUMMY]
-set sense_row {DUMMY MSAO MSBR MSAR MSBO DUMMY}
-set tail_row  [concat DUMMY $tail_side MTA $tail_side $tail_side MTB $tail_side DUMMY]
+set sense_row {DUMMY MSAO MSAR MSBR MSBO DUMMY}
+set tail_row  [swapped $tail_half {}]
 
 # Floorplan, top to bottom. A row names its gate side and its supply. A band lists its metal 2
-# tracks from the top, and a row takes the first track of a net counted from its own side.
+# tracks from the top, and a row takes the first track of a net counted from its own side. The
+# two halves of a split track (SAO|SBO) lie on one line on either side of the axis, so that twin
+# nets meet the same neighbours. A resistors item gives the segment size and count, then one
+# chain for each side: its device, its two ends and the prefix of its inner nets.
 set stack [list \
     {rail VDD} \
     {band gate_load {VDD DSUM CTRL}} \
@@ -100,21 +123,22 @@ set stack [list \
     {tap nsubdiff} \
     {gap} \
     {tap psubdiff} \
-    {band sd_ncas {VSS OUTN XN XP OUTP}} \
+    {band sd_ncas {VSS OUTP|OUTN XP|XN VSS}} \
     [list row ncas nfet_01v8 $ncas_size bottom VSS $ncas_row] \
     {band gate_ncas {VB_CN VSS}} \
     {tap psubdiff} \
-    {band gate_pair1 {VSS INN INP}} \
+    {band gate_pair1 {VSS INN INP VSS}} \
     [list row pair1 nfet_01v8 $pair_size top VSS $pair_row1] \
     {band sd_pair {VSS XN XP TAIL XN XP VSS}} \
     [list row pair2 nfet_01v8 $pair_size bottom VSS $pair_row2] \
-    {band gate_pair2 {INN INP VSS}} \
+    {band gate_pair2 {VSS INN INP VSS}} \
     {tap psubdiff} \
-    {band gate_sense {VSS VCM_REF OUTN OUTP}} \
+    {band gate_sense {VSS OUTP|OUTN VCM_REF VSS}} \
     [list row sense nfet_01v8 $sense_size top VSS $sense_row] \
-    {band sd_sense {SA SB CTRL DSUM VSS}} \
+    {band sd_sense {VSS CTRL DSUM SAR|SBR SAO|SBO}} \
     {tap psubdiff} \
-    {band sd_tail {VSS SB SA TAIL}} \
+    [list resistors degeneration $res_size $res_segments {RDA SAO SAR RA} {RDB SBO SBR RB}] \
+    {band sd_tail {VSS SAO|SBO SAR|SBR TAIL}} \
     [list row tail nfet_01v8 $tail_size bottom VSS $tail_row] \
     {band gate_tail {VBN VSS}} \
     {rail VSS}]
@@ -128,7 +152,8 @@ set inner_columns {
     PD   axis -1.5  PDUM axis 1.5
     DSUM axis -3    DSUM axis 3
     TAIL axis -4.5  TAIL axis 4.5
-    SA   axis -6    SB   axis 6
+    SAR  axis -6    SBR  axis 6
+    SAO  axis -7    SBO  axis 7
     PP   axis -8    PN   axis 8
     XP   pair1 -1   XN   pair1 1
     INP  pair1 -2   INN  pair1 2
@@ -141,8 +166,10 @@ set port_tracks {
     VCM_REF gate_sense left VBN gate_tail left VB_CN gate_ncas left VB_CP gate_pcas left
 }
 
-# Nets drawn with mirror-image spans
-set mirror_pairs {OUTP OUTN XP XN PP PN INP INN SA SB}
+# Nets drawn with mirror-image spans, and static nets whose tracks reach both edges so that they
+# pass the same columns of either half
+set mirror_pairs {OUTP OUTN XP XN PP PN INP INN SAO SBO SAR SBR}
+set symmetric_nets {VCM_REF VBN VB_CN VB_CP}
 
 # Painting
 proc um {value} {
@@ -154,7 +181,10 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The centre goes on the grid first, so that a cut keeps its full size whatever the rounding
 proc square {layer x y size} {
+    set x [expr {round($x * 200.0) / 200.0}]
+    set y [expr {round($y * 200.0) / 200.0}]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -183,13 +213,14 @@ proc place {cell x y} {
 set row_margin_gate 0.6
 set row_margin_far 0.3
 proc item_height {item} {
-    global track_pitch row_margin_gate row_margin_far
+    global track_pitch row_margin_gate row_margin_far res_pitch res_margin
     switch [lindex $item 0] {
         rail {return 2.0}
         band {return [expr {[llength [lindex $item 2]] * $track_pitch + 0.2}]}
         row {return [expr {[dict get [lindex $item 3] w] + $row_margin_gate + $row_margin_far}]}
         tap {return 1.0}
         gap {return 1.6}
+        resistors {return [expr {([lindex $item 3] + 2) * $res_pitch + 2 * $res_margin}]}
     }
 }
 
@@ -222,15 +253,26 @@ proc track {band net from} {
     for {set i 0} {$i < $band_size($band)} {incr i} {lappend order $i}
     if {$from eq "bottom"} {set order [lreverse $order]}
     foreach i $order {
-        if {$track_net($band,$i) eq $net} {return $i}
+        if {$net in [split $track_net($band,$i) |]} {return $i}
     }
     error "no track for $net in band $band"
+}
+
+# A split track (LEFT|RIGHT) carries one net left of the axis and its twin right of it
+proc check_side {band i net x} {
+    global track_net
+    set nets [split $track_net($band,$i) |]
+    if {[llength $nets] == 2 && $net ne [lindex $nets [expr {$x > 0}]]} {
+        error "$net reaches the split track $band $track_net($band,$i) on the wrong side"
+    }
 }
 
 # Stub from a device terminal to a track, with the via
 proc stub {band net from x y_start} {
     global track_y track_points
+    set x [expr {round($x * 200.0) / 200.0}]
     set i [track $band $net $from]
+    check_side $band $i $net $x
     set y_track $track_y($band,$i)
     set reach [expr {$from eq "top" ? -0.26 : 0.26}]
     rect metal1 [expr {$x - 0.115}] $y_start [expr {$x + 0.115}] [expr {$y_track + $reach}]
@@ -286,9 +328,121 @@ foreach item $stack {
         stub $gate_band $gate_net $toward_gate $x $pad_y
         stub $channel_band $left $gate_side [expr {$x - $edge}] $channel_start
         stub $channel_band $right $gate_side [expr {$x + $edge}] $channel_start
+        lappend stubs_x($name) [expr {$x - $edge}] [expr {$x + $edge}]
     }
     set row_half($name) [expr {($count - 1) / 2.0 * $pitch + $l / 2.0 + 0.29}]
     set row_middle($name) [expr {($diff_top + $diff_bottom) / 2.0}]
+    set row_extent [expr {max($row_extent, $row_half($name))}]
+    incr index
+}
+
+# Degeneration resistors above the tail band: on each side of the axis one chain of equal
+# horizontal segments, with a dummy segment at either end. A chain starts at the inner end of the
+# segment next to the band and snakes away from it. Its two ends drop into the band halfway
+# between stubs of the tail row, whose VSS stubs cross the whole band.
+proc resistor_unit {size} {
+    box 0um -400um 0um -400um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 scratch {*}$size nx 1 guard 0
+    select cell scratch
+    set cell [lindex [lindex [what -list] 2] 0 1]
+    delete
+    return $cell
+}
+
+# Distances from the axis at which a stub can drop between the stubs of a row, the last one
+# beyond the row's end
+proc gaps {row} {
+    global stubs_x
+    set xs [lsort -real -unique [lmap x $stubs_x($row) {expr {abs($x)}}]]
+    set found {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a >= 0.9} {lappend found [expr {round(($a + $b) * 100.0) / 200.0}]}
+    }
+    lappend found [expr {[lindex $xs end] + 0.6}]
+    return $found
+}
+
+proc first_gap {row from} {
+    foreach x [gaps $row] {
+        if {$x >= $from} {return $x}
+    }
+    error "no gap in row $row beyond $from um"
+}
+
+proc last_gap {row below} {
+    set found ""
+    foreach x [gaps $row] {
+        if {$x <= $below} {set found $x}
+    }
+    if {$found eq ""} {error "no gap in row $row within $below um"}
+    return $found
+}
+
+set index 0
+foreach item $stack {
+    if {[lindex $item 0] ne "resistors"} {incr index; continue}
+    lassign $item - name size segments first second
+    set l [dict get $size l]
+    set cell [resistor_unit $size]
+    set band [lindex $stack [expr {$index + 1}] 1]
+    set row [lindex $stack [expr {$index + 2}] 1]
+    set tap_y [expr {($top([expr {$index - 1}]) + $bottom([expr {$index - 1}])) / 2.0}]
+
+    # Metal 1 pads of a segment lie l/2 - 0.055 to l/2 + 2.05 from its centre
+    set pad_centre [expr {$l / 2.0 + 0.9975}]
+    set pad_half 1.0525
+    for {set k 0} {$k < $segments + 2} {incr k} {
+        set segment_y($k) [expr {$bottom($index) + $res_margin + ($k + 0.5) * $res_pitch}]
+    }
+    set start_x [first_gap $row 1.0]
+    set inner [expr {round(($start_x + 0.6 + $pad_half) * 200.0) / 200.0}]
+    set centre [expr {$inner + $pad_centre}]
+    set outer [expr {$centre + $pad_centre}]
+    if {$segments % 2} {
+        set end_x [first_gap $row [expr {$outer + $pad_half + 0.6}]]
+    } else {
+        set end_x [last_gap $row [expr {$start_x - 0.6}]]
+    }
+
+    foreach chain [list $first $second] sign {-1 1} {
+        lassign $chain device start end middle
+        for {set k 0} {$k < $segments + 2} {incr k} {
+            set x [expr {$sign * $centre}]
+            box [um $x] [um $segment_y($k)] [um $x] [um $segment_y($k)]
+            getcell $cell 90 child 0 0 parent [um $x] [um $segment_y($k)]
+        }
+
+        # Dummies on VSS, the near one through the band and the far one to the tap
+        foreach end_pad [list $inner $outer] {
+            set x [expr {$sign * $end_pad}]
+            stub $band VSS top $x $segment_y(0)
+            rect metal1 [expr {$x - 0.3}] $segment_y([expr {$segments + 1}]) [expr {$x + 0.3}] $tap_y
+        }
+
+        # Snake. Series resistors merge in LVS, so the inner nets are labelled with the flat names
+        # that extraction gives the schematic's nets (xcmfb_ra1 and so on).
+        for {set k 1} {$k < $segments} {incr k} {
+            set x [expr {$sign * ($k % 2 ? $outer : $inner)}]
+            rect metal1 [expr {$x - 0.3}] $segment_y($k) [expr {$x + 0.3}] $segment_y([expr {$k + 1}])
+            box [um [expr {$x - 0.1}]] [um [expr {$segment_y($k) - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$segment_y($k) + 0.1}]]
+            label [string tolower xcmfb_$middle$k] c metal1
+        }
+
+        # Chain ends
+        set x [expr {$sign * $start_x}]
+        rect metal1 [expr {$sign * ($inner - $pad_half + 0.3)}] [expr {$segment_y(1) - 0.15}] [expr {$x - $sign * 0.115}] [expr {$segment_y(1) + 0.15}]
+        stub $band $start top $x $segment_y(1)
+        set x [expr {$sign * $end_x}]
+        if {$segments % 2} {
+            set pad_edge [expr {$sign * ($outer + $pad_half - 0.3)}]
+            rect metal1 $pad_edge [expr {$segment_y($segments) - 0.15}] [expr {$x + $sign * 0.115}] [expr {$segment_y($segments) + 0.15}]
+        } else {
+            set pad_edge [expr {$sign * ($inner - $pad_half + 0.3)}]
+            rect metal1 $pad_edge [expr {$segment_y($segments) - 0.15}] [expr {$x - $sign * 0.115}] [expr {$segment_y($segments) + 0.15}]
+        }
+        stub $band $end top $x $segment_y($segments)
+    }
+    set row_half($name) [expr {max($outer + $pad_half, $end_x) + 1.0}]
     set row_extent [expr {max($row_extent, $row_half($name))}]
     incr index
 }
@@ -304,14 +458,20 @@ proc tap_stripe {type x0 y0 x1 y1} {
     set ym [expr {($y0 + $y1) / 2.0}]
     rect $type $x0 $y0 $x1 $y1
 
-    # A stripe's contact stops short of the ring sides, whose contact runs the full length, so
-    # that no corner gets an L-shaped contact (licon.2)
+    # Metal 1 runs the full length of every stripe and ring side and meets the rail's, since
+    # local interconnect alone leaves a long stripe a kilohm from its supply. A stripe's contacts
+    # stop short of the ring sides, whose contacts run the full length, so that no corner gets an
+    # L-shaped contact (licon.2).
     if {$x1 - $x0 > $y1 - $y0} {
         rect locali $x0 [expr {$ym - 0.18}] $x1 [expr {$ym + 0.18}]
         rect $contact [expr {$x0 + 0.5}] [expr {$ym - 0.1}] [expr {$x1 - 0.5}] [expr {$ym + 0.1}]
+        rect viali [expr {$x0 + 0.5}] [expr {$ym - 0.1}] [expr {$x1 - 0.5}] [expr {$ym + 0.1}]
+        rect metal1 $x0 [expr {$ym - 0.17}] $x1 [expr {$ym + 0.17}]
     } else {
         rect locali [expr {$xm - 0.18}] $y0 [expr {$xm + 0.18}] $y1
         rect $contact [expr {$xm - 0.1}] [expr {$y0 + 0.2}] [expr {$xm + 0.1}] [expr {$y1 - 0.2}]
+        rect viali [expr {$xm - 0.1}] [expr {$y0 + 0.2}] [expr {$xm + 0.1}] [expr {$y1 - 0.2}]
+        rect metal1 [expr {$xm - 0.17}] $y0 [expr {$xm + 0.17}] $y1
     }
 }
 
@@ -328,7 +488,7 @@ foreach item $stack {
             tap_stripe $type -$ring [{*}$at 0.21] $ring [{*}$at 0.79]
             rect locali -$ring [{*}$at -0.3] $ring [{*}$at 0.5]
             rect viali [expr {-$ring + 0.3}] [{*}$at -0.1] [expr {$ring - 0.3}] [{*}$at 0.1]
-            rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.2]
+            rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.79]
             rect via1 [expr {-$ring + 0.3}] [{*}$at -0.76] [expr {$ring - 0.3}] [{*}$at -0.44]
             rect metal2 -$edge_x [{*}$at -0.95] $edge_x [{*}$at 0.95]
             dict set rail_y $net $ym
@@ -361,7 +521,7 @@ proc band_tracks {band net} {
     global band_size track_net
     set found {}
     for {set i 0} {$i < $band_size($band)} {incr i} {
-        if {$track_net($band,$i) eq $net} {lappend found $i}
+        if {$net in [split $track_net($band,$i) |]} {lappend found $i}
     }
     return $found
 }
@@ -391,10 +551,10 @@ proc column {net x} {
 }
 
 foreach {side sign} {left -1 right 1} {
-    set c 0
+    set c [llength [set margin_$side]]
     foreach nets [set margin_$side] {
+        incr c -1
         foreach net $nets {column $net [expr {$sign * ($column_start + $c * $column_pitch)}]}
-        incr c
     }
 }
 foreach {net anchor offset} $inner_columns {
@@ -406,8 +566,9 @@ foreach {net anchor offset} $inner_columns {
 }
 
 # Lead capacitors beside the sense row, top plate on CTRL and bottom plate on the output, so the
-# bottom plate's larger stray capacitance lands on the output. The bottom plate is reached by via2
-# in its margin outside capm, the top plate by metal 4 to an island of metal 3 beyond the plate.
+# bottom plate's larger stray capacitance lands on the output. Each sits within the height of the
+# sense row, so no track passes under it. The bottom plate is reached by a metal 3 strap from the
+# output track, the top plate by a metal 4 L from an island of metal 3 on the CTRL track.
 if {$lead_caps} {
     set w [dict get $lead_size w]
     set l [dict get $lead_size l]
@@ -429,13 +590,15 @@ if {$lead_caps} {
         set y_out $track_y(gate_sense,$i)
         set via_x [expr {$x - $sign * ($w / 2.0 - 0.15)}]
         square via2 $via_x $y_out 0.28
+        rect metal3 [expr {$via_x - 0.2}] [expr {$y_out + 0.2}] [expr {$via_x + 0.2}] $y_middle
         lappend track_points(gate_sense,$i) $via_x
 
         set island [expr {$x + $sign * ($w / 2.0 + 2.8)}]
         rect metal3 [expr {$island - 0.3}] [expr {$y_ctrl - 0.3}] [expr {$island + 0.3}] [expr {$y_ctrl + 0.9}]
         square via2 $island $y_ctrl 0.28
         square via3 $island [expr {$y_ctrl + 0.6}] 0.4
-        rect metal4 [expr {$island + $sign * 0.3}] [expr {$y_ctrl + 0.3}] [expr {$x + $sign * $w / 2.0}] [expr {$y_ctrl + 0.9}]
+        rect metal4 [expr {$island - 0.3}] [expr {$y_ctrl + 0.3}] [expr {$island + 0.3}] [expr {$y_middle + 0.3}]
+        rect metal4 $island [expr {$y_middle - 0.3}] [expr {$x + $sign * $w / 2.0}] [expr {$y_middle + 0.3}]
         lappend track_points(sd_sense,$ctrl_track) $island
     }
 }
@@ -455,7 +618,7 @@ foreach net {VDD VSS} {
 foreach {positive negative} $mirror_pairs {
     foreach band [array names band_size] {
         foreach i [band_tracks $band $positive] j [band_tracks $band $negative] {
-            if {$i eq "" || $j eq ""} continue
+            if {$i eq "" || $j eq "" || $i == $j} continue
             set a [expr {[tcl::mathfunc::min {*}$track_points($band,$i)]}]
             set b [expr {[tcl::mathfunc::max {*}$track_points($band,$i)]}]
             set c [expr {[tcl::mathfunc::min {*}$track_points($band,$j)]}]
@@ -468,13 +631,33 @@ foreach {positive negative} $mirror_pairs {
     }
 }
 
+foreach net $symmetric_nets {
+    foreach found [tracks_of $net] {
+        set key [join $found ,]
+        set reach [expr {max(-[tcl::mathfunc::min {*}$track_points($key)], [tcl::mathfunc::max {*}$track_points($key)])}]
+        lappend track_points($key) -$reach $reach
+    }
+}
+
 # Metal 2 tracks
+set half [expr {$track_width / 2.0}]
 foreach key [array names track_points] {
     if {$track_points($key) eq ""} {error "track $key ($track_net($key)) is not used"}
-    set x0 [expr {[tcl::mathfunc::min {*}$track_points($key)] - 0.3}]
-    set x1 [expr {[tcl::mathfunc::max {*}$track_points($key)] + 0.3}]
-    set half [expr {$track_width / 2.0}]
-    rect metal2 $x0 [expr {$track_y($key) - $half}] $x1 [expr {$track_y($key) + $half}]
+    set low [expr {[tcl::mathfunc::min {*}$track_points($key)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$track_points($key)] + 0.3}]
+    if {[string first | $track_net($key)] < 0} {
+        rect metal2 $low [expr {$track_y($key) - $half}] $high [expr {$track_y($key) + $half}]
+        continue
+    }
+
+    # Split track, both pieces as one mirror-image span
+    set left [lmap x $track_points($key) {expr {$x < 0 ? $x : -$x}}]
+    set low [expr {[tcl::mathfunc::min {*}$left] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$left] + 0.3}]
+    if {$high > -0.15} {error "the pieces of split track $key ($track_net($key)) meet at the axis"}
+    foreach sign {-1 1} {
+        rect metal2 [expr {$sign * $low}] [expr {$track_y($key) - $half}] [expr {$sign * $high}] [expr {$track_y($key) + $half}]
+    }
 }
 
 # Labels
