@@ -22,10 +22,10 @@ never a half-width copy} -280 200 0 0 0.2 0.2 {}
 T {as CLP} 1100 15 0 0 0.2 0.2 {}
 T {MSBO and MSBR: as MSAO} 1180 125 0 0 0.2 0.2 {}
 T {MTAR, MTBR, MTBO: as MTAO} 1180 210 0 0 0.2 0.2 {}
-T {175 um as 7 x 25 um in series, equal segments in one orientation.
-Sets the CM crossover near 10 MHz and the sense range to +-0.5 V.
-Longer costs CM error (29 mV worst sample at ss with 200 um)} 900 340 0 0 0.2 0.2 {}
-T {as RDA} 900 460 0 0 0.2 0.2 {}
+T {200 um as 8 x 25 um in series, equal segments in one orientation.
+Sets the CM crossover near 9 MHz and widens the sense range. CM error
+grows with it (about 24 mV worst sample here against 22 mV at 175 um)} 1000 340 0 0 0.2 0.2 {}
+T {as RDA} 1000 460 0 0 0.2 0.2 {}
 T {a quarter of one load, same finger} 700 -130 0 0 0.2 0.2 {}
 T {load cascode density, so the diode
 sees the load VSD} 760 -30 0 0 0.2 0.2 {}
@@ -101,7 +101,9 @@ N 680 380 700 380 {lab=RA5}
 N 730 360 730 340 {lab=VSS}
 N 760 380 780 380 {lab=RA6}
 N 810 360 810 340 {lab=VSS}
-N 840 380 860 380 {lab=SAR}
+N 840 380 860 380 {lab=RA7}
+N 890 360 890 340 {lab=VSS}
+N 920 380 940 380 {lab=SAR}
 N 280 500 300 500 {lab=SBO}
 N 330 480 330 460 {lab=VSS}
 N 360 500 380 500 {lab=RB1}
@@ -116,7 +118,9 @@ N 680 500 700 500 {lab=RB5}
 N 730 480 730 460 {lab=VSS}
 N 760 500 780 500 {lab=RB6}
 N 810 480 810 460 {lab=VSS}
-N 840 500 860 500 {lab=SBR}
+N 840 500 860 500 {lab=RB7}
+N 890 480 890 460 {lab=VSS}
+N 920 500 940 500 {lab=SBR}
 C {devices/iopin.sym} -320 -240 0 1 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -320 -210 0 1 {name=p_VSS lab=VSS}
 C {devices/ipin.sym} -320 -160 0 0 {name=p_OUTP lab=OUTP}
@@ -196,26 +200,32 @@ C {devices/lab_pin.sym} 730 340 0 0 {name=l48 lab=VSS}
 C {devices/lab_wire.sym} 770 380 0 0 {name=l49 lab=RA6}
 C {sky130_fd_pr/res_high_po_0p69.sym} 810 380 1 0 {name=RDA7 L=25 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 810 340 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 860 380 0 1 {name=l51 lab=SAR}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l52 lab=SBO}
+C {devices/lab_wire.sym} 850 380 0 0 {name=l51 lab=RA7}
+C {sky130_fd_pr/res_high_po_0p69.sym} 890 380 1 0 {name=RDA8 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 890 340 0 0 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 940 380 0 1 {name=l53 lab=SAR}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l54 lab=SBO}
 C {sky130_fd_pr/res_high_po_0p69.sym} 330 500 1 0 {name=RDB1 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 330 460 0 0 {name=l53 lab=VSS}
-C {devices/lab_wire.sym} 370 500 0 0 {name=l54 lab=RB1}
+C {devices/lab_pin.sym} 330 460 0 0 {name=l55 lab=VSS}
+C {devices/lab_wire.sym} 370 500 0 0 {name=l56 lab=RB1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 410 500 1 0 {name=RDB2 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 410 460 0 0 {name=l55 lab=VSS}
-C {devices/lab_wire.sym} 450 500 0 0 {name=l56 lab=RB2}
+C {devices/lab_pin.sym} 410 460 0 0 {name=l57 lab=VSS}
+C {devices/lab_wire.sym} 450 500 0 0 {name=l58 lab=RB2}
 C {sky130_fd_pr/res_high_po_0p69.sym} 490 500 1 0 {name=RDB3 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 490 460 0 0 {name=l57 lab=VSS}
-C {devices/lab_wire.sym} 530 500 0 0 {name=l58 lab=RB3}
+C {devices/lab_pin.sym} 490 460 0 0 {name=l59 lab=VSS}
+C {devices/lab_wire.sym} 530 500 0 0 {name=l60 lab=RB3}
 C {sky130_fd_pr/res_high_po_0p69.sym} 570 500 1 0 {name=RDB4 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 570 460 0 0 {name=l59 lab=VSS}
-C {devices/lab_wire.sym} 610 500 0 0 {name=l60 lab=RB4}
+C {devices/lab_pin.sym} 570 460 0 0 {name=l61 lab=VSS}
+C {devices/lab_wire.sym} 610 500 0 0 {name=l62 lab=RB4}
 C {sky130_fd_pr/res_high_po_0p69.sym} 650 500 1 0 {name=RDB5 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 650 460 0 0 {name=l61 lab=VSS}
-C {devices/lab_wire.sym} 690 500 0 0 {name=l62 lab=RB5}
+C {devices/lab_pin.sym} 650 460 0 0 {name=l63 lab=VSS}
+C {devices/lab_wire.sym} 690 500 0 0 {name=l64 lab=RB5}
 C {sky130_fd_pr/res_high_po_0p69.sym} 730 500 1 0 {name=RDB6 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 730 460 0 0 {name=l63 lab=VSS}
-C {devices/lab_wire.sym} 770 500 0 0 {name=l64 lab=RB6}
+C {devices/lab_pin.sym} 730 460 0 0 {name=l65 lab=VSS}
+C {devices/lab_wire.sym} 770 500 0 0 {name=l66 lab=RB6}
 C {sky130_fd_pr/res_high_po_0p69.sym} 810 500 1 0 {name=RDB7 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 810 460 0 0 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 860 500 0 1 {name=l66 lab=SBR}
+C {devices/lab_pin.sym} 810 460 0 0 {name=l67 lab=VSS}
+C {devices/lab_wire.sym} 850 500 0 0 {name=l68 lab=RB7}
+C {sky130_fd_pr/res_high_po_0p69.sym} 890 500 1 0 {name=RDB8 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 890 460 0 0 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 940 500 0 1 {name=l70 lab=SBR}
