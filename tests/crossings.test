@@ -434,7 +434,7 @@ proc tool {args} {
 test tool-1.1 {every bench at every crossing, VCM_REF by signoff or by the bench} -body {
     set all [tool cases benches/crossings.toml]
     list [llength $all] [lindex $all 0] [lsearch -all -inline $all headroom@*] [llength [lsearch -all $all *@0.9]]
-} -result {44 buffer@slow_cold@0.9 {headroom@slow_cold@own headroom@fast_hot_1v62@own headroom@slow_rc_low@own headroom@fast_rc_high@own} 20}
+} -result {52 buffer@slow_cold@0.9 {headroom@slow_cold@own headroom@fast_hot_1v62@own headroom@slow_rc_low@own headroom@fast_rc_high@own} 24}
 
 test tool-1.2 {commands of a bench at one VCM_REF and of one that sweeps it} -body {
     list [tool command benches/crossings.toml cmloop@fast_rc_high@1.1 build/crossings/x] \

@@ -26,6 +26,7 @@ set benches {
     {name loopgain vcm at figures {dc_gain_db dc_gain ugbw_mhz ugbw pm_deg pm} corners {dc_gain_mismatch ss} moved {dc_gain_low_supply vdd dc_gain_high_supply vdd} why "The differential loop. One trim search at 27 C and 1.8 V and one AC run at the crossing give gain, UGBW and phase margin, where trimshow stays at 27 C."}
     {name startup vcm at figures {startup_us startup} why "The bias generator and its start-up branch. A 10 us ramp from zero with no nodesets, against about 10 s for each run of startup_slow on its 10 ms ramp."}
     {name cmloop vcm at figures {cm_pm_deg cm_pm cm_ugbw_mhz {}} why "The CM loop, broken at CTRL by a Tian probe on the leaf schematics. One AC run gives its phase margin and crossover, which the CMFB step shows only through its overshoot."}
+    {name swing vcm at figures {swing_mv swing} why "The output range of the whole macro as a unity-gain buffer. A level sweep of 1.2 us transients shows the output CM and the settling error together, and the sense pairs' half tails lose their VDS first at a low VCM_REF."}
 }
 
 set levels {0.9 1.1}
