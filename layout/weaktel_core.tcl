@@ -15,7 +15,7 @@ set pair_size     {w 6 l 0.5}
 set sense_size    {w 12 l 1}
 set tail_size     {w 2 l 2}
 set res_size      {w 0.69 l 25}
-set res_segments  7
+set res_segments  8
 
 # Lead capacitors CLP and CLN
 set lead_caps 1
@@ -362,20 +362,21 @@ proc gaps {row} {
     return $found
 }
 
+proc nearest_stub {row x} {
+    global stubs_x
+    set best ""
+    foreach stub $stubs_x($row) {
+        set stub [expr {abs($stub)}]
+        if {$best eq "" || abs($stub - $x) < abs($best - $x)} {set best $stub}
+    }
+    return $best
+}
+
 proc first_gap {row from} {
     foreach x [gaps $row] {
         if {$x >= $from} {return $x}
     }
     error "no gap in row $row beyond $from um"
-}
-
-proc last_gap {row below} {
-    set found ""
-    foreach x [gaps $row] {
-        if {$x <= $below} {set found $x}
-    }
-    if {$found eq ""} {error "no gap in row $row within $below um"}
-    return $found
 }
 
 set index 0
@@ -394,14 +395,22 @@ foreach item $stack {
     for {set k 0} {$k < $segments + 2} {incr k} {
         set segment_y($k) [expr {$bottom($index) + $res_margin + ($k + 0.5) * $res_pitch}]
     }
+    # An even chain ends on its inner side too. Its far end takes the gap nearest the axis and its
+    # start the next gap out, so the start's metal 1 does not cross the end's drop. The bottom
+    # dummy's outer drop is put on the row's stub nearest to it, a VSS source, where the two merge
+    # rather than leave a gap under the metal 1 spacing.
     set start_x [first_gap $row 1.0]
     set inner [expr {round(($start_x + 0.6 + $pad_half) * 200.0) / 200.0}]
+    if {$segments % 2 == 0} {
+        set end_x $start_x
+        set start_x [first_gap $row [expr {$end_x + 0.6}]]
+        set guess [expr {$start_x + 0.6 + $pad_half + 2.0 * $pad_centre}]
+        set inner [expr {[nearest_stub $row $guess] - 2.0 * $pad_centre}]
+    }
     set centre [expr {$inner + $pad_centre}]
     set outer [expr {$centre + $pad_centre}]
     if {$segments % 2} {
         set end_x [first_gap $row [expr {$outer + $pad_half + 0.6}]]
-    } else {
-        set end_x [last_gap $row [expr {$start_x - 0.6}]]
     }
 
     foreach chain [list $first $second] sign {-1 1} {
