@@ -19,6 +19,7 @@ namespace eval halves {
         xcmfb_ra4/xcmfb_rb4
         xcmfb_ra5/xcmfb_rb5
         xcmfb_ra6/xcmfb_rb6
+        xcmfb_ra7/xcmfb_rb7
     }
     variable limit_pct 3.0
 }
