@@ -23,11 +23,10 @@ Cloadn outn 0 0.5p
 Rfbp outp inn 1k
 Rfbn outn inp 1k
 
-* Wiring of the drawn core, rounded up from its extraction (CTRL 71 fF, OUTP and OUTN 64 fF each),
-* since the leaf netlists carry none. CTRL's route runs from the sense row to the load gates.
-* These come from the core drawn with the 9 um leads and undegenerated sense pairs, and stay
-* until the core with the degenerated sense pairs has been extracted.
-Cwire_ctrl ctrl_load 0 75f
+* Wiring of the drawn core, rounded up from its extraction (CTRL 60.4 fF, OUTP 62.6 fF and OUTN
+* 61.9 fF, tools/halves.tcl on build/extracted/weaktel_core.spice), since the leaf netlists carry
+* none. CTRL's route runs from the sense row to the load gates and the leads.
+Cwire_ctrl ctrl_load 0 65f
 Cwire_outp outp 0 65f
 Cwire_outn outn 0 65f
 
