@@ -11,7 +11,7 @@ set dcas_size     {w 12 l 1}
 set dcas_fingers  2
 set ncas_size     {w 6 l 0.5}
 set ncas_fingers  2
-set pair_size     {w 6 l 0.5}
+set pair_size     {w 7.5 l 0.5}
 set sense_size    {w 12 l 1}
 set tail_size     {w 2 l 2}
 set res_size      {w 0.69 l 25}

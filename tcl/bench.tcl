@@ -7,7 +7,7 @@ namespace eval bench {
     # ss and ff codes keep three steps from the ends of the DAC with mismatch. This is the figure
     # of the 38 uA tail on the schematics and is set again from the extracted macro's 75 MHz.
     # MTEST is four tail units, so ITEST reads half the tail current.
-    variable itest_target 19.6e-6
+    variable itest_target 20.0e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
     # temperature, then used over the whole supply and temperature range.

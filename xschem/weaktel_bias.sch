@@ -357,7 +357,7 @@ C {devices/opin.sym} 3500 -210 0 0 {name=p_VBQ lab=VBQ}
 C {devices/iopin.sym} 3500 -180 0 0 {name=p_ITEST lab=ITEST}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 1 {name=M1 W=10 L=2 nf=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M2 W=80 L=2 nf=16 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 20 0 0 {name=R1 L=123 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 20 0 0 {name=R1 L=120.5 model=res_high_po_0p69 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -220 0 1 {name=MNC1 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -220 0 0 {name=MNC2 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -440 0 1 {name=MP1 W=16 L=16 nf=8 model=pfet_01v8_lvt spiceprefix=X}

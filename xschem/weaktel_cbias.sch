@@ -82,15 +82,15 @@ C {devices/ipin.sym} -240 -240 0 0 {name=p_VBQ lab=VBQ}
 C {devices/ipin.sym} -240 -270 0 0 {name=p_VCM_REF lab=VCM_REF}
 C {devices/opin.sym} 1260 -100 0 0 {name=p_VB_CN lab=VB_CN}
 C {devices/opin.sym} 1260 -130 0 0 {name=p_VB_CP lab=VB_CP}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 -330 0 0 {name=RTOP L=344 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 -330 0 0 {name=RTOP L=337 model=res_high_po_0p69 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -130 0 1 {name=MPCAS W=6 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 1 {name=MNSP W=10 L=2 nf=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 940 100 0 0 {name=MNSR W=20 L=2 nf=4 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -30 0 1 {name=MREP W=3 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 -330 0 0 {name=RSRCA L=172 model=res_high_po_0p69 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 -230 0 0 {name=RSRCB L=172 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 -330 0 0 {name=RSRCA L=168.5 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 -230 0 0 {name=RSRCB L=168.5 model=res_high_po_0p69 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -130 0 0 {name=MPSCAS W=6 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 50 0 0 {name=RSH L=344 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 50 0 0 {name=RSH L=337 model=res_high_po_0p69 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -30 0 0 {name=MNSH W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 100 30 0 0 {name=CW_VB_CP value=15f}
 C {devices/capa.sym} 640 -50 0 0 {name=CW_VB_CN value=10f}

@@ -16,8 +16,9 @@ VCM_REF 1.1 V and in the CMFB diode cascode,
 L 1 for the P pole in the CM loop} 20 -230 0 0 0.2 0.2 {}
 T {gm/Id 18, small drain on OUT,
 X pole far above 360 MHz} 20 -100 0 0 0.2 0.2 {}
-T {gm/Id 21 at 22 uA, area for flicker noise
-at 1 MHz, wider loads OUT with more gate} 20 40 0 0 0.2 0.2 {}
+T {gm/Id 21 at 20 uA, W 60 for flicker noise
+at 1 MHz, as wide as the 110 uW goal allows,
+since each output drives the other's gate} 20 40 0 0 0.2 0.2 {}
 T {as MLP} 760 -310 0 0 0.2 0.2 {}
 T {as MCPP} 760 -210 0 0 0.2 0.2 {}
 T {as MCNP} 760 -90 0 0 0.2 0.2 {}
@@ -130,8 +131,8 @@ C {devices/ipin.sym} -20 -240 0 0 {name=p_VBN lab=VBN}
 C {devices/ipin.sym} -20 -210 0 0 {name=p_VB_CN lab=VB_CN}
 C {devices/ipin.sym} -20 -180 0 0 {name=p_VB_CP lab=VB_CP}
 C {devices/ipin.sym} -20 -150 0 0 {name=p_CTRL lab=CTRL}
-C {sky130_fd_pr/nfet_01v8.sym} 620 20 0 1 {name=MINP W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 20 0 0 {name=MINN W=48 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 20 0 1 {name=MINP W=60 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 20 0 0 {name=MINN W=60 L=0.5 nf=8 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -80 0 0 {name=MCNN W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -80 0 1 {name=MCNP W=12 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -200 0 0 {name=MCPN W=96 L=1 nf=8 model=pfet_01v8_lvt spiceprefix=X}
