@@ -3,10 +3,10 @@
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Trim target: 2% under ITEST at code 1000 at tt, 27 C and 1.8 V, so tt trims to 0111 and the
-    # ss and ff codes keep three steps from the ends of the DAC with mismatch. This is the figure
-    # of the 38 uA tail on the schematics and is set again from the extracted macro's 75 MHz.
-    # MTEST is four tail units, so ITEST reads half the tail current.
+    # Trim target: the ITEST that gives 75 MHz of loop UGBW on the extracted core at tt, 27 C and
+    # 1.8 V (73.9 MHz at 19.76 uA, code 0111). The bias puts it 2% under ITEST at code 1000, so
+    # tt trims to 0111 and the ss and ff codes keep their room from the ends of the DAC with
+    # mismatch. MTEST is four tail units, so ITEST reads half the tail current.
     variable itest_target 20.0e-6
 
     # Trim search conditions: a production part is trimmed once at nominal supply and room
