@@ -274,7 +274,23 @@ outputs. Attempt 3 is kept, with R1 at 38.6 um and the ITEST target at 3.88 uA t
 back to 74.6 MHz for about 5 uW more. The row stays missed at 19.2 nV/rtHz. In the first cut the
 pair's thermal noise alone came to about 13 nV/rtHz, so the 15 nV/rtHz stretch row needs more tail
 current as well as more pair area. It stays in `signoff/pending` until the whole specification is
-built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gave 18.3 nV/rtHz, and on the extracted core with R1 at 26.7 um it gives 18.0 nV/rtHz.
+built. With the higher bias current of the CM loop work (R1 at 31.2 um) the row gave 18.3 nV/rtHz, and on the extracted core with R1 at 26.7 um it gave 18.0 nV/rtHz.
+
+A fourth attempt came with the power work, once the leads had shrunk to 39 fF. At the quarter-unit
+bias with W=48 the row gave 18.5 nV/rtHz (extracted core, 106.3 uW). Each output drives the other
+side's input gate, so a wider pair costs UGBW, and the current that buys it back costs power against
+the 110 uW goal. Runs at tt with `signoff sim signoff/weaktel.toml loopgain noise power` on the
+extracted core:
+
+| Attempt 4 | Input pair | Noise (nV/rtHz) | UGBW at 19.35 uA ITEST (MHz) | Power for 75 MHz (uW) |
+|---|---|---|---|---|
+| before | W=48 L=0.5 nf=8 | 18.5 | 74.0 | 106.3 |
+| a | W=72 L=0.5 nf=8 | 16.4 | 70.7 | about 113, over the goal |
+| b, kept | W=60 L=0.5 nf=8 | 17.2 | 72.5 | 108.6 |
+
+W=60 is kept, with the bias resistors 2% shorter and the ITEST target at 20.0 uA. The row stays
+missed at 17.2 nV/rtHz. The W of 112 um that reaches 14.2 nV/rtHz on the schematic would need about
+115 uW.
 
 ### ITEST tracked the tail through one unit
 
