@@ -301,6 +301,76 @@ parts needed code 1111, one of them only 0.5% inside the DAC's top. MTEST is now
 at ss the codes needed are now 10 to 14 (`signoff sim signoff/weaktel.toml trimshow --corner ss`,
 extracted core, bias from its schematic).
 
+### Bias branches at a quarter unit
+
+The beta multiplier, the VB_CP stack and the VB_CN feed moved to a quarter of the VBN unit (M1's
+current, 1.23 uA at tt) with the DAC at a gain of four. Five things failed on the way, each on the
+leaf schematics at tt, ss and ff:
+
+- At a quarter unit the PCD cascode bias was too weak and the multiplier's PMOS fell to 0.12 V of
+  VSD. MPB became 0.42/16.
+- VB_CN came out 140 mV low, and a strong-inversion MNSH gave it a steep temperature slope. MNSH is
+  now a replica of the NMOS cascode (1/0.5) on top of RSH, so the pair's VDS is a PTAT drop with the
+  resistor spread cancelled.
+- With RTOP at 360 um and MPCAS at W=4 the CTRL margin at ff was -19 mV. MPCAS at W=6 and RTOP at
+  344 um gave +8 mV.
+- With 1/4 PMOS DAC units (8 against 32 fingers) ITEST had a sigma of 3.35% at code 1000 and some ss
+  samples needed code 1111. Units of 2/16 brought it to 1.84%. For the lvt PMOS the length mattered
+  more than the area.
+- At ss the start-up took 10.8 us, because the kick device MS3 got little gate drive above M1's VGS
+  into the larger PG capacitance. MS3 now pulls PG to VSS, and the ss start-up takes 0.8 us.
+
+### Multi-finger devices at ss and ff
+
+With 100 um of degeneration the systematic CM error was -7.8 and +5.4 mV at ss and ff. The kit's ss
+and ff models give one W=32 nf=16 device 3.9% more and 2.3% less current than 16 single fingers of
+the same size (at tt they agree), so the tail drawn as one device moved against the single-finger
+CMFB half tails with the corner. The tail is now 16 single 2/2 fingers, which gave -0.8 and -1.2 mV.
+MTEST (W=16 nf=8) then no longer tracked the tail at ss, and the trimmed UGBW at ss fell from 2.3%
+to 4.3% below tt in a scratch run. MTEST is now eight single fingers and the VBN diode two, like the
+tail.
+
+### CM error from the first half tails
+
+The first split-source CMFB kept the old 4/2 pair tails beside a tail of 2/2 fingers, and the
+systematic CM error was 9.7 mV at tt (`cmerr_nominal`). A 4/2 finger does not carry twice a 2/2
+finger. The half tails are now one 2/2 finger each, the tail's own finger.
+
+### Swing at ss and VCM_REF 0.9 V
+
+With the sense devices at W=8 L=1 the swing at ss and VCM_REF of 0.9 V was 438 mV. The half tail
+under the falling output ran out of VDS, since the degeneration's i*R comes out of it. Sense devices
+at W=12 L=1 need less VGS and gave 476 mV there, for 2.5% of UGBW against the first 2.4/1.5.
+
+### CM loop phase margin with degeneration
+
+With the 12/1 sense devices, 100 um of degeneration and a 35 fF lead the CM loop had 59, 64 and 53
+degrees at tt, ss and ff, with its crossover at 13 to 15 MHz. At 175 um the ff overshoot was 7.2%,
+and 8.2% with the extracted wiring added to the deck. 200 um a pair with a 39 fF lead (4.25 by 4.25
+um) gave 76.5, 81.6 and 70.8 degrees on the schematic, at a cost in CM error (24.4 mV worst of 20
+samples at ss against 22.0 mV at 175 um). Note that the worst of 20 samples moves with the netlist's
+device count, because the mismatch draws move: the same 200 um gave 29.4 mV as four segments and
+24.4 mV as eight.
+
+## Layout
+
+### Core redrawn for the new CMFB
+
+Each of these stopped DRC or LVS of `signoff run signoff/weaktel_core.toml`:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DRC m1.2 at both rails | The tap stripes' new metal 1 sat 0.13 um from the rail's metal 1. | The rail's metal 1 covers its own stripe. |
+| DRC m3.1 and m3.4 at the CLN bottom-plate via | The via landed on the plate's edge after the sense gate band was reordered. | A metal 3 strap runs from the via into the plate. |
+| Script error "split track meets at the axis" | The script's own guard was too strict (the pieces were 0.39 um apart). | The guard asks for a 0.3 um gap. |
+| LVS open resistor end, then DRC via.5a | Float rounding made a via1 0.255 um wide, so it got no cut. | Via and stub centres are rounded to the grid. |
+| DRC LU.2 | The 12 um sense devices sat more than 15 um from a P-tap. | A P-tap under the sense band, the resistors below it. |
+| LVS open chain ends, DRC m1.2 at the resistor pads | The L routes only touched the generator's pads, which are one grid unit off in GDS. | The L routes overlap the pads by 0.3 um. |
+| DRC m1.2 and via.2 beside the end dummy | With eight segments both chain ends sit on the inner side, and the bottom dummy's outer drop landed 0.05 um from the end dummy's VSS stub. | The drop is placed on that stub, so the two merge. |
+
+LVS merges series resistors, so it does not check the segment count. The chains are drawn with the
+schematic's eight segments, and the extracted netlist shows them.
+
 ## Benches
 
 ### power gave no value
@@ -347,7 +417,10 @@ or of the current unit's comment left it stale, so patch rejected its hunks and 
 reported the faults check as an error. The patch was made again from the tables after every such
 change, and `signoff run signoff/weaktel.toml --only faults` showed it caught. The tables have
 since given way to the drawn schematics, and `make fault-patches` now writes the patch from the
-bias schematic, which must be done again after any edit near MTEST.
+bias schematic, which must be done again after any edit near MTEST. When MTEST moved to 2/2 fingers
+its sed line still looked for four fingers, so `make fault-patches` stopped and the old patch no
+longer applied. The sed lines follow MTEST now, and with MTEST as eight single fingers the fault
+draws each of them as two.
 
 ### Model CM error read across the VCM_REF edge
 
