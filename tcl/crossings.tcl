@@ -183,9 +183,18 @@ proc crossings::join_rows {values table} {
     return [dict create rows $rows unmeasured $unmeasured]
 }
 
+# A printed figure that is one of NAMES or its _vcm09 form, or any figure when NAMES is empty
+proc crossings::named {printed names} {
+    if {[llength $names] == 0} {
+        return 1
+    }
+    return [expr {$printed in $names || [regsub {_vcm[0-9][0-9]$} $printed ""] in $names}]
+}
+
 # Figures that a bench printed as "name = number" in its own output: command.log for a command
-# bench, run.log and post.log for a deck. A name printed twice with two values is an error.
-proc crossings::read_figures {folder} {
+# bench, run.log and post.log for a deck. A name printed twice with two values is an error. With
+# NAMES only those figures are read, since a sweep deck's own measures repeat once a point.
+proc crossings::read_figures {folder {names {}}} {
     set logs {}
     foreach name {command.log run.log post.log} {
         if {[file isfile [file join $folder $name]]} {
@@ -198,7 +207,7 @@ proc crossings::read_figures {folder} {
     set figures [dict create]
     foreach path $logs {
         foreach {line name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} [measure::read_text $path]] {
-            if {![measure::is_number $value]} {
+            if {![measure::is_number $value] || ![named $name $names]} {
                 continue
             }
             if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
@@ -343,7 +352,7 @@ proc crossings::judge_case {case bench corner folder} {
         set run [run_folder $folder $name $wanted]
         try {
             check_corner $run $corner
-            set figures [read_figures $run]
+            set figures [read_figures $run [dict keys $figure_rows]]
         } on error message {
             lappend failures $message
             set read_ok 0

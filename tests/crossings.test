@@ -193,6 +193,16 @@ test figures-2.1 {a figure printed twice with two values} -body {
     crossings::read_figures [file join $folder spec cmloop slow_cold_vcm_ref_0.9]
 } -returnCodes error -match glob -result {cm_ugbw_mhz is printed as 0.895721 and as 21.0449 in *}
 
+test figures-1.2 {a sweep's repeated measures that the bench table does not name are left alone} -body {
+    set folder [changed crossings_cmloop spec/cmloop/slow_cold_vcm_ref_0.9/run.log {out_cm_v cm_ugbw_mhz}]
+    crossings::read_figures [file join $folder spec cmloop slow_cold_vcm_ref_0.9] {cm_pm_deg cm_dc_gain_db}
+} -result {cm_dc_gain_db 28.2155 cm_pm_deg 82.6898}
+
+test figures-2.3 {a named figure printed twice with two values} -body {
+    set folder [changed crossings_cmloop spec/cmloop/slow_cold_vcm_ref_0.9/run.log {out_cm_v cm_ugbw_mhz}]
+    crossings::read_figures [file join $folder spec cmloop slow_cold_vcm_ref_0.9] {cm_ugbw_mhz cm_pm_deg}
+} -returnCodes error -match glob -result {cm_ugbw_mhz is printed as 0.895721 and as 21.0449 in *}
+
 test figures-2.2 {no output at all} -body {
     crossings::read_figures [file join $cases crossings_cmloop spec]
 } -returnCodes error -match glob -result {no command.log, run.log or post.log in *}
