@@ -3,14 +3,14 @@ WEAKTEL design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the locked
 limits and the plan, and each finding came with a worked failing case. A second reading of the
-plan added cases S1 and S2, the review of the first cut added R10 to R15, and the review of the
-first release added R16 to R36. Of those, R20 to R23 and R27 to R31, on the benches and the trim
-under mismatch, are in the table. The others (R16 to R19, R24 to R26 and R32 to R36), on the
-power, the swing and the drawing of the whole macro, are not fixed yet and are not listed. The
-table gives each finding with the fix that the design carries and the test or run that covers it
-now. Every figure named here is from the run ``signoff run signoff/weaktel.toml`` that ``.ci/run``
-made on commit 3618861, with the core extracted and the bias cells from their schematics, unless
-another run is named.
+plan added cases S1 and S2, the review of the first cut added R10 to R15, the review of the first
+release added R16 to R36, and the review of the mismatch work added R37 to R41. The table gives
+each finding with the fix that the design carries and the test or run that covers it now. R26
+(in part), R27 and R35 belong to the drawing of the whole macro, which is not done yet, and their
+rows say so. Every figure named here is from the run ``signoff run signoff/weaktel.toml`` on
+commit 7276e4b in the working tree, with the core extracted and the bias cells from their
+schematics, unless another run is named. ``make headroom``, ``make cmerr-nominal`` and ``make
+crossings`` were run on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -26,63 +26,63 @@ another run is named.
      - With the X and P poles at three times the UGBW, the phase margin is 53 degrees, and the
        trimmed UGBW reaches about 79 MHz at ff and 27 C.
      - Both poles at 4.5 times the highest corner UGBW or more, against the node capacitance.
-     - Now: the pm row at tt, ss and ff on the extracted core (81.4 degrees worst). loopgain
-       prints where the phase passes -135 and -150 degrees (f135_mhz 380 MHz or more).
+     - Now: the pm row at tt, ss and ff on the extracted core (78.7 degrees worst). loopgain
+       prints where the phase passes -135 and -150 degrees (f135_mhz 306 MHz or more, at ss).
    * - R2
      - serious
      - Loads sized for 30% of the noise need 0.3 V of saturation voltage in a 0.2 V stack, so at
        ss they fall into triode and the loop gain drops to 46 to 53 dB.
      - Loads near gm/Id 12 at ss and 0 C. The VB_CP stack holds them at about 0.19 V of VSD at
        ss, and the PMOS cascodes have L of 1 um so the PMOS side keeps its output resistance.
-     - Now: the dc_gain row on the extracted core (62.0 dB worst), the rows dc_gain_low_supply
-       and dc_gain_high_supply at 1.62 and 1.98 V with VCM_REF 0.9 and 1.1 V (56.8 dB worst, ff,
-       1.62 V, 1.1 V), ``make headroom`` at tt, ss and ff, and the crossings run (load margin
-       61 mV or more at every crossing).
+     - Now: the dc_gain row on the extracted core (62.2 dB worst), the rows dc_gain_low_supply
+       and dc_gain_high_supply at 1.62 and 1.98 V with VCM_REF 0.9 and 1.1 V (58.8 dB worst,
+       ff, 1.62 V, 1.1 V), ``make headroom`` at tt, ss and ff (PMOS side margin 83 mV or more),
+       and the crossings run (XLOAD).
    * - R3
      - serious
      - An uncascoded CMFB diode at 0.7 to 1.2 V of VSD copies 10 to 16% more than the loads and
        gives 21 to 41 mV of systematic CM error.
      - Diode cascoded on VB_CP, a matching dummy on the OUT-side drains, L of 1 um in the
        mirrors.
-     - Now: the cm_err row on the extracted core, 20 samples at each corner (11.0 mV worst), and
-       ``make cmerr-nominal`` without mismatch (1.1 mV worst, at ss). The diode cascode stays in
-       saturation at every corner and VCM_REF (``make headroom``, 22 mV or more, at ff) and at
-       every crossing (19.0 mV or more).
+     - Now: the cm_err row on the extracted core, 20 samples at each corner (25.1 mV worst, at
+       ff), and ``make cmerr-nominal`` without mismatch (4.6 mV worst, at ff). The diode
+       cascode stays in saturation at every corner and VCM_REF (``make headroom``, 10.7 mV or
+       more, at ff and VCM_REF 0.9 V) and at every crossing (XDIODE).
    * - R4
      - serious
      - With pfet_01v8 the CTRL node sits so low at ss, 1.62 V and 0 C that the sense devices
        leave saturation over the VCM_REF range.
      - Loads, cascodes and the CMFB diode in pfet_01v8_lvt, and CTRL and the sense devices in
        the headroom stack.
-     - Now: ``make headroom`` at ss prints the CTRL margin (416 mV or more) and the sense source
-       margin (45 mV at VCM_REF 0.9 V, the least), and the crossings run at VCM_REF 0.9 and 1.1 V
-       (``doc/crossings.md``) gives 12.5 mV or more on the sense sources at every crossing.
+     - Now: ``make headroom`` at ss prints the CTRL margin (406 mV or more) and the sense
+       source margin (130 mV at VCM_REF 0.9 V, the least), and the crossings run at VCM_REF 0.9
+       and 1.1 V (``doc/crossings.md``) gives XSENSE on the sense sources at every crossing.
    * - R5
      - serious
      - A kit MIM load moves by about 12% with the capacitor corners, which the current trim cannot
        see, so the trimmed UGBW leaves 69 to 81 MHz at ss and ff.
      - The load is an exact 0.5 pF bench capacitor per side.
-     - Now: the ugbw_spread row at tt, ss and ff (71.6 to 77.5 MHz). Note that the CM loop's
-       lead capacitors (R10) are kit MIMs on the outputs, 168 fF each, so a share of this case
-       is back: at the same ITEST the ss UGBW sits about 5% below tt. The row still holds with
-       the trim step.
+     - Now: the ugbw_spread row at tt, ss and ff (72.6 to 76.0 MHz) and ugbw_spread_mismatch
+       with 20 samples at ss and ff (71.3 to 77.8 MHz). The CM loop's leads are kit MIMs on the
+       outputs, now 39 fF each against 168 fF in the first release, so little of this case is
+       left.
    * - R6
      - serious
      - At ff the output CM is in its band before VDD reaches 90%, so a measure started there
        finds nothing or a negative time.
      - startup_us is the last band entry less the 90% time, at least zero, over a run that goes
        on 31 us past the 90% point. No value only when the CM is outside the band at the end.
-     - Now: the startup row at tt, ss and ff (0 us at ff) and the start-up tests of the
-       measurement in the tcltest suite.
+     - Now: the startup row at tt, ss and ff (0 us at tt and ff, 0.82 us at ss) and the
+       start-up tests of the measurement in the tcltest suite.
    * - R7
      - serious
      - Once the core is drawn, a CMFB fault patched into the schematic alone leaves the extracted
        core clean.
      - The CMFB mirror-ratio fault patches the schematic and the layout script together.
      - Now: the cmfb_ratio fault, a patch of the CMFB schematic and the layout script together.
-       LVS stays clean and cm_err fails (up to 90 mV) on the extracted core in CI. Its second
-       entry, cmfb_ratio_model, fails the model's CM-error row model_cm_err (61 to 79 mV at
-       tt, ss and ff), because the model reads its CM error from the faulty netlist.
+       LVS stays clean and cm_err fails (117 to 213 mV) on the extracted core. Its second
+       entry, cmfb_ratio_model, fails the model's CM-error row model_cm_err (153 to 189 mV),
+       because the model reads its CM error from the faulty netlist.
    * - R8
      - serious
      - The trim absorbs a weight slip inside the DAC, and a search that fails on an
@@ -90,7 +90,7 @@ another run is named.
      - The planted fault doubles the ITEST mirror, so the search pins at 0000. The procedure
        returns the end code and ``in_range = 0``.
      - Now: tcltest cases for targets above and below the range, and the itest_mirror fault,
-       which pins the search at 0000 and fails ugbw_spread (51.2 MHz at ss) in CI.
+       which pins the search at 0000 and fails ugbw_spread (51.9 MHz at ss).
    * - R9
      - minor
      - A code searched at one supply and used at another loses current through the DAC's output
@@ -99,7 +99,7 @@ another run is named.
        plan's search at the corner's own supply (case S1), and trimshow prints ITEST at 1.62 and
        1.98 V.
      - Now: the ugbw_spread row and the project's rows itest_supply_low and itest_supply_high
-       (shift of 0.21% or less at each corner). Later: the datasheet.
+       (shift of 0.11% or less at each corner) and the datasheet's trim section.
    * - S1
      - serious
      - A part trimmed once at 1.8 V is used from 1.62 to 1.98 V. A search at each corner's own
@@ -107,7 +107,7 @@ another run is named.
      - The search runs at 27 C and 1.8 V with the corner's process and resistors. The code is
        applied unchanged at the corner's supply and temperature in loopgain and trimshow.
      - Now: the ugbw and pm rows at ss (1.62 V, 0 C, with the 1.8 V code) and the
-       itest_supply_low and itest_supply_high rows. The measured shift is at most 0.21%, so the
+       itest_supply_low and itest_supply_high rows. The measured shift is at most 0.11%, so the
        case does not bite this bias, but the benches no longer depend on that.
    * - S2
      - serious
@@ -116,35 +116,36 @@ another run is named.
      - The startup bench runs a ramped copy beside a copy started from nodesets and returns no
        value unless its supply current is within 10% of the reference (supply_mismatch_pct).
        A second bench repeats it with a 10 ms ramp.
-     - Now: the startup row at tt, ss and ff, and ``make startup-slow`` in CI. A scratch run with
-       the kick devices MS3 and MS4 removed from the bias netlist gave 2.2 nA against 54 uA on
-       the 10 us ramp at tt, and the bench gave no value. On the 10 ms ramp the same netlist
-       started, so the slow ramp is not the harder case for this bias.
+     - Now: the startup row at tt, ss and ff, ``make startup-slow`` in CI (0 us at every
+       corner), and the project row dip_recovery, a supply dip to 0.4 V and back at ss (0.31
+       us). An earlier scratch run with the kick devices removed from the bias netlist gave 2.2
+       nA on the 10 us ramp at tt, and the bench gave no value.
    * - R10
      - serious
      - The CMFB loop, broken at CTRL, crossed over near 18 MHz with 42 to 48 degrees, and the
        50 mV VCM_REF step overshot by 21 to 28%. The CTRL pole sat near the crossover.
-     - A MIM lead from each output to CTRL (CLP and CLN, 9 um square, 168 fF each), with the
-       mirror ratio unchanged.
+     - A lead from each output to CTRL with the mirror ratio unchanged. Since R17 the phase
+       comes mostly from a lower CM crossover (split-source degeneration), and the lead is 39
+       fF a side.
      - Now: the project row cm_pm from the cmloop bench, a Tian probe in CTRL between the diode
-       and the load gates on the leaf schematics with the extracted CTRL and output wiring added
-       (67.0 degrees worst, at ff; 69.1 degrees at ff, 1.62 V, VCM_REF 1.1 V in the crossings
-       run), and the project row cm_overshoot on the extracted core (4.3% worst, at ff).
+       and the load gates on the leaf schematics with the extracted CTRL and output wiring
+       added (70.4 degrees worst, at ff; XCMPM in the crossings run), and the project row
+       cm_overshoot on the extracted core (4.8% worst, at ff).
    * - R11
      - serious
      - Lowering the sense gm to slow the CM loop doubles the mismatch share of cm_err.
-     - The phase comes from the lead. The sense pairs are wider than in the first cut (W of
-       2.4 um) for the CMFB tail's headroom, which raises their gm, and the lead grew with them.
-     - Now: the cm_err row, 20 samples at each corner, after every CM loop change (11.0 mV worst
-       on the extracted core, against 17.6 mV on the first cut), and the cm_pm row.
+     - The sense pairs are degenerated (R17, R32) rather than made weaker, and the resistor was
+       chosen from cm_err at ss with 20 samples first, then the lead for the phase.
+     - Now: the cm_err row, 20 samples at each corner, after every CM loop change (25.1 mV
+       worst on the extracted core, under the plan's 30 mV), and the cm_pm row.
    * - R12
      - serious
      - A series degeneration resistor in each sense source would push the CMFB tails into triode
        at VCM_REF of 0.9 V and move the output CM by 43 to 64 mV.
-     - No degeneration. Where it is ever needed, it is split-source only.
-     - Now: ``make headroom`` at tt, ss and ff, VCM_REF 0.9 to 1.1 V, with the CMFB tail margin
-       at 43 mV or more at tt and ss and 22 mV or more at ff, and the crossings run (12.5 mV or
-       more, slow_rc_low at 0.9 V).
+     - Degeneration only split-source: a res_high_po resistor between the two sources of each
+       sense pair, each source on its own half tail, so no DC drop reaches the tail's headroom.
+     - Now: ``make headroom`` at tt, ss and ff, VCM_REF 0.9 to 1.1 V, with the half-tail (sense
+       source) margin at 130 mV or more, and the crossings run (XSENSE).
    * - R13
      - serious
      - Extraction flattens the core, so xdut.xcore.xtele.tail becomes xdut.xcore.xtele_tail, and
@@ -154,10 +155,10 @@ another run is named.
        values, and the shared ``benches/nodesets.spice`` sets no core node. ngspice 45 stops with
        a syntax error on a missing node whose value is an expression, so each file names only
        nets of its own netlist, and every core value is an expression of vdd or vcm_ref.
-     - Now: ``tests/nodesets.test``, run by ``make test`` after ``make extract`` in CI, fails when
-       an extracted-file name is no net of ``build/extracted/weaktel_core.spice``, a
-       schematic-file name no net of the leaf netlists, or the two files differ in their nodes or
-       values. The bench header picks the file for the core in use (R28).
+     - Now: ``tests/nodesets.test``, run by ``make test`` after ``make extract`` in CI, fails
+       when an extracted-file name is no net of ``build/extracted/weaktel_core.spice``, a
+       schematic-file name no net of the leaf netlists, or the two files differ in their nodes
+       or values. The bench header picks the file for the core in use (R28).
    * - R14
      - serious
      - Once the core is drawn, the leaf netlists are no longer supplied and lose their wire
@@ -170,10 +171,46 @@ another run is named.
      - minor
      - CMFB tails at the unshielded ends of the tail row shift against MTAIL, and the
        extraction carries no stress parameters to show it.
-     - The tail row has end dummies, and MTA and MTB sit at mirrored places inside MTAIL.
-     - Now: the layout script's tail row (DUMMY, two MTAIL, MTA, four MTAIL, MTB, two MTAIL,
-       DUMMY). LVS checks its connections, and no check or simulation judges the placement or
-       stress.
+     - The tail row has end dummies, and the four half tails sit at mirrored places inside
+       MTAIL.
+     - Now: the layout script's tail row (DUMMY, three MTAIL, MTAO, four MTAIL, MTAR, one
+       MTAIL, then its mirror image with MTBR and MTBO, DUMMY). LVS checks its connections, and
+       no check or simulation judges the placement or stress.
+   * - R16
+     - serious
+     - 148 uW against about 110 uW. The supply current (82.3 uA) was 43.1 uA of tail, 10.7 of
+       CMFB tails, 17.5 in the bias cell and 11.1 in the cascode bias.
+     - The beta multiplier, the VB_CP stack, the VB_CN feed and its replica at a quarter of the
+       VBN unit, sunk by copies of M1, with the DAC at a gain of four (N0 of 24). The leads
+       shrank (R17), so the tail is 16 unit fingers for 75 MHz.
+     - Now: the power row (108.6 uW at tt) and the goal on it (at most 110 uW), both met. The
+       startup row, ``make startup-slow`` and the dip_recovery row show the smaller bias still
+       starts.
+   * - R17
+     - serious
+     - Each 9 by 9 um lead (167 fF) loaded its output in the differential mode, and removing
+       both raised the UGBW from 75.2 to 90.9 MHz at the same current.
+     - Split-source degeneration of each sense pair, 200 um of res_high_po a pair in eight 25
+       um segments, each source on its own 2/2 half tail, sense devices 12/1, and a 39 fF lead
+       a side (4.25 by 4.25 um).
+     - Now: cm_pm at tt, ss and ff (75.7, 80.6 and 70.4 degrees), cm_overshoot on the extracted
+       core (4.8% worst), and cm_err with 20 samples at every corner (25.1 mV worst).
+   * - R18
+     - serious
+     - The output CM moved by 10.8 mV at ±0.4 V differential and 55 mV at ±0.6 V, since each
+       sense pair was 92% steered at 150 mV per side.
+     - The degeneration of R17 widens the sense pairs' input range. The swing bench moved into
+       the sign-off configuration.
+     - Now: the project row swing, at least 450 mV on each side at tt, ss and ff with VCM_REF
+       1.0 V (644, 576 and 476 mV), and the swing cases of the crossings run at VCM_REF 0.9 and
+       1.1 V (XSWING).
+   * - R19
+     - medium
+     - Noise 18.0 nV/rtHz at 1 MHz, pair flicker 57.5% of the power.
+     - A wider input pair only as far as the 110 uW goal holds: W of 60 um with the current
+       raised 2% to keep 75 MHz.
+     - Now: the noise stretch row (17.2 nV/rtHz, still missed) and the fourth recorded attempt
+       in the failure notes. W of 72 um gave 16.4 nV/rtHz but needs about 113 uW.
    * - R20
      - serious
      - The loop-gain bench read one side of the Tian probe (v(outp) and i(vprobep)), which is
@@ -182,33 +219,28 @@ another run is named.
        63.0 to 64.3 dB.
      - ``bench::loop_readout`` takes both probe readings as half the difference of the two
        sides, (v(outp) - v(outn))/2 and (i(vprobep) - i(vproben))/2.
-     - Now: ``tests/bench.test`` (loop_readout-1.1 to 1.5) runs a loop of two transconductors
-       with unequal halves (``tests/cases/loop_unequal.spice``) against its closed form, and
-       shows the one-sided reading wrong in sign or far low on it. The project row
-       dc_gain_mismatch holds the loop gain with 10 mismatch samples at ss (62.6 to 64.4 dB in
-       the CI run on commit 3618861; 61.5 dB least over 10 samples a corner at tt, ss and ff in
-       ``make datasheet-loopgain``).
+     - Now: ``tests/bench.test`` (loop_readout-1.1 to 1.5 and 2.1 to 2.4) runs a loop of two
+       transconductors with unequal halves (``tests/cases/loop_unequal.spice``) against its
+       closed form, with and without a CM loop (R41), and shows the one-sided reading wrong in
+       sign or far from it. The project row dc_gain_mismatch holds the loop gain with 10
+       mismatch samples at ff, 1.62 V and VCM_REF 1.1 V (58.4 to 59.9 dB).
    * - R21
      - serious
      - With the ITEST mirror fault at ff the trim ends at code 0000 with in_range 0 and a trimmed
        UGBW of 70.1 MHz, which the ugbw_spread row passes. No row held in_range.
      - The project row in_range (at least 1) at every corner, and a second entry of the
        itest_mirror fault, itest_mirror_range, that this row must catch.
-     - Now: the in_range row (1 at tt, ss and ff) and the fault entry, caught in the CI run on
-       commit 3618861 (in_range 0 at tt, ss and ff). With MTEST at eight tail
-       units instead of four, ``signoff sim signoff/weaktel.toml trimshow --corner ff`` on a
-       patched copy gave code 0000, in_range 0 and 70.1 MHz at ff, and in_range 0 on all 20
-       mismatch samples there.
+     - Now: the in_range row (1 at tt, ss and ff) and the fault entry itest_mirror_range,
+       caught with in_range 0 at tt, ss and ff.
    * - R22
      - medium
      - At ss with 20 mismatch samples, seeds 7 and 9 needed code 1111, seed 9 only 0.5% inside
        the DAC's top, so the datasheet's three codes of room held only without mismatch.
-     - The project row in_range_mismatch (20 samples at ss). The fix of the finding, a DAC range
-       re-centred for at least two codes of room at ss and ff with mismatch, is not made yet.
-     - Now: in_range_mismatch is met (1 on all 20 samples in the CI run on commit 3618861).
-       With MTEST at four tail units (R27) the ss samples need codes 1010 to 1110, so one code of
-       room is left above the highest; the two codes of the fix are not reached. No trim run
-       with samples has been made at ff.
+     - The DAC range re-centred with the quarter-unit bias (N0 of 24) and MTEST of single
+       fingers, and the project row in_range_mismatch with 20 samples at ss and ff.
+     - Now: in_range_mismatch, 20 samples at ss and at ff, is 1 on every sample. The ss samples
+       need codes 1011 to 1101 and the ff samples 0011 to 0100, so two codes of room are left
+       above ss and three below ff.
    * - R23
      - medium
      - The trim verify step reused the search's cached readings, so a first reading 3% high at
@@ -217,18 +249,42 @@ another run is named.
        chooses on those readings and reports them (``verify``), with deck names of their own.
      - Now: ``tests/trim.test`` search-5.1 (first reading of 1000 3% high, 1000 returned from
        the fresh reading) and the tests around it.
+   * - R24
+     - serious
+     - Tap stripes and ring sides reached their supply only through local interconnect, about
+       1.4 kohm from the top P+ stripe to VSS metal.
+     - Contacts and metal 1 along every stripe and ring side, joined to the rails' metal 1.
+     - Now: the layout script and its picture, and DRC (both decks) and LVS of ``signoff run
+       signoff/weaktel_core.toml``. No check measures the tap resistance.
+   * - R25
+     - medium
+     - Extracted couplings differed between the halves: OUTP to VCM_REF 1.77 fF against 0.05
+       fF, PP to VDD 27.3 against 24.8 fF.
+     - PMOS rows as a swapped mirror, split tracks that hold both halves of a pair on one line,
+       and the static tracks across both halves.
+     - Now: ``tools/halves.tcl`` on the extracted core, which fails above 3%, and its table in
+       the README (OUTP/OUTN 1.10%, PP/PN 1.97%, the largest). OUTP and OUTN now see 2.4 fF
+       each to VCM_REF.
+   * - R26
+     - serious
+     - The core cannot be placed: no LEF, no boundary layer, 0.2 um pins, and the OUTP and OUTN
+       columns outermost against the script's comment.
+     - The supply columns now sit outside OUTP and OUTN. The boundary, pins of 1 um or more,
+       full-width rails and the LEF come with the drawn macro.
+     - Now: the layout script's column order. The rest waits for the drawn macro and signoff's
+       lef check on its configuration.
    * - R27
      - medium
      - ITEST and the tail sit in different cells, and MTEST was one 4/2 unit against the tail's
        eight, so their ratio had a sigma of 1.6% (300 samples, tt) and about 1 to 2% of ss parts
        would leave the UGBW window after trim.
-     - MTEST is four tail units (W of 16 um, L of 2 um, four fingers), which carries no current
-       in use since ITEST is tied to VSS there. The trim target is 22.48 uA, the same ratio to
-       the code-1000 reading (22.56 uA at tt) as before. Placing MTEST beside the tail row needs
-       the bias cell drawn, which it is not yet.
-     - Now: the ugbw_spread_mismatch row with 20 samples at ss (70.2 to 72.8 MHz in the CI run
-       on commit 3618861) and the in_range_mismatch row. The ratio's sigma was not estimated
-       again with 300 samples.
+     - MTEST is four tail units drawn as eight single 2/2 fingers like the tail, since the
+       kit's ss and ff models give a multi-finger device another current. ITEST carries no
+       current in use. The trim target is 20.0 uA. Placing MTEST beside the tail row needs the
+       bias cell drawn, which belongs to the drawing of the whole macro.
+     - Now: the ugbw_spread_mismatch row with 20 samples at ss and ff (71.3 to 77.8 MHz) and
+       the in_range_mismatch row. The ratio's sigma was not estimated again with 300 samples,
+       and MTEST beside the tail row waits for the drawn macro.
    * - R28
      - low
      - The command benches included the extracted core and then ``spice/weaktel_core.spice``;
@@ -244,15 +300,16 @@ another run is named.
        ``benches/nodesets_schematic.spice``), each naming only nets of its netlist, so every
        core value is an expression of vdd or vcm_ref.
      - Now: ``tests/nodesets.test`` after ``make extract`` in CI (core-expressions,
-       core-extracted, core-schematic, core-twins, core-not-shared).
+       core-extracted, core-schematic, core-twins, core-not-shared), on the new CMFB source
+       nets too.
    * - R30
      - low
      - Outside the range, at ff, 1.62 V and VCM_REF of 1.15 V, the loop gain is 54.3 dB.
      - The datasheet states it, with the run that gave it.
-     - Now: the datasheet's operating conditions (56.8, 54.3 and 50.3 dB at VCM_REF of 1.1,
-       1.15 and 1.2 V from ``signoff sim signoff/weaktel.toml loopgain --corner ff --at vdd=1.62
-       --at vcm_ref=1.1,1.15,1.2 --samples 0`` on commit 3618861). No row holds it, since the
-       range ends at 1.1 V.
+     - Now: the datasheet's operating conditions (58.8, 55.1 and 49.8 dB at VCM_REF of 1.1,
+       1.15 and 1.2 V from ``signoff sim signoff/weaktel.toml loopgain --corner ff --at
+       vdd=1.62 --at vcm_ref=1.1,1.15,1.2 --samples 0`` on commit 7276e4b). No row holds it,
+       since the range ends at 1.1 V.
    * - R31
      - low
      - ``tcl/crossings.tcl`` carried its own TOML reader and a parser of signoff's console
@@ -262,3 +319,80 @@ another run is named.
        folders; the TOML reader and the console parser are gone.
      - Now: ``tests/crossings.test`` and the record of ``make crossings``
        (``doc/crossings.md``).
+   * - R32
+     - serious
+     - With 200 um of split-source degeneration the CM loop gain fell from 35.7 to 25.3 dB, and
+       the worst of 20 cm_err samples was 32 to 38 mV, above the plan's 30 mV.
+     - The resistor chosen from cm_err at ss with 20 samples first (100 um gave 25.5 mV), then
+       the lead for the phase. The final 200 um with wider 12/1 sense devices and a 39 fF lead
+       keeps both.
+     - Now: cm_err with 20 samples at tt, ss and ff (23.1, 23.5 and 25.1 mV worst) and the
+       cm_pm row (70.4 degrees worst).
+   * - R33
+     - serious
+     - Half and quarter units could not be copied from the 4/2 finger: a 2/2 half tail put the
+       CM 35 mV off, and a quarter copy carried 0.19 to 0.35 of a unit.
+     - Every VBN copy from one 2/2 finger (tail 16, VBN diode 2, MTEST 8, one per half tail),
+       each a single-finger device, and the quarter branches sunk by copies of M1.
+     - Now: ``make cmerr-nominal`` (4.6 mV worst, at ff), ``make headroom`` at tt, ss and ff
+       (every margin positive, 10.7 mV least) and the crossings run (XMIN).
+   * - R34
+     - serious
+     - At ff, +450 mV left the low-side NMOS cascode in triode because VB_CN left the input
+       pair 224 mV to spare; at ss with VCM_REF 0.9 V the degeneration's i·R took a half tail
+       out of saturation.
+     - VB_CN from a cascode replica on a PTAT drop, lower at ff (pair margin about 180 mV).
+       Sense devices of 12/1 leave the half tails room for the i·R drop.
+     - Now: the swing row at tt, ss and ff (476 mV least, at ff), and the swing cases of the
+       crossings run at VCM_REF 0.9 and 1.1 V (XSWING).
+   * - R35
+     - serious
+     - The plan kept metal 4 free in the LEF, but the lead's top plate and its CTRL strap are
+       on metal 4.
+     - Obstructions over metals 1 to 4 across the whole macro.
+     - Later: the LEF of the drawn macro and signoff's lef check. The core has no LEF yet.
+   * - R36
+     - medium
+     - The 36 uA tail of the budget was the no-lead figure, and the wider input pair with every
+       unit-tied branch came to 107 to 119 uW.
+     - The pair is widened only as far as the 110 uW goal holds (R19), and the tail re-centred
+       for 75 MHz on the extracted core.
+     - Now: the power row and its goal (108.6 uW), the ugbw_spread row at tt (73.9 MHz at code
+       0111, the step below 75 MHz) and the noise stretch row.
+   * - R37
+     - serious
+     - The loop-gain row with mismatch ran at ss with 7.6 dB in hand, while ff at 1.62 V and
+       VCM_REF 1.1 V gave 56.25 to 57.59 dB over 10 samples with no row on it.
+     - The samples moved to ff at 1.62 V and VCM_REF 1.1 V, with the reason stated from the
+       figures.
+     - Now: dc_gain_mismatch, 10 samples at ff, 1.62 V, VCM_REF 1.1 V (58.4 to 59.9 dB).
+   * - R38
+     - medium
+     - The UGBW window with mismatch was held at ss only, while ff came within 1.1 MHz of 81.
+     - ugbw_spread_mismatch and in_range_mismatch with 20 samples at ss and at ff.
+     - Now: both rows at ss and ff (71.3 to 74.6 MHz at ss, 74.7 to 77.8 MHz at ff, in_range 1
+       on every sample).
+   * - R39
+     - low
+     - The verify step re-simulates the same deck and seed, so its readings equal the search's,
+       and the README's claim held for a tester's noisy reading only.
+     - The README and the datasheet state the verify as the tester's procedure against one
+       noisy reading of the final code or its neighbours, and no more.
+     - Now: the README's and the datasheet's trim sections, and ``tests/trim.test`` with its
+       noisy mock.
+   * - R40
+     - low
+     - The documents cited the CI run on commit 3618861, which is not in the history.
+     - Every cited run is on a commit of main, and the records are written again by their
+       generators.
+     - Now: the README, this table and the datasheet cite runs on 7276e4b, and the records and
+       plots were written by their make targets on that commit (each record names its commit).
+   * - R41
+     - low
+     - The unequal-loop test case had no CM loop, so it could not show the CM loop closed under
+       mismatch.
+     - ``tests/cases/loop_unequal.spice`` has a CM feedback path with unequal gains in each
+       half, and the test carries its closed form.
+     - Now: ``tests/bench.test`` loop_readout-2.1 to 2.4: the differential readout meets the
+       closed form with either half stronger, the CM coupling moves the loop gain by more than
+       0.5 dB, and one side alone misses it.

@@ -1,10 +1,12 @@
 # WEAKTEL
 
 WEAKTEL is a fully differential telescopic-cascode OTA hard macro for a SKY130 sensor-interface
-chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 150 uW at
-1.8 V. Its input pair runs in weak inversion near gm/Id of 22, and a weak-inversion beta-multiplier
-bias holds the transconductance over process and temperature. The resistor spread that the bias
-cannot remove is taken out by a 4-bit production trim, searched once per part on the ITEST pin.
+chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 110 uW at
+1.8 V, with at least ±450 mV of differential output swing for the switched-capacitor stage and SAR
+ADC that sit around it. Its input pair runs in weak inversion near gm/Id of 21, and a
+weak-inversion beta-multiplier bias holds the transconductance over process and temperature. The
+resistor spread that the bias cannot remove is taken out by a 4-bit production trim, searched once
+per part on the ITEST pin.
 
 Every block is real transistors on the kit. The core (telescopic stage and CMFB) is drawn, and the
 macro's sign-off simulates its extracted netlist (capacitance only). The bias and cascode-bias
@@ -13,12 +15,12 @@ cells are simulated from their xschem schematics with junction areas and estimat
 ```
           TRIM3..TRIM0                        VCM_REF
                |                                 |
-   +-----------v-----------+   VBN   +-----------v-----------+
+   +-----------v-----------+   VBQ   +-----------v-----------+
    | weaktel_bias          |-------->| weaktel_cbias         |
-   | beta multiplier       |         | VB_CN from a replica  |
-   | start-up branch       |         | of the input device   |
+   | beta multiplier at a  |         | VB_CN from a replica  |
+   | quarter unit, start-up|         | of the input device   |
    | 4-bit PMOS trim DAC   |         | VB_CP from a resistor |
-   | ITEST sink            |         | stack below VDD       |
+   | VBN diode, ITEST sink |         | drop below VDD        |
    +---+-------------+-----+         +-----+-----------+-----+
        |             | VBN                 | VB_CN     | VB_CP
      ITEST           v                     v           v
@@ -26,84 +28,99 @@ cells are simulated from their xschem schematics with junction areas and estimat
    | weaktel_core                                            |
    |   weaktel_tele: tail, nfet_01v8 pair, NMOS and lvt PMOS |
    |                 cascodes, lvt PMOS loads on CTRL        |
-   |   weaktel_cmfb: two sense pairs against VCM_REF,        |
-   |                 cascoded lvt diode on CTRL, dummy stack,|
-   |                 MIM lead from each output to CTRL       |
+   |   weaktel_cmfb: two degenerated sense pairs against     |
+   |                 VCM_REF, cascoded lvt diode on CTRL,    |
+   |                 dummy stack, 39 fF lead to each output  |
    +----------------------------+----------------------------+
             INP, INN  --------->|-------->  OUTP, OUTN
 ```
 
 ## Results
 
-All figures below come from the run `signoff run signoff/weaktel.toml` that `.ci/run` made on
-commit 3618861 in a clean clone with an empty HOME (SIGNOFF PASS, lock compared, 22 of 22 rows and
-4 of 4 faults), with the core extracted and the bias cells from their schematics (signoff's table says
-"on the schematic" for every row, because the bias cells have no layout). The CM loop row is
-judged on the leaf schematics of the core with the extracted wiring added by its bench. Rows after
-trim use the code that the trim search finds at 27 C and 1.8 V with the corner's process and
-resistors (tt 1000, ss 1100, ff 0011), and each mismatch sample is trimmed on its own. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
-resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Rows at 27 C
-use the corner's process and passives at 27 C.
+The figures below come from `signoff run signoff/weaktel.toml` on commit 7276e4b, run in the
+working tree on this machine (SIGNOFF PASS, lock compared, 24 of 24 rows, the power goal and 4 of
+4 faults), with the core extracted and the bias cells from their schematics. signoff's table says
+"on the schematic" for every row, because the bias cells have no layout. The CM loop row is judged
+on the leaf schematics of the core with the extracted wiring added by its bench. Rows after trim
+use the code that the trim search finds at 27 C and 1.8 V with the corner's process and resistors
+(tt 0111, ss 1011, ff 0011), and each mismatch sample is trimmed on its own. The corners are tt
+(1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and
+capacitors low). Rows at 27 C use the corner's process and passives at 27 C.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Loop gain at 1 kHz (dB) | at least 55 | 63.6 | 63.7 | 62.0 | extracted core |
-| Loop gain at 1 kHz, 10 mismatch samples at ss (dB), project row | at least 55 | | 62.6 to 64.4 | | extracted core |
-| Loop gain at 1.62 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 63.0, 60.3 | 64.4, 62.2 | 60.5, 56.8 | extracted core |
-| Loop gain at 1.98 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 64.6, 64.1 | 66.0, 65.5 | 62.3, 61.8 | extracted core |
-| Loop UGBW after trim (MHz) | at least 60 | 75.1 | 71.3 | 77.3 | extracted core |
-| UGBW after trim at 27 C (MHz) | 69 to 81 | 75.1 | 71.6 | 77.5 | extracted core |
-| UGBW after trim at 27 C, 20 mismatch samples at ss (MHz), project row | 69 to 81 | | 70.2 to 72.8 | | extracted core |
+| Loop gain at 1 kHz (dB) | at least 55 | 64.5 | 62.2 | 65.7 | extracted core |
+| Loop gain at 1.62 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 63.7, 61.1 | 62.9, 61.0 | 63.9, 58.8 | extracted core |
+| Loop gain at 1.98 V, VCM_REF 0.9 and 1.1 V (dB), project row | at least 55 | 65.6, 65.2 | 65.1, 64.5 | 65.7, 65.5 | extracted core |
+| Loop gain at 1.62 V and VCM_REF 1.1 V, 10 mismatch samples (dB), project row | at least 55 | | | 58.4 to 59.9 | extracted core |
+| Loop UGBW after trim (MHz) | at least 60 | 73.9 | 72.0 | 76.0 | extracted core |
+| UGBW after trim at 27 C (MHz) | 69 to 81 | 73.9 | 72.6 | 76.0 | extracted core |
+| UGBW after trim at 27 C, 20 mismatch samples (MHz), project row | 69 to 81 | | 71.3 to 74.6 | 74.7 to 77.8 | extracted core |
 | Trim target inside the DAC's range (in_range), 27 C, project row | at least 1 | 1 | 1 | 1 | bias schematic |
-| The same, 20 mismatch samples at ss, project row | at least 1 | | 1 on every sample | | bias schematic |
-| Loop phase margin after trim (deg) | at least 60 | 81.4 | 81.4 | 81.6 | extracted core |
-| CM loop phase margin (deg), project row | at least 60 | 73.2 | 78.8 | 67.0 | leaf schematics, extracted wiring |
-| CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 1.5 | 0.4 | 4.3 | extracted core |
-| Output CM error, 20 mismatch samples (mV) | at most 50 | 10.3 | 11.0 | 9.5 | extracted core |
-| CMFB settling to 1% (ns) | at most 300 | 55.2 | 46.4 | 51.7 | extracted core |
-| Total power (uW) | at most 220 | 148.3 | | | extracted core |
-| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.066 | 0.077 | 0.064 | extracted core |
-| Start-up after 90% VDD (us) | at most 20 | 0.24 | 2.09 | 0 | extracted core |
-| ITEST shift at 1.62 V, 27 C (%), project row | -1 to 1 | -0.18 | -0.21 | -0.18 | bias schematic |
-| ITEST shift at 1.98 V, 27 C (%), project row | -1 to 1 | 0.08 | 0.09 | 0.06 | bias schematic |
-| Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 18.0 (missed) | | | extracted core |
-| Untrimmed UGBW error at 27 C, stretch (%) | none | +0.2 | -13.3 | +18.6 | extracted core |
-| CM tracking slope, stretch | 0.95 to 1.05 | 1.008 | 1.007 | 1.017 | model |
-| Model UGBW against transistors (%) | at most 10 | 0.81 | 0.77 | 0.86 | model against extracted core |
-| Model CM error at VCM_REF 1.0 V (mV), project row | at most 50 | 0.80 | 1.12 | 0.37 | model |
+| The same, 20 mismatch samples, project row | at least 1 | | 1 on every sample | 1 on every sample | bias schematic |
+| Loop phase margin after trim (deg) | at least 60 | 79.0 | 78.7 | 79.4 | extracted core |
+| CM loop phase margin (deg), project row | at least 60 | 75.7 | 80.6 | 70.4 | leaf schematics, extracted wiring |
+| CM overshoot after a 50 mV VCM_REF step (%), project row | at most 9 | 2.1 | 0.7 | 4.8 | extracted core |
+| Output CM error, 20 mismatch samples (mV) | at most 50 | 23.1 | 23.5 | 25.1 | extracted core |
+| CMFB settling to 1% (ns) | at most 300 | 83.7 | 60.5 | 78.0 | extracted core |
+| Output swing at VCM_REF 1.0 V, the smaller side (mV), project row | at least 450 | 644 | 576 | 476 | extracted core |
+| Total power (uW) | at most 220, goal 110 | 108.6 | | | extracted core |
+| Buffer error 100 ns after a 100 mV step (%) | at most 0.5 | 0.061 | 0.073 | 0.057 | extracted core |
+| Start-up after 90% VDD (us) | at most 20 | 0 | 0.82 | 0 | extracted core |
+| Recovery from a supply dip to 0.4 V (us), project row | at most 20 | | 0.31 | | extracted core |
+| ITEST shift at 1.62 V, 27 C (%), project row | -1 to 1 | -0.10 | -0.11 | -0.09 | bias schematic |
+| ITEST shift at 1.98 V, 27 C (%), project row | -1 to 1 | 0.06 | 0.07 | 0.05 | bias schematic |
+| Noise at 1 MHz, stretch (nV/rtHz) | at most 15 | 17.2 (missed) | | | extracted core |
+| Untrimmed UGBW error at 27 C, stretch (%) | none | +1.4 | -10.4 | +17.6 | extracted core |
+| CM tracking slope, stretch | 0.95 to 1.05 | 0.993 | 0.992 | 0.994 | model |
+| Model UGBW against transistors (%) | at most 10 | 1.32 | 1.28 | 1.23 | model against extracted core |
+| Model CM error at VCM_REF 1.0 V (mV), project row | at most 50 | 1.71 | 0.55 | 4.59 | model |
 
-The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` in the same CI run,
-gave SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, and a
-buffer error of 0.066, 0.077 and 0.064% at tt, ss and ff on the extracted core (at most 0.5%).
+The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on the same commit,
+gave SIGNOFF PASS: no DRC violation in the KLayout deck or in Magic's full rules, an LVS match, the
+pair_finger fault caught by LVS, and a buffer error of 0.061, 0.073 and 0.057% at tt, ss and ff on
+the extracted core (at most 0.5%).
 
-The start-up figure of 0 at ff is real. The output CM is inside its 50 mV band before VDD reaches
-90% of its final value there, so the time after that point is zero.
+The power is 60.3 uA from 1.8 V at tt and code 1000. The tail takes 16 unit fingers, the four CMFB
+half tails one each, the VBN diode two, and the beta multiplier's two branches, the VB_CP stack, the
+VB_CN feed and its replica each run at a quarter of the VBN unit.
+
+The start-up figure of 0 at tt and ff is real. The output CM is inside its 50 mV band before VDD
+reaches 90% of its final value there, so the time after that point is zero. The supply-dip bench
+lets the settled macro's supply fall to 0.4 V in 1 us, holds it for 10 us and ramps it back in
+10 us, and it returns no value unless the supply current after the dip comes back within 10% of
+its value before it.
 
 The CM loop row comes from the cmloop bench, which breaks the CMFB loop at CTRL between the
 diode and the load gates with a Tian probe. The cut needs CTRL split, which only the leaf
 schematics allow, so the bench includes them itself and adds the wiring of CTRL and of the outputs
-(75 and 65 fF, rounded up from the extracted 71 and 64 fF). On the extracted core the CM loop is
-held by the overshoot row, since 9% is what a two-pole loop with 60 degrees gives.
+(65 fF each, rounded up from the extracted 60.8, 63.0 and 62.3 fF). On the extracted core the CM
+loop is held by the overshoot row, since 9% is what a two-pole loop with 60 degrees gives.
 
-Three more benches print figures that no row holds. `make headroom` prints the VDS margin
-(VDS - VDSAT) of every signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. Every margin is
-positive at every corner and VCM_REF, and the smallest are 43, 45 and 22 mV at tt, ss and ff
-(the CMFB tails at VCM_REF of 0.9 V). `make startup-slow` starts the macro on a 10 ms supply ramp
-(0 us after 90% VDD at every corner). `make cmerr-nominal` gives the CM error without mismatch (0.8, 1.1 and 0.4 mV at tt, ss and ff).
-`.ci/run` runs all three after the sign-off.
+The rows with mismatch samples run where their margin is least, and each row's reason gives the
+figure. The loop gain is lowest at ff, 1.62 V and VCM_REF 1.1 V, where the two PMOS devices above
+each output share the least VSD. The trimmed UGBW sits nearest the window's edges at ss (which uses
+the top trim codes) and ff (the bottom ones), so in_range and the window run with 20 samples at
+both.
+
+Three more benches print figures that no row holds, and `.ci/run` runs all three after the
+sign-off (`make records`). `make headroom` prints the VDS margin (VDS - VDSAT) of every
+signal-path device at VCM_REF of 0.9, 1.0 and 1.1 V. Every margin is positive at every corner and
+VCM_REF, and the smallest are 93, 83 and 11 mV at tt, ss and ff (the PMOS side at VCM_REF 1.1 V at
+tt and ss, the CMFB diode cascode at ff). `make startup-slow` starts the macro on a 10 ms supply
+ramp (0 us after 90% VDD at every corner). `make cmerr-nominal` gives the CM error without
+mismatch (1.7, 0.6 and 4.6 mV at tt, ss and ff). These are from the same commit.
 
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
 low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
-outside CI and takes a few minutes on 8 cores. Each case runs without mismatch samples
-(`--samples 0`); the rows with samples hold at their named corners in the sign-off runs. The
-record, run on commit 3618861, shows every row met at every crossing, and every headroom margin at
-12.5 mV or more. The crossings are corners of
-`benches/crossings.toml`, which includes the sign-off configuration and stays out of `signoff/`
-so that CI does not run it. A bench joins the run with one line in the table of
-`tools/crossings.tcl`, which also names every row that signoff judges on that bench; a new row on
-one of these benches must be added to its line, or the case fails. The cases that missed there before the mends (loop gain at 1.62 V and
-VCM_REF of 1.1 V) are kept as the two loop-gain rows over the supply range.
+outside CI and takes about half an hour on four cores. Each case runs without mismatch samples
+(`--samples 0`); the rows with samples hold at their named corners in the sign-off runs.
+CROSSINGS_SUMMARY
+The crossings are corners of `benches/crossings.toml`, which includes the sign-off configuration
+and stays out of `signoff/` so that CI does not run it. A bench joins the run with one line in the
+table of `tools/crossings.tcl`, which also names every row that signoff judges on that bench. A new
+row on one of these benches must be added to its line, or the case fails.
 
 `make datasheet-records` runs the datasheet sweeps of `benches/datasheet.toml` (output swing,
 slew rate, input offset, PSRR and CMRR, the noise spectrum, start-up, the trim range, the loop
@@ -115,38 +132,20 @@ gnuplot (`apt-get install -y gnuplot-nox`). The datasheet itself is `doc/datashe
 
 Three planted faults are caught in CI, two of them by two rows each. Each is a patch in
 `tests/faults/`, written by `make fault-patches` (`tools/fault_patches.sh`) against the current
-schematics and layout script.
+schematics and layout script. The figures are from the run on 7276e4b.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, up to 89.7 mV, and model_cm_err through the model, 61.1 to 79.3 mV |
-| ITEST mirror at twice its unit count (MTEST at eight tail units instead of four) | `itest_mirror.patch` | ugbw_spread, 51.2 MHz at ss (code 0000), and in_range (entry itest_mirror_range), 0 at tt, ss and ff |
+| CMFB mirror diode one unit off its count, in the schematic and the layout script | `cmfb_ratio.patch` | cm_err, 117 to 213 mV, and model_cm_err through the model, 153 to 189 mV |
+| ITEST mirror at twice its unit count (each MTEST finger drawn as two) | `itest_mirror.patch` | ugbw_spread, 51.9 MHz at ss (code 0000), and in_range (entry itest_mirror_range), 0 at tt, ss and ff |
 | One input-pair finger on the wrong gate, in the layout script | `pair_finger.patch` | LVS of the core |
 
-Items not met stand in `signoff/pending`, which CI prints. At this commit it holds one row, the
-noise stretch row, missed at 18.0 nV/rtHz after the three attempts recorded in the failure notes.
-Every other row of the specification is met.
+Items not met stand in `signoff/pending`, which CI prints. It holds one row, the noise stretch
+row, missed at 17.2 nV/rtHz after the four attempts recorded in the failure notes. Every other
+row of the specification is met, and so is the power goal.
 
-### Release
-
-`signoff run --release` was run once on each configuration, on commit 0aff318 in a clean clone
-placed beside the locked limits, so the lock was compared. `signoff/weaktel_core.toml` ended
-SIGNOFF PASS (lock, DRC, LVS, extraction, its two rows and the pair_finger fault).
-`signoff/weaktel.toml` ended SIGNOFF PASS (lock, 18 of 18 rows and 3 of 3 faults). The stretch
-rows are printed and gate nothing: cm_slope is met, the untrimmed UGBW error has no limit, and the
-noise row stays missed at 18.0 nV/rtHz with its pending row. The commits after 0aff318 change the
-README, the datasheet and CI's time print, and make two measurement helpers shared (the loop
-table read once, one column lookup, one signed level crossing). With those, `signoff sim` at tt
-gave the same model, loopgain, trimshow and slew figures to every printed digit, and `.ci/run`
-passed on a clean clone.
-
-The benches and the trim changed after that release: the loop gain is read from both sides of
-the probe, the trim search measures its result and the neighbours again, MTEST is four tail units
-with the trim target at 22.48 uA, and the rows dc_gain_mismatch, in_range, in_range_mismatch and
-ugbw_spread_mismatch and the fault entry itest_mirror_range were added. `signoff run --release`
-has not been run again since. The figures above are from the CI run on 3618861, which compared
-the lock and ended SIGNOFF PASS on both configurations; the datasheet (`doc/datasheet.md`) gives
-every figure of that run with its source, beside the sweeps of `make datasheet-records`.
+`signoff run --release` was last run on commit 0aff318, before the power and swing work, and has
+not been run on the present circuits.
 
 ## Ports
 
@@ -164,28 +163,26 @@ fault applies.
 
 ## Trim
 
+The beta multiplier carries a quarter unit, and the DAC copies it into the VBN diode with a gain
+of four, I(VBN) = I(M1)·(24 + code)/8, so the DAC covers -25% to +22% around code 1000 in steps of
+3.1%. Its units are switched at their gates, so it is monotonic by construction.
+
 The tester holds ITEST at 0.9 V, and `tcl/trim.tcl` searches the code MSB first against the ITEST
-target (22.48 uA), then measures the code it found and both neighbours again and keeps the code
-whose new reading is closest. The search's own readings are not reused in that choice, so one
-bad reading cannot steer it. A target outside the DAC's range returns the end code with
-`in_range = 0`, and the project rows in_range (every corner) and in_range_mismatch (20 samples at
-ss) hold it at 1. The search runs once at 27 C and 1.8 V, and
-the code is then applied unchanged at every supply and temperature. The DAC covers -23% to +20%
-around code 1000 in steps of about 2.9%.
+target (20.0 uA, the current that gives 75 MHz on the extracted core at tt), then measures the
+code it found and both neighbours again and keeps the code whose new reading is closest. That
+last step is the tester's procedure against one noisy reading of the final code or of its
+neighbours, and no more than that: a bad reading on a higher bit still steers the search. In
+simulation the same deck and seed read the same again, so the step is tested with a noisy mock in
+`tests/trim.test`. A target outside the DAC's range returns the end code with `in_range = 0`, and
+the project rows in_range (every corner) and in_range_mismatch (20 samples at ss and ff) hold it
+at 1. The search runs once at 27 C and 1.8 V, and the code is then applied unchanged at every
+supply and temperature.
 
-The target was re-centred on the extracted core. On the schematic with estimated wiring it was
-4.77 uA with R1 at 31.2 um (15.0 kohm). The drawn wiring (64 fF on each output against the 15 fF
-estimate), the wider PMOS devices of the crossings mends and the larger lead capacitors
-took the UGBW at code 1000 down by about 15%, so R1 went to 26.7 um (12.9 kohm) and the target
-to 5.62 uA. Code 1000 now gives 75.1 MHz at tt, and the ss and ff codes (1100 and 0011) sit three
-codes from the ends of the DAC. The steps are in the failure notes.
-
-MTEST was then drawn as four tail units instead of one (W of 16 um, L of 2 um, four fingers), so
-that ITEST tracks the tail more closely under mismatch; it carries no current in use, where ITEST
-is tied to VSS. ITEST at code 1000 went from 5.640 to 22.561 uA at tt, and the target moved with
-it, at the same ratio, to 22.48 uA (`signoff sim signoff/weaktel.toml trimshow --corner tt`). With
-20 mismatch samples at ss the codes needed are 10 to 14, where two of the same seeds needed 1111
-before, so one code of room is left at the top.
+The bias puts the target 2% under ITEST at code 1000, so tt trims to 0111 (73.9 MHz, the step
+below 75 MHz) and the range is shared evenly between ss and ff. With 20 mismatch samples the ss
+parts need codes 1011 to 1101 and the ff parts 0011 to 0100 (run on 7276e4b), which leaves two
+codes of room above ss and three below ff. MTEST is eight single 2/2 fingers, four tail units,
+and ITEST carries no current in use, where it is tied to VSS.
 
 ## Model
 
@@ -212,7 +209,7 @@ the model is read by a 1 mV voltage injection, and its UGBW by halving a frequen
 bench prints `ugbw_err_pct` against the transistor loop's UGBW at the same corner and code,
 `cm_slope` from the model's output CM at VCM_REF of 0.9 and 1.1 V, and `cm_err_mv`, the model's CM
 error at 1.0 V. A0 and the poles never use the transistor UGBW. The CM error is read without
-mismatch, so it is the systematic part and stays well under 1 mV. The project row model_cm_err
+mismatch, so it is the systematic part and stays at a few millivolts. The project row model_cm_err
 holds it to 50 mV, and catches the CMFB ratio slip through the model.
 
 `model/weaktel_tb.sv` is the model's self-checking testbench (`make model-test`, part of
@@ -227,55 +224,63 @@ single-finger unit at a time, and wires it with plain metal: metal 1 stubs insid
 tracks across, metal 3 columns up and down. `make layout` writes `build/layout/weaktel_core.mag`
 and `.gds`, and `make core` also writes the LVS schematic `build/netlist/weaktel_core.spice` from
 the two leaf netlists. Nothing drawn is committed. The rows stack about a vertical axis, with
-OUTP's half on the left. The core is 57.1 um wide and 109.7 um tall.
+OUTP's half on the left. The core is 79.1 um wide and 131.0 um tall.
 
 | Row, top to bottom | Units (finger W/L in um) | Order |
 |---|---|---|
-| PMOS loads | MLP 8, MLN 8, MDIO 2, MDUM 2 (8/1) | MLP and MLN interleaved, mirrored about the axis, MDUM MDIO MDIO MDUM in the middle, end dummies |
+| PMOS loads | MLP 8, MLN 8, MDIO 2, MDUM 2 (8/1) | swapped mirror, so each half meets one end dummy and one centre device, MDUM MDIO MDIO MDUM in the middle |
 | PMOS cascodes | MCPP 8, MCPN 8, MDCAS 2, MDUMCAS 2 (12/1) | the order of the loads |
 | NMOS cascodes | MCNP 2, MCNN 2 (6/0.5) | MCNP left, MCNN right, end dummies |
-| Input pair | MINP 8, MINN 8 (6/0.5) in two rows | ABBA over BAAB, end dummies, one TAIL strap between the rows |
-| CMFB sense | MSAO, MSBR, MSAR, MSBO (2.4/1.5) | each pair across the axis, end dummies |
-| Lead capacitors | CLP, CLN (cap_mim_m3_1, 9 by 9) | beside the sense row, one each side, top plate on CTRL |
-| Tails | MTAIL 8, MTA 1, MTB 1 (4/2) | MTA and MTB at mirrored places inside MTAIL, end dummies |
+| Input pair | MINP 8, MINN 8 (7.5/0.5) in two rows | ABBA over BAAB, end dummies, one TAIL strap between the rows |
+| CMFB sense | MSAO, MSAR, MSBR, MSBO (12/1) and the leads CLP, CLN (cap_mim_m3_1, 4.25 by 4.25) | the pairs side by side, end dummies, CLP left and CLN right of the row within its height |
+| Degeneration | RDA1 to RDA8, RDB1 to RDB8 (res_high_po_0p69, 25 um) | one chain on each side of the axis, horizontal segments in one orientation, a dummy segment at each end |
+| Tails | MTAIL 16, MTAO, MTAR, MTBR, MTBO 1 each (2/2) | the half tails at mirrored places inside MTAIL, end dummies |
 
 Dummies have every terminal on their row's supply, so LVS drops them. The NMOS rows sit in a P+
 ring on VSS and the PMOS rows in an N-well with an N+ ring on VDD, with tap stripes between the
-rows. The sizes stand at the head of the script, and a size in the CMFB or tele schematic must be
-changed there too. The input pair's gates are one list entry per finger, and the CMFB diode's
-unit count is `diode_fingers`. The lead capacitors have their bottom plate on the output, where
-its stray capacitance adds to a large load, and their top plate on CTRL.
+rows. Every tap stripe and ring side carries contacts and metal 1 along its full length and joins
+its rail's metal 1. The supply columns sit outside the OUTP and OUTN columns. The sizes stand at
+the head of the script, and a size in the CMFB or tele schematic must be changed there too. The
+input pair's gates are one list entry per finger, and the CMFB diode's unit count is
+`diode_fingers`. LVS merges series resistors, so the degeneration chains are drawn with the
+schematic's eight segments and their inner nodes carry the schematic's names.
 
-Within each band of metal 2 tracks the two sides of a differential pair are nested about each
-other, so both sides cross the same tracks and have the same neighbours. The extracted
-capacitance of each net (to ground and to every other net, in fF) is:
+Within each band of metal 2 tracks the two sides of a differential pair either nest about each
+other or share one track split at the axis, so both sides cross the same tracks and have the same
+neighbours. The static tracks (VCM_REF, VBN, VB_CN, VB_CP) run across both halves. `tools/halves.tcl`
+lists the extracted capacitance of each half of every differential net (to ground and to every
+other net, in fF, from `make extract` on 7276e4b), and fails when two halves differ by more than
+3%:
 
-| OUTP | OUTN | XP | XN | PP | PN | INP | INN | CTRL | TAIL |
-|---|---|---|---|---|---|---|---|---|---|
-| 64.2 | 64.0 | 26.2 | 26.4 | 57.2 | 56.3 | 16.2 | 16.6 | 71.4 | 49.2 |
+| Net pair | First half | Second half | Difference (%) |
+|---|---|---|---|
+| OUTP / OUTN | 62.95 | 62.26 | +1.10 |
+| XP / XN | 29.35 | 29.43 | -0.26 |
+| PP / PN | 56.56 | 55.46 | +1.97 |
+| INP / INN | 21.11 | 21.06 | +0.20 |
+| SAO / SBO | 10.74 | 10.74 | 0.00 |
+| SAR / SBR | 10.46 | 10.46 | 0.00 |
+| RA1 to RA7 / RB1 to RB7 | 1.14 to 1.30 | 1.14 to 1.30 | 0.12 or less |
 
-The whole wiring comes to 698 fF (`weaktel_core.wiring_fF`), most of it on VDD and VSS. The
-PMOS cascodes are drawn in 12 um fingers, so their row has the loads' 20 units and the core keeps
-the loads' width. `signoff run signoff/weaktel_core.toml` (about 6 s) runs DRC in both decks,
-LVS, the extraction and the macro's buffer deck `benches/buffer.sp` on the extracted core. That
-deck includes the bias and cascode-bias netlists itself, since this configuration lists only the
-core. `signoff extract signoff/weaktel_core.toml` runs only the match and writes
+`signoff run signoff/weaktel_core.toml` (about 10 s) runs DRC in both decks, LVS, the extraction
+and the macro's buffer deck `benches/buffer.sp` on the extracted core. That deck includes the
+bias and cascode-bias netlists itself, since this configuration lists only the core.
+`signoff extract signoff/weaktel_core.toml` runs only the match and writes
 `build/extracted/weaktel_core.spice`.
 
 Extraction flattens the core, so its inner nodes take names such as `xdut.xcore.xtele_tail`,
-`xtele_xp`, `xtele_pp`, `xcmfb_dsum`, `xcmfb_pd` and `xcmfb_sa`, while CTRL stays
+`xtele_xp`, `xtele_pp`, `xcmfb_dsum`, `xcmfb_pd` and `xcmfb_sao`, while CTRL stays
 `xdut.xcore.ctrl`. Each core netlist therefore has its own nodeset file:
 `benches/nodesets_extracted.spice` with the flat names and `benches/nodesets_schematic.spice` with
 the hierarchical ones. Both sit beside `benches/nodesets.spice`, which holds the bias cells and the
-ports. Every core value is an expression of VDD or VCM_REF, read from the operating points at
-1.62, 1.8 and 1.98 V (the load drains at `{vdd-0.2}`, the tail at `{vcm_ref-0.68}`). ngspice
-stops with `.nodeset syntax error` when a node with an expression is missing, so a deck run on the other netlist
-fails at once instead of losing its nodesets. The plain decks include the extracted file, and
-`benches/headroom.sp`, which `make headroom` runs with `--schematic`, includes the schematic one.
-The command benches pick the file from the cells that signoff supplies. `tests/nodesets.test`
-(run by `make test` after `make extract`) fails when a core nodeset names no net of its own
-netlist, when a value is a plain number, or when the two files do not set the same nodes to the
-same values.
+ports. Every core value is an expression of VDD or VCM_REF (the load drains at `{vdd-0.2}`, the
+tail at `{vcm_ref-0.68}`). ngspice stops with `.nodeset syntax error` when a node with an
+expression is missing, so a deck run on the other netlist fails at once instead of losing its
+nodesets. The plain decks include the extracted file, and `benches/headroom.sp`, which `make
+headroom` runs with `--schematic`, includes the schematic one. The command benches pick the file
+from the cells that signoff supplies. `tests/nodesets.test` (run by `make test` after `make
+extract`) fails when a core nodeset names no net of its own netlist, when a value is a plain
+number, or when the two files do not set the same nodes to the same values.
 
 `doc/weaktel_core.png` is a picture of the drawn core, written by `make layout-png` with KLayout.
 
@@ -284,18 +289,18 @@ same values.
 ## Using the project
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (`iverilog`, `vvp`),
-Tcl 8.6 with tcllib and tcltest, make, the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off
-command. Only a last line
-of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list.
+Tcl 8.6 with tcllib and tcltest, make, the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), and
+`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 From a fresh clone, the sign-off of both configurations:
 
     make signoff
 
 and the tests (the model's testbench in Icarus, then the tcltest suite of the trim procedure,
-the measurements, the model bench's parameter extraction, the datasheet sweeps' measurements, the
-crossings record and the core nodesets against the extracted core):
+the measurements, the loop readout, the model bench's parameter extraction, the datasheet sweeps'
+measurements, the supply-dip measurement, the halves table, the crossings record and the core
+nodesets against the extracted core):
 
     make test
 
@@ -317,11 +322,10 @@ Decks read VCM_REF from the parameter `vcm_ref` and the Tcl command benches from
 `.ci/run` installs the packages it needs, builds every netlist from the schematics, draws and
 extracts the core, runs `make test`, runs `signoff run` whole on `signoff/weaktel_core.toml` and
 then on `signoff/weaktel.toml`, prints `signoff/pending` and runs `make records`. It fails on
-SIGNOFF FAIL or ERROR, and its last line gives its wall time. In the release runs on 0aff318
-(this machine's 8 cores) the macro's sign-off took 34 s for its rows and 40 s for its faults, and
-the core's under 15 s in all. The CI run on 3618861, with the mismatch rows added and the
-datasheet sweeps running beside it on the same cores, took 196 s in all (78 s for the macro's
-rows, 52 s for its faults), so CI stays far inside the 30 minutes that it may take.
+SIGNOFF FAIL or ERROR, and its last line gives its wall time. On this machine's 8 cores the
+macro's sign-off on 7276e4b took 326 s for its rows, most of it in the 20 mismatch samples of the
+trim at ss and ff, and 42 s for its faults, and the core's about 10 s, so CI stays well inside the
+30 minutes that it may take.
 
 ## Layout of the project
 
@@ -331,12 +335,13 @@ rows, 52 s for its faults), so CI stays far inside the 30 minutes that it may ta
 | `layout/weaktel_core.tcl` | the Magic script that draws the core (`make layout`) |
 | `tools/layout_png.py` | the KLayout script behind `make layout-png` |
 | `tools/schematic_png.tcl` | the SVG to PNG step behind `make schematic-png` |
+| `tools/halves.tcl` | the table of each differential net's extracted halves |
 | `tools/crossings.tcl` | the bench table of the crossings run and the generator of its record |
 | `tools/fault_patches.sh` | the generator of the planted-fault patches in `tests/faults/` (`make fault-patches`) |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
 | `model/` | the real-number SystemVerilog model, its loop and characterisation tops, and its testbench |
 | `benches/` | ngspice decks, their shared macro include, the Tcl command benches (loopgain, trimshow, model), the crossings and datasheet configurations |
-| `tcl/` | the trim procedure, the measurements, the shared bench steps, the model's parameters, the datasheet sweeps and the crossings record |
+| `tcl/` | the trim procedure, the measurements, the shared bench steps, the model's parameters, the datasheet sweeps, the supply-dip measurement and the crossings record |
 | `tests/` | the tcltest suite, its inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits and the pending list |
 | `tools/datasheet.tcl`, `tools/plots.gp` | the sweep table and record generator of the datasheet sweeps, and the gnuplot script of `make plots` |
