@@ -84,12 +84,13 @@ proc netlist::cells {path} {
     return $cells
 }
 
-# Every net of .subckt CELL, in lower case: its ports and each element's terminals
-proc netlist::nets {path cell} {
+# Ports of .subckt CELL and its element lines, each as the line and its words, in lower case
+proc netlist::body {path cell} {
     set cell [string tolower $cell]
     set inside 0
     set found 0
-    set nets [dict create]
+    set ports {}
+    set elements {}
     foreach line [lines $path] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         set first [lindex $words 0]
@@ -99,7 +100,7 @@ proc netlist::nets {path cell} {
                 set found 1
                 foreach word [lrange $words 2 end] {
                     if {[string first = $word] >= 0} break
-                    dict set nets $word 1
+                    lappend ports $word
                 }
             }
             continue
@@ -108,7 +109,28 @@ proc netlist::nets {path cell} {
             set inside 0
             continue
         }
-        switch -- [string index $first 0] {
+        lappend elements [list $line $words]
+    }
+    if {!$found} {
+        error "$path: no .subckt $cell"
+    }
+    if {$inside} {
+        error "$path: .subckt $cell has no .ends"
+    }
+    return [list $ports $elements]
+}
+
+# Every net of .subckt CELL, in lower case: its ports and each element's terminals
+proc netlist::nets {path cell} {
+    set cell [string tolower $cell]
+    lassign [body $path $cell] ports elements
+    set nets [dict create]
+    foreach port $ports {
+        dict set nets $port 1
+    }
+    foreach element $elements {
+        lassign $element line words
+        switch -- [string index [lindex $words 0] 0] {
             x {
                 set terminals [lrange [instance $path $line $words] 1 end-1]
             }
@@ -121,12 +143,6 @@ proc netlist::nets {path cell} {
         foreach terminal $terminals {
             dict set nets $terminal 1
         }
-    }
-    if {!$found} {
-        error "$path: no .subckt $cell"
-    }
-    if {$inside} {
-        error "$path: .subckt $cell has no .ends"
     }
     return [lsort [dict keys $nets]]
 }

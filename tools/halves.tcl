@@ -41,24 +41,10 @@ proc halves::farads {word} {
 # keyed by the net in lower case. A capacitor between the two halves counts for both.
 proc halves::totals {path cell} {
     set cell [string tolower $cell]
-    set inside 0
-    set found 0
     set totals [dict create]
-    foreach line [netlist::lines $path] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        set first [lindex $words 0]
-        if {!$inside} {
-            if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-                set inside 1
-                set found 1
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {[string index $first 0] ne "c"} continue
+    foreach element [lindex [netlist::body $path $cell] 1] {
+        lassign $element line words
+        if {[string index [lindex $words 0] 0] ne "c"} continue
 
         if {[llength $words] != 4} {
             error "$path: cannot read '$line'"
@@ -74,12 +60,6 @@ proc halves::totals {path cell} {
             }
             dict set totals $net $total
         }
-    }
-    if {!$found} {
-        error "$path: no .subckt $cell"
-    }
-    if {$inside} {
-        error "$path: .subckt $cell has no .ends"
     }
     if {[dict size $totals] == 0} {
         error "$path: no capacitor in .subckt $cell"
