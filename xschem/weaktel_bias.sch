@@ -314,38 +314,38 @@ N 3140 500 3180 500 {lab=VDD}
 N 2900 530 2900 620 {lab=PG}
 N 3140 530 3140 620 {lab=PG}
 N 2900 620 3140 620 {lab=PG}
-N 3640 -110 3640 -120 {lab=VBN}
-N 3600 -80 3580 -80 {lab=VBN}
-N 3640 -80 3660 -80 {lab=VSS}
-N 3640 -50 3640 -40 {lab=VSS}
-N 3740 -210 3740 -220 {lab=ITEST}
-N 3700 -180 3680 -180 {lab=VBN}
-N 3740 -180 3760 -180 {lab=VSS}
-N 3740 -150 3740 -140 {lab=VSS}
-N 3840 -210 3840 -220 {lab=ITEST}
-N 3800 -180 3780 -180 {lab=VBN}
-N 3840 -180 3860 -180 {lab=VSS}
-N 3840 -150 3840 -140 {lab=VSS}
-N 3940 -210 3940 -220 {lab=ITEST}
-N 3900 -180 3880 -180 {lab=VBN}
-N 3940 -180 3960 -180 {lab=VSS}
-N 3940 -150 3940 -140 {lab=VSS}
-N 4040 -210 4040 -220 {lab=ITEST}
-N 4000 -180 3980 -180 {lab=VBN}
-N 4040 -180 4060 -180 {lab=VSS}
-N 4040 -150 4040 -140 {lab=VSS}
-N 4140 -210 4140 -220 {lab=ITEST}
-N 4100 -180 4080 -180 {lab=VBN}
-N 4140 -180 4160 -180 {lab=VSS}
-N 4140 -150 4140 -140 {lab=VSS}
-N 4240 -210 4240 -220 {lab=ITEST}
-N 4200 -180 4180 -180 {lab=VBN}
-N 4240 -180 4260 -180 {lab=VSS}
-N 4240 -150 4240 -140 {lab=VSS}
-N 4340 -210 4340 -220 {lab=ITEST}
-N 4300 -180 4280 -180 {lab=VBN}
-N 4340 -180 4360 -180 {lab=VSS}
-N 4340 -150 4340 -140 {lab=VSS}
+N 2660 10 2660 0 {lab=VBN}
+N 2620 40 2600 40 {lab=VBN}
+N 2660 40 2680 40 {lab=VSS}
+N 2660 70 2660 80 {lab=VSS}
+N 2880 10 2880 0 {lab=ITEST}
+N 2840 40 2820 40 {lab=VBN}
+N 2880 40 2900 40 {lab=VSS}
+N 2880 70 2880 80 {lab=VSS}
+N 3100 10 3100 0 {lab=ITEST}
+N 3060 40 3040 40 {lab=VBN}
+N 3100 40 3120 40 {lab=VSS}
+N 3100 70 3100 80 {lab=VSS}
+N 3320 10 3320 0 {lab=ITEST}
+N 3280 40 3260 40 {lab=VBN}
+N 3320 40 3340 40 {lab=VSS}
+N 3320 70 3320 80 {lab=VSS}
+N 3540 10 3540 0 {lab=ITEST}
+N 3500 40 3480 40 {lab=VBN}
+N 3540 40 3560 40 {lab=VSS}
+N 3540 70 3540 80 {lab=VSS}
+N 3760 10 3760 0 {lab=ITEST}
+N 3720 40 3700 40 {lab=VBN}
+N 3760 40 3780 40 {lab=VSS}
+N 3760 70 3760 80 {lab=VSS}
+N 3980 10 3980 0 {lab=ITEST}
+N 3940 40 3920 40 {lab=VBN}
+N 3980 40 4000 40 {lab=VSS}
+N 3980 70 3980 80 {lab=VSS}
+N 4200 10 4200 0 {lab=ITEST}
+N 4160 40 4140 40 {lab=VBN}
+N 4200 40 4220 40 {lab=VSS}
+N 4200 70 4200 80 {lab=VSS}
 C {devices/iopin.sym} -320 -460 0 1 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -320 -430 0 1 {name=p_VSS lab=VSS}
 C {devices/ipin.sym} -320 -380 0 0 {name=p_TRIM3 lab=TRIM3}
@@ -529,43 +529,43 @@ C {devices/lab_pin.sym} 2820 500 0 0 {name=l011 lab=TRIM0}
 C {devices/lab_pin.sym} 2940 500 0 1 {name=l012 lab=VSS}
 C {devices/lab_pin.sym} 3060 500 0 0 {name=l013 lab=TB0}
 C {devices/lab_pin.sym} 3180 500 0 1 {name=l014 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3620 -80 0 0 {name=MVBN2 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3640 -120 0 0 {name=l400 lab=VBN}
-C {devices/lab_pin.sym} 3580 -80 0 0 {name=l401 lab=VBN}
-C {devices/lab_pin.sym} 3660 -80 0 1 {name=l402 lab=VSS}
-C {devices/lab_pin.sym} 3640 -40 0 0 {name=l403 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3720 -180 0 0 {name=MTEST2 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3740 -220 0 0 {name=l404 lab=ITEST}
-C {devices/lab_pin.sym} 3680 -180 0 0 {name=l405 lab=VBN}
-C {devices/lab_pin.sym} 3760 -180 0 1 {name=l406 lab=VSS}
-C {devices/lab_pin.sym} 3740 -140 0 0 {name=l407 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 -180 0 0 {name=MTEST3 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3840 -220 0 0 {name=l408 lab=ITEST}
-C {devices/lab_pin.sym} 3780 -180 0 0 {name=l409 lab=VBN}
-C {devices/lab_pin.sym} 3860 -180 0 1 {name=l410 lab=VSS}
-C {devices/lab_pin.sym} 3840 -140 0 0 {name=l411 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3920 -180 0 0 {name=MTEST4 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3940 -220 0 0 {name=l412 lab=ITEST}
-C {devices/lab_pin.sym} 3880 -180 0 0 {name=l413 lab=VBN}
-C {devices/lab_pin.sym} 3960 -180 0 1 {name=l414 lab=VSS}
-C {devices/lab_pin.sym} 3940 -140 0 0 {name=l415 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4020 -180 0 0 {name=MTEST5 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4040 -220 0 0 {name=l416 lab=ITEST}
-C {devices/lab_pin.sym} 3980 -180 0 0 {name=l417 lab=VBN}
-C {devices/lab_pin.sym} 4060 -180 0 1 {name=l418 lab=VSS}
-C {devices/lab_pin.sym} 4040 -140 0 0 {name=l419 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4120 -180 0 0 {name=MTEST6 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4140 -220 0 0 {name=l420 lab=ITEST}
-C {devices/lab_pin.sym} 4080 -180 0 0 {name=l421 lab=VBN}
-C {devices/lab_pin.sym} 4160 -180 0 1 {name=l422 lab=VSS}
-C {devices/lab_pin.sym} 4140 -140 0 0 {name=l423 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4220 -180 0 0 {name=MTEST7 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4240 -220 0 0 {name=l424 lab=ITEST}
-C {devices/lab_pin.sym} 4180 -180 0 0 {name=l425 lab=VBN}
-C {devices/lab_pin.sym} 4260 -180 0 1 {name=l426 lab=VSS}
-C {devices/lab_pin.sym} 4240 -140 0 0 {name=l427 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 -180 0 0 {name=MTEST8 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4340 -220 0 0 {name=l428 lab=ITEST}
-C {devices/lab_pin.sym} 4280 -180 0 0 {name=l429 lab=VBN}
-C {devices/lab_pin.sym} 4360 -180 0 1 {name=l430 lab=VSS}
-C {devices/lab_pin.sym} 4340 -140 0 0 {name=l431 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 40 0 0 {name=MVBN2 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2660 0 0 0 {name=l400 lab=VBN}
+C {devices/lab_pin.sym} 2600 40 0 0 {name=l401 lab=VBN}
+C {devices/lab_pin.sym} 2680 40 0 1 {name=l402 lab=VSS}
+C {devices/lab_pin.sym} 2660 80 0 0 {name=l403 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 40 0 0 {name=MTEST2 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 0 0 0 {name=l404 lab=ITEST}
+C {devices/lab_pin.sym} 2820 40 0 0 {name=l405 lab=VBN}
+C {devices/lab_pin.sym} 2900 40 0 1 {name=l406 lab=VSS}
+C {devices/lab_pin.sym} 2880 80 0 0 {name=l407 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 40 0 0 {name=MTEST3 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 0 0 0 {name=l408 lab=ITEST}
+C {devices/lab_pin.sym} 3040 40 0 0 {name=l409 lab=VBN}
+C {devices/lab_pin.sym} 3120 40 0 1 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 3100 80 0 0 {name=l411 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 40 0 0 {name=MTEST4 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 0 0 0 {name=l412 lab=ITEST}
+C {devices/lab_pin.sym} 3260 40 0 0 {name=l413 lab=VBN}
+C {devices/lab_pin.sym} 3340 40 0 1 {name=l414 lab=VSS}
+C {devices/lab_pin.sym} 3320 80 0 0 {name=l415 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 40 0 0 {name=MTEST5 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3540 0 0 0 {name=l416 lab=ITEST}
+C {devices/lab_pin.sym} 3480 40 0 0 {name=l417 lab=VBN}
+C {devices/lab_pin.sym} 3560 40 0 1 {name=l418 lab=VSS}
+C {devices/lab_pin.sym} 3540 80 0 0 {name=l419 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 40 0 0 {name=MTEST6 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3760 0 0 0 {name=l420 lab=ITEST}
+C {devices/lab_pin.sym} 3700 40 0 0 {name=l421 lab=VBN}
+C {devices/lab_pin.sym} 3780 40 0 1 {name=l422 lab=VSS}
+C {devices/lab_pin.sym} 3760 80 0 0 {name=l423 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 40 0 0 {name=MTEST7 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l424 lab=ITEST}
+C {devices/lab_pin.sym} 3920 40 0 0 {name=l425 lab=VBN}
+C {devices/lab_pin.sym} 4000 40 0 1 {name=l426 lab=VSS}
+C {devices/lab_pin.sym} 3980 80 0 0 {name=l427 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4180 40 0 0 {name=MTEST8 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 0 0 0 {name=l428 lab=ITEST}
+C {devices/lab_pin.sym} 4140 40 0 0 {name=l429 lab=VBN}
+C {devices/lab_pin.sym} 4220 40 0 1 {name=l430 lab=VSS}
+C {devices/lab_pin.sym} 4200 80 0 0 {name=l431 lab=VSS}

@@ -10,7 +10,7 @@ T {Dummy on the OUT-side drains} 1180 -240 0 0 0.3 0.3 {}
 T {OUTP sense pair} 260 -10 0 0 0.3 0.3 {}
 T {OUTN sense pair} 700 -10 0 0 0.3 0.3 {}
 T {Degeneration, OUTP pair} 260 300 0 0 0.3 0.3 {}
-T {Degeneration, OUTN pair} 260 420 0 0 0.3 0.3 {}
+T {Degeneration, OUTN pair} 260 580 0 0 0.3 0.3 {}
 T {39 fF, zero below the CTRL pole for 65 degrees at ff,
 bottom plate on the output. Every fF here loads OUT
 in the differential mode too} -280 0 0 0 0.2 0.2 {}
@@ -25,7 +25,7 @@ T {MTAR, MTBR, MTBO: as MTAO} 1180 210 0 0 0.2 0.2 {}
 T {200 um as 8 x 25 um in series, equal segments in one orientation.
 Sets the CM crossover near 9 MHz and widens the sense range. CM error
 grows with it (about 24 mV worst sample here against 22 mV at 175 um)} 1000 340 0 0 0.2 0.2 {}
-T {as RDA} 1000 460 0 0 0.2 0.2 {}
+T {as RDA} 1000 620 0 0 0.2 0.2 {}
 T {a quarter of one load, same finger} 700 -130 0 0 0.2 0.2 {}
 T {load cascode density, so the diode
 sees the load VSD} 760 -30 0 0 0.2 0.2 {}
@@ -104,23 +104,23 @@ N 810 360 810 340 {lab=VSS}
 N 840 380 860 380 {lab=RA7}
 N 890 360 890 340 {lab=VSS}
 N 920 380 940 380 {lab=SAR}
-N 280 500 300 500 {lab=SBO}
-N 330 480 330 460 {lab=VSS}
-N 360 500 380 500 {lab=RB1}
-N 410 480 410 460 {lab=VSS}
-N 440 500 460 500 {lab=RB2}
-N 490 480 490 460 {lab=VSS}
-N 520 500 540 500 {lab=RB3}
-N 570 480 570 460 {lab=VSS}
-N 600 500 620 500 {lab=RB4}
-N 650 480 650 460 {lab=VSS}
-N 680 500 700 500 {lab=RB5}
-N 730 480 730 460 {lab=VSS}
-N 760 500 780 500 {lab=RB6}
-N 810 480 810 460 {lab=VSS}
-N 840 500 860 500 {lab=RB7}
-N 890 480 890 460 {lab=VSS}
-N 920 500 940 500 {lab=SBR}
+N 280 660 300 660 {lab=SBO}
+N 330 640 330 620 {lab=VSS}
+N 360 660 380 660 {lab=RB1}
+N 410 640 410 620 {lab=VSS}
+N 440 660 460 660 {lab=RB2}
+N 490 640 490 620 {lab=VSS}
+N 520 660 540 660 {lab=RB3}
+N 570 640 570 620 {lab=VSS}
+N 600 660 620 660 {lab=RB4}
+N 650 640 650 620 {lab=VSS}
+N 680 660 700 660 {lab=RB5}
+N 730 640 730 620 {lab=VSS}
+N 760 660 780 660 {lab=RB6}
+N 810 640 810 620 {lab=VSS}
+N 840 660 860 660 {lab=RB7}
+N 890 640 890 620 {lab=VSS}
+N 920 660 940 660 {lab=SBR}
 C {devices/iopin.sym} -320 -240 0 1 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -320 -210 0 1 {name=p_VSS lab=VSS}
 C {devices/ipin.sym} -320 -160 0 0 {name=p_OUTP lab=OUTP}
@@ -204,28 +204,28 @@ C {devices/lab_wire.sym} 850 380 0 0 {name=l51 lab=RA7}
 C {sky130_fd_pr/res_high_po_0p69.sym} 890 380 1 0 {name=RDA8 L=25 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 890 340 0 0 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 940 380 0 1 {name=l53 lab=SAR}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l54 lab=SBO}
-C {sky130_fd_pr/res_high_po_0p69.sym} 330 500 1 0 {name=RDB1 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 330 460 0 0 {name=l55 lab=VSS}
-C {devices/lab_wire.sym} 370 500 0 0 {name=l56 lab=RB1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 410 500 1 0 {name=RDB2 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 410 460 0 0 {name=l57 lab=VSS}
-C {devices/lab_wire.sym} 450 500 0 0 {name=l58 lab=RB2}
-C {sky130_fd_pr/res_high_po_0p69.sym} 490 500 1 0 {name=RDB3 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 490 460 0 0 {name=l59 lab=VSS}
-C {devices/lab_wire.sym} 530 500 0 0 {name=l60 lab=RB3}
-C {sky130_fd_pr/res_high_po_0p69.sym} 570 500 1 0 {name=RDB4 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 570 460 0 0 {name=l61 lab=VSS}
-C {devices/lab_wire.sym} 610 500 0 0 {name=l62 lab=RB4}
-C {sky130_fd_pr/res_high_po_0p69.sym} 650 500 1 0 {name=RDB5 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 650 460 0 0 {name=l63 lab=VSS}
-C {devices/lab_wire.sym} 690 500 0 0 {name=l64 lab=RB5}
-C {sky130_fd_pr/res_high_po_0p69.sym} 730 500 1 0 {name=RDB6 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 730 460 0 0 {name=l65 lab=VSS}
-C {devices/lab_wire.sym} 770 500 0 0 {name=l66 lab=RB6}
-C {sky130_fd_pr/res_high_po_0p69.sym} 810 500 1 0 {name=RDB7 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 810 460 0 0 {name=l67 lab=VSS}
-C {devices/lab_wire.sym} 850 500 0 0 {name=l68 lab=RB7}
-C {sky130_fd_pr/res_high_po_0p69.sym} 890 500 1 0 {name=RDB8 L=25 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 890 460 0 0 {name=l69 lab=VSS}
-C {devices/lab_pin.sym} 940 500 0 1 {name=l70 lab=SBR}
+C {devices/lab_pin.sym} 280 660 0 0 {name=l54 lab=SBO}
+C {sky130_fd_pr/res_high_po_0p69.sym} 330 660 1 0 {name=RDB1 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 330 620 0 0 {name=l55 lab=VSS}
+C {devices/lab_wire.sym} 370 660 0 0 {name=l56 lab=RB1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 410 660 1 0 {name=RDB2 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 410 620 0 0 {name=l57 lab=VSS}
+C {devices/lab_wire.sym} 450 660 0 0 {name=l58 lab=RB2}
+C {sky130_fd_pr/res_high_po_0p69.sym} 490 660 1 0 {name=RDB3 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 490 620 0 0 {name=l59 lab=VSS}
+C {devices/lab_wire.sym} 530 660 0 0 {name=l60 lab=RB3}
+C {sky130_fd_pr/res_high_po_0p69.sym} 570 660 1 0 {name=RDB4 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 570 620 0 0 {name=l61 lab=VSS}
+C {devices/lab_wire.sym} 610 660 0 0 {name=l62 lab=RB4}
+C {sky130_fd_pr/res_high_po_0p69.sym} 650 660 1 0 {name=RDB5 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 650 620 0 0 {name=l63 lab=VSS}
+C {devices/lab_wire.sym} 690 660 0 0 {name=l64 lab=RB5}
+C {sky130_fd_pr/res_high_po_0p69.sym} 730 660 1 0 {name=RDB6 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 730 620 0 0 {name=l65 lab=VSS}
+C {devices/lab_wire.sym} 770 660 0 0 {name=l66 lab=RB6}
+C {sky130_fd_pr/res_high_po_0p69.sym} 810 660 1 0 {name=RDB7 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 810 620 0 0 {name=l67 lab=VSS}
+C {devices/lab_wire.sym} 850 660 0 0 {name=l68 lab=RB7}
+C {sky130_fd_pr/res_high_po_0p69.sym} 890 660 1 0 {name=RDB8 L=25 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 890 620 0 0 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 940 660 0 1 {name=l70 lab=SBR}
