@@ -2,7 +2,7 @@
 
 WEAKTEL is a fully differential telescopic-cascode OTA hard macro on SKY130 (sky130A). In unity
 feedback it gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side at typical, from
-148 uW at 1.8 V. The input pair runs in weak inversion, and a weak-inversion beta-multiplier bias
+109 uW at 1.8 V, with at least ±450 mV of differential output swing. The input pair runs in weak inversion, and a weak-inversion beta-multiplier bias
 holds its transconductance over process and temperature. What that bias cannot remove, the spread
 of the poly resistor, is taken out by a 4-bit trim of the bias current, found once per part on the
 ITEST pin at 27 C and 1.8 V. A continuous-time CMFB holds the output common mode at the VCM_REF
@@ -20,11 +20,11 @@ three rows on the real-number model say so in their source column.
 ```
               TRIM3..TRIM0                      VCM_REF
                    |                               |
-   +---------------v----------+  VBN   +-----------v-------------+
+   +---------------v----------+  VBQ   +-----------v-------------+
    | weaktel_bias             |------->| weaktel_cbias           |
    |  beta multiplier (R1)    |        |  VB_CN: replica of the  |
    |  start-up branch         |        |  input device on VCM_REF|
-   |  4-bit PMOS trim DAC     |        |  VB_CP: stack below VDD |
+   |  4-bit PMOS trim DAC     |        |  VB_CP: drop below VDD  |
    |  VBN diode, ITEST sink   |        +-----+-------------+-----+
    +---+-----------+----------+              | VB_CN       | VB_CP
        |           | VBN                     |             |
@@ -33,24 +33,25 @@ three rows on the real-number model say so in their source column.
    | weaktel_core (drawn)                                           |
    |  weaktel_tele: tail, nfet_01v8 input pair, NMOS cascodes,      |
    |                lvt PMOS cascodes, lvt PMOS loads on CTRL       |
-   |  weaktel_cmfb: two sense pairs against VCM_REF, cascoded lvt   |
-   |                diode on CTRL, MIM lead from each output to CTRL|
+   |  weaktel_cmfb: two degenerated sense pairs against VCM_REF,    |
+   |                cascoded lvt diode on CTRL, 39 fF leads to CTRL |
    +--------------------------------+-------------------------------+
         INP, INN  ----------------->|----------------->  OUTP, OUTN
 ```
 
-VBN is mirrored by the tail, the CMFB tails and the cascode-bias sinks, so the trim moves every
-current of the macro together.
+VBN is mirrored by the tail and the CMFB half tails, and VBQ (the beta multiplier's own gate) by
+the cascode-bias sinks, so the trim moves the core's currents together while the cascode drops
+follow the resistor ratio alone.
 
 ## Schematics and netlists
 
 | Cell | Source | Contents |
 |---|---|---|
 | `weaktel_bias` | `xschem/weaktel_bias.sch` | beta multiplier on res_high_po, start-up branch, trim DAC, VBN unit, ITEST sink |
-| `weaktel_cbias` | `xschem/weaktel_cbias.sch` | VB_CN from an input-device replica, VB_CP from a resistor and PMOS stack below VDD |
+| `weaktel_cbias` | `xschem/weaktel_cbias.sch` | VB_CN from an input-device replica, VB_CP from a resistor drop below VDD, each at a quarter unit |
 | `weaktel_tele` | `xschem/weaktel_tele.sch` | telescopic stage |
-| `weaktel_cmfb` | `xschem/weaktel_cmfb.sch` | double differential pair CMFB and lead capacitors |
-| `weaktel_core` | `spice/weaktel_core.spice`, layout `layout/weaktel_core.tcl` | tele and cmfb, drawn as one cell (57.1 by 109.7 um) |
+| `weaktel_cmfb` | `xschem/weaktel_cmfb.sch` | double differential pair CMFB with split-source degeneration, and lead capacitors |
+| `weaktel_core` | `spice/weaktel_core.spice`, layout `layout/weaktel_core.tcl` | tele and cmfb, drawn as one cell (79.1 by 131.0 um) |
 | `weaktel` | `spice/weaktel.spice` | the macro: bias, cascode bias and core |
 
 The leaf cells are drawn and edited as xschem schematics, with the reason for each size beside
@@ -77,7 +78,7 @@ its device. `make schematic-png` prints the pictures below. A picture of the dra
 | OUTP, OUTN | output | differential output, designed for 0.5 pF per side, common mode at VCM_REF |
 | VCM_REF | input | output common-mode reference, 0.9 to 1.1 V, MOS gates only (CMFB sense pairs and the VB_CN replica) |
 | TRIM3 to TRIM0 | input | static CMOS levels from the host's trim register, TRIM3 is the MSB, 1000 untrimmed |
-| ITEST | output (sink) | sinks four VBN units (about half the tail current, 22.6 uA at tt and code 1000) when held near 0.9 V by the tester, tied to VSS in use |
+| ITEST | output (sink) | sinks four VBN units (about half the tail current, 20.4 uA at tt and code 1000) when held near 0.9 V by the tester, tied to VSS in use |
 
 The trim pins drive static inverters and gate switches inside the DAC, so they must be held at
 VSS or VDD and never left floating. In every bench the macro's inputs are driven through 1 kohm
@@ -105,9 +106,9 @@ corners (ss at 1.62 V with resistors low, ff at 1.62 V, and so on) are covered b
 and its record `doc/crossings.md`.
 
 Outside this range the loop gain is the first figure to go. At ff and 1.62 V it falls below
-55 dB once VCM_REF rises above 1.1 V: 56.8 dB at 1.1 V, 54.3 dB at 1.15 V and 50.3 dB at 1.2 V
+55 dB once VCM_REF rises above 1.15 V: 58.8 dB at 1.1 V, 55.1 dB at 1.15 V and 49.8 dB at 1.2 V
 (run `signoff sim signoff/weaktel.toml loopgain --corner ff --at vdd=1.62 --at
-vcm_ref=1.1,1.15,1.2 --samples 0` on commit 3618861, extracted core, code 0011). The telescopic stack then runs out of headroom
+vcm_ref=1.1,1.15,1.2 --samples 0` on commit 7276e4b, extracted core, code 0011). The telescopic stack then runs out of headroom
 between the output CM and the supply. Keep VCM_REF at 1.1 V or below.
 
 `make headroom`, which prints the VDS margin of every signal-path device, runs on the leaf
@@ -166,50 +167,52 @@ has been made at ff.
 
 The rows of the specification and the project's own rows, on the transistors and on the model.
 Min and max are taken over tt, ss and ff, and typ is the tt figure. Unless a row says otherwise it
-is from the run `signoff run signoff/weaktel.toml` that `.ci/run` made on commit 3618861 in a
-clean clone with an empty HOME (SIGNOFF PASS, with the lock compared and every fault caught), with
-the core extracted and the bias cells from their schematics. Each mismatch sample is trimmed on
-its own. The model rows take their parameters from the same transistors at each corner.
-Rows after trim use the code found at the corner (1000, 1100, 0011), every other row code 1000.
+is from the run `signoff run signoff/weaktel.toml` on commit 7276e4b (SIGNOFF PASS, with the lock
+compared, the power goal met and every fault caught), with the core extracted and the bias cells
+from their schematics. Each mismatch sample is trimmed on its own. The model rows take their
+parameters from the same transistors at each corner. Rows after trim use the code found at the
+corner (0111, 1011, 0011), every other row code 1000.
 
 | Parameter | Condition | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Loop gain at 1 kHz | unity feedback, after trim | at least 55 | 62.0 | 63.6 | 63.7 | dB | extracted core |
-| Loop gain at 1 kHz | after trim, 10 mismatch samples at ss (project row) | at least 55 | 62.6 | | 64.4 | dB | extracted core |
-| Loop gain at 1 kHz | 1.62 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 56.8 | 60.3 | 64.4 | dB | extracted core |
-| Loop gain at 1 kHz | 1.98 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 61.8 | 64.1 | 66.0 | dB | extracted core |
-| Loop-gain UGBW | after trim | at least 60 | 71.3 | 75.1 | 77.3 | MHz | extracted core |
-| Loop-gain UGBW | after trim, 27 C | 69 to 81 | 71.6 | 75.1 | 77.5 | MHz | extracted core |
-| Loop-gain UGBW | after trim, 27 C, 20 mismatch samples at ss (project row) | 69 to 81 | 70.2 | | 72.8 | MHz | extracted core |
+| Loop gain at 1 kHz | unity feedback, after trim | at least 55 | 62.2 | 64.5 | 65.7 | dB | extracted core |
+| Loop gain at 1 kHz | 1.62 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 58.8 | 61.1 | 63.9 | dB | extracted core |
+| Loop gain at 1 kHz | 1.98 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 64.5 | 65.2 | 65.7 | dB | extracted core |
+| Loop gain at 1 kHz | ff, 1.62 V, VCM_REF 1.1 V, after trim, 10 mismatch samples (project row) | at least 55 | 58.4 | | 59.9 | dB | extracted core |
+| Loop-gain UGBW | after trim | at least 60 | 72.0 | 73.9 | 76.0 | MHz | extracted core |
+| Loop-gain UGBW | after trim, 27 C | 69 to 81 | 72.6 | 73.9 | 76.0 | MHz | extracted core |
+| Loop-gain UGBW | after trim, 27 C, 20 mismatch samples at ss and at ff (project row) | 69 to 81 | 71.3 | | 77.8 | MHz | extracted core |
 | Trim target in range | 27 C, 1 when it is (project row) | at least 1 | 1 | 1 | 1 | | bias schematic |
-| Trim target in range | 27 C, 20 mismatch samples at ss (project row) | at least 1 | 1 | | 1 | | bias schematic |
-| Loop-gain phase margin | after trim | at least 60 | 81.4 | 81.4 | 81.6 | deg | extracted core |
-| UGBW error untrimmed (stretch) | code 1000, 27 C, against 75 MHz | none | -13.3 | +0.2 | +18.6 | % | extracted core |
-| Output CM error | VCM_REF 1.0 V, code 1000, 20 mismatch samples a corner | at most 50 | | 10.3 | 11.0 | mV | extracted core |
-| CMFB settling to 1% | 50 mV VCM_REF step | at most 300 | 46.4 | 55.2 | 55.2 | ns | extracted core |
-| CM overshoot | 50 mV VCM_REF step (project row) | at most 9 | 0.38 | 1.52 | 4.27 | % | extracted core |
-| CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 67.0 | 73.2 | 78.8 | deg | leaf schematics of the core with its extracted wiring |
-| Total power | tt, 1.8 V, 27 C, idle | at most 220 | | 148.3 | | uW | extracted core |
-| Buffer error | 100 mV differential step, 100 ns after it | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core |
-| Buffer error, drawn core's own run | as above | at most 0.5 | 0.064 | 0.066 | 0.077 | % | extracted core, `signoff run signoff/weaktel_core.toml` in the same CI run |
-| Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0.24 | 2.09 | us | extracted core |
-| ITEST shift at 1.62 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | -0.21 | -0.18 | -0.18 | % | bias schematic |
-| ITEST shift at 1.98 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | 0.06 | 0.08 | 0.09 | % | bias schematic |
-| Input-referred noise (stretch) | 1 MHz, open loop, tt only | at most 15 | | 18.0 | | nV/rtHz | extracted core |
-| Model UGBW against the transistors | code 1000, same corner | at most 10 | 0.77 | 0.81 | 0.86 | % | model, parameters from the extracted core |
-| Model CM error (project row) | VCM_REF 1.0 V, code 1000 | at most 50 | 0.37 | 0.80 | 1.12 | mV | model, parameters from the extracted core |
-| CM tracking slope (stretch) | VCM_REF 0.9 to 1.1 V | 0.95 to 1.05 | 1.007 | 1.008 | 1.017 | | model, parameters from the extracted core |
+| Trim target in range | 27 C, 20 mismatch samples at ss and at ff (project row) | at least 1 | 1 | | 1 | | bias schematic |
+| Loop-gain phase margin | after trim | at least 60 | 78.7 | 79.0 | 79.4 | deg | extracted core |
+| UGBW error untrimmed (stretch) | code 1000, 27 C, against 75 MHz | none | -10.4 | +1.4 | +17.6 | % | extracted core |
+| Output CM error | VCM_REF 1.0 V, code 1000, 20 mismatch samples a corner | at most 50 | | 23.1 | 25.1 | mV | extracted core |
+| CMFB settling to 1% | 50 mV VCM_REF step | at most 300 | 60.5 | 83.7 | 83.7 | ns | extracted core |
+| CM overshoot | 50 mV VCM_REF step (project row) | at most 9 | 0.74 | 2.08 | 4.83 | % | extracted core |
+| CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 70.4 | 75.7 | 80.6 | deg | leaf schematics of the core with its extracted wiring |
+| Output swing | VCM_REF 1.0 V, the smaller side (project row) | at least 450 | 476 | 644 | 644 | mV | extracted core |
+| Total power | tt, 1.8 V, 27 C, idle | at most 220, goal 110 | | 108.6 | | uW | extracted core |
+| Buffer error | 100 mV differential step, 100 ns after it | at most 0.5 | 0.057 | 0.061 | 0.073 | % | extracted core |
+| Buffer error, drawn core's own run | as above | at most 0.5 | 0.057 | 0.061 | 0.073 | % | extracted core, `signoff run signoff/weaktel_core.toml` on the same commit |
+| Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0 | 0.82 | us | extracted core |
+| Supply dip recovery | 0.4 V for 10 us at ss, 90% VDD to output CM within 50 mV (project row) | at most 20 | | | 0.31 | us | extracted core |
+| ITEST shift at 1.62 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | -0.11 | -0.10 | -0.09 | % | bias schematic |
+| ITEST shift at 1.98 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | 0.05 | 0.06 | 0.07 | % | bias schematic |
+| Input-referred noise (stretch) | 1 MHz, open loop, tt only | at most 15 | | 17.2 | | nV/rtHz | extracted core |
+| Model UGBW against the transistors | code 1000, same corner | at most 10 | 1.23 | 1.32 | 1.32 | % | model, parameters from the extracted core |
+| Model CM error (project row) | VCM_REF 1.0 V, code 1000 | at most 50 | 0.55 | 1.71 | 4.59 | mV | model, parameters from the extracted core |
+| CM tracking slope (stretch) | VCM_REF 0.9 to 1.1 V | 0.95 to 1.05 | 0.992 | 0.993 | 0.994 | | model, parameters from the extracted core |
 
-In the two supply rows typ is the tt figure at VCM_REF of 1.1 V (60.3 and 64.1 dB) and at 0.9 V it
-is 63.0 and 64.6 dB. The CM error row is judged on every sample, so min stays empty and typ and
-max are the worst sample at tt and over all corners (the smallest sample is 0.21 mV). The noise
+In the two supply rows typ is the tt figure at VCM_REF of 1.1 V (61.1 and 65.2 dB), and at 0.9 V
+it is 63.7 and 65.6 dB. The CM error row is judged on every sample, so min stays empty and typ and
+max are the worst sample at tt and over all corners (the smallest sample is 0.20 mV). The noise
 row missed its stretch limit, because the input pair's flicker noise still dominates at 1 MHz,
-and it stands in the pending list. The start-up time of 0 at ff is real: the output CM enters its
-band before VDD reaches 90% of its final value.
+and it stands in the pending list. The start-up time of 0 at tt and ff is real: the output CM
+enters its band before VDD reaches 90% of its final value.
 
-The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` in the same CI run on
-commit 3618861, gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, and the buffer row above on the
-extracted core with the bias cells from their schematics.
+The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on commit 7276e4b,
+gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, the pair_finger fault caught by
+LVS, and the buffer row above on the extracted core with the bias cells from their schematics.
 
 ## Further characteristics
 
@@ -300,21 +303,21 @@ so keep the differential level inside the swing above.
 
 The model bench (`benches/model.tcl`) takes the parameters from the transistors at each corner
 and code 1000 and runs the model in the unity-feedback loop. The parameters and figures of the
-model bench in the CI run on commit 3618861 (model, parameters from the extracted core with the
+model bench in the run on commit 7276e4b (model, parameters from the extracted core with the
 bias cells from their schematics):
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| A0 | 63.56 | 62.26 | 63.88 | dB |
-| FP1 | 50.0 | 50.0 | 56.9 | kHz |
-| FP2 | 495 | 429 | 585 | MHz |
-| TAU_CM | 18.4 | 21.7 | 15.9 | ns |
-| DAC_FIXED | 26.55 | 26.91 | 26.34 | units |
-| Supply current at code 1000 | 82.4 | 68.0 | 109.6 | uA |
-| ITEST at code 1000 | 22.56 | 18.95 | 29.55 | uA |
-| Model loop UGBW | 74.5 | 64.2 | 87.9 | MHz |
-| Transistor loop UGBW, code 1000 | 75.1 | 64.7 | 88.7 | MHz |
-| Model phase margin | 81.5 | 81.5 | 81.5 | deg |
+| A0 | 64.32 | 62.75 | 64.85 | dB |
+| FP1 | 46.5 | 48.8 | 50.8 | kHz |
+| FP2 | 389 | 335 | 461 | MHz |
+| TAU_CM | 23.2 | 26.3 | 20.8 | ns |
+| DAC_FIXED | 24.47 | 24.57 | 24.39 | units |
+| Supply current at code 1000 | 60.3 | 49.7 | 80.4 | uA |
+| ITEST at code 1000 | 20.39 | 16.93 | 26.93 | uA |
+| Model loop UGBW | 75.0 | 65.7 | 87.2 | MHz |
+| Transistor loop UGBW, code 1000 | 76.0 | 66.6 | 88.3 | MHz |
+| Model phase margin | 79.1 | 78.9 | 79.3 | deg |
 
 TAU_CM is read at 63% of the output CM's response to a 100 mV VCM_REF step. The transistor
 response starts later and ends faster than one pole, so the model is right in its settled CM and
