@@ -118,48 +118,53 @@ because it reads the devices' operating points by their hierarchical names.
 ## Trim
 
 The bias current is set by R1 in the beta multiplier, whose sheet resistance spreads by +13.8% and
--14.8% over the kit's corners. The DAC copies the beta-multiplier current into the VBN unit
-scaled by (26 + code)/34, so code 1000 passes the reference current itself and each code adds an
-equal step of 1/34 (2.9%) of the corner's own current at code 1000. Against the fixed ITEST
-target the step is larger where that current is higher (up to 3.5% at ff) and smaller where it
-is lower.
+-14.8% over the kit's corners. The multiplier runs at a quarter of the VBN unit, and the DAC copies
+its current into the VBN diode with a gain of four, I(VBN) = I(M1)·(24 + code)/8, so each code adds
+an equal step of 1/32 (3.1%) of the corner's own current at code 1000. Against the fixed ITEST
+target the step is larger where that current is higher (up to 3.7% at ff) and smaller where it is
+lower.
 
 The part is trimmed once, at 27 C and 1.8 V:
 
 1. Hold ITEST at 0.9 V and measure the current that it sinks.
-2. Search the code MSB first against the ITEST target of 22.48 uA: a bit is kept when the current
+2. Search the code MSB first against the ITEST target of 20.0 uA: a bit is kept when the current
    at the trial code is at or below the target.
 3. Measure the result and its two neighbours again, and keep the code whose new reading is
-   closest to the target. The readings of the search are not reused, so one bad reading cannot
-   steer the choice.
+   closest to the target. This is the tester's procedure against one noisy reading of the final
+   code or of its neighbours, and no more than that, since a bad reading on a higher bit still
+   steers the search. In simulation the same deck reads the same again, so the step is tested with
+   a noisy mock.
 4. If the kept code is 0000 and the target lies below its new reading, or 1111 and the target
    lies above it, the code is flagged as out of range (`in_range = 0`). The sign-off holds
-   `in_range` at 1 at every corner and on 20 mismatch samples at ss.
+   `in_range` at 1 at every corner and on 20 mismatch samples at ss and at ff.
 5. Write the code to the host's trim register. It is applied unchanged at every supply and
    temperature.
 
 `tcl/trim.tcl` holds the search and `tcl/bench.tcl` the target and the trim conditions. The target
-is the ITEST at which the extracted core gives 75 MHz at tt, 27 C and 1.8 V. The codes that the
-search finds at the three corners are 1000 (tt), 1100 (ss) and 0011 (ff).
+is the ITEST at which the extracted core gives 75 MHz at tt, 27 C and 1.8 V. The bias puts it 2%
+under ITEST at code 1000, so the range is shared evenly between ss and ff, and the codes that the
+search finds at the three corners are 0111 (tt), 1011 (ss) and 0011 (ff). At tt the code 0111
+gives 73.9 MHz, the nearest step to 75 MHz.
 
-The sweep of every code at trim conditions (`make datasheet-trimsweep` on commit 3618861,
+The sweep of every code at trim conditions (`make datasheet-trimsweep` on commit f2f3eac,
 `doc/records/trimsweep.md`, bias cell from its schematic):
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| ITEST at 0000 | 17.3 | 15.6 | 20.0 | uA |
-| ITEST at 1000 | 22.6 | 20.2 | 26.0 | uA |
-| ITEST at 1111 | 27.1 | 24.2 | 31.4 | uA |
-| Range against the target, 0000 to 1111 | -22.9 to +20.6 | -30.7 to +7.6 | -11.2 to +39.6 | % |
-| Step per code, of the target (least to greatest) | 2.88 to 2.91 | 2.44 to 2.85 | 3.06 to 3.51 | % |
-| Code found | 1000 | 1100 | 0011 | |
+| ITEST at 0000 | 15.4 | 13.7 | 17.8 | uA |
+| ITEST at 1000 | 20.4 | 18.2 | 23.6 | uA |
+| ITEST at 1111 | 24.8 | 22.1 | 28.7 | uA |
+| Range against the target, 0000 to 1111 | -23.2 to +23.8 | -31.4 to +10.3 | -11.2 to +43.4 | % |
+| Step per code, of the target (least to greatest) | 3.12 to 3.15 | 2.73 to 2.90 | 3.52 to 3.69 | % |
+| Code found | 0111 | 1011 | 0011 | |
 
-The target lies inside the range at every corner, with three codes of room beyond the ss and ff
-codes. The residual trim error is at most half a step, which is 1.8% of the target at ff.
-Mismatch takes part of that room: in the CI run on commit 3618861 the 20 mismatch samples at ss
-needed codes 1010 to 1110 (nine of them 1100, two 1110), so one code is left at the top there,
-and every sample was in range with a trimmed UGBW of 70.2 to 72.8 MHz at 27 C. No run with samples
-has been made at ff.
+The target lies inside the range at every corner, with four codes of room above the ss code and
+three below the ff code. The residual trim error is at most half a step, which is 1.8% of the
+target at ff. Mismatch takes part of that room: in the run `signoff run signoff/weaktel.toml` on
+commit 7276e4b the 20 mismatch samples at ss needed codes 1011 to 1101 (eleven of them 1011, one
+1101) and those at ff 0011 to 0100, so two codes are left at the top and three at the bottom.
+Every sample was in range, with a trimmed UGBW of 71.3 to 74.6 MHz at ss and 74.7 to 77.8 MHz at
+ff, both at 27 C.
 
 ![ITEST against trim code](plots/trim_itest.png)
 
@@ -216,55 +221,61 @@ LVS, and the buffer row above on the extracted core with the bias cells from the
 
 ## Further characteristics
 
-These come from the datasheet sweeps (`make datasheet-records`, on commit 3618861), which run
-outside CI at tt, ss and ff with the core extracted and the bias cells from their schematics. Each
-record in `doc/records/` gives the command, the set-up and every figure per corner.
+These come from the datasheet sweeps (`make datasheet-records`), which run outside CI at tt, ss and
+ff with the core extracted and the bias cells from their schematics. Each record in `doc/records/`
+names the commit that it ran on and gives the command, the set-up and every figure per corner.
 
 | Parameter | Condition | tt | ss | ff | Unit | Record |
 |---|---|---|---|---|---|---|
-| Output swing, differential | CM moved by 10 mV or buffer error doubled | ±380 | ±339 | ±390 | mV | `swing.md` |
-| Limited by | | CM | CM | buffer error | | `swing.md` |
-| Slew rate, differential | 0.6 V step, 20 to 80% | 45.9 | 37.1 | 62.7 | V/us | `slew.md` |
-| Input offset, mean | 20 mismatch samples | 0.07 | 0.09 | 0.05 | mV | `offset.md` |
-| Input offset, sigma | 20 mismatch samples | 1.93 | 1.98 | 1.88 | mV | `offset.md` |
-| Input offset, worst magnitude | 20 mismatch samples | 3.63 | 3.81 | 3.45 | mV | `offset.md` |
-| PSRR at 1 kHz | worst of 20 samples | 81.4 | 79.7 | 83.7 | dB | `rejection.md` |
-| PSRR at 1 MHz | worst of 20 samples | 78.6 | 76.2 | 81.3 | dB | `rejection.md` |
-| CMRR at 1 kHz | worst of 20 samples | 74.2 | 69.7 | 77.8 | dB | `rejection.md` |
-| CMRR at 1 MHz | worst of 20 samples | 74.1 | 69.7 | 78.0 | dB | `rejection.md` |
-| Supply to output CM at 1 kHz | worst of 20 samples | 54.5 | 52.2 | 56.2 | dB | `rejection.md` |
-| Supply to output CM at 1 MHz | worst of 20 samples | 23.0 | 21.2 | 25.0 | dB | `rejection.md` |
-| Input-referred noise at 1 kHz | open loop | 251 | 248 | 258 | nV/rtHz | `noisespec.md` |
-| Input-referred noise at 10 kHz | open loop | 96.0 | 94.9 | 98.8 | nV/rtHz | `noisespec.md` |
-| Input-referred noise at 100 kHz | open loop | 38.0 | 37.6 | 39.2 | nV/rtHz | `noisespec.md` |
-| Input-referred noise at 1 MHz | open loop | 18.0 | 17.8 | 18.8 | nV/rtHz | `noisespec.md` |
+| Output swing, differential | CM moved by 10 mV or buffer error doubled | ±644 | ±576 | ±476 | mV | `swing.md` |
+| Limited by | | CM | buffer error | buffer error | | `swing.md` |
+| Slew rate, differential | 0.6 V step, 20 to 80% | 48.2 | 38.9 | 65.2 | V/us | `slew.md` |
+| Input offset, mean | 20 mismatch samples | 0.45 | 0.47 | 0.42 | mV | `offset.md` |
+| Input offset, sigma | 20 mismatch samples | 1.37 | 1.43 | 1.32 | mV | `offset.md` |
+| Input offset, worst magnitude | 20 mismatch samples | 2.61 | 2.67 | 2.56 | mV | `offset.md` |
+| PSRR at 1 kHz | worst of 20 samples | 84.7 | 83.0 | 87.0 | dB | `rejection.md` |
+| PSRR at 1 MHz | worst of 20 samples | 80.9 | 78.6 | 83.8 | dB | `rejection.md` |
+| CMRR at 1 kHz | worst of 20 samples | 70.0 | 67.3 | 72.6 | dB | `rejection.md` |
+| CMRR at 1 MHz | worst of 20 samples | 70.0 | 67.3 | 72.6 | dB | `rejection.md` |
+| Supply to output CM at 1 kHz | worst of 20 samples | 48.1 | 44.8 | 49.6 | dB | `rejection.md` |
+| Supply to output CM at 1 MHz | worst of 20 samples | 23.6 | 21.7 | 25.7 | dB | `rejection.md` |
+| Input-referred noise at 1 kHz | open loop | 227 | 223 | 234 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 10 kHz | open loop | 86.8 | 85.5 | 89.8 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 100 kHz | open loop | 34.8 | 34.3 | 36.1 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 1 MHz | open loop | 17.2 | 17.0 | 18.0 | nV/rtHz | `noisespec.md` |
 | Input-referred noise at 10 MHz | open loop | 12.8 | 12.7 | 13.5 | nV/rtHz | `noisespec.md` |
-| Start-up | as the start-up row | 0.24 | 2.09 | 0 | us | `startup.md` |
-| Loop gain at 1 kHz | after trim, 10 mismatch samples a corner, least | 62.7 | 62.6 | 61.5 | dB | `loopgain.md` |
+| Start-up | as the start-up row | 0 | 0.82 | 0 | us | `startup.md` |
+| CMFB settling to 1% | 50 mV VCM_REF step | 83.7 | 60.5 | 78.0 | ns | `cmfb.md` |
+
+The loop-gain sweep (`loopgain.md`) repeats the sign-off's loop-gain rows at the three corners. Its
+mismatch row ran at 1.62 V and VCM_REF 1.1 V with 10 samples at each of tt, ss and ff and gave 58.4
+to 61.6 dB over the 30 samples.
 
 The output swing is the differential level v(outp) - v(outn) in the unity-gain buffer, so each
 output moves by half of it around VCM_REF. On each side of zero it ends where the output CM has
 moved by 10 mV from its value at zero level, or where the buffer error (100 ns after a 100 mV step
-at that level) has doubled, whichever comes first. At tt and ss the CM limit comes first (the
-buffer error doubles only at about ±560 and ±630 mV), while at ff both limits meet near ±390 mV.
-The sweep takes every step downward, so the two sides are not measured alike and differ by up to
-20 mV.
+at that level) has doubled, whichever comes first. The degenerated sense pairs hold the CM to
+±600 mV or more at every corner (644, 603 and 681 mV), so at ss and ff the settling error is the
+limit, where the output stage itself leaves its range. The sign-off holds the smaller side at
+450 mV or more at every corner (project row swing).
 
 PSRR and CMRR are taken in the unity-gain loop, where the closed-loop gain is 1. The response at
 the output is therefore the input-referred one: PSRR is the supply signal over the differential
 input that it is equivalent to, which equals the open-loop ratio of differential gain to supply
 gain within 1/T. Without mismatch the differential responses are zero, so each figure is the
-worst of the 20 samples at the corner. The supply to output-CM rejection falls from about 54 dB
-at 1 kHz to about 23 dB at 1 MHz, so supply noise near the CM loop's bandwidth reaches the output
-CM with little attenuation.
+worst of the 20 samples at the corner. The supply to output-CM rejection falls from about 48 dB
+at 1 kHz to about 24 dB at 1 MHz, so supply noise near the CM loop's bandwidth reaches the output
+CM with little attenuation. It is lower than in the first release at 1 kHz because the
+degeneration lowers the CM loop gain.
 
 The offset is v(inp) - v(inn) in the unity-feedback loop at zero input, which is where the pair
 balances, so it is input-referred without correction.
 
 ## Plots
 
-Every plot is drawn by `make plots` (`tools/plots.gp`) from the runs of `make datasheet-records`
-on commit 3618861, with the core extracted and the bias cells from their schematics.
+Every plot is drawn by `make plots` (`tools/plots.gp`) on commit 84df449 from the runs of the
+datasheet sweeps made just before it (the records named above), with the core extracted and the
+bias cells from their schematics.
 
 Loop gain after trim at the three corners (loopgain bench):
 
@@ -279,15 +290,8 @@ Input-referred noise of the open loop, code 1000 (noisespec bench):
 ![Noise](plots/noise.png)
 
 Start-up on a 10 us supply ramp from zero with no nodesets (startup bench). The upper panel shows
-the supply and the output CM, the lower one the supply current:
-
-At ss the ramped copy's supply current alternates by about 0.3 uA from one time point to the next
-long after the ramp has ended, while its output CM is flat to 30 uV. The mean of the alternation
-equals the reference copy's current (67.97 uA) to four digits, and its amplitude decays slowly,
-as the trapezoidal rule's ringing on a capacitor current does after the corner at the top of the
-ramp. The same ss deck run once more by hand with Gear integration (`.option method=gear`, not
-part of any make target) gives a flat 68.00 uA from 30 to 40 us, so the alternation comes from the
-integration and not from the circuit.
+the supply and the output CM, the lower one the supply current. The bias starts late in the ramp,
+at 7.5 to 9.8 us, and the output CM overshoots briefly before the CMFB takes hold:
 
 ![Start-up](plots/startup.png)
 
