@@ -37,7 +37,7 @@ crossings`` were run on the same commit.
      - Now: the dc_gain row on the extracted core (62.2 dB worst), the rows dc_gain_low_supply
        and dc_gain_high_supply at 1.62 and 1.98 V with VCM_REF 0.9 and 1.1 V (58.8 dB worst,
        ff, 1.62 V, 1.1 V), ``make headroom`` at tt, ss and ff (PMOS side margin 83 mV or more),
-       and the crossings run (XLOAD).
+       and the crossings run (PMOS side margin 71.9 mV or more at every crossing).
    * - R3
      - serious
      - An uncascoded CMFB diode at 0.7 to 1.2 V of VSD copies 10 to 16% more than the loads and
@@ -47,7 +47,9 @@ crossings`` were run on the same commit.
      - Now: the cm_err row on the extracted core, 20 samples at each corner (25.1 mV worst, at
        ff), and ``make cmerr-nominal`` without mismatch (4.6 mV worst, at ff). The diode
        cascode stays in saturation at every corner and VCM_REF (``make headroom``, 10.7 mV or
-       more, at ff and VCM_REF 0.9 V) and at every crossing (XDIODE).
+       more, at ff and VCM_REF 0.9 V) and at every crossing but one (0.4 mV or more). At
+       fast_rc_high and VCM_REF 0.9 V its margin is -0.7 mV, which is listed in the pending
+       list, while the CM loop there keeps 79.5 degrees.
    * - R4
      - serious
      - With pfet_01v8 the CTRL node sits so low at ss, 1.62 V and 0 C that the sense devices
@@ -56,7 +58,8 @@ crossings`` were run on the same commit.
        the headroom stack.
      - Now: ``make headroom`` at ss prints the CTRL margin (406 mV or more) and the sense
        source margin (130 mV at VCM_REF 0.9 V, the least), and the crossings run at VCM_REF 0.9
-       and 1.1 V (``doc/crossings.md``) gives XSENSE on the sense sources at every crossing.
+       and 1.1 V (``doc/crossings.md``) gives 102.8 mV or more on the sense sources at every
+       crossing.
    * - R5
      - serious
      - A kit MIM load moves by about 12% with the capacitor corners, which the current trim cannot
@@ -129,8 +132,9 @@ crossings`` were run on the same commit.
        fF a side.
      - Now: the project row cm_pm from the cmloop bench, a Tian probe in CTRL between the diode
        and the load gates on the leaf schematics with the extracted CTRL and output wiring
-       added (70.4 degrees worst, at ff; XCMPM in the crossings run), and the project row
-       cm_overshoot on the extracted core (4.8% worst, at ff).
+       added (70.4 degrees worst, at ff; 72.7 degrees worst, slow_rc_low at VCM_REF 1.1 V, in
+       the crossings run), and the project row cm_overshoot on the extracted core (4.8% worst,
+       at ff).
    * - R11
      - serious
      - Lowering the sense gm to slow the CM loop doubles the mismatch share of cm_err.
@@ -145,7 +149,7 @@ crossings`` were run on the same commit.
      - Degeneration only split-source: a res_high_po resistor between the two sources of each
        sense pair, each source on its own half tail, so no DC drop reaches the tail's headroom.
      - Now: ``make headroom`` at tt, ss and ff, VCM_REF 0.9 to 1.1 V, with the half-tail (sense
-       source) margin at 130 mV or more, and the crossings run (XSENSE).
+       source) margin at 130 mV or more, and the crossings run (102.8 mV or more).
    * - R13
      - serious
      - Extraction flattens the core, so xdut.xcore.xtele.tail becomes xdut.xcore.xtele_tail, and
@@ -203,7 +207,8 @@ crossings`` were run on the same commit.
        the sign-off configuration.
      - Now: the project row swing, at least 450 mV on each side at tt, ss and ff with VCM_REF
        1.0 V (644, 576 and 476 mV), and the swing cases of the crossings run at VCM_REF 0.9 and
-       1.1 V (XSWING).
+       1.1 V (245 to 504 mV, below 450 mV in six of the eight cases, listed in the pending
+       list).
    * - R19
      - medium
      - Noise 18.0 nV/rtHz at 1 MHz, pair flicker 57.5% of the power.
@@ -335,7 +340,8 @@ crossings`` were run on the same commit.
      - Every VBN copy from one 2/2 finger (tail 16, VBN diode 2, MTEST 8, one per half tail),
        each a single-finger device, and the quarter branches sunk by copies of M1.
      - Now: ``make cmerr-nominal`` (4.6 mV worst, at ff), ``make headroom`` at tt, ss and ff
-       (every margin positive, 10.7 mV least) and the crossings run (XMIN).
+       (every margin positive, 10.7 mV least) and the crossings run (every margin 71.9 mV or
+       more but the CMFB diode cascode, -0.7 mV at fast_rc_high and VCM_REF 0.9 V).
    * - R34
      - serious
      - At ff, +450 mV left the low-side NMOS cascode in triode because VB_CN left the input
@@ -344,7 +350,8 @@ crossings`` were run on the same commit.
      - VB_CN from a cascode replica on a PTAT drop, lower at ff (pair margin about 180 mV).
        Sense devices of 12/1 leave the half tails room for the i·R drop.
      - Now: the swing row at tt, ss and ff (476 mV least, at ff), and the swing cases of the
-       crossings run at VCM_REF 0.9 and 1.1 V (XSWING).
+       crossings run at VCM_REF 0.9 and 1.1 V (245 to 504 mV, below 450 mV in six of the eight
+       cases, listed in the pending list).
    * - R35
      - serious
      - The plan kept metal 4 free in the LEF, but the lead's top plate and its CTRL strap are

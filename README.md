@@ -116,7 +116,14 @@ the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistor
 low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
 outside CI and takes about half an hour on four cores. Each case runs without mismatch samples
 (`--samples 0`); the rows with samples hold at their named corners in the sign-off runs.
-CROSSINGS_SUMMARY
+The record, run on commit 8ece680 (the circuits of 7276e4b), shows every row met at every
+crossing but the swing row away from VCM_REF 1.0 V, and every headroom margin at 71.9 mV or more
+but one. The swing falls below 450 mV at six of the eight cases at VCM_REF 0.9 and 1.1 V, down to
+245 mV at ff, 1.62 V and VCM_REF 1.1 V, where the two PMOS devices above each output share 0.52 V
+and the output cannot rise by 225 mV without them leaving saturation. The CMFB diode cascode has
+-0.7 mV of margin at fast_rc_high and VCM_REF 0.9 V, while the CM loop there still has 79.5
+degrees and settles in 101 ns. Both stand in `signoff/pending` as listed crossing cases, and the
+swing row itself is specified at VCM_REF 1.0 V, where it holds at every corner.
 The crossings are corners of `benches/crossings.toml`, which includes the sign-off configuration
 and stays out of `signoff/` so that CI does not run it. A bench joins the run with one line in the
 table of `tools/crossings.tcl`, which also names every row that signoff judges on that bench. A new
@@ -140,9 +147,10 @@ schematics and layout script. The figures are from the run on 7276e4b.
 | ITEST mirror at twice its unit count (each MTEST finger drawn as two) | `itest_mirror.patch` | ugbw_spread, 51.9 MHz at ss (code 0000), and in_range (entry itest_mirror_range), 0 at tt, ss and ff |
 | One input-pair finger on the wrong gate, in the layout script | `pair_finger.patch` | LVS of the core |
 
-Items not met stand in `signoff/pending`, which CI prints. It holds one row, the noise stretch
-row, missed at 17.2 nV/rtHz after the four attempts recorded in the failure notes. Every other
-row of the specification is met, and so is the power goal.
+Items not met stand in `signoff/pending`, which CI prints. It holds the noise stretch row, missed
+at 17.2 nV/rtHz after the four attempts recorded in the failure notes, and the two crossing cases
+above (the swing away from VCM_REF 1.0 V and the CMFB diode cascode margin at fast_rc_high). Every
+row of the specification that signoff judges is met, and so is the power goal.
 
 `signoff run --release` was last run on commit 0aff318, before the power and swing work, and has
 not been run on the present circuits.

@@ -352,6 +352,19 @@ samples at ss against 22.0 mV at 175 um). Note that the worst of 20 samples move
 device count, because the mismatch draws move: the same 200 um gave 29.4 mV as four segments and
 24.4 mV as eight.
 
+### Swing and diode cascode margin at the crossings
+
+`make crossings` on commit 8ece680 ran the swing bench at VCM_REF 0.9 and 1.1 V at each crossing.
+The swing fell below 450 mV in six of the eight cases, down to 244.6 mV at ff, 1.62 V, 85 C and
+VCM_REF 1.1 V. There the two PMOS devices above each output share 0.52 V, so the output cannot rise
+by 225 mV without them leaving saturation, and the buffer error doubles first. The same headroom
+run gave the CMFB diode cascode -0.7 mV of margin at fast_rc_high and VCM_REF 0.9 V, because the
+PTAT VB_CP drop grows at 85 C with the resistors high. The CM loop there still had 79.5 degrees and
+settled in 101 ns. Raising the diode's VSG or shrinking RTOP would mend the margin at the cost of
+the PMOS side's VSD and the loop gain at ss, which the bias already traded once (ff CTRL margin
+against ss loop gain). Neither case is a row of the specification (the swing row holds at VCM_REF
+1.0 V), and both stand in the pending list as crossing cases with their figures.
+
 ## Layout
 
 ### Core redrawn for the new CMFB
@@ -372,6 +385,16 @@ LVS merges series resistors, so it does not check the segment count. The chains 
 schematic's eight segments, and the extracted netlist shows them.
 
 ## Benches
+
+### Crossings record refused the swing bench
+
+The swing deck steps its level in one run, and ngspice prints its `vd_before` and other measures
+once a point. The crossings record read every "name = number" line of a case and failed on a name
+with two values, so all eight swing cases failed although signoff had judged the row. The record
+now reads only the figures that its bench table names (and their `_vcm09` forms). In the same run
+the start-up case at ff, 1.62 V and VCM_REF 0.9 V gave no value, because signoff took 0.0004 us
+for a figure in the wrong unit. The CM enters its band 0.4 ns after VDD reaches 90% there, so the
+startup bench's figure is now taken as printed.
 
 ### power gave no value
 
