@@ -114,7 +114,7 @@ mismatch (1.7, 0.6 and 4.6 mV at tt, ss and ff). These are from the same commit.
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
 low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
-outside CI and takes about half an hour on four cores. Each case runs without mismatch samples
+outside CI and takes about ten minutes on four cores. Each case runs without mismatch samples
 (`--samples 0`); the rows with samples hold at their named corners in the sign-off runs.
 The record, run on commit 8ece680 (the circuits of 7276e4b), shows every row met at every
 crossing but the swing row away from VCM_REF 1.0 V, and every headroom margin at 71.9 mV or more
