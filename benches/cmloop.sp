@@ -23,8 +23,8 @@ Cloadn outn 0 0.5p
 Rfbp outp inn 1k
 Rfbn outn inp 1k
 
-* Wiring of the drawn core, rounded up from its extraction (CTRL 60.4 fF, OUTP 62.6 fF and OUTN
-* 61.9 fF, tools/halves.tcl on build/extracted/weaktel_core.spice), since the leaf netlists carry
+* Wiring of the drawn core, rounded up from its extraction (CTRL 60.8 fF, OUTP 63.0 fF and OUTN
+* 62.3 fF, tools/halves.tcl on build/extracted/weaktel_core.spice), since the leaf netlists carry
 * none. CTRL's route runs from the sense row to the load gates and the leads.
 Cwire_ctrl ctrl_load 0 65f
 Cwire_outp outp 0 65f
