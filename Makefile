@@ -22,7 +22,7 @@ netlists: $(NETLISTS)
 layout: build/layout/weaktel_core.gds
 
 # Magic keeps going after a script error, so its log is searched for one
-build/layout/weaktel_core.gds: layout/weaktel_core.tcl
+build/layout/weaktel_core.gds: layout/weaktel_core.tcl layout/draw.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weaktel_core.tcl </dev/null >magic.log 2>&1
 	@! grep -B2 -A8 '^Error' build/layout/magic.log || { rm -f $@; exit 1; }
