@@ -18,16 +18,18 @@ build/netlist/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS)
 
-# Drawn core and its LVS schematic
+# Drawn cells and the core's LVS schematic. Every cell is drawn in build/layout, where the kit's
+# generated device cells are shared (equal parameters give one cell of one name).
 layout: build/layout/weaktel_core.gds
 
 # Magic keeps going after a script error, so its log is searched for one
-build/layout/weaktel_core.gds: layout/weaktel_core.tcl layout/draw.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/weaktel_core.tcl </dev/null >magic.log 2>&1
-	@! grep -B2 -A8 '^Error' build/layout/magic.log || { rm -f $@; exit 1; }
-	@grep '^weaktel_core:' build/layout/magic.log
-	@test -s build/layout/weaktel_core.mag
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.gds build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@! grep -B2 -A8 '^Error' build/layout/$*.log || { rm -f $@; exit 1; }
+	@grep '^$*:' build/layout/$*.log
+	@test -s build/layout/$*.mag
 
 build/netlist/weaktel_core.spice: build/netlist/weaktel_tele.spice build/netlist/weaktel_cmfb.spice spice/weaktel_core.spice
 	cat $^ > $@
