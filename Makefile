@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/weaktel.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout core extract fault-patches layout-png schematic-png model-test test signoff headroom startup-slow cmerr-nominal records crossings datasheet-records plots clean
+.PHONY: all netlists layout core macro extract fault-patches layout-png schematic-png model-test test signoff headroom startup-slow cmerr-nominal records crossings datasheet-records plots clean
 
 all: netlists
 
@@ -36,6 +36,18 @@ build/netlist/weaktel_core.spice: build/netlist/weaktel_tele.spice build/netlist
 
 core: netlists layout build/netlist/weaktel_core.spice
 
+# The macro: its three cells placed and routed by layout/weaktel.tcl, which also writes the LEF
+# with the macro's interior covered by obstructions
+build/layout/weaktel.gds: build/layout/weaktel_core.gds build/layout/weaktel_bias.gds build/layout/weaktel_cbias.gds
+
+build/netlist/weaktel.spice: build/netlist/weaktel_bias.spice build/netlist/weaktel_cbias.spice build/netlist/weaktel_core.spice spice/weaktel.spice
+	cat $^ > $@
+
+build/lef/weaktel.lef: build/layout/weaktel.gds
+	@test -s $@ || { echo "layout/weaktel.tcl wrote no $@"; exit 1; }
+
+macro: core build/layout/weaktel.gds build/lef/weaktel.lef build/netlist/weaktel.spice
+
 # Picture of the drawn core for the documents
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
@@ -60,10 +72,12 @@ doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl
 fault-patches:
 	bash tools/fault_patches.sh
 
-# Extracted core, which the nodeset test reads
-extract: core
+# Extracted core and macro, which the nodeset test reads
+extract: core macro
 	signoff extract signoff/weaktel_core.toml weaktel_core
+	signoff extract signoff/weaktel_macro.toml weaktel
 	@test -s build/extracted/weaktel_core.spice
+	@test -s build/extracted/weaktel.spice
 
 # The real-number model's self-checking testbench in Icarus
 MODEL_SOURCES := model/weaktel.sv model/weaktel_loop.sv

@@ -1,7 +1,9 @@
 * cmloop: CM loop gain broken at CTRL between the CMFB diode and the load gates, code 1000
 
-* Leaf cells of the core, instanced apart so that CTRL can be split. Once the core is drawn,
-* signoff no longer supplies these two, so the deck includes them itself.
+* Leaf cells, instanced apart so that CTRL can be split. signoff supplies only the drawn macro,
+* so the deck includes their schematics itself.
+.include build/netlist/weaktel_bias.spice
+.include build/netlist/weaktel_cbias.spice
 .include build/netlist/weaktel_tele.spice
 .include build/netlist/weaktel_cmfb.spice
 

@@ -115,7 +115,8 @@ proc bench::is_extracted {cells cell} {
 
 # Corner header, optionally overriding temperature and supply (the last .temp and .param win).
 # A project SPICE file comes after signoff's cells only when it defines none of them, so no
-# cell of ours relies on ngspice keeping the first of two .subckt of one name.
+# cell of ours relies on ngspice keeping the first of two .subckt of one name, and none comes
+# once signoff supplies the whole macro.
 proc bench::header {{temp ""} {vdd ""}} {
     variable root
     variable extracted
@@ -141,6 +142,9 @@ proc bench::header {{temp ""} {vdd ""}} {
         append text ".param vdd=$vdd\n"
     }
     append text ".include $netlist\n"
+    if {[dict exists $cells weaktel]} {
+        return $text
+    }
     foreach name {weaktel_core weaktel} {
         set path [file join $root spice $name.spice]
         set defined 0
@@ -156,11 +160,15 @@ proc bench::header {{temp ""} {vdd ""}} {
     return $text
 }
 
-# Nodesets of the macro: bias cells and ports, then the core's under the names of the netlist in
-# use, since an expression on a node that is not there stops ngspice
+# Nodesets of the macro under the names of the netlist in use, since an expression on a node that
+# is not there stops ngspice: the flat macro's own file, or the bias cells and ports with the
+# core's file for the core as it is simulated
 proc bench::nodesets {} {
     variable root
     set cells [netlist::cells [setting NETLIST]]
+    if {[dict exists $cells weaktel] && [is_extracted $cells weaktel]} {
+        return ".include [file join $root benches nodesets_macro.spice]\n"
+    }
     if {[dict exists $cells weaktel_core] && [is_extracted $cells weaktel_core]} {
         set core extracted
     } else {
@@ -179,19 +187,44 @@ proc bench::trim_sources {code} {
     return $text
 }
 
-# Bias cell alone: ITEST held at 0.9 V by the tester, current averaged after the bias settles
-proc bench::itest_deck {code temp vdd} {
-    variable root
+# ITEST of the whole macro in unity feedback, held at 0.9 V by the tester, current averaged
+# after the bias settles; another control section may read more of the same run
+proc bench::itest_deck {code temp vdd {control ""}} {
+    if {$control eq ""} {
+        set control ".control\nsave i(vitest)\ntran 10n 4u\nlet sink = -i(vitest)\nmeas tran iavg avg sink from=3u to=4u\n"
+        append control "echo \"itest = \$&iavg\"\n.endc\n"
+    }
     set text "* ITEST at code [trim::format $code]\n"
     append text [header $temp $vdd]
     append text "Vdd vdd 0 {vdd}\n"
     append text [trim_sources $code]
+    append text ".param vcm_ref=[vcm_ref]\nVref ref 0 {vcm_ref}\nRref ref vcm_ref 1k\n"
     append text "Vitest itest 0 0.9\n"
-    append text "xbias vdd 0 trim3 trim2 trim1 trim0 vbn vbq itest weaktel_bias\n"
-    append text ".include $root/benches/nodesets_bias.spice\n"
-    append text ".control\nsave i(vitest)\ntran 10n 4u\nlet sink = -i(vitest)\nmeas tran iavg avg sink from=3u to=4u\n"
-    append text "echo \"itest = \$&iavg\"\n.endc\n.end\n"
+    append text "xdut vdd 0 inp inn outp outn vcm_ref trim3 trim2 trim1 trim0 itest weaktel\n"
+    append text "Cloadp outp 0 0.5p\nCloadn outn 0 0.5p\nRfbp outp inn 1k\nRfbn outn inp 1k\n"
+    append text [nodesets]
+    append text $control
+    append text ".end\n"
     return $text
+}
+
+# Instances of an extracted cell whose gate is GATE and whose channel joins DRAIN to SOURCE in
+# either order, one a finger: the tail fingers of the flat macro, for their currents
+proc bench::fingers {path cell drain gate source} {
+    set found {}
+    foreach element [lindex [netlist::body $path $cell] 1] {
+        lassign $element line words
+        if {![string match x* [lindex $words 0]] || [llength $words] < 6} continue
+        lassign $words name d g s
+        if {$g ne $gate} continue
+        if {($d eq $drain && $s eq $source) || ($d eq $source && $s eq $drain)} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$path: no device of $cell from $drain to $source with its gate on $gate"
+    }
+    return $found
 }
 
 proc bench::itest {code temp vdd} {

@@ -2,7 +2,7 @@
 
 namespace eval trim {
     variable codes 16
-    variable itest_max 1e-3
+    variable current_max 1e-3
 
     # Any of these in the output means the run cannot be trusted, even if it printed a value
     variable failure_patterns {
@@ -14,9 +14,10 @@ namespace eval trim {
     }
 }
 
-proc trim::read_itest {text} {
+# The one "NAME = VALUE" line of a current in ngspice output, in A
+proc trim::read_current {text name} {
     variable failure_patterns
-    variable itest_max
+    variable current_max
 
     set values {}
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -26,7 +27,7 @@ proc trim::read_itest {text} {
                 error "ngspice reported a failure: [string trim $line]"
             }
         }
-        if {![regexp -nocase {^\s*itest\s*=(.*)$} $line -> rest]} {
+        if {![regexp -nocase "^\\s*$name\\s*=(.*)\$" $line -> rest]} {
             continue
         }
 
@@ -35,35 +36,39 @@ proc trim::read_itest {text} {
         set value [lindex $fields 0]
         foreach extra [lrange $fields 1 end] {
             if {![regexp -nocase {^(from|to|at)=\S+$} $extra]} {
-                error "unexpected text after the ITEST value: [string trim $line]"
+                error "unexpected text after the [string toupper $name] value: [string trim $line]"
             }
         }
         if {$value eq ""} {
-            error "ITEST line has no value: [string trim $line]"
+            error "[string toupper $name] line has no value: [string trim $line]"
         }
         if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
-            error "ITEST is not finite: $value"
+            error "[string toupper $name] is not finite: $value"
         }
         if {![regexp $number $value]} {
-            error "ITEST value is not a number: $value"
+            error "[string toupper $name] value is not a number: $value"
         }
         lappend values [expr {double($value)}]
     }
 
     if {[llength $values] == 0} {
-        error "no \"itest = VALUE\" line in the simulator output"
+        error "no \"$name = VALUE\" line in the simulator output"
     }
     if {[llength $values] > 1} {
-        error "[llength $values] ITEST lines in the simulator output, expected exactly one"
+        error "[llength $values] [string toupper $name] lines in the simulator output, expected exactly one"
     }
     set current [lindex $values 0]
     if {$current <= 0.0} {
-        error "ITEST must be positive, read $current A"
+        error "[string toupper $name] must be positive, read $current A"
     }
-    if {$current > $itest_max} {
-        error "ITEST of $current A is above the $itest_max A sanity limit"
+    if {$current > $current_max} {
+        error "[string toupper $name] of $current A is above the $current_max A sanity limit"
     }
     return $current
+}
+
+proc trim::read_itest {text} {
+    return [read_current $text itest]
 }
 
 proc trim::check_code {code} {
@@ -113,9 +118,9 @@ proc trim::reading {simulate code label} {
 # stay apart from the search's
 proc trim::search {target simulate {verify ""}} {
     variable codes
-    variable itest_max
+    variable current_max
 
-    if {![string is double -strict $target] || !($target > 0.0 && $target <= $itest_max)} {
+    if {![string is double -strict $target] || !($target > 0.0 && $target <= $current_max)} {
         error "trim target must be a positive current in amperes, got \"$target\""
     }
     set target [expr {double($target)}]

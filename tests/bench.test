@@ -122,6 +122,40 @@ test header-3.2 {no core where the extracted one is claimed fails} -body {
     with_cells cells_nocore.spice {--extracted weaktel_core} {bench::header}
 } -returnCodes error -match glob -result {--extracted weaktel_core: the cells file *cells_nocore.spice defines no weaktel_core}
 
+test header-5.1 {extracted macro claimed and present: no project file, the macro's own nodesets} -body {
+    with_cells cells_macro.spice {--extracted weaktel} {
+        list [includes [bench::header]] [includes [bench::nodesets]]
+    }
+} -result {{header.spice cells_macro.spice} benches/nodesets_macro.spice}
+
+test header-5.2 {the ITEST deck on the extracted macro holds the pin at 0.9 V and takes its nodesets} -body {
+    with_cells cells_macro.spice {--extracted weaktel} {
+        set deck [bench::itest_deck 8 27 1.8]
+        list [lsearch -all -inline -glob [includes $deck] benches/*] [regexp -line {^Vitest itest 0 0\.9$} $deck] \
+            [regexp -line {^xdut .* itest weaktel$} $deck]
+    }
+} -result {benches/nodesets_macro.spice 1 1}
+
+test header-5.3 {the macro where the core is claimed extracted fails} -body {
+    with_cells cells_macro.spice {--extracted weaktel_core} {bench::header}
+} -returnCodes error -match glob -result {--extracted weaktel_core: the cells file *cells_macro.spice defines no weaktel_core}
+
+test fingers-1.1 {tail fingers of the flat macro, channel in either order, other VBN devices left out} -body {
+    bench::fingers [file join $cases cells_macro.spice] weaktel xcore_xtele_tail vbn vss
+} -result {x4 x5}
+
+test fingers-1.2 {the ITEST mirror's finger by its own drain} -body {
+    bench::fingers [file join $cases cells_macro.spice] weaktel itest vbn vss
+} -result {x2}
+
+test fingers-1.3 {no device on the named nets fails} -body {
+    bench::fingers [file join $cases cells_macro.spice] weaktel xcore_xtele_tail inp vss
+} -returnCodes error -match glob -result {*no device of weaktel from xcore_xtele_tail to vss with its gate on inp}
+
+test fingers-1.4 {a netlist without the cell fails} -body {
+    bench::fingers [file join $cases cells_extracted.spice] weaktel xcore_xtele_tail vbn vss
+} -returnCodes error -match glob -result {*no .subckt weaktel}
+
 test header-4.1 {a cells file cut off inside a subcircuit fails} -body {
     with_cells cells_truncated.spice {} {bench::header}
 } -returnCodes error -match glob -result {*cells_truncated.spice: .subckt weaktel_core has no .ends}

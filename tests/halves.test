@@ -83,17 +83,22 @@ test table-bad-pair "a pair that is not FIRST/SECOND fails" -body {
 # Command line
 
 test command-within "exit 0 when every pair is within 3%" -body {
-    exec [info nameofexecutable] [file join $root tools halves.tcl] $core xtele_xp/xtele_xn xtele_pp/xtele_pn
+    exec [info nameofexecutable] [file join $root tools halves.tcl] $core weaktel_core xtele_xp/xtele_xn xtele_pp/xtele_pn
 } -match glob -result {*| xtele_xp / xtele_xn | 10.00 | 10.20 | -1.98 |*}
 
 test command-outside "exit 1 and the pair named when one is over 3%" -body {
-    list [catch {exec [info nameofexecutable] [file join $root tools halves.tcl] $core OUTP/OUTN xtele_xp/xtele_xn} output] \
+    list [catch {exec [info nameofexecutable] [file join $root tools halves.tcl] $core weaktel_core OUTP/OUTN xtele_xp/xtele_xn} output] \
         [lindex [split $output \n] end]
 } -result {1 {halves: more than 3.0% apart: OUTP/OUTN}}
 
 test command-missing "exit 1 on a missing netlist" -body {
-    list [catch {exec [info nameofexecutable] [file join $root tools halves.tcl] [file join $cases no_such_core.spice]} output] \
+    list [catch {exec [info nameofexecutable] [file join $root tools halves.tcl] [file join $cases no_such_core.spice] weaktel_core} output] \
         [string match "halves: no netlist at *" $output]
+} -result {1 1}
+
+test command-no-cell "a netlist given without its cell fails" -body {
+    list [catch {exec [info nameofexecutable] [file join $root tools halves.tcl] $core} output] \
+        [string match "halves: a netlist needs its cell*" $output]
 } -result {1 1}
 
 cleanupTests

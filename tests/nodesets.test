@@ -162,4 +162,63 @@ test core-not-shared "the shared file sets no core node" -body {
     set core
 } -result {}
 
+# The macro's nodesets against the extracted macro (make extract writes it). The plain decks name
+# nodes as nodesets.spice and nodesets_extracted.spice do, and signoff renames those paths for a
+# macro drawn at the deck's top level (xdut.xcore.xtele_tail becomes xdut.xcore_xtele_tail).
+
+proc macro_net {path} {
+    global root
+    set nets [netlist::nets [file join $root build extracted weaktel.spice] weaktel]
+    set flat [string map {. _} [string range $path [string length xdut.] end]]
+    return [expr {$flat in $nets ? $path : ""}]
+}
+
+# Nodesets of a file below xdut as a dict of flat name and value without braces
+proc flat_values {path} {
+    set values [dict create]
+    foreach {name value} [netlist::nodeset_values $path] {
+        if {[string match xdut.* $name]} {
+            dict set values [string map {. _} [string range $name 5 end]] [string trim $value "{}"]
+        }
+    }
+    return $values
+}
+
+test macro-expressions "every nodeset of the macro's file is an expression" -body {
+    set literal {}
+    foreach {name value} [netlist::nodeset_values [file join $benches nodesets_macro.spice]] {
+        if {![string match "\{*\}" $value]} {
+            lappend literal $name
+        }
+    }
+    set literal
+} -result {}
+
+test macro-extracted "every nodeset of the macro's file names a net of the extracted macro" -body {
+    set paths [lsearch -all -inline -glob [netlist::nodesets [file join $benches nodesets_macro.spice]] xdut.*]
+    list [llength $paths] [missing_nets $paths macro_net]
+} -match glob -result {3[0-9] {}}
+
+test macro-renamed "every node of the plain decks' files, renamed flat, is a net of the extracted macro" -body {
+    set paths {}
+    foreach file {nodesets.spice nodesets_extracted.spice} {
+        lappend paths {*}[lsearch -all -inline -glob [netlist::nodesets [file join $benches $file]] xdut.*]
+    }
+    list [llength $paths] [missing_nets $paths macro_net]
+} -match glob -result {3[0-9] {}}
+
+test macro-twins "the macro's file sets the nodes of the shared and schematic files to the same values" -body {
+    set macro [flat_values [file join $benches nodesets_macro.spice]]
+    set hierarchical [dict merge [flat_values [file join $benches nodesets.spice]] \
+        [flat_values [file join $benches nodesets_schematic.spice]]]
+    set differ {}
+    foreach path [lsort -unique [concat [dict keys $macro] [dict keys $hierarchical]]] {
+        if {![dict exists $macro $path] || ![dict exists $hierarchical $path]
+                || [dict get $macro $path] ne [dict get $hierarchical $path]} {
+            lappend differ $path
+        }
+    }
+    list [dict size $macro] $differ
+} -match glob -result {3[0-9] {}}
+
 cleanupTests

@@ -129,6 +129,19 @@ test read_itest-1.5 {a vector with a longer name is not ITEST} -body {
     trim::read_itest "itest_ref = 1e-6\nitest = 2e-6\n"
 } -match number -result 2e-06
 
+test read_current-1.1 {two named currents of one run, each read by its own name} -body {
+    set text "itest = 2.0e-06\ntail = 4.1e-06\n"
+    list [trim::read_current $text tail] [trim::read_current $text itest]
+} -result {4.1e-6 2e-6}
+
+test read_current-1.2 {a missing named current fails with its name} -body {
+    trim::read_current "itest = 2.0e-06\n" tail
+} -returnCodes error -result {no "tail = VALUE" line in the simulator output}
+
+test read_current-1.3 {a garbled named current fails with its name} -body {
+    trim::read_current "tail = 4.1e-0x\n" tail
+} -returnCodes error -result {TAIL value is not a number: 4.1e-0x}
+
 test read_itest-2.1 {two lines from echo and print} -body {
     trim::read_itest [fake::read_case itest_twice.out]
 } -returnCodes error -match glob -result {2 ITEST lines*}

@@ -1,25 +1,25 @@
-# Extracted capacitance of both halves of each differential net: tclsh tools/halves.tcl ?NETLIST? ?FIRST/SECOND ...?
+# Extracted capacitance of both halves of each differential net: tclsh tools/halves.tcl ?NETLIST CELL? ?FIRST/SECOND ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl netlist.tcl]
 
 namespace eval halves {
-    variable cell weaktel_core
-    variable netlist [file join $root build extracted weaktel_core.spice]
+    variable cell weaktel
+    variable netlist [file join $root build extracted weaktel.spice]
     variable pairs {
         OUTP/OUTN
-        xtele_xp/xtele_xn
-        xtele_pp/xtele_pn
+        xcore_xtele_xp/xcore_xtele_xn
+        xcore_xtele_pp/xcore_xtele_pn
         INP/INN
-        xcmfb_sao/xcmfb_sbo
-        xcmfb_sar/xcmfb_sbr
-        xcmfb_ra1/xcmfb_rb1
-        xcmfb_ra2/xcmfb_rb2
-        xcmfb_ra3/xcmfb_rb3
-        xcmfb_ra4/xcmfb_rb4
-        xcmfb_ra5/xcmfb_rb5
-        xcmfb_ra6/xcmfb_rb6
-        xcmfb_ra7/xcmfb_rb7
+        xcore_xcmfb_sao/xcore_xcmfb_sbo
+        xcore_xcmfb_sar/xcore_xcmfb_sbr
+        xcore_xcmfb_ra1/xcore_xcmfb_rb1
+        xcore_xcmfb_ra2/xcore_xcmfb_rb2
+        xcore_xcmfb_ra3/xcore_xcmfb_rb3
+        xcore_xcmfb_ra4/xcore_xcmfb_rb4
+        xcore_xcmfb_ra5/xcore_xcmfb_rb5
+        xcore_xcmfb_ra6/xcore_xcmfb_rb6
+        xcore_xcmfb_ra7/xcore_xcmfb_rb7
     }
     variable limit_pct 3.0
 }
@@ -119,7 +119,10 @@ proc halves::main {arguments} {
     variable pairs
     variable limit_pct
     if {[llength $arguments] > 0} {
-        set arguments [lassign $arguments netlist]
+        if {[llength $arguments] < 2} {
+            error "a netlist needs its cell: tclsh tools/halves.tcl ?NETLIST CELL? ?FIRST/SECOND ...?"
+        }
+        set arguments [lassign $arguments netlist cell]
     }
     if {[llength $arguments] > 0} {
         set pairs $arguments
