@@ -14,7 +14,6 @@ T {Gate switches, one cell per trim bit} -200 280 0 0 0.3 0.3 {}
 T {8 DAC units, as MP2} -260 -450 0 0 0.2 0.2 {}
 T {same VSD on MP1 and MP2} -260 -350 0 0 0.2 0.2 {}
 T {cascode bias, lvt for headroom at ss} -260 -230 0 0 0.2 0.2 {}
-T {CW_VBQ: estimated route to the cascode bias} -260 -170 0 0 0.2 0.2 {}
 T {a quarter unit, 1.2 uA at the input pair's density
 (gm/Id 22), so gm tracks ln(K)/R1} -260 -110 0 0 0.2 0.2 {}
 T {8 DAC units,
@@ -28,7 +27,6 @@ at code 1000, tt. Every current scales
 as 1/L; the cascode-bias resistors
 keep their ratio to R1} 620 -10 0 0 0.2 0.2 {}
 T {VSD of MP and DAC units 0.28 to 0.44 V (ss to ff)} 900 -450 0 0 0.2 0.2 {}
-T {estimated cascode gate line} 970 -290 0 0 0.2 0.2 {}
 T {M1 / 8, 0.15 uA} 900 -110 0 0 0.2 0.2 {}
 T {L 100 in five, 0.06 to 0.17 uA} 1400 -450 0 0 0.2 0.2 {}
 T {as MS1A} 1400 -360 0 0 0.2 0.2 {}
@@ -46,8 +44,6 @@ T {4 units} 2850 -370 0 0 0.2 0.2 {}
 T {2 units} 3070 -370 0 0 0.2 0.2 {}
 T {1 unit} 3290 -370 0 0 0.2 0.2 {}
 T {shared cascode, supply rejection} 2940 -310 0 0 0.2 0.2 {}
-T {CW_VBN: estimated route to the core's
-tail row and the cascode bias} 2420 -300 0 0 0.2 0.2 {}
 T {MVBN1, MVBN2: two single 2/2 fingers,
 as the tail, one unit} 2640 -100 0 0 0.2 0.2 {}
 T {MTEST1 to MTEST8: eight single 2/2
@@ -55,8 +51,6 @@ fingers, four tail units. Single fingers
 as in the tail, since the kit's ss and ff
 models give a multi-finger device
 another current} 3140 -300 0 0 0.2 0.2 {}
-T {estimated gate line along the DAC
-and the mirror pair} 3320 640 0 0 0.2 0.2 {}
 T {static inverter} 210 585 0 0 0.2 0.2 {}
 T {gate switch, L 0.5
 for leakage} 520 545 0 0 0.2 0.2 {}
@@ -100,8 +94,6 @@ N 200 -160 270 -160 {lab=VBQ}
 N 270 -160 270 -100 {lab=VBQ}
 N 240 -100 270 -100 {lab=VBQ}
 N 270 -100 460 -100 {lab=VBQ}
-N 200 -160 40 -160 {lab=VBQ}
-N 40 -100 40 -80 {lab=VSS}
 N 200 -100 160 -100 {lab=VSS}
 N 200 -70 200 100 {lab=VSS}
 N 240 -440 350 -440 {lab=PG}
@@ -128,8 +120,6 @@ N 800 -410 800 -380 {lab=PCD}
 N 800 -380 800 -340 {lab=PCD}
 N 800 -340 800 -300 {lab=PCD}
 N 800 -300 800 -130 {lab=PCD}
-N 800 -300 900 -300 {lab=PCD}
-N 900 -240 900 -220 {lab=VSS}
 N 760 -100 720 -100 {lab=VBQ}
 N 800 -100 840 -100 {lab=VSS}
 N 800 -70 800 100 {lab=VSS}
@@ -201,8 +191,6 @@ N 2840 -240 2940 -240 {lab=VBN}
 N 2940 -240 2940 -180 {lab=VBN}
 N 2880 -180 2940 -180 {lab=VBN}
 N 2940 -180 3000 -180 {lab=VBN}
-N 2840 -240 2700 -240 {lab=VBN}
-N 2700 -180 2700 -160 {lab=VSS}
 N 2840 -180 2800 -180 {lab=VSS}
 N 3040 -180 3080 -180 {lab=VSS}
 N 3040 -210 3040 -250 {lab=ITEST}
@@ -212,8 +200,6 @@ N 2840 -120 3040 -120 {lab=VSS}
 N 740 620 1300 620 {lab=PG}
 N 1540 620 2100 620 {lab=PG}
 N 2340 620 2900 620 {lab=PG}
-N 3140 620 3240 620 {lab=PG}
-N 3240 680 3240 700 {lab=VSS}
 N 200 390 200 360 {lab=VDD}
 N 200 420 240 420 {lab=VDD}
 N 200 450 200 510 {lab=TB3}
@@ -402,10 +388,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 3120 500 2 1 {name=MT0P W=0.42 L=0.5 nf=1 model=p
 C {sky130_fd_pr/pfet_01v8.sym} 3000 380 0 0 {name=MO0 W=0.42 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 -180 0 1 {name=MVBN1 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3020 -180 0 0 {name=MTEST1 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 2700 -210 0 0 {name=CW_VBN value=20f}
-C {devices/capa.sym} 3240 650 0 0 {name=CW_PG value=10f}
-C {devices/capa.sym} 900 -270 0 0 {name=CW_PCD value=5f}
-C {devices/capa.sym} 40 -130 0 0 {name=CW_VBQ value=15f}
 C {devices/lab_wire.sym} 1000 -500 0 0 {name=l1 lab=VDD}
 C {devices/lab_wire.sym} 1000 100 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 160 -440 0 0 {name=l3 lab=VDD}
@@ -415,7 +397,6 @@ C {devices/lab_pin.sym} 240 -340 0 1 {name=l6 lab=VDD}
 C {devices/lab_wire.sym} 250 -280 0 0 {name=l7 lab=N1C}
 C {devices/lab_pin.sym} 160 -220 0 0 {name=l8 lab=VSS}
 C {devices/lab_wire.sym} 250 -160 0 0 {name=l9 lab=VBQ}
-C {devices/lab_pin.sym} 40 -80 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 160 -100 0 0 {name=l11 lab=VSS}
 C {devices/lab_wire.sym} 440 -280 0 0 {name=l12 lab=PG}
 C {devices/lab_pin.sym} 540 -440 0 1 {name=l13 lab=VDD}
@@ -428,7 +409,6 @@ C {devices/lab_wire.sym} 500 -40 0 1 {name=l19 lab=NR}
 C {devices/lab_pin.sym} 440 20 0 0 {name=l20 lab=VSS}
 C {devices/lab_wire.sym} 680 -340 0 0 {name=l21 lab=PCD}
 C {devices/lab_pin.sym} 840 -440 0 1 {name=l22 lab=VDD}
-C {devices/lab_pin.sym} 900 -220 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l24 lab=VBQ}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1240 -470 0 0 {name=l26 lab=VSS}
@@ -466,13 +446,11 @@ C {devices/lab_wire.sym} 2760 -380 0 0 {name=l56 lab=XD}
 C {devices/lab_pin.sym} 2760 -300 0 0 {name=l57 lab=PCD}
 C {devices/lab_pin.sym} 2880 -300 0 1 {name=l58 lab=VDD}
 C {devices/lab_wire.sym} 2920 -240 0 0 {name=l59 lab=VBN}
-C {devices/lab_pin.sym} 2700 -160 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 2800 -180 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 3080 -180 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 3040 -250 0 1 {name=l63 lab=ITEST}
 C {devices/lab_wire.sym} 2960 -120 0 0 {name=l64 lab=VSS}
 C {devices/lab_wire.sym} 900 620 0 0 {name=l65 lab=PG}
-C {devices/lab_pin.sym} 3240 700 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 200 360 0 0 {name=l301 lab=VDD}
 C {devices/lab_pin.sym} 240 420 0 1 {name=l302 lab=VDD}
 C {devices/lab_wire.sym} 200 480 0 1 {name=l303 lab=TB3}
