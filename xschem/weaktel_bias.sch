@@ -26,6 +26,9 @@ T {61 kohm: tail 38 uA and ITEST 20.0 uA
 at code 1000, tt. Every current scales
 as 1/L; the cascode-bias resistors
 keep their ratio to R1} 620 -10 0 0 0.2 0.2 {}
+T {R1A, R1B: R1 in the two equal segments
+that are drawn, each with its own end
+resistance} 620 120 0 0 0.2 0.2 {}
 T {VSD of MP and DAC units 0.28 to 0.44 V (ss to ff)} 900 -450 0 0 0.2 0.2 {}
 T {M1 / 8, 0.15 uA} 900 -110 0 0 0.2 0.2 {}
 T {L 100 in five, 0.06 to 0.17 uA} 1400 -450 0 0 0.2 0.2 {}
@@ -108,9 +111,10 @@ N 500 -280 500 -250 {lab=PG}
 N 500 -220 540 -220 {lab=VSS}
 N 500 -190 500 -130 {lab=D2}
 N 500 -100 540 -100 {lab=VSS}
-N 500 -70 500 -10 {lab=NR}
-N 480 20 440 20 {lab=VSS}
-N 500 50 500 100 {lab=VSS}
+N 500 -70 500 -40 {lab=NR}
+N 480 -10 440 -10 {lab=VSS}
+N 480 50 440 50 {lab=VSS}
+N 500 80 500 100 {lab=VSS}
 N 540 -340 800 -340 {lab=PCD}
 N 760 -440 740 -440 {lab=PCD}
 N 740 -440 740 -380 {lab=PCD}
@@ -343,7 +347,8 @@ C {devices/opin.sym} 3500 -210 0 0 {name=p_VBQ lab=VBQ}
 C {devices/iopin.sym} 3500 -180 0 0 {name=p_ITEST lab=ITEST}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -100 0 1 {name=M1 W=10 L=2 nf=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M2 W=80 L=2 nf=16 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 20 0 0 {name=R1 L=120.5 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 -10 0 0 {name=R1A L=60.25 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 50 0 0 {name=R1B L=60.25 model=res_high_po_0p69 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -220 0 1 {name=MNC1 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -220 0 0 {name=MNC2 W=10 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -440 0 1 {name=MP1 W=16 L=16 nf=8 model=pfet_01v8_lvt spiceprefix=X}
@@ -405,8 +410,9 @@ C {devices/lab_pin.sym} 460 -340 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 540 -220 0 1 {name=l16 lab=VSS}
 C {devices/lab_wire.sym} 500 -160 0 1 {name=l17 lab=D2}
 C {devices/lab_pin.sym} 540 -100 0 1 {name=l18 lab=VSS}
-C {devices/lab_wire.sym} 500 -40 0 1 {name=l19 lab=NR}
-C {devices/lab_pin.sym} 440 20 0 0 {name=l20 lab=VSS}
+C {devices/lab_wire.sym} 500 -55 0 1 {name=l19 lab=NR}
+C {devices/lab_pin.sym} 440 -10 0 0 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 440 50 0 0 {name=l432 lab=VSS}
 C {devices/lab_wire.sym} 680 -340 0 0 {name=l21 lab=PCD}
 C {devices/lab_pin.sym} 840 -440 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l24 lab=VBQ}
