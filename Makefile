@@ -20,7 +20,7 @@ netlists: $(NETLISTS)
 
 # Drawn cells and the core's LVS schematic. Every cell is drawn in build/layout, where the kit's
 # generated device cells are shared (equal parameters give one cell of one name).
-layout: build/layout/weaktel_core.gds
+layout: build/layout/weaktel_core.gds build/layout/weaktel_bias.gds
 
 # Magic keeps going after a script error, so its log is searched for one
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
