@@ -32,13 +32,15 @@ fault() {
 }
 
 fault itest_mirror "Deliberate test bug: the ITEST test mirror is drawn at twice its unit count.
-Each of the eight MTEST fingers is drawn as two, so MTEST has eight tail units instead of four,
-ITEST reads the whole tail current, and the trim search aims the tail at about half its value
-and pins at code 0000 with the target out of range. The trimmed UGBW then falls below the
-ugbw_spread row at tt and ss, and the in_range row fails at every corner." \
+Each of the eight MTEST fingers is drawn as two, in the schematic and in the layout script
+together, so MTEST has eight tail units instead of four, ITEST reads the whole tail current,
+and the trim search aims the tail at about half its value and pins at code 0000 with the
+target out of range. The trimmed UGBW then falls below the ugbw_spread row at tt and ss, and
+the in_range row fails at every corner." \
     xschem/weaktel_bias.sch 's/{name=MTEST\([1-8]\) W=2 L=2 nf=1 /{name=MTEST\1 W=4 L=2 nf=2 /' \
     xschem/weaktel_bias.sch 's/^T {MTEST1 to MTEST8: eight single 2\/2$/T {MTEST1 to MTEST8: sixteen 2\/2 fingers/' \
-    xschem/weaktel_bias.sch 's/^fingers, four tail units. Single fingers$/in pairs, eight tail units. Single fingers/'
+    xschem/weaktel_bias.sch 's/^fingers, four tail units. Single fingers$/in pairs, eight tail units. Single fingers/' \
+    layout/weaktel_bias.tcl 's/^set test_fingers 8$/set test_fingers 16/'
 
 fault cmfb_ratio "Deliberate test bug: the CMFB mirror diode is one unit off its count.
 MDIO has three load fingers instead of two, in the schematic and in the layout script together,
