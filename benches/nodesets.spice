@@ -9,7 +9,7 @@
 .nodeset v(xdut.xbias.x2)={vdd-0.34} v(xdut.xbias.xd)={vdd-0.34} v(xdut.xbias.su)=0 v(xdut.vbn)=0.7
 
 * Cascode bias
-.nodeset v(xdut.vb_cp)={vdd-0.78} v(xdut.xcbias.nq)={vdd-0.21} v(xdut.xcbias.nqs)={vdd-0.21} v(xdut.xcbias.nqs1)={vdd-0.1} v(xdut.vb_cn)=1.32 v(xdut.xcbias.trep)=0.33
+.nodeset v(xdut.vb_cp)={vdd-0.78} v(xdut.xcbias.nq)={vdd-0.21} v(xdut.xcbias.nqs)={vdd-0.21} v(xdut.vb_cn)=1.32 v(xdut.xcbias.trep)=0.33
 .nodeset v(xdut.xcbias.nsh)=0.54
 
 * Outputs and inputs

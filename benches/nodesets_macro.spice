@@ -10,7 +10,7 @@
 .nodeset v(xdut.xbias_x2)={vdd-0.34} v(xdut.xbias_xd)={vdd-0.34} v(xdut.xbias_su)={0} v(xdut.vbn)={0.7}
 
 * Cascode bias
-.nodeset v(xdut.vb_cp)={vdd-0.78} v(xdut.xcbias_nq)={vdd-0.21} v(xdut.xcbias_nqs)={vdd-0.21} v(xdut.xcbias_nqs1)={vdd-0.1}
+.nodeset v(xdut.vb_cp)={vdd-0.78} v(xdut.xcbias_nq)={vdd-0.21} v(xdut.xcbias_nqs)={vdd-0.21}
 .nodeset v(xdut.vb_cn)={1.32} v(xdut.xcbias_trep)={0.33} v(xdut.xcbias_nsh)={0.54}
 
 * Telescopic stage: tail and NMOS cascode sources follow VCM_REF, load drains sit below VDD

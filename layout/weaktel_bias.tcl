@@ -64,6 +64,9 @@ set res_margin   0.6
 set row_margin_gate 0.6
 set row_margin_far  0.3
 
+# Bottom ports, each continued by the macro into a 1 um pin on its edge
+set pin_pitch 2.0
+
 # Row sequences
 proc repeat {count item} {
     set items {}
@@ -446,8 +449,10 @@ foreach want [lsort -integer -decreasing -index 4 [lsort -index 0 $wanted]] {
         if {abs($x) > $column_limit} continue
         set free 1
         foreach column $columns {
-            lassign $column - other_low other_high other_x
-            if {$other_high >= $low && $other_low <= $high && abs($other_x - $x) < $column_pitch - 1e-6} {
+            lassign $column other other_low other_high other_x
+            set pitch $column_pitch
+            if {$net in $ports_bottom && $other in $ports_bottom} {set pitch $pin_pitch}
+            if {$other_high >= $low && $other_low <= $high && abs($other_x - $x) < $pitch - 1e-6} {
                 set free 0
                 break
             }

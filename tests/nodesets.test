@@ -197,7 +197,7 @@ test macro-expressions "every nodeset of the macro's file is an expression" -bod
 test macro-extracted "every nodeset of the macro's file names a net of the extracted macro" -body {
     set paths [lsearch -all -inline -glob [netlist::nodesets [file join $benches nodesets_macro.spice]] xdut.*]
     list [llength $paths] [missing_nets $paths macro_net]
-} -match glob -result {3[0-9] {}}
+} -match glob -result {30 {}}
 
 test macro-renamed "every node of the plain decks' files, renamed flat, is a net of the extracted macro" -body {
     set paths {}
@@ -205,7 +205,7 @@ test macro-renamed "every node of the plain decks' files, renamed flat, is a net
         lappend paths {*}[lsearch -all -inline -glob [netlist::nodesets [file join $benches $file]] xdut.*]
     }
     list [llength $paths] [missing_nets $paths macro_net]
-} -match glob -result {3[0-9] {}}
+} -match glob -result {30 {}}
 
 test macro-twins "the macro's file sets the nodes of the shared and schematic files to the same values" -body {
     set macro [flat_values [file join $benches nodesets_macro.spice]]
@@ -219,6 +219,6 @@ test macro-twins "the macro's file sets the nodes of the shared and schematic fi
         }
     }
     list [dict size $macro] $differ
-} -match glob -result {3[0-9] {}}
+} -match glob -result {30 {}}
 
 cleanupTests
