@@ -25,12 +25,12 @@ Cloadn outn 0 0.5p
 Rfbp outp inn 1k
 Rfbn outn inp 1k
 
-* Wiring of the drawn core, rounded up from its extraction (CTRL 60.8 fF, OUTP 63.0 fF and OUTN
-* 62.3 fF, tools/halves.tcl on build/extracted/weaktel_core.spice), since the leaf netlists carry
-* none. CTRL's route runs from the sense row to the load gates and the leads.
-Cwire_ctrl ctrl_load 0 65f
-Cwire_outp outp 0 65f
-Cwire_outn outn 0 65f
+* Wiring of the drawn macro, rounded up from its extraction (CTRL 57.3 fF, OUTP 67.7 fF and OUTN
+* 67.0 fF, halves::totals on build/extracted/weaktel.spice), since the leaf netlists carry none.
+* CTRL's route runs from the sense row to the load gates and the leads.
+Cwire_ctrl ctrl_load 0 60f
+Cwire_outp outp 0 70f
+Cwire_outn outn 0 70f
 
 * Tian probe in CTRL, diode side driving the load gates
 Vprobe ctrl_load ctrl_diode dc 0 ac 0

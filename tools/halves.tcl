@@ -13,13 +13,6 @@ namespace eval halves {
         INP/INN
         xcore_xcmfb_sao/xcore_xcmfb_sbo
         xcore_xcmfb_sar/xcore_xcmfb_sbr
-        xcore_xcmfb_ra1/xcore_xcmfb_rb1
-        xcore_xcmfb_ra2/xcore_xcmfb_rb2
-        xcore_xcmfb_ra3/xcore_xcmfb_rb3
-        xcore_xcmfb_ra4/xcore_xcmfb_rb4
-        xcore_xcmfb_ra5/xcore_xcmfb_rb5
-        xcore_xcmfb_ra6/xcore_xcmfb_rb6
-        xcore_xcmfb_ra7/xcore_xcmfb_rb7
     }
     variable limit_pct 3.0
 }
