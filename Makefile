@@ -48,10 +48,12 @@ build/lef/weaktel.lef: build/layout/weaktel.gds
 
 macro: core build/layout/weaktel.gds build/lef/weaktel.lef build/netlist/weaktel.spice
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn core and macro for the documents
 layout-png: layout
-	klayout -zz -r tools/layout_png.py -rd gds=build/layout/weaktel_core.gds -rd png=doc/weaktel_core.png \
-	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	for cell in weaktel_core weaktel; do \
+	  klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
+	done
 
 # Pictures of the leaf schematics for the datasheet. xschem prints SVG in batch (its PNG print
 # needs a display), and ImageMagick converts that. The bias sheet is twice as wide as the others.
@@ -91,21 +93,22 @@ model-test:
 test: netlists extract model-test
 	tclsh tests/all.tcl
 
-signoff: netlists core
+signoff: netlists core macro
 	signoff run signoff/weaktel_core.toml
+	signoff run signoff/weaktel_macro.toml
 	signoff run $(CONFIG)
 
 # Benches with no row of their own, which signoff run leaves out; each prints its figures at
 # the three corners and fails when a run gives no value
 CORNERS := tt,ss,ff
 
-headroom: core
+headroom: macro
 	signoff sim $(CONFIG) headroom --corner $(CORNERS) --schematic
 
-startup-slow: core
+startup-slow: macro
 	signoff sim $(CONFIG) startup_slow --corner $(CORNERS)
 
-cmerr-nominal: core
+cmerr-nominal: macro
 	signoff sim $(CONFIG) cmerr_nominal --corner $(CORNERS)
 
 records: headroom startup-slow cmerr-nominal
@@ -146,10 +149,10 @@ DATASHEET_TARGETS := $(DATASHEET_SWEEPS:%=datasheet-%)
 
 .PHONY: $(DATASHEET_TARGETS)
 
-$(DATASHEET_TARGETS): datasheet-%: core
+$(DATASHEET_TARGETS): datasheet-%: macro
 	tclsh tools/datasheet.tcl run $(DATASHEET_CONFIG) $* $(DATASHEET_RUNS) $(DATASHEET_RECORDS)
 
-datasheet-records: core
+datasheet-records: macro
 	@status=0; for sweep in $(DATASHEET_SWEEPS); do \
 	  $(MAKE) --no-print-directory datasheet-$$sweep || status=1; \
 	done; exit $$status

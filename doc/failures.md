@@ -384,6 +384,42 @@ Each of these stopped DRC or LVS of `signoff run signoff/weaktel_core.toml`:
 LVS merges series resistors, so it does not check the segment count. The chains are drawn with the
 schematic's eight segments, and the extracted netlist shows them.
 
+### Bias cells drawn
+
+Each of these stopped DRC or LVS of the cell alone in a scratch configuration of kind analog
+(`signoff run CONFIG --only drc,lvs`), before the macro was assembled:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS of both cells: ideal elements | The schematics still held their estimated wire loads (CW_VBN, CW_PG, CW_PCD, CW_VBQ, CW_VB_CP, CW_VB_CN, CW_NQ). | Removed, since the cells are now drawn and extracted. |
+| Bias cell LVS, and DRC m2.5 on about 3000 via1 enclosures | The script's point list added each stub to its band rather than its net, so every net kept only its last point and most vias sat on bare pads. | Points are kept per band and net. |
+| Bias cell DRC LU.3, 52 errors | The middle row of the DAC array sat more than 15 um from an N-tap. | An N-tap on either side of every DAC row. |
+| Cascode-bias cell DRC nwell.2a and hvi.5 under the PMOS row | Each PMOS unit's own well reaches 0.31 um past its diffusion, and the painted well stopped 0.3 um past it, which left slivers. | The painted well reaches 0.2 um further. |
+
+### Bias current lower with R1 in segments
+
+With R1 drawn as four 30.1 um segments the extracted bias cell gave 2.1% less current than its
+schematic. The kit's res_high_po_0p69 model adds about 390 ohm of end resistance to every instance,
+and LVS, which merges series resistors by length, cannot see it. R1 is now two 60.25 um segments,
+in the schematic too, so both simulate alike (0.31% apart, all of it from the schematic's
+multi-finger devices). The cascode-bias cell keeps single resistors in its schematic while its
+layout draws 33.7 um segments, so its extracted VB_CP is 5.3 mV lower and VB_CN 5.4 mV higher than
+the schematic's at tt. Every row runs on the extracted macro, so the drawn values are the ones
+judged; the cmloop bench, which uses the schematics, differs from them by that much.
+
+### Macro assembly
+
+Each of these stopped `signoff run signoff/weaktel_macro.toml` or the LEF:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS: the ports TRIM3 and ITEST are shorted | The bias cell's ports on the bottom edge came 1 um apart, and the macro's 1 um pin squares on them touched. | The bias cell keeps its bottom ports 2 um apart. |
+| DRC m2.2 beside the core's left edge | With the cascode bias placed to line up VBQ, it rose beside the core, and the VCM_REF route crossed its rail. | Both bias cells hang from one line under the core, and VBQ crosses the gap between them on one metal 3 column. |
+| The LEF twice the macro's size | `FIXED_BBOX` is read in Magic's lambda units, half of the internal units that `box values` gives after the generators' cells are loaded. | The script scales the box by `tech lambda`. |
+| The VDD and VSS pins 1.4 um long | Magic writes a pin as the one piece of metal under the label, and the rail's via rows cut it into short pieces. | The vias keep to the rail's inner edge, and the pin is the outer band along the whole edge. |
+| No metal 4 obstruction outside the lead plates | `lef write -hide` covers only the metals below the pins' top layer; the kit's set-up locks Magic's obstruction layers. | The script unlocks obsm4 and paints it over the whole macro. |
+| func gave no value: `.nodeset syntax error` | NQS1, the joint of RSRCA and RSRCB, is inside a series chain that LVS merges, so the extracted macro has no net of that name. | The nodeset on NQS1 is gone from every file; it was not needed for the operating point. |
+
 ## Benches
 
 ### Crossings record refused the swing bench
