@@ -96,30 +96,36 @@ cmerr-nominal: core
 
 records: headroom startup-slow cmerr-nominal
 
-# Crossings run, outside CI. benches/crossings.toml holds the crossings for signoff, and
-# tools/crossings.tcl the same crossings and the benches, one a line with the reason for each.
-# Each case leaves signoff's run folder, its console log and its exit status, and the record is
-# written from the run folders before the target fails.
+# Crossings run, outside CI. Each case is BENCH@CROSSING@VCM_REF, one signoff sim run of a bench
+# at a corner of benches/crossings.toml, and headroom sets VCM_REF itself. The record is written
+# from the run folders before the target fails on a case whose signoff sim failed.
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_RECORD := doc/crossings.md
 CROSSINGS_RUNS := build/crossings
 CROSSINGS_JOBS := 4
-CROSSINGS_CASES = $(shell tclsh tools/crossings.tcl cases $(CROSSINGS_CONFIG))
+CROSSINGS := slow_cold fast_hot_1v62 slow_rc_low fast_rc_high
+CROSSINGS_BENCHES := buffer cmfb loopgain startup cmloop swing
+CROSSINGS_LEVELS := 0.9 1.1
+CROSSINGS_CASES := $(foreach crossing,$(CROSSINGS),\
+  $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_LEVELS:%=$(bench)@$(crossing)@%)) headroom@$(crossing)@own)
+
+# headroom needs the schematics for its device probes
+crossings_case = $(subst @, ,$1)
+crossings_command = signoff sim $(CROSSINGS_CONFIG) $(word 1,$(crossings_case)) --corner $(word 2,$(crossings_case)) \
+  $(if $(filter own,$(word 3,$(crossings_case))),--schematic,--at vcm_ref=$(word 3,$(crossings_case))) \
+  --samples 0 -j 1 --out $(CROSSINGS_RUNS)/$1
 
 crossings: core
 	rm -rf $(CROSSINGS_RUNS)
 	@$(MAKE) --no-print-directory -j $(CROSSINGS_JOBS) $(CROSSINGS_CASES:%=$(CROSSINGS_RUNS)/%.exit)
-	tclsh tools/crossings.tcl record $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) $(CROSSINGS_RECORD)
+	tclsh tools/crossings.tcl $(CROSSINGS_RUNS) $(CROSSINGS_RECORD) $(CROSSINGS_CASES)
 
-# One case, BENCH@CORNER@VCM_REF, in the run folder CASE with its console in CASE.log. The exit
-# status goes beside them in CASE.exit, since a refused configuration leaves no run folder.
+# A case keeps going when signoff sim fails, so that every case runs, and leaves its command,
+# console and exit status beside its run folder for the record
 $(CROSSINGS_RUNS)/%.exit:
 	@mkdir -p $(@D)
-	@words=$$(tclsh tools/crossings.tcl command $(CROSSINGS_CONFIG) $* $(CROSSINGS_RUNS)/$*) || exit 0; \
-	set -- $$words; \
-	echo "$$*"; \
-	"$$@" > $(CROSSINGS_RUNS)/$*.log 2>&1; \
-	echo $$? > $@
+	@echo '$(strip $(call crossings_command,$*))' | tee $(CROSSINGS_RUNS)/$*.command
+	@$(call crossings_command,$*) > $(CROSSINGS_RUNS)/$*.log 2>&1; echo $$? > $@
 
 # Datasheet sweeps, outside CI. Each runs one bench of benches/datasheet.toml at tt, ss and ff and
 # writes its record in doc/records/; a sweep with a failed run or a missing value still writes
