@@ -320,10 +320,10 @@ crossings`` were run on the same commit.
      - ``tcl/crossings.tcl`` carried its own TOML reader and a parser of signoff's console
        output, where ``signoff sim`` already writes its values and verdicts in
        ``spec/values.csv`` and ``spec/table.md``.
-     - The crossings record reads those two files and the benches' own output in the run
-       folders; the TOML reader and the console parser are gone.
-     - Now: ``tests/crossings.test`` and the record of ``make crossings``
-       (``doc/crossings.md``).
+     - The crossings record copies each run's ``spec/table.md`` and console output under its
+       case, so the TOML reader, the console parser and the record's own checks are gone.
+     - Now: ``tests/records.test`` (crossings-1.1 to crossings-2.2) and the record of ``make
+       crossings`` (``doc/crossings.md``).
    * - R32
      - serious
      - With 200 um of split-source degeneration the CM loop gain fell from 35.7 to 25.3 dB, and

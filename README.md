@@ -113,21 +113,14 @@ mismatch (1.7, 0.6 and 4.6 mV at tt, ss and ff). These are from the same commit.
 
 `make crossings` runs each block's shortest bench at the crossings that the ranges allow beyond
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
-low, ff with them high) and at VCM_REF of 0.9 and 1.1 V, and writes `doc/crossings.md`. It runs
-outside CI and takes about ten minutes on four cores. Each case runs without mismatch samples
-(`--samples 0`); the rows with samples hold at their named corners in the sign-off runs.
-The record, run on commit 8ece680 (the circuits of 7276e4b), shows every row met at every
-crossing but the swing row away from VCM_REF 1.0 V, and every headroom margin at 71.9 mV or more
-but one. The swing falls below 450 mV at six of the eight cases at VCM_REF 0.9 and 1.1 V, down to
-245 mV at ff, 1.62 V and VCM_REF 1.1 V, where the two PMOS devices above each output share 0.52 V
-and the output cannot rise by 225 mV without them leaving saturation. The CMFB diode cascode has
--0.7 mV of margin at fast_rc_high and VCM_REF 0.9 V, while the CM loop there still has 79.5
-degrees and settles in 101 ns. Both stand in `signoff/pending` as listed crossing cases, and the
-swing row itself is specified at VCM_REF 1.0 V, where it holds at every corner.
-The crossings are corners of `benches/crossings.toml`, which includes the sign-off configuration
-and stays out of `signoff/` so that CI does not run it. A bench joins the run with one line in the
-table of `tools/crossings.tcl`, which also names every row that signoff judges on that bench. A new
-row on one of these benches must be added to its line, or the case fails.
+low, ff with them high) and at VCM_REF of 0.9 and 1.1 V. Each case is one `signoff sim` run with
+its run folder in `build/crossings/`, and the record `doc/crossings.md` gives every case's command,
+signoff's table and its console output. The run is outside CI and takes about 50 minutes with two
+jobs (`make crossings CROSSINGS_JOBS=2`, four by default). A case whose `signoff sim` exits
+non-zero, as it does on a missed row, is listed in the record, and the target then fails with the
+case's name and console output. The crossings are corners of `benches/crossings.toml`, which
+includes the sign-off configuration and stays out of `signoff/` so that CI does not run it, and
+the cases are listed in the Makefile.
 
 `make datasheet-records` runs the datasheet sweeps of `benches/datasheet.toml` (output swing,
 slew rate, input offset, PSRR and CMRR, the noise spectrum, start-up, the trim range, the loop
@@ -148,9 +141,9 @@ schematics and layout script. The figures are from the run on 7276e4b.
 | One input-pair finger on the wrong gate, in the layout script | `pair_finger.patch` | LVS of the core |
 
 Items not met stand in `signoff/pending`, which CI prints. It holds the noise stretch row, missed
-at 17.2 nV/rtHz after the four attempts recorded in the failure notes, and the two crossing cases
-above (the swing away from VCM_REF 1.0 V and the CMFB diode cascode margin at fast_rc_high). Every
-row of the specification that signoff judges is met, and so is the power goal.
+at 17.2 nV/rtHz after the four attempts recorded in the failure notes, and two cases of the
+crossings record (the swing away from VCM_REF 1.0 V and the CMFB diode cascode margin at
+fast_rc_high). Every row of the specification that signoff judges is met, and so is the power goal.
 
 `signoff run --release` was last run on commit 0aff318, before the power and swing work, and has
 not been run on the present circuits.
@@ -307,7 +300,7 @@ From a fresh clone, the sign-off of both configurations:
 
 and the tests (the model's testbench in Icarus, then the tcltest suite of the trim procedure,
 the measurements, the loop readout, the model bench's parameter extraction, the datasheet sweeps'
-measurements, the supply-dip measurement, the halves table, the crossings record and the core
+measurements, the supply-dip measurement, the halves table, the record steps and the core
 nodesets against the extracted core):
 
     make test
@@ -344,12 +337,12 @@ trim at ss and ff, and 42 s for its faults, and the core's about 10 s, so CI sta
 | `tools/layout_png.py` | the KLayout script behind `make layout-png` |
 | `tools/schematic_png.tcl` | the SVG to PNG step behind `make schematic-png` |
 | `tools/halves.tcl` | the table of each differential net's extracted halves |
-| `tools/crossings.tcl` | the bench table of the crossings run and the generator of its record |
+| `tools/crossings.tcl` | the generator of the crossings record from the case folders of `make crossings` |
 | `tools/fault_patches.sh` | the generator of the planted-fault patches in `tests/faults/` (`make fault-patches`) |
 | `spice/` | `weaktel_core` and `weaktel`, hand-written SPICE above the leaf cells |
 | `model/` | the real-number SystemVerilog model, its loop and characterisation tops, and its testbench |
-| `benches/` | ngspice decks, their shared macro include, the Tcl command benches (loopgain, trimshow, model), the crossings and datasheet configurations |
-| `tcl/` | the trim procedure, the measurements, the shared bench steps, the model's parameters, the datasheet sweeps, the supply-dip measurement and the crossings record |
+| `benches/` | ngspice decks, their shared macro include, the Tcl command benches (loopgain, trimshow, model), the crossings and datasheet configurations, and the introduction of the crossings record |
+| `tcl/` | the trim procedure, the measurements, the shared bench steps, the model's parameters, the datasheet sweeps, the supply-dip measurement and the steps shared by the record generators |
 | `tests/` | the tcltest suite, its inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits and the pending list |
 | `tools/datasheet.tcl`, `tools/plots.gp` | the sweep table and record generator of the datasheet sweeps, and the gnuplot script of `make plots` |
