@@ -115,7 +115,7 @@ mismatch (1.7, 0.6 and 4.6 mV at tt, ss and ff). These are from the same commit.
 the three corners (ss at 1.62 V and 0 C, ff at 1.62 V and 85 C, ss with resistors and capacitors
 low, ff with them high) and at VCM_REF of 0.9 and 1.1 V. Each case is one `signoff sim` run with
 its run folder in `build/crossings/`, and the record `doc/crossings.md` gives every case's command,
-signoff's table and its console output. The run is outside CI and takes about 50 minutes with two
+signoff's table and its console output. The run is outside CI and takes about 22 minutes with two
 jobs (`make crossings CROSSINGS_JOBS=2`, four by default). A case whose `signoff sim` exits
 non-zero, as it does on a missed row, is listed in the record, and the target then fails with the
 case's name and console output. The crossings are corners of `benches/crossings.toml`, which
