@@ -18,27 +18,29 @@ build/netlist/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS)
 
-# Drawn cells and the core's LVS schematic. Every cell is drawn in build/layout, where the kit's
-# generated device cells are shared (equal parameters give one cell of one name).
-layout: build/layout/weaktel_core.gds build/layout/weaktel_bias.gds build/layout/weaktel_cbias.gds build/layout/weaktel.gds
+# Drawn cells, the macro last, and its LEF. The cells share the kit's generated device cells in
+# build/layout (equal parameters give one cell of one name), and Magic loads a parent against the
+# time stamps of the device cells that it was drawn with, so every cell is drawn again together
+# and a partial rebuild never mixes them. Magic keeps going after a script error, so each log is
+# searched for one.
+LAYOUT_CELLS := weaktel_core weaktel_bias weaktel_cbias weaktel
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-# Magic keeps going after a script error, so its log is searched for one
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/$*.gds build/layout/$*.mag
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
-	@! grep -B2 -A8 '^Error' build/layout/$*.log || { rm -f $@; exit 1; }
-	@grep '^$*:' build/layout/$*.log
-	@test -s build/layout/$*.mag
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: $(LAYOUT_CELLS:%=layout/%.tcl) layout/draw.tcl
+	rm -rf build/layout build/lef && mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "magic: layout/$$cell.tcl"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1); \
+	  ! grep -B2 -A8 '^Error' build/layout/$$cell.log || exit 1; \
+	  grep "^$$cell:" build/layout/$$cell.log && test -s build/layout/$$cell.mag || exit 1; \
+	done
 
 build/netlist/weaktel_core.spice: build/netlist/weaktel_tele.spice build/netlist/weaktel_cmfb.spice spice/weaktel_core.spice
 	cat $^ > $@
 
 core: netlists layout build/netlist/weaktel_core.spice
-
-# The macro: its three cells placed and routed by layout/weaktel.tcl, which also writes the LEF
-# with the macro's interior covered by obstructions
-build/layout/weaktel.gds: build/layout/weaktel_core.gds build/layout/weaktel_bias.gds build/layout/weaktel_cbias.gds
 
 build/netlist/weaktel.spice: build/netlist/weaktel_bias.spice build/netlist/weaktel_cbias.spice build/netlist/weaktel_core.spice spice/weaktel.spice
 	cat $^ > $@
@@ -46,7 +48,7 @@ build/netlist/weaktel.spice: build/netlist/weaktel_bias.spice build/netlist/weak
 build/lef/weaktel.lef: build/layout/weaktel.gds
 	@test -s $@ || { echo "layout/weaktel.tcl wrote no $@"; exit 1; }
 
-macro: core build/layout/weaktel.gds build/lef/weaktel.lef build/netlist/weaktel.spice
+macro: core build/lef/weaktel.lef build/netlist/weaktel.spice
 
 # Pictures of the drawn core and macro for the documents
 layout-png: layout
@@ -132,7 +134,7 @@ crossings_command = signoff sim $(CROSSINGS_CONFIG) $(word 1,$(crossings_case)) 
   $(if $(filter own,$(word 3,$(crossings_case))),--schematic,--at vcm_ref=$(word 3,$(crossings_case))) \
   --samples 0 -j 1 --out $(CROSSINGS_RUNS)/$1
 
-crossings: core
+crossings: macro
 	rm -rf $(CROSSINGS_RUNS)
 	@$(MAKE) --no-print-directory -j $(CROSSINGS_JOBS) $(CROSSINGS_CASES:%=$(CROSSINGS_RUNS)/%.exit)
 	tclsh tools/crossings.tcl $(CROSSINGS_RUNS) $(CROSSINGS_RECORD) $(CROSSINGS_CASES)
