@@ -68,12 +68,6 @@ set row_margin_far  0.3
 set pin_pitch 2.0
 
 # Row sequences
-proc repeat {count item} {
-    set items {}
-    for {set i 0} {$i < $count} {incr i} {lappend items $item}
-    return $items
-}
-
 set test_half [repeat [expr {$test_fingers / 2}] MTEST]
 set test_row  [concat DUMMY $test_half MVBN MVBN $test_half DUMMY]
 set beta_half [concat [repeat 4 M2] M1 [repeat 4 M2]]
@@ -585,14 +579,9 @@ for {set i 0} {$i <= $last_index} {incr i} {
     switch [lindex $item 0] {
         rail {
             set net [lindex $item 1]
-            set type [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
             set side [expr {$i == 0 ? 1 : -1}]
             set at [list apply {{middle side u} {expr {$middle + $side * $u}}} $ym $side]
-            tap_stripe $type -$ring [{*}$at 0.21] $ring [{*}$at 0.79]
-            rect locali -$ring [{*}$at -0.3] $ring [{*}$at 0.5]
-            rect viali [expr {-$ring + 0.3}] [{*}$at -0.1] [expr {$ring - 0.3}] [{*}$at 0.1]
-            rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.79]
-            rect via1 [expr {-$ring + 0.3}] [{*}$at -0.76] [expr {$ring - 0.3}] [{*}$at -0.44]
+            rail_stripe $net $ring $ym $side
             rect metal2 -$edge_x $bottom($i) $edge_x $top($i)
             dict set rail_y $net $ym
             dict set rail_tap $net [{*}$at 0.5]
@@ -607,15 +596,7 @@ for {set i 0} {$i <= $last_index} {incr i} {
 
 # Ring sides from each rail to the last stripe of its region
 foreach {type net} {nsubdiff VDD psubdiff VSS} {
-    set ys [concat [dict get $rail_tap $net] $tap_ys($type)]
-    set y0 [expr {[tcl::mathfunc::min {*}$ys]}]
-    set y1 [expr {[tcl::mathfunc::max {*}$ys]}]
-    foreach x [list -$ring $ring] {
-        tap_stripe $type [expr {$x - 0.29}] [expr {$y0 - 0.29}] [expr {$x + 0.29}] [expr {$y1 + 0.29}]
-    }
-    if {$type eq "nsubdiff"} {
-        rect nwell [expr {-$ring - 0.8}] -$cell_height [expr {$ring + 0.8}] [expr {$y1 + 0.8}]
-    }
+    ring_sides $type $ring [concat [dict get $rail_tap $net] $tap_ys($type)] -$cell_height
 }
 
 # Metal 3 columns, with a via on each of the net's tracks and on its rail

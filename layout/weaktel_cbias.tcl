@@ -89,27 +89,7 @@ proc item_height {item} {
 }
 
 # Vertical positions
-set y 0.0
-set index 0
-foreach item $stack {
-    set span [item_height $item]
-    set top($index) $y
-    set bottom($index) [expr {$y - $span}]
-    if {[lindex $item 0] eq "band"} {
-        set name [lindex $item 1]
-        set i 0
-        foreach net [lindex $item 2] {
-            set track_y($name,$i) [expr {$y - 0.5 - $i * $track_pitch}]
-            set track_net($name,$i) $net
-            set track_points($name,$i) {}
-            incr i
-        }
-        set band_size($name) $i
-    }
-    set y [expr {$y - $span}]
-    incr index
-}
-set height [expr {-$y}]
+set height [stack_positions $stack]
 
 proc track {band net} {
     global band_size track_net
@@ -181,19 +161,7 @@ foreach item $stack {
         set l [dict get $size l]
         set x [expr {$centre + $offset}]
         set edge [expr {$l / 2.0 + 0.145}]
-        if {$gate_side eq "top"} {
-            set diff_top [expr {$top($index) - $row_margin_gate}]
-            set diff_bottom [expr {$diff_top - $w}]
-            set origin_y [expr {($diff_top + $diff_bottom) / 2.0 + $shift}]
-            set pad_y [expr {$diff_top + $pad}]
-            set channel_start [expr {$diff_bottom + 0.1}]
-        } else {
-            set diff_bottom [expr {$bottom($index) + $row_margin_gate}]
-            set diff_top [expr {$diff_bottom + $w}]
-            set origin_y [expr {($diff_top + $diff_bottom) / 2.0 - $shift}]
-            set pad_y [expr {$diff_bottom - $pad}]
-            set channel_start [expr {$diff_top - 0.1}]
-        }
+        lassign [diffusion $gate_side $top($index) $bottom($index) $w $shift $pad] diff_top diff_bottom origin_y pad_y channel_start
         if {$device eq "DUMMY"} {
             lassign [list $supply $supply $supply] gate_net source drain
         } else {
@@ -287,14 +255,9 @@ foreach item $stack {
     if {[lindex $item 0] eq "rail"} {
         set ym [expr {($top($index) + $bottom($index)) / 2.0}]
         set net [lindex $item 1]
-        set type [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
         set side [expr {$net eq "VDD" ? 1 : -1}]
         set at [list apply {{middle side u} {expr {$middle + $side * $u}}} $ym $side]
-        tap_stripe $type -$ring [{*}$at 0.21] $ring [{*}$at 0.79]
-        rect locali -$ring [{*}$at -0.3] $ring [{*}$at 0.5]
-        rect viali [expr {-$ring + 0.3}] [{*}$at -0.1] [expr {$ring - 0.3}] [{*}$at 0.1]
-        rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.79]
-        rect via1 [expr {-$ring + 0.3}] [{*}$at -0.76] [expr {$ring - 0.3}] [{*}$at -0.44]
+        rail_stripe $net $ring $ym $side
         rect metal2 -$edge_x [{*}$at -0.95] $edge_x [{*}$at 0.95]
         dict set rail_y $net $ym
         dict set rail_tap $net [{*}$at 0.5]

@@ -58,12 +58,6 @@ set res_pitch   1.17
 set res_margin  0.6
 
 # Row sequences
-proc repeat {count item} {
-    set items {}
-    for {set i 0} {$i < $count} {incr i} {lappend items $item}
-    return $items
-}
-
 proc interleave {first second count} {
     set items {}
     for {set i 0} {$i < $count} {incr i} {lappend items $first $second}
@@ -189,26 +183,7 @@ proc item_height {item} {
 }
 
 # Vertical positions
-set y 0.0
-set index 0
-foreach item $stack {
-    set height [item_height $item]
-    set top($index) $y
-    set bottom($index) [expr {$y - $height}]
-    if {[lindex $item 0] eq "band"} {
-        set name [lindex $item 1]
-        set i 0
-        foreach net [lindex $item 2] {
-            set track_y($name,$i) [expr {$y - 0.5 - $i * $track_pitch}]
-            set track_net($name,$i) $net
-            set track_points($name,$i) {}
-            incr i
-        }
-        set band_size($name) $i
-    }
-    set y [expr {$y - $height}]
-    incr index
-}
+stack_positions $stack
 
 # Track of a net in a band, searched from the side of the row
 proc track {band net from} {
@@ -264,19 +239,7 @@ foreach item $stack {
     set gate_band [lindex $stack [expr {$gate_side eq "top" ? $index - 1 : $index + 1}] 1]
     set channel_band [lindex $stack [expr {$gate_side eq "top" ? $index + 1 : $index - 1}] 1]
     set toward_gate [expr {$gate_side eq "top" ? "bottom" : "top"}]
-    if {$gate_side eq "top"} {
-        set diff_top [expr {$top($index) - $row_margin_gate}]
-        set diff_bottom [expr {$diff_top - $w}]
-        set origin_y [expr {($diff_top + $diff_bottom) / 2.0 + $shift}]
-        set pad_y [expr {$diff_top + $pad}]
-        set channel_start [expr {$diff_bottom + 0.1}]
-    } else {
-        set diff_bottom [expr {$bottom($index) + $row_margin_gate}]
-        set diff_top [expr {$diff_bottom + $w}]
-        set origin_y [expr {($diff_top + $diff_bottom) / 2.0 - $shift}]
-        set pad_y [expr {$diff_bottom - $pad}]
-        set channel_start [expr {$diff_top - 0.1}]
-    }
+    lassign [diffusion $gate_side $top($index) $bottom($index) $w $shift $pad] diff_top diff_bottom origin_y pad_y channel_start
 
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {($k - ($count - 1) / 2.0) * $pitch}]
@@ -423,14 +386,9 @@ foreach item $stack {
     switch [lindex $item 0] {
         rail {
             set net [lindex $item 1]
-            set type [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
             set side [expr {$net eq "VDD" ? 1 : -1}]
             set at [list apply {{middle side u} {expr {$middle + $side * $u}}} $ym $side]
-            tap_stripe $type -$ring [{*}$at 0.21] $ring [{*}$at 0.79]
-            rect locali -$ring [{*}$at -0.3] $ring [{*}$at 0.5]
-            rect viali [expr {-$ring + 0.3}] [{*}$at -0.1] [expr {$ring - 0.3}] [{*}$at 0.1]
-            rect metal1 -$ring [{*}$at -0.9] $ring [{*}$at 0.79]
-            rect via1 [expr {-$ring + 0.3}] [{*}$at -0.76] [expr {$ring - 0.3}] [{*}$at -0.44]
+            rail_stripe $net $ring $ym $side
             rect metal2 -$edge_x [{*}$at -0.95] $edge_x [{*}$at 0.95]
             dict set rail_y $net $ym
             dict set rail_tap $net [{*}$at 0.5]
@@ -446,15 +404,7 @@ foreach item $stack {
 
 # Ring sides from the rail to the last stripe of each region
 foreach {type net} {nsubdiff VDD psubdiff VSS} {
-    set ys [concat [dict get $rail_tap $net] $tap_ys($type)]
-    set y0 [expr {[tcl::mathfunc::min {*}$ys]}]
-    set y1 [expr {[tcl::mathfunc::max {*}$ys]}]
-    foreach x [list -$ring $ring] {
-        tap_stripe $type [expr {$x - 0.29}] [expr {$y0 - 0.29}] [expr {$x + 0.29}] [expr {$y1 + 0.29}]
-    }
-    if {$type eq "nsubdiff"} {
-        rect nwell [expr {-$ring - 0.8}] [expr {$y0 - 0.8}] [expr {$ring + 0.8}] [expr {$y1 + 0.8}]
-    }
+    ring_sides $type $ring [concat [dict get $rail_tap $net] $tap_ys($type)]
 }
 
 # Metal 3 columns

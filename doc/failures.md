@@ -418,6 +418,7 @@ Each of these stopped `signoff run signoff/weaktel_macro.toml` or the LEF:
 | The LEF twice the macro's size | `FIXED_BBOX` is read in Magic's lambda units, half of the internal units that `box values` gives after the generators' cells are loaded. | The script scales the box by `tech lambda`. |
 | The VDD and VSS pins 1.4 um long | Magic writes a pin as the one piece of metal under the label, and the rail's via rows cut it into short pieces. | The vias keep to the rail's inner edge, and the pin is the outer band along the whole edge. |
 | No metal 4 obstruction outside the lead plates | `lef write -hide` covers only the metals below the pins' top layer; the kit's set-up locks Magic's obstruction layers. | The script unlocks obsm4 and paints it over the whole macro. |
+| The cmfb_ratio faults gave no value: an nfet of W 0.41 and L 0.14 with no model | The fault's build drew only the core again, which rewrote the device cells that it shares with the bias cell with new time stamps. Magic then loaded the bias cell against time stamps that no longer matched, and in the macro the gates of the trim inverters lost their nets. | Every layout cell is drawn again together whenever one script changes. |
 | func gave no value: `.nodeset syntax error` | NQS1, the joint of RSRCA and RSRCB, is inside a series chain that LVS merges, so the extracted macro has no net of that name. | The nodeset on NQS1 is gone from every file; it was not needed for the operating point. |
 
 ## Benches
