@@ -39,7 +39,7 @@ set sweeps {
     {name trimsweep samples 0 title "Trim range and step"
      figures {itest_0000_ua itest_0001_ua itest_0010_ua itest_0011_ua itest_0100_ua itest_0101_ua itest_0110_ua itest_0111_ua itest_1000_ua itest_1001_ua itest_1010_ua itest_1011_ua itest_1100_ua itest_1101_ua itest_1110_ua itest_1111_ua target_ua range_low_pct range_high_pct range_step_mean_pct range_step_min_pct range_step_max_pct code in_range}
      optional {}
-     how "The bias cell alone at trim conditions (27 C and 1.8 V with the corner's process and resistors), ITEST held at 0.9 V, one transient a code as the trim procedure runs it. The range is the ITEST of codes 0000 and 1111 against the ITEST target, and the steps between neighbouring codes are in percent of the target. code is the code that the trim procedure picks from these currents (as a decimal number)."}
+     how "The whole macro in unity feedback at trim conditions (27 C and 1.8 V with the corner's process and resistors), ITEST held at 0.9 V, one transient a code as the trim procedure runs it. The range is the ITEST of codes 0000 and 1111 against the ITEST target, and the steps between neighbouring codes are in percent of the target. code is the code that the trim procedure picks from these currents (as a decimal number)."}
     {name loopgain samples 0 title "Loop gain"
      figures {dc_gain_db ugbw_mhz pm_deg code itest_ua}
      optional {}
@@ -134,8 +134,8 @@ proc record_text {entry words hash values rows failures} {
         on commit $hash, [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]. Rerun\
         the target to renew this file rather than editing it."]\n\n
     append text "Command:\n\n    [join $words { }]\n\n"
-    append text [records::wrap "The bias and cascode-bias cells are simulated from their xschem\
-        schematics and the core from its extracted netlist (capacitance only). The corners are\
+    append text [records::wrap "The whole macro is simulated from its layout, extracted as one cell\
+        (capacitance only), bias routes included. The corners are\
         those of the sign-off: tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high)\
         and ff (1.98 V, 85 C, resistors and capacitors low)."]\n\n
     append text [records::wrap [dict get $entry how]]\n\n
