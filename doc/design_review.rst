@@ -5,12 +5,15 @@ The plan was reviewed before design work by reviewers who had only the specifica
 limits and the plan, and each finding came with a worked failing case. A second reading of the
 plan added cases S1 and S2, the review of the first cut added R10 to R15, the review of the first
 release added R16 to R36, and the review of the mismatch work added R37 to R41. The table gives
-each finding with the fix that the design carries and the test or run that covers it now. R26
-(in part), R27 and R35 belong to the drawing of the whole macro, which is not done yet, and their
-rows say so. Every figure named here is from the run ``signoff run signoff/weaktel.toml`` on
-commit 7276e4b in the working tree, with the core extracted and the bias cells from their
-schematics, unless another run is named. ``make headroom``, ``make cmerr-nominal`` and ``make
-crossings`` were run on the same commit.
+each finding with the fix that the design carries and the test or run that covers it now. The
+whole macro is now drawn, and every row of ``signoff/weaktel.toml`` runs on it extracted as one
+cell. Rows R24 to R29 and R35 name the runs on commit 1f1a80e that cover them: ``signoff run`` on
+``signoff/weaktel_macro.toml`` and on ``signoff/weaktel.toml``, and ``make extract``. The figures
+in the other rows are from the run ``signoff run signoff/weaktel.toml`` on commit 7276e4b in the
+working tree, before the bias cells were drawn, with the core extracted and the bias cells from
+their schematics, unless another run is named; the run on 1f1a80e met the same rows, with the
+figures that the README gives. ``make headroom``, ``make cmerr-nominal`` and ``make crossings``
+were run on 7276e4b.
 
 .. list-table::
    :header-rows: 1
@@ -258,55 +261,59 @@ crossings`` were run on the same commit.
      - serious
      - Tap stripes and ring sides reached their supply only through local interconnect, about
        1.4 kohm from the top P+ stripe to VSS metal.
-     - Contacts and metal 1 along every stripe and ring side, joined to the rails' metal 1.
-     - Now: the layout script and its picture, and DRC (both decks) and LVS of ``signoff run
-       signoff/weaktel_core.toml``. No check measures the tap resistance.
+     - Contacts and metal 1 along every stripe and ring side, joined to the rails' metal 1, in
+       the core and in both bias cells (the shared ``tap_stripe`` and ``ring_sides`` of
+       ``layout/draw.tcl``).
+     - Now: the layout scripts and the macro's picture, and DRC (both decks) and LVS of
+       ``signoff run signoff/weaktel_macro.toml``. No check measures the tap resistance.
    * - R25
      - medium
      - Extracted couplings differed between the halves: OUTP to VCM_REF 1.77 fF against 0.05
        fF, PP to VDD 27.3 against 24.8 fF.
      - PMOS rows as a swapped mirror, split tracks that hold both halves of a pair on one line,
-       and the static tracks across both halves.
-     - Now: ``tools/halves.tcl`` on the extracted core, which fails above 3%, and its table in
-       the README (OUTP/OUTN 1.10%, PP/PN 1.97%, the largest). OUTP and OUTN now see 2.4 fF
-       each to VCM_REF.
+       and the static tracks across both halves. In the macro the bias routes enter on the
+       left, and the VB_CN and VB_CP tracks each get a stub on the right that crosses the OUTN
+       and INN pin routes as the left side crosses OUTP and INP.
+     - Now: ``tools/halves.tcl`` on the extracted macro, which fails above 3%, and its table in
+       the README and datasheet (PP/PN 1.97%, INP/INN 1.11%, OUTP/OUTN 1.02%).
    * - R26
      - serious
      - The core cannot be placed: no LEF, no boundary layer, 0.2 um pins, and the OUTP and OUTN
        columns outermost against the script's comment.
-     - The supply columns now sit outside OUTP and OUTN. The boundary, pins of 1 um or more,
-       full-width rails and the LEF come with the drawn macro.
-     - Now: the layout script's column order. The rest waits for the drawn macro and signoff's
-       lef check on its configuration.
+     - The supply columns sit outside OUTP and OUTN. ``layout/weaktel.tcl`` draws the macro
+       with its boundary (FIXED_BBOX, GDS 235/4), full-width VDD and VSS rails on the top and
+       bottom edges, pins of 1 um or more on the boundary, and the LEF.
+     - Now: the lef check of ``signoff run signoff/weaktel_macro.toml`` (3 of 3 items), with
+       DRC, LVS and the buffer row on the extracted macro.
    * - R27
      - medium
      - ITEST and the tail sit in different cells, and MTEST was one 4/2 unit against the tail's
        eight, so their ratio had a sigma of 1.6% (300 samples, tt) and about 1 to 2% of ss parts
        would leave the UGBW window after trim.
-     - MTEST is four tail units drawn as eight single 2/2 fingers like the tail, since the
-       kit's ss and ff models give a multi-finger device another current. ITEST carries no
-       current in use. The trim target is 20.0 uA. Placing MTEST beside the tail row needs the
-       bias cell drawn, which belongs to the drawing of the whole macro.
-     - Now: the ugbw_spread_mismatch row with 20 samples at ss and ff (71.3 to 77.8 MHz) and
-       the in_range_mismatch row. The ratio's sigma was not estimated again with 300 samples,
-       and MTEST beside the tail row waits for the drawn macro.
+     - MTEST is four tail units drawn as eight single 2/2 fingers, the tail's own unit, in the
+       bias cell's top row, which the macro places under the core's tail row. ITEST carries no
+       current in use. The trim reads ITEST from the whole macro.
+     - Now: the project row itest_tracking, ITEST over the sum of the tail fingers' currents
+       with 100 fixed-seed samples at tt on the extracted macro: sigma/mean 0.96% (at most 1%).
+       ugbw_spread_mismatch (70.4 to 76.2 MHz) and in_range_mismatch with 20 samples at ss
+       and ff.
    * - R28
      - low
      - The command benches included the extracted core and then ``spice/weaktel_core.spice``;
        only include order made the extracted copy the one simulated.
      - The bench header leaves out the project's SPICE of any cell that the sign-off netlist
-       already defines, and a bench run with ``--extracted weaktel_core`` fails when the core in
-       use is not the flat extracted one.
-     - Now: ``tests/bench.test`` header-1.1 to header-4.4 and options-1.1 to options-2.2.
+       already defines, and all of it once the netlist holds the macro; a bench run with
+       ``--extracted weaktel`` fails when the macro in use is not the flat extracted one.
+     - Now: ``tests/bench.test`` header-1.1 to header-5.3 and options-1.1 to options-2.2.
    * - R29
      - minor
      - The inner core nodesets were plain numbers, not expressions of VDD as every other nodeset.
-     - One nodeset file for each netlist (``benches/nodesets_extracted.spice`` and
-       ``benches/nodesets_schematic.spice``), each naming only nets of its netlist, so every
-       core value is an expression of vdd or vcm_ref.
+     - One nodeset file for each netlist: the core's two and ``benches/nodesets_macro.spice``
+       for the flat macro, which the Tcl command benches include. The plain decks' names are
+       renamed by signoff for the macro at the deck's top level.
      - Now: ``tests/nodesets.test`` after ``make extract`` in CI (core-expressions,
-       core-extracted, core-schematic, core-twins, core-not-shared), on the new CMFB source
-       nets too.
+       core-extracted, core-schematic, core-twins, core-not-shared, macro-expressions,
+       macro-extracted, macro-renamed, macro-twins).
    * - R30
      - low
      - Outside the range, at ff, 1.62 V and VCM_REF of 1.15 V, the loop gain is 54.3 dB.
@@ -356,8 +363,11 @@ crossings`` were run on the same commit.
      - serious
      - The plan kept metal 4 free in the LEF, but the lead's top plate and its CTRL strap are
        on metal 4.
-     - Obstructions over metals 1 to 4 across the whole macro.
-     - Later: the LEF of the drawn macro and signoff's lef check. The core has no LEF yet.
+     - Obstructions over metals 1 to 4 across the whole macro: Magic's ``lef write -hide`` and
+       metal 4's obstruction layer painted over the macro. The chip routes over it on metal 5.
+     - Now: ``build/lef/weaktel.lef`` and the lef check of ``signoff run
+       signoff/weaktel_macro.toml``; the README's pin section says what the chip may route
+       over the macro.
    * - R36
      - medium
      - The 36 uA tail of the budget was the no-lead figure, and the wider input pair with every
