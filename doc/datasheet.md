@@ -8,12 +8,10 @@ of the poly resistor, is taken out by a 4-bit trim of the bias current, found on
 ITEST pin at 27 C and 1.8 V. A continuous-time CMFB holds the output common mode at the VCM_REF
 pin. The macro has no clock and no logic.
 
-Every figure below comes from ngspice on the kit's device models. The core (telescopic stage and
-CMFB) is drawn, and its extracted netlist (capacitance only) is what is simulated. The bias and
-cascode-bias cells have no layout yet, so they are simulated from their xschem schematics with
-junction areas and estimated wire loads. For that reason signoff labels every row of
-`signoff/weaktel.toml` "on the schematic", although the core in those runs is extracted. The
-three rows on the real-number model say so in their source column.
+Every figure below comes from ngspice on the kit's device models, with the whole macro drawn and
+extracted as one cell (capacitance only), bias routes and pins included, unless its source column
+says otherwise. Three rows are on the real-number model, and the CM loop's phase margin is on the
+leaf schematics with the extracted wiring added, since only they let CTRL be split.
 
 ## Block diagram
 
@@ -43,20 +41,20 @@ VBN is mirrored by the tail and the CMFB half tails, and VBQ (the beta multiplie
 the cascode-bias sinks, so the trim moves the core's currents together while the cascode drops
 follow the resistor ratio alone.
 
-## Schematics and netlists
+## Cells
 
-| Cell | Source | Contents |
-|---|---|---|
-| `weaktel_bias` | `xschem/weaktel_bias.sch` | beta multiplier on res_high_po, start-up branch, trim DAC, VBN unit, ITEST sink |
-| `weaktel_cbias` | `xschem/weaktel_cbias.sch` | VB_CN from an input-device replica, VB_CP from a resistor drop below VDD, each at a quarter unit |
-| `weaktel_tele` | `xschem/weaktel_tele.sch` | telescopic stage |
-| `weaktel_cmfb` | `xschem/weaktel_cmfb.sch` | double differential pair CMFB with split-source degeneration, and lead capacitors |
-| `weaktel_core` | `spice/weaktel_core.spice`, layout `layout/weaktel_core.tcl` | tele and cmfb, drawn as one cell (79.1 by 131.0 um) |
-| `weaktel` | `spice/weaktel.spice` | the macro: bias, cascode bias and core |
+| Cell | Schematic | Layout | Size (um) | Contents |
+|---|---|---|---|---|
+| `weaktel_bias` | `xschem/weaktel_bias.sch` | `layout/weaktel_bias.tcl` | 70.80 by 137.06 | beta multiplier on res_high_po, start-up branch, trim DAC, VBN unit, ITEST sink |
+| `weaktel_cbias` | `xschem/weaktel_cbias.sch` | `layout/weaktel_cbias.tcl` | 41.14 by 69.86 | VB_CN from an input-device replica, VB_CP from a resistor drop below VDD, each at a quarter unit |
+| `weaktel_tele` | `xschem/weaktel_tele.sch` | in the core | | telescopic stage |
+| `weaktel_cmfb` | `xschem/weaktel_cmfb.sch` | in the core | | double differential pair CMFB with split-source degeneration, and lead capacitors |
+| `weaktel_core` | `spice/weaktel_core.spice` | `layout/weaktel_core.tcl` | 79.06 by 134.00 | tele and cmfb, common-centroid pair |
+| `weaktel` | `spice/weaktel.spice` | `layout/weaktel.tcl`, `build/lef/weaktel.lef` | 136.07 by 284.31 | the macro: the three drawn cells, the bias routes, rails and pins |
 
-The leaf cells are drawn and edited as xschem schematics, with the reason for each size beside
-its device. `make schematic-png` prints the pictures below. A picture of the drawn core is in
-`doc/weaktel_core.png` (`make layout-png`).
+The leaf cells are xschem schematics with the reason for each size beside its device, and
+`make schematic-png` prints the pictures below. Each layout is a Magic Tcl script on the kit's
+device generators, and `make macro` draws them all and writes the LEF.
 
 ![weaktel_bias](schematics/weaktel_bias.png)
 
@@ -66,23 +64,58 @@ its device. `make schematic-png` prints the pictures below. A picture of the dra
 
 ![weaktel_cmfb](schematics/weaktel_cmfb.png)
 
-![Drawn core](weaktel_core.png)
+## Ports and pins
 
-## Ports
+| Pin | Direction | Edge | Layer | Use |
+|---|---|---|---|---|
+| VDD | supply | top, full width | met2 | 1.62 to 1.98 V |
+| VSS | supply | bottom, full width | met2 | ground |
+| INP, INN | input | top, x = -43.53 and 43.53 um | met3 | differential input, MOS gates only, common mode at VCM_REF |
+| OUTP, OUTN | output | top, x = -41.53 and 41.53 um | met3 | differential output, designed for 0.5 pF per side, common mode at VCM_REF |
+| VCM_REF | input | bottom | met3 | output common-mode reference, 0.9 to 1.1 V, MOS gates only (CMFB sense pairs and the VB_CN replica) |
+| TRIM3 to TRIM0 | input | bottom | met3 | static CMOS levels from the host's trim register, TRIM3 is the MSB, 1000 untrimmed |
+| ITEST | output (sink) | bottom | met3 | sinks four VBN units (about half the tail current, 20.2 uA at tt and code 1000) when held near 0.9 V by the tester, tied to VSS in use |
 
-| Pin | Direction | Use |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | supply | ground |
-| INP, INN | input | differential input, MOS gates only, common mode at VCM_REF |
-| OUTP, OUTN | output | differential output, designed for 0.5 pF per side, common mode at VCM_REF |
-| VCM_REF | input | output common-mode reference, 0.9 to 1.1 V, MOS gates only (CMFB sense pairs and the VB_CN replica) |
-| TRIM3 to TRIM0 | input | static CMOS levels from the host's trim register, TRIM3 is the MSB, 1000 untrimmed |
-| ITEST | output (sink) | sinks four VBN units (about half the tail current, 20.4 uA at tt and code 1000) when held near 0.9 V by the tester, tied to VSS in use |
+Pin positions are from the core's axis. The LEF gives every shape about that axis and the core's
+top, and its ORIGIN of 87.04, 280.01 um puts the macro's lower left corner on the placement point. Every pin is 1 um or more a side and lies on the boundary, the rails'
+pins along the whole edge. The trim pins drive static inverters and gate switches inside the DAC,
+so they must be held at VSS or VDD and never left floating. In every bench the macro's inputs are
+driven through 1 kohm per side and each output also carries the opposite input gate through the
+feedback path.
 
-The trim pins drive static inverters and gate switches inside the DAC, so they must be held at
-VSS or VDD and never left floating. In every bench the macro's inputs are driven through 1 kohm
-per side and each output also carries the opposite input gate through the feedback path.
+The LEF (`build/lef/weaktel.lef`, CLASS BLOCK) is written by Magic and judged by signoff's lef
+check. Its obstructions cover metals 1 to 4 over the whole macro, because the lead capacitors' top
+plates and their straps to CTRL, the CM loop's high-impedance node, are on metal 4, and GDS
+layer 112/4 keeps metal 4 fill off the macro. The chip may route over the macro on metal 5 only.
+
+## Layout
+
+![The drawn macro](weaktel.png)
+
+The core sits at the top with its tail row at the bottom. The bias cell hangs under the tail end
+with its ITEST mirror (MTEST, eight of the tail's own 2/2 fingers) and the VBN diode in its top
+row, about 5 um from the tail row, and the cascode-bias cell sits to its left. VBN rises straight
+from the bias cell into the core's VBN track, and VB_CN and VB_CP rise from the cascode-bias cell
+to the core's left side, each route between two VSS shields. The VB_CN and VB_CP tracks get a stub
+on the core's right side too, so that they cross the OUTN and INN pin routes as they cross OUTP
+and INP on the left. Metal 3 supply columns outside everything join the cells' rails to the
+macro's full-width rails.
+
+Extracted capacitance of each half of every differential net, to ground and to every other net
+(`tclsh tools/halves.tcl` on `build/extracted/weaktel.spice` from `make extract` on 1f1a80e):
+
+| Net pair | First half (fF) | Second half (fF) | Difference (%) |
+|---|---|---|---|
+| OUTP / OUTN | 67.66 | 66.97 | +1.02 |
+| XP / XN | 29.35 | 29.43 | -0.26 |
+| PP / PN | 56.56 | 55.46 | +1.97 |
+| INP / INN | 28.31 | 27.99 | +1.11 |
+| SAO / SBO | 10.73 | 10.73 | 0.00 |
+| SAR / SBR | 10.46 | 10.46 | 0.00 |
+
+ITEST tracks the tail current with a relative spread (sigma over mean) of 0.96% over 100
+fixed-seed mismatch samples at tt, code 1000, on the extracted macro: ITEST over the sum of the
+16 tail fingers' currents was 51.2 to 53.6% (project row itest_tracking, at most 1%).
 
 ## Operating conditions
 
@@ -111,8 +144,8 @@ Outside this range the loop gain is the first figure to go. At ff and 1.62 V it 
 vcm_ref=1.1,1.15,1.2 --samples 0` on commit 7276e4b, extracted core, code 0011). The telescopic stack then runs out of headroom
 between the output CM and the supply. Keep VCM_REF at 1.1 V or below.
 
-`make headroom`, which prints the VDS margin of every signal-path device, runs on the leaf
-schematics of the core with their wire estimates (`--schematic`), not on the extracted core,
+`make headroom`, which prints the VDS margin of every signal-path device, runs on the schematics
+(`--schematic`), which carry no wiring since every cell is drawn, not on the extracted macro,
 because it reads the devices' operating points by their hierarchical names.
 
 ## Trim
@@ -171,53 +204,55 @@ ff, both at 27 C.
 ## Electrical characteristics
 
 The rows of the specification and the project's own rows, on the transistors and on the model.
-Min and max are taken over tt, ss and ff, and typ is the tt figure. Unless a row says otherwise it
-is from the run `signoff run signoff/weaktel.toml` on commit 7276e4b (SIGNOFF PASS, with the lock
-compared, the power goal met and every fault caught), with the core extracted and the bias cells
-from their schematics. Each mismatch sample is trimmed on its own. The model rows take their
-parameters from the same transistors at each corner. Rows after trim use the code found at the
-corner (0111, 1011, 0011), every other row code 1000.
+Min and max are taken over tt, ss and ff, and typ is the tt figure. Every row is from the run
+`signoff run signoff/weaktel.toml` on commit 1f1a80e (SIGNOFF OPEN with only the noise stretch row
+open, the lock compared, the power goal met and every fault caught), with the macro extracted as
+one cell. Each mismatch sample is trimmed on its own. The model rows take their parameters from
+the same transistors at each corner. Rows after trim use the code found at the corner (1000, 1100,
+0011), every other row code 1000.
 
 | Parameter | Condition | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Loop gain at 1 kHz | unity feedback, after trim | at least 55 | 62.2 | 64.5 | 65.7 | dB | extracted core |
-| Loop gain at 1 kHz | 1.62 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 58.8 | 61.1 | 63.9 | dB | extracted core |
-| Loop gain at 1 kHz | 1.98 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 64.5 | 65.2 | 65.7 | dB | extracted core |
-| Loop gain at 1 kHz | ff, 1.62 V, VCM_REF 1.1 V, after trim, 10 mismatch samples (project row) | at least 55 | 58.4 | | 59.9 | dB | extracted core |
-| Loop-gain UGBW | after trim | at least 60 | 72.0 | 73.9 | 76.0 | MHz | extracted core |
-| Loop-gain UGBW | after trim, 27 C | 69 to 81 | 72.6 | 73.9 | 76.0 | MHz | extracted core |
-| Loop-gain UGBW | after trim, 27 C, 20 mismatch samples at ss and at ff (project row) | 69 to 81 | 71.3 | | 77.8 | MHz | extracted core |
-| Trim target in range | 27 C, 1 when it is (project row) | at least 1 | 1 | 1 | 1 | | bias schematic |
-| Trim target in range | 27 C, 20 mismatch samples at ss and at ff (project row) | at least 1 | 1 | | 1 | | bias schematic |
-| Loop-gain phase margin | after trim | at least 60 | 78.7 | 79.0 | 79.4 | deg | extracted core |
-| UGBW error untrimmed (stretch) | code 1000, 27 C, against 75 MHz | none | -10.4 | +1.4 | +17.6 | % | extracted core |
-| Output CM error | VCM_REF 1.0 V, code 1000, 20 mismatch samples a corner | at most 50 | | 23.1 | 25.1 | mV | extracted core |
-| CMFB settling to 1% | 50 mV VCM_REF step | at most 300 | 60.5 | 83.7 | 83.7 | ns | extracted core |
-| CM overshoot | 50 mV VCM_REF step (project row) | at most 9 | 0.74 | 2.08 | 4.83 | % | extracted core |
-| CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 70.4 | 75.7 | 80.6 | deg | leaf schematics of the core with its extracted wiring |
-| Output swing | VCM_REF 1.0 V, the smaller side (project row) | at least 450 | 476 | 644 | 644 | mV | extracted core |
-| Total power | tt, 1.8 V, 27 C, idle | at most 220, goal 110 | | 108.6 | | uW | extracted core |
-| Buffer error | 100 mV differential step, 100 ns after it | at most 0.5 | 0.057 | 0.061 | 0.073 | % | extracted core |
-| Buffer error, drawn core's own run | as above | at most 0.5 | 0.057 | 0.061 | 0.073 | % | extracted core, `signoff run signoff/weaktel_core.toml` on the same commit |
-| Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0 | 0.82 | us | extracted core |
-| Supply dip recovery | 0.4 V for 10 us at ss, 90% VDD to output CM within 50 mV (project row) | at most 20 | | | 0.31 | us | extracted core |
-| ITEST shift at 1.62 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | -0.11 | -0.10 | -0.09 | % | bias schematic |
-| ITEST shift at 1.98 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | 0.05 | 0.06 | 0.07 | % | bias schematic |
-| Input-referred noise (stretch) | 1 MHz, open loop, tt only | at most 15 | | 17.2 | | nV/rtHz | extracted core |
-| Model UGBW against the transistors | code 1000, same corner | at most 10 | 1.23 | 1.32 | 1.32 | % | model, parameters from the extracted core |
-| Model CM error (project row) | VCM_REF 1.0 V, code 1000 | at most 50 | 0.55 | 1.71 | 4.59 | mV | model, parameters from the extracted core |
-| CM tracking slope (stretch) | VCM_REF 0.9 to 1.1 V | 0.95 to 1.05 | 0.992 | 0.993 | 0.994 | | model, parameters from the extracted core |
+| Loop gain at 1 kHz | unity feedback, after trim | at least 55 | 62.4 | 64.6 | 65.9 | dB | extracted macro |
+| Loop gain at 1 kHz | 1.62 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 58.9 | 61.1 | 64.2 | dB | extracted macro |
+| Loop gain at 1 kHz | 1.98 V, VCM_REF 0.9 and 1.1 V, after trim (project row) | at least 55 | 64.7 | 65.3 | 66.0 | dB | extracted macro |
+| Loop gain at 1 kHz | ff, 1.62 V, VCM_REF 1.1 V, after trim, 10 mismatch samples (project row) | at least 55 | 57.3 | | 60.2 | dB | extracted macro |
+| Loop-gain UGBW | after trim | at least 60 | 71.5 | 74.0 | 74.2 | MHz | extracted macro |
+| Loop-gain UGBW | after trim, 27 C | 69 to 81 | 72.2 | 74.0 | 74.2 | MHz | extracted macro |
+| Loop-gain UGBW | after trim, 27 C, 20 mismatch samples at ss and at ff (project row) | 69 to 81 | 70.4 | | 76.2 | MHz | extracted macro |
+| Trim target in range | 27 C, 1 when it is (project row) | at least 1 | 1 | 1 | 1 | | extracted macro |
+| Trim target in range | 27 C, 20 mismatch samples at ss and at ff (project row) | at least 1 | 1 | | 1 | | extracted macro |
+| ITEST over tail current, sigma/mean | code 1000, 100 mismatch samples at tt (project row) | at most 0.01 | | 0.0096 | | | extracted macro |
+| Loop-gain phase margin | after trim | at least 60 | 78.9 | 79.2 | 79.6 | deg | extracted macro |
+| UGBW error untrimmed (stretch) | code 1000, 27 C, against 75 MHz | none | -13.2 | -1.3 | +15.0 | % | extracted macro |
+| Output CM error | VCM_REF 1.0 V, code 1000, 20 mismatch samples a corner | at most 50 | | 29.3 | 31.1 | mV | extracted macro |
+| CMFB settling to 1% | 50 mV VCM_REF step | at most 300 | 61.5 | 82.8 | 82.8 | ns | extracted macro |
+| CM overshoot | 50 mV VCM_REF step (project row) | at most 9 | 0.65 | 1.92 | 4.62 | % | extracted macro |
+| CM loop phase margin | Tian probe in CTRL (project row) | at least 60 | 70.4 | 75.7 | 80.6 | deg | leaf schematics with the macro's extracted wiring of CTRL and the outputs |
+| Output swing | VCM_REF 1.0 V, the smaller side (project row) | at least 450 | 463 | 638 | 638 | mV | extracted macro |
+| Total power | tt, 1.8 V, 27 C, idle | at most 220, goal 110 | | 107.5 | | uW | extracted macro |
+| Buffer error | 100 mV differential step, 100 ns after it | at most 0.5 | 0.055 | 0.059 | 0.071 | % | extracted macro |
+| Start-up | 10 us ramp from zero, 90% VDD to output CM within 50 mV | at most 20 | 0 | 0 | 1.03 | us | extracted macro |
+| Supply dip recovery | 0.4 V for 10 us at ss, 90% VDD to output CM within 50 mV (project row) | at most 20 | | | 1.05 | us | extracted macro |
+| ITEST shift at 1.62 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | -0.12 | -0.10 | -0.09 | % | extracted macro |
+| ITEST shift at 1.98 V | trimmed code, 27 C, against 1.8 V (project row) | -1 to 1 | 0.05 | 0.06 | 0.07 | % | extracted macro |
+| Input-referred noise (stretch) | 1 MHz, open loop, tt only | at most 15 | | 17.2 | | nV/rtHz | extracted macro |
+| Model UGBW against the transistors | code 1000, same corner | at most 10 | 1.23 | 1.24 | 1.29 | % | model, parameters from the extracted macro |
+| Model CM error (project row) | VCM_REF 1.0 V, code 1000 | at most 50 | 0.55 | 1.66 | 4.55 | mV | model, parameters from the extracted macro |
+| CM tracking slope (stretch) | VCM_REF 0.9 to 1.1 V | 0.95 to 1.05 | 0.992 | 0.994 | 0.994 | | model, parameters from the extracted macro |
 
-In the two supply rows typ is the tt figure at VCM_REF of 1.1 V (61.1 and 65.2 dB), and at 0.9 V
-it is 63.7 and 65.6 dB. The CM error row is judged on every sample, so min stays empty and typ and
-max are the worst sample at tt and over all corners (the smallest sample is 0.20 mV). The noise
+In the two supply rows typ is the tt figure at VCM_REF of 1.1 V (61.1 and 65.3 dB), and at 0.9 V
+it is 63.8 and 65.8 dB. The CM error row is judged on every sample, so min stays empty and typ and
+max are the worst sample at tt and over all corners (the smallest sample is 0.27 mV). The noise
 row missed its stretch limit, because the input pair's flicker noise still dominates at 1 MHz,
 and it stands in the pending list. The start-up time of 0 at tt and ff is real: the output CM
 enters its band before VDD reaches 90% of its final value.
 
-The drawn core's own configuration, `signoff run signoff/weaktel_core.toml` on commit 7276e4b,
-gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, the pair_finger fault caught by
-LVS, and the buffer row above on the extracted core with the bias cells from their schematics.
+The drawn macro's own configuration, `signoff run signoff/weaktel_macro.toml` on the same commit,
+gave SIGNOFF PASS: no DRC violation in either deck, an LVS match, the extraction, the lef check
+and the buffer row on the macro extracted as one cell (0.055 to 0.071%). The core's own
+configuration, `signoff run signoff/weaktel_core.toml`, gave SIGNOFF PASS with the pair_finger
+fault caught by LVS.
 
 ## Further characteristics
 
@@ -326,3 +361,11 @@ bias cells from their schematics):
 TAU_CM is read at 63% of the output CM's response to a 100 mV VCM_REF step. The transistor
 response starts later and ends faster than one pole, so the model is right in its settled CM and
 only roughly right in the shape of a CM step.
+
+## Revisions
+
+| Revision | Commits | Changes |
+|---|---|---|
+| First release | up to 0aff318 | Core drawn and extracted, bias cells from their schematics. 148 uW, since the bias unit had grown by 45% to buy back the UGBW that the 167 fF CM leads and the wiring took. `signoff run --release` gave SIGNOFF PASS on both configurations on 0aff318; it has not been run on a later commit. |
+| Power and swing | 7276e4b to 9e5dd33 | Bias at a quarter unit with a DAC gain of four, degenerated CMFB with 39 fF leads, single-finger VBN copies, VB_CN from a cascode replica, input pair at W 60 um. 108.6 uW, swing row at 450 mV or more. |
+| Whole macro drawn | from 1f1a80e | Bias and cascode-bias cells drawn, R1 in two segments, the macro assembled with its rails, boundary, pins and LEF, and every row on the macro extracted as one cell. MTEST next to the tail row, its tracking held by a row of its own. 107.5 uW. |
