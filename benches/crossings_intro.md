@@ -25,11 +25,11 @@ in `signoff/pending` with its figure.
 
 The crossings are corners of `benches/crossings.toml`, which includes `signoff/weaktel.toml` and
 so uses its cells, benches and rows unchanged. Every bench but headroom runs at VCM_REF 0.9 and
-1.1 V (`--at vcm_ref=0.9`), with the bias and cascode-bias cells from their schematics and the
-core from its extracted netlist. cmloop instances the core's two leaf schematics apart, so that
-CTRL can be broken, and adds the drawn core's wiring capacitance. headroom runs on the schematics
-(`--schematic`) for its device probes and steps VCM_REF through 0.9, 1.0 and 1.1 V itself. No case runs mismatch samples
-(`--samples 0`), because the rows with samples hold at their named corners in the sign-off runs.
+1.1 V (`--at vcm_ref=0.9`) on the macro extracted as one cell. cmloop instances the four leaf
+schematics apart, so that CTRL can be broken, and adds the drawn macro's wiring capacitance of
+CTRL and the outputs. headroom runs on the schematics (`--schematic`) for its device probes and
+steps VCM_REF through 0.9, 1.0 and 1.1 V itself. No case runs mismatch samples (`--samples 0`),
+because the rows with samples hold at their named corners in the sign-off runs.
 
 Each case below gives its command, its `spec/table.md` and the console output of `signoff sim`,
 all as signoff wrote them in the case's run folder. The verdicts are signoff's. Note that
