@@ -5,7 +5,7 @@ if (!exists("out")) out = "doc/plots"
 
 corners = "tt ss ff"
 corner_text = "tt 1.8 V 27 C, ss 1.62 V 0 C R and C high, ff 1.98 V 85 C R and C low"
-source_text = "bias cells from their schematics, core extracted (C only)"
+source_text = "the macro extracted as one cell (C only)"
 run_file(bench, corner, name) = sprintf("%s/%s/spec/%s/%s/%s", runs, bench, bench, corner, name)
 
 set terminal pngcairo size 800,520 font "DejaVu Sans,10" noenhanced
@@ -47,7 +47,7 @@ unset xlabel
 set output out."/trim_itest.png"
 unset logscale x
 set format x "%g"
-set title "ITEST against trim code at 27 C and 1.8 V, each corner's process and resistors (trimsweep bench)\nbias cell from its schematic, ITEST held at 0.9 V"
+set title "ITEST against trim code at 27 C and 1.8 V, each corner's process and resistors (trimsweep bench)\nthe macro extracted as one cell, ITEST held at 0.9 V"
 set xlabel "trim code (TRIM3..TRIM0, decimal)"
 set ylabel "ITEST (uA)"
 set xrange [-0.5:15.5]

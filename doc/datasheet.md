@@ -173,31 +173,29 @@ The part is trimmed once, at 27 C and 1.8 V:
 5. Write the code to the host's trim register. It is applied unchanged at every supply and
    temperature.
 
-`tcl/trim.tcl` holds the search and `tcl/bench.tcl` the target and the trim conditions. The target
-is the ITEST at which the extracted core gives 75 MHz at tt, 27 C and 1.8 V. The bias puts it 2%
-under ITEST at code 1000, so the range is shared evenly between ss and ff, and the codes that the
-search finds at the three corners are 0111 (tt), 1011 (ss) and 0011 (ff). At tt the code 0111
-gives 73.9 MHz, the nearest step to 75 MHz.
+`tcl/trim.tcl` holds the search and `tcl/bench.tcl` the target and the trim conditions. The
+target was set as the ITEST at which the extracted core gave 75 MHz at tt, 27 C and 1.8 V. On the
+drawn macro the tt part trims to code 1000 at 74.0 MHz, the nearest step to 75 MHz, and the ss and
+ff parts to 1100 and 0011.
 
-The sweep of every code at trim conditions (`make datasheet-trimsweep` on commit f2f3eac,
-`doc/records/trimsweep.md`, bias cell from its schematic):
+The sweep of every code at trim conditions, on the whole macro (`make datasheet-trimsweep` on
+commit 1f1a80e, `doc/records/trimsweep.md`, extracted macro):
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| ITEST at 0000 | 15.4 | 13.7 | 17.8 | uA |
-| ITEST at 1000 | 20.4 | 18.2 | 23.6 | uA |
-| ITEST at 1111 | 24.8 | 22.1 | 28.7 | uA |
-| Range against the target, 0000 to 1111 | -23.2 to +23.8 | -31.4 to +10.3 | -11.2 to +43.4 | % |
-| Step per code, of the target (least to greatest) | 3.12 to 3.15 | 2.73 to 2.90 | 3.52 to 3.69 | % |
-| Code found | 0111 | 1011 | 0011 | |
+| ITEST at 0000 | 15.2 | 13.5 | 17.7 | uA |
+| ITEST at 1000 | 20.2 | 17.9 | 23.5 | uA |
+| ITEST at 1111 | 24.5 | 21.8 | 28.5 | uA |
+| Range against the target, 0000 to 1111 | -23.9 to +22.6 | -32.5 to +8.8 | -11.5 to +42.6 | % |
+| Step per code, of the target (least to greatest) | 3.09 to 3.12 | 2.74 to 2.77 | 3.59 to 3.63 | % |
+| Code found | 1000 | 1100 | 0011 | |
 
-The target lies inside the range at every corner, with four codes of room above the ss code and
+The target lies inside the range at every corner, with three codes of room above the ss code and
 three below the ff code. The residual trim error is at most half a step, which is 1.8% of the
 target at ff. Mismatch takes part of that room: in the run `signoff run signoff/weaktel.toml` on
-commit 7276e4b the 20 mismatch samples at ss needed codes 1011 to 1101 (eleven of them 1011, one
-1101) and those at ff 0011 to 0100, so two codes are left at the top and three at the bottom.
-Every sample was in range, with a trimmed UGBW of 71.3 to 74.6 MHz at ss and 74.7 to 77.8 MHz at
-ff, both at 27 C.
+commit 1f1a80e the 20 mismatch samples at ss needed codes 1010 to 1101 and those at ff 0010 to
+0100, so two codes are left at the top and two at the bottom. Every sample was in range, with a
+trimmed UGBW of 70.4 to 72.5 MHz at ss and 72.0 to 76.2 MHz at ff, both at 27 C.
 
 ![ITEST against trim code](plots/trim_itest.png)
 
@@ -256,42 +254,42 @@ fault caught by LVS.
 
 ## Further characteristics
 
-These come from the datasheet sweeps (`make datasheet-records`), which run outside CI at tt, ss and
-ff with the core extracted and the bias cells from their schematics. Each record in `doc/records/`
+These come from the datasheet sweeps (`make datasheet-records` on commit 1f1a80e), which run
+outside CI at tt, ss and ff on the macro extracted as one cell. Each record in `doc/records/`
 names the commit that it ran on and gives the command, the set-up and every figure per corner.
 
 | Parameter | Condition | tt | ss | ff | Unit | Record |
 |---|---|---|---|---|---|---|
-| Output swing, differential | CM moved by 10 mV or buffer error doubled | ±644 | ±576 | ±476 | mV | `swing.md` |
-| Limited by | | CM | buffer error | buffer error | | `swing.md` |
-| Slew rate, differential | 0.6 V step, 20 to 80% | 48.2 | 38.9 | 65.2 | V/us | `slew.md` |
-| Input offset, mean | 20 mismatch samples | 0.45 | 0.47 | 0.42 | mV | `offset.md` |
-| Input offset, sigma | 20 mismatch samples | 1.37 | 1.43 | 1.32 | mV | `offset.md` |
-| Input offset, worst magnitude | 20 mismatch samples | 2.61 | 2.67 | 2.56 | mV | `offset.md` |
-| PSRR at 1 kHz | worst of 20 samples | 84.7 | 83.0 | 87.0 | dB | `rejection.md` |
-| PSRR at 1 MHz | worst of 20 samples | 80.9 | 78.6 | 83.8 | dB | `rejection.md` |
-| CMRR at 1 kHz | worst of 20 samples | 70.0 | 67.3 | 72.6 | dB | `rejection.md` |
-| CMRR at 1 MHz | worst of 20 samples | 70.0 | 67.3 | 72.6 | dB | `rejection.md` |
-| Supply to output CM at 1 kHz | worst of 20 samples | 48.1 | 44.8 | 49.6 | dB | `rejection.md` |
-| Supply to output CM at 1 MHz | worst of 20 samples | 23.6 | 21.7 | 25.7 | dB | `rejection.md` |
-| Input-referred noise at 1 kHz | open loop | 227 | 223 | 234 | nV/rtHz | `noisespec.md` |
-| Input-referred noise at 10 kHz | open loop | 86.8 | 85.5 | 89.8 | nV/rtHz | `noisespec.md` |
+| Output swing, differential | CM moved by 10 mV or buffer error doubled | ±638 | ±570 | ±463 | mV | `swing.md` |
+| Limited by | | buffer error | buffer error | buffer error | | `swing.md` |
+| Slew rate, differential | 0.6 V step, 20 to 80% | 47.1 | 37.8 | 64.1 | V/us | `slew.md` |
+| Input offset, mean | 20 mismatch samples | 0.19 | 0.20 | 0.19 | mV | `offset.md` |
+| Input offset, sigma | 20 mismatch samples | 1.26 | 1.29 | 1.22 | mV | `offset.md` |
+| Input offset, worst magnitude | 20 mismatch samples | 2.58 | 2.59 | 2.57 | mV | `offset.md` |
+| PSRR at 1 kHz | worst of 20 samples | 83.1 | 79.6 | 86.4 | dB | `rejection.md` |
+| PSRR at 1 MHz | worst of 20 samples | 77.8 | 74.3 | 81.2 | dB | `rejection.md` |
+| CMRR at 1 kHz | worst of 20 samples | 69.3 | 65.4 | 71.7 | dB | `rejection.md` |
+| CMRR at 1 MHz | worst of 20 samples | 69.2 | 65.4 | 71.7 | dB | `rejection.md` |
+| Supply to output CM at 1 kHz | worst of 20 samples | 48.1 | 44.7 | 49.7 | dB | `rejection.md` |
+| Supply to output CM at 1 MHz | worst of 20 samples | 23.9 | 21.9 | 25.9 | dB | `rejection.md` |
+| Input-referred noise at 1 kHz | open loop | 227 | 224 | 235 | nV/rtHz | `noisespec.md` |
+| Input-referred noise at 10 kHz | open loop | 86.9 | 85.6 | 89.9 | nV/rtHz | `noisespec.md` |
 | Input-referred noise at 100 kHz | open loop | 34.8 | 34.3 | 36.1 | nV/rtHz | `noisespec.md` |
 | Input-referred noise at 1 MHz | open loop | 17.2 | 17.0 | 18.0 | nV/rtHz | `noisespec.md` |
-| Input-referred noise at 10 MHz | open loop | 12.8 | 12.7 | 13.5 | nV/rtHz | `noisespec.md` |
-| Start-up | as the start-up row | 0 | 0.82 | 0 | us | `startup.md` |
-| CMFB settling to 1% | 50 mV VCM_REF step | 83.7 | 60.5 | 78.0 | ns | `cmfb.md` |
+| Input-referred noise at 10 MHz | open loop | 12.9 | 12.8 | 13.6 | nV/rtHz | `noisespec.md` |
+| Start-up | as the start-up row | 0 | 1.03 | 0 | us | `startup.md` |
+| CMFB settling to 1% | 50 mV VCM_REF step | 82.8 | 61.5 | 78.0 | ns | `cmfb.md` |
 
 The loop-gain sweep (`loopgain.md`) repeats the sign-off's loop-gain rows at the three corners. Its
-mismatch row ran at 1.62 V and VCM_REF 1.1 V with 10 samples at each of tt, ss and ff and gave 58.4
-to 61.6 dB over the 30 samples.
+mismatch row ran at 1.62 V and VCM_REF 1.1 V with 10 samples at each of tt, ss and ff and gave 57.3
+to 62.1 dB over the 30 samples.
 
 The output swing is the differential level v(outp) - v(outn) in the unity-gain buffer, so each
 output moves by half of it around VCM_REF. On each side of zero it ends where the output CM has
 moved by 10 mV from its value at zero level, or where the buffer error (100 ns after a 100 mV step
 at that level) has doubled, whichever comes first. The degenerated sense pairs hold the CM to
-±600 mV or more at every corner (644, 603 and 681 mV), so at ss and ff the settling error is the
-limit, where the output stage itself leaves its range. The sign-off holds the smaller side at
+±600 mV or more at every corner (645, 604 and 682 mV), so at every corner the settling error is
+the limit, where the output stage itself leaves its range. The sign-off holds the smaller side at
 450 mV or more at every corner (project row swing).
 
 PSRR and CMRR are taken in the unity-gain loop, where the closed-loop gain is 1. The response at
@@ -308,9 +306,8 @@ balances, so it is input-referred without correction.
 
 ## Plots
 
-Every plot is drawn by `make plots` (`tools/plots.gp`) on commit 84df449 from the runs of the
-datasheet sweeps made just before it (the records named above), with the core extracted and the
-bias cells from their schematics.
+Every plot is drawn by `make plots` (`tools/plots.gp`) from the runs of the datasheet sweeps on
+commit 1f1a80e (the records named above), on the macro extracted as one cell.
 
 Loop gain after trim at the three corners (loopgain bench):
 
