@@ -139,10 +139,10 @@ corners (ss at 1.62 V with resistors low, ff at 1.62 V, and so on) are covered b
 and its record `doc/crossings.md`.
 
 Outside this range the loop gain is the first figure to go. At ff and 1.62 V it falls below
-55 dB once VCM_REF rises above 1.15 V: 58.8 dB at 1.1 V, 55.1 dB at 1.15 V and 49.8 dB at 1.2 V
+55 dB once VCM_REF rises above 1.15 V: 58.9 dB at 1.1 V, 55.1 dB at 1.15 V and 49.6 dB at 1.2 V
 (run `signoff sim signoff/weaktel.toml loopgain --corner ff --at vdd=1.62 --at
-vcm_ref=1.1,1.15,1.2 --samples 0` on commit 7276e4b, extracted core, code 0011). The telescopic stack then runs out of headroom
-between the output CM and the supply. Keep VCM_REF at 1.1 V or below.
+vcm_ref=1.1,1.15,1.2 --samples 0` on commit 1f1a80e, extracted macro, code 0011). The telescopic
+stack then runs out of headroom between the output CM and the supply. Keep VCM_REF at 1.1 V or below.
 
 `make headroom`, which prints the VDS margin of every signal-path device, runs on the schematics
 (`--schematic`), which carry no wiring since every cell is drawn, not on the extracted macro,
@@ -323,7 +323,7 @@ Input-referred noise of the open loop, code 1000 (noisespec bench):
 
 Start-up on a 10 us supply ramp from zero with no nodesets (startup bench). The upper panel shows
 the supply and the output CM, the lower one the supply current. The bias starts late in the ramp,
-at 7.5 to 9.8 us, and the output CM overshoots briefly before the CMFB takes hold:
+at about 7.7 to 10 us, and the output CM overshoots briefly before the CMFB takes hold:
 
 ![Start-up](plots/startup.png)
 
@@ -339,21 +339,21 @@ so keep the differential level inside the swing above.
 
 The model bench (`benches/model.tcl`) takes the parameters from the transistors at each corner
 and code 1000 and runs the model in the unity-feedback loop. The parameters and figures of the
-model bench in the run on commit 7276e4b (model, parameters from the extracted core with the
-bias cells from their schematics):
+model bench in the run on commit 1f1a80e (model, parameters from the macro extracted as one
+cell):
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| A0 | 64.32 | 62.75 | 64.85 | dB |
-| FP1 | 46.5 | 48.8 | 50.8 | kHz |
-| FP2 | 389 | 335 | 461 | MHz |
-| TAU_CM | 23.2 | 26.3 | 20.8 | ns |
-| DAC_FIXED | 24.47 | 24.57 | 24.39 | units |
-| Supply current at code 1000 | 60.3 | 49.7 | 80.4 | uA |
-| ITEST at code 1000 | 20.39 | 16.93 | 26.93 | uA |
-| Model loop UGBW | 75.0 | 65.7 | 87.2 | MHz |
-| Transistor loop UGBW, code 1000 | 76.0 | 66.6 | 88.3 | MHz |
-| Model phase margin | 79.1 | 78.9 | 79.3 | deg |
+| A0 | 64.65 | 63.03 | 65.17 | dB |
+| FP1 | 43.6 | 45.7 | 47.8 | kHz |
+| FP2 | 386 | 331 | 459 | MHz |
+| TAU_CM | 23.3 | 26.4 | 20.8 | ns |
+| DAC_FIXED | 24.39 | 24.35 | 24.41 | units |
+| Supply current at code 1000 | 59.7 | 48.9 | 79.9 | uA |
+| ITEST at code 1000 | 20.19 | 16.66 | 26.79 | uA |
+| Model loop UGBW | 73.1 | 63.7 | 85.2 | MHz |
+| Transistor loop UGBW, code 1000 | 74.0 | 64.5 | 86.3 | MHz |
+| Model phase margin | 79.3 | 79.2 | 79.5 | deg |
 
 TAU_CM is read at 63% of the output CM's response to a 100 mV VCM_REF step. The transistor
 response starts later and ends faster than one pole, so the model is right in its settled CM and
