@@ -1,6 +1,6 @@
 # WEAKTEL crossings
 
-Written by `tools/crossings.tcl` from the run `make crossings` on commit 747a0f9, 2026-12-25 15:45
+Written by `tools/crossings.tcl` from the run `make crossings` on commit 4e990c2, 2026-12-25 16:32
 UTC. Rerun the target to renew this file rather than editing it.
 
 WEAKTEL is signed off at tt and at two corners that tie the process to the supply, the
@@ -30,11 +30,11 @@ in `signoff/pending` with its figure.
 
 The crossings are corners of `benches/crossings.toml`, which includes `signoff/weaktel.toml` and
 so uses its cells, benches and rows unchanged. Every bench but headroom runs at VCM_REF 0.9 and
-1.1 V (`--at vcm_ref=0.9`), with the bias and cascode-bias cells from their schematics and the
-core from its extracted netlist. cmloop instances the core's two leaf schematics apart, so that
-CTRL can be broken, and adds the drawn core's wiring capacitance. headroom runs on the schematics
-(`--schematic`) for its device probes and steps VCM_REF through 0.9, 1.0 and 1.1 V itself. No case runs mismatch samples
-(`--samples 0`), because the rows with samples hold at their named corners in the sign-off runs.
+1.1 V (`--at vcm_ref=0.9`) on the macro extracted as one cell. cmloop instances the four leaf
+schematics apart, so that CTRL can be broken, and adds the drawn macro's wiring capacitance of
+CTRL and the outputs. headroom runs on the schematics (`--schematic`) for its device probes and
+steps VCM_REF through 0.9, 1.0 and 1.1 V itself. No case runs mismatch samples (`--samples 0`),
+because the rows with samples hold at their named corners in the sign-off runs.
 
 Each case below gives its command, its `spec/table.md` and the console output of `signoff sim`,
 all as signoff wrote them in the case's run folder. The verdicts are signoff's. Note that
@@ -63,14 +63,14 @@ failed cases.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.06898 | % | slow_cold vcm_ref=0.9 | 0.06898 | 0.06898 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.06898 | % | slow_cold vcm_ref=0.9 | 0.06898 | 0.06898 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.06671 | % | slow_cold vcm_ref=0.9 | 0.06671 | 0.06671 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.06671 | % | slow_cold vcm_ref=0.9 | 0.06671 | 0.06671 | met |
 
 ```
-buffer slow_cold vcm_ref=0.9: vd_before=2.7636e-14, vd_after=-0.099931, err_pct=0.06898
-row func_tt, met on the schematic: 0.06898 % (at most 0.5) at slow_cold vcm_ref=0.9
-row func, met on the schematic: 0.06898 % (at most 0.5) at slow_cold vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@slow_cold@0.9/spec
+buffer slow_cold vcm_ref=0.9: vd_before=2.7669e-13, vd_after=-0.099933, err_pct=0.06671
+row func_tt, met: 0.06671 % (at most 0.5) at slow_cold vcm_ref=0.9
+row func, met: 0.06671 % (at most 0.5) at slow_cold vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@slow_cold@0.9/spec
 ```
 
 ### buffer at VCM_REF 1.1 V
@@ -79,14 +79,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.08763 | % | slow_cold vcm_ref=1.1 | 0.08763 | 0.08763 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.08763 | % | slow_cold vcm_ref=1.1 | 0.08763 | 0.08763 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.08484 | % | slow_cold vcm_ref=1.1 | 0.08484 | 0.08484 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.08484 | % | slow_cold vcm_ref=1.1 | 0.08484 | 0.08484 | met |
 
 ```
-buffer slow_cold vcm_ref=1.1: vd_before=-3.8357e-13, vd_after=-0.099912, err_pct=0.08763
-row func_tt, met on the schematic: 0.08763 % (at most 0.5) at slow_cold vcm_ref=1.1
-row func, met on the schematic: 0.08763 % (at most 0.5) at slow_cold vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@slow_cold@1.1/spec
+buffer slow_cold vcm_ref=1.1: vd_before=7.3577e-14, vd_after=-0.099915, err_pct=0.08484
+row func_tt, met: 0.08484 % (at most 0.5) at slow_cold vcm_ref=1.1
+row func, met: 0.08484 % (at most 0.5) at slow_cold vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@slow_cold@1.1/spec
 ```
 
 ### cmfb at VCM_REF 0.9 V
@@ -95,14 +95,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 83.823 | ns | slow_cold vcm_ref=0.9 | 83.823 | 83.823 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 1.8576 | % | slow_cold vcm_ref=0.9 | 1.8576 | 1.8576 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 82.79 | ns | slow_cold vcm_ref=0.9 | 82.79 | 82.79 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 1.6992 | % | slow_cold vcm_ref=0.9 | 1.6992 | 1.6992 | met |
 
 ```
-cmfb slow_cold vcm_ref=0.9: settle_ns=83.823, overshoot_pct=1.8576
-row cmfb_settle, met on the schematic: 83.8233 ns (at most 300) at slow_cold vcm_ref=0.9
-row cm_overshoot, met on the schematic: 1.85764 % (at most 9) at slow_cold vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@slow_cold@0.9/spec
+cmfb slow_cold vcm_ref=0.9: settle_ns=82.79, overshoot_pct=1.6992
+row cmfb_settle, met: 82.7898 ns (at most 300) at slow_cold vcm_ref=0.9
+row cm_overshoot, met: 1.69919 % (at most 9) at slow_cold vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@slow_cold@0.9/spec
 ```
 
 ### cmfb at VCM_REF 1.1 V
@@ -111,14 +111,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 78.02 | ns | slow_cold vcm_ref=1.1 | 78.02 | 78.02 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 1.5449 | % | slow_cold vcm_ref=1.1 | 1.5449 | 1.5449 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 77.876 | ns | slow_cold vcm_ref=1.1 | 77.876 | 77.876 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 1.4707 | % | slow_cold vcm_ref=1.1 | 1.4707 | 1.4707 | met |
 
 ```
-cmfb slow_cold vcm_ref=1.1: settle_ns=78.02, overshoot_pct=1.5449
-row cmfb_settle, met on the schematic: 78.0197 ns (at most 300) at slow_cold vcm_ref=1.1
-row cm_overshoot, met on the schematic: 1.54489 % (at most 9) at slow_cold vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@slow_cold@1.1/spec
+cmfb slow_cold vcm_ref=1.1: settle_ns=77.876, overshoot_pct=1.4707
+row cmfb_settle, met: 77.8765 ns (at most 300) at slow_cold vcm_ref=1.1
+row cm_overshoot, met: 1.47073 % (at most 9) at slow_cold vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@slow_cold@1.1/spec
 ```
 
 ### loopgain at VCM_REF 0.9 V
@@ -127,22 +127,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 63.414 | dB | slow_cold vcm_ref=0.9 | 63.414 | 63.414 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 72.386 | MHz | slow_cold vcm_ref=0.9 | 72.386 | 72.386 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 78.587 | deg | slow_cold vcm_ref=0.9 | 78.587 | 78.587 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 63.414 | dB | slow_cold vcm_ref=0.9 vdd=1.62 | 63.414 | 63.414 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.488 | dB | slow_cold vcm_ref=0.9 vdd=1.98 | 65.488 | 65.488 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 63.691 | dB | slow_cold vcm_ref=0.9 | 63.691 | 63.691 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 70.189 | MHz | slow_cold vcm_ref=0.9 | 70.189 | 70.189 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 78.819 | deg | slow_cold vcm_ref=0.9 | 78.819 | 78.819 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 63.691 | dB | slow_cold vcm_ref=0.9 vdd=1.62 | 63.691 | 63.691 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.731 | dB | slow_cold vcm_ref=0.9 vdd=1.98 | 65.731 | 65.731 | met |
 
 ```
-loopgain slow_cold vcm_ref=0.9: dc_gain_db=63.414, ugbw_mhz=72.386, pm_deg=78.587, code=7, in_range=1, itest_ua=20.155, f135_mhz=304.91, f150_mhz=426.48
-loopgain slow_cold vcm_ref=0.9 vdd=1.62: dc_gain_db=63.414, ugbw_mhz=72.386, pm_deg=78.587, code=7, in_range=1, itest_ua=20.155, f135_mhz=304.91, f150_mhz=426.48
-loopgain slow_cold vcm_ref=0.9 vdd=1.98: dc_gain_db=65.488, ugbw_mhz=73.233, pm_deg=78.56, code=7, in_range=1, itest_ua=20.155, f135_mhz=308.3, f150_mhz=431.24
-row dc_gain, met on the schematic: 63.4143 dB (at least 55) at slow_cold vcm_ref=0.9
-row ugbw, met on the schematic: 72.386 MHz (at least 60) at slow_cold vcm_ref=0.9
-row pm, met on the schematic: 78.587 deg (at least 60) at slow_cold vcm_ref=0.9
-row dc_gain_low_supply, met on the schematic: 63.4143 dB (at least 55) at slow_cold vcm_ref=0.9 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 65.4881 dB (at least 55) at slow_cold vcm_ref=0.9 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@slow_cold@0.9/spec
+loopgain slow_cold vcm_ref=0.9: dc_gain_db=63.691, ugbw_mhz=70.189, pm_deg=78.819, code=7, in_range=1, itest_ua=19.875, f135_mhz=301.59, f150_mhz=421.85
+loopgain slow_cold vcm_ref=0.9 vdd=1.62: dc_gain_db=63.691, ugbw_mhz=70.189, pm_deg=78.819, code=7, in_range=1, itest_ua=19.875, f135_mhz=301.59, f150_mhz=421.85
+loopgain slow_cold vcm_ref=0.9 vdd=1.98: dc_gain_db=65.731, ugbw_mhz=70.986, pm_deg=78.799, code=7, in_range=1, itest_ua=19.875, f135_mhz=304.79, f150_mhz=426.35
+row dc_gain, met: 63.691 dB (at least 55) at slow_cold vcm_ref=0.9
+row ugbw, met: 70.1891 MHz (at least 60) at slow_cold vcm_ref=0.9
+row pm, met: 78.8188 deg (at least 60) at slow_cold vcm_ref=0.9
+row dc_gain_low_supply, met: 63.691 dB (at least 55) at slow_cold vcm_ref=0.9 vdd=1.62
+row dc_gain_high_supply, met: 65.7305 dB (at least 55) at slow_cold vcm_ref=0.9 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@slow_cold@0.9/spec
 ```
 
 ### loopgain at VCM_REF 1.1 V
@@ -151,22 +151,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 61.43 | dB | slow_cold vcm_ref=1.1 | 61.43 | 61.43 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 74.034 | MHz | slow_cold vcm_ref=1.1 | 74.034 | 74.034 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 78.645 | deg | slow_cold vcm_ref=1.1 | 78.645 | 78.645 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 61.43 | dB | slow_cold vcm_ref=1.1 vdd=1.62 | 61.43 | 61.43 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 64.984 | dB | slow_cold vcm_ref=1.1 vdd=1.98 | 64.984 | 64.984 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 61.697 | dB | slow_cold vcm_ref=1.1 | 61.697 | 61.697 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 71.787 | MHz | slow_cold vcm_ref=1.1 | 71.787 | 71.787 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 78.876 | deg | slow_cold vcm_ref=1.1 | 78.876 | 78.876 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 61.697 | dB | slow_cold vcm_ref=1.1 vdd=1.62 | 61.697 | 61.697 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.243 | dB | slow_cold vcm_ref=1.1 vdd=1.98 | 65.243 | 65.243 | met |
 
 ```
-loopgain slow_cold vcm_ref=1.1: dc_gain_db=61.43, ugbw_mhz=74.034, pm_deg=78.645, code=7, in_range=1, itest_ua=20.155, f135_mhz=312.94, f150_mhz=437.2
-loopgain slow_cold vcm_ref=1.1 vdd=1.62: dc_gain_db=61.43, ugbw_mhz=74.034, pm_deg=78.645, code=7, in_range=1, itest_ua=20.155, f135_mhz=312.94, f150_mhz=437.2
-loopgain slow_cold vcm_ref=1.1 vdd=1.98: dc_gain_db=64.984, ugbw_mhz=75.411, pm_deg=78.621, code=7, in_range=1, itest_ua=20.155, f135_mhz=319.01, f150_mhz=446.07
-row dc_gain, met on the schematic: 61.43 dB (at least 55) at slow_cold vcm_ref=1.1
-row ugbw, met on the schematic: 74.0338 MHz (at least 60) at slow_cold vcm_ref=1.1
-row pm, met on the schematic: 78.6447 deg (at least 60) at slow_cold vcm_ref=1.1
-row dc_gain_low_supply, met on the schematic: 61.43 dB (at least 55) at slow_cold vcm_ref=1.1 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 64.9837 dB (at least 55) at slow_cold vcm_ref=1.1 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@slow_cold@1.1/spec
+loopgain slow_cold vcm_ref=1.1: dc_gain_db=61.697, ugbw_mhz=71.787, pm_deg=78.876, code=7, in_range=1, itest_ua=19.875, f135_mhz=309.4, f150_mhz=432.3
+loopgain slow_cold vcm_ref=1.1 vdd=1.62: dc_gain_db=61.697, ugbw_mhz=71.787, pm_deg=78.876, code=7, in_range=1, itest_ua=19.875, f135_mhz=309.4, f150_mhz=432.3
+loopgain slow_cold vcm_ref=1.1 vdd=1.98: dc_gain_db=65.243, ugbw_mhz=73.099, pm_deg=78.848, code=7, in_range=1, itest_ua=19.875, f135_mhz=315.53, f150_mhz=440.93
+row dc_gain, met: 61.6972 dB (at least 55) at slow_cold vcm_ref=1.1
+row ugbw, met: 71.7873 MHz (at least 60) at slow_cold vcm_ref=1.1
+row pm, met: 78.8756 deg (at least 60) at slow_cold vcm_ref=1.1
+row dc_gain_low_supply, met: 61.6972 dB (at least 55) at slow_cold vcm_ref=1.1 vdd=1.62
+row dc_gain_high_supply, met: 65.2427 dB (at least 55) at slow_cold vcm_ref=1.1 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@slow_cold@1.1/spec
 ```
 
 ### startup at VCM_REF 0.9 V
@@ -175,12 +175,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0.80651 | us | slow_cold vcm_ref=0.9 | 0.80651 | 0.80651 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 1.0157 | us | slow_cold vcm_ref=0.9 | 1.0157 | 1.0157 | met |
 
 ```
-startup slow_cold vcm_ref=0.9: supply_mismatch_pct=1.0114e-05, startup_us=0.80651
-row startup, met on the schematic: 0.806513 us (at most 20) at slow_cold vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@slow_cold@0.9/spec
+startup slow_cold vcm_ref=0.9: supply_mismatch_pct=-0.0010416, startup_us=1.0157
+row startup, met: 1.01571 us (at most 20) at slow_cold vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/startup@slow_cold@0.9/spec
 ```
 
 ### startup at VCM_REF 1.1 V
@@ -189,12 +189,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0.81678 | us | slow_cold vcm_ref=1.1 | 0.81678 | 0.81678 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 1.0292 | us | slow_cold vcm_ref=1.1 | 1.0292 | 1.0292 | met |
 
 ```
-startup slow_cold vcm_ref=1.1: supply_mismatch_pct=-1.9779e-05, startup_us=0.81678
-row startup, met on the schematic: 0.816785 us (at most 20) at slow_cold vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@slow_cold@1.1/spec
+startup slow_cold vcm_ref=1.1: supply_mismatch_pct=0.00025552, startup_us=1.0292
+row startup, met: 1.0292 us (at most 20) at slow_cold vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/startup@slow_cold@1.1/spec
 ```
 
 ### cmloop at VCM_REF 0.9 V
@@ -203,12 +203,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 80.214 | deg | slow_cold vcm_ref=0.9 | 80.214 | 80.214 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 80.071 | deg | slow_cold vcm_ref=0.9 | 80.071 | 80.071 | met |
 
 ```
-cmloop slow_cold vcm_ref=0.9: out_cm_v=0.90321, cm_dc_gain_db=22.356, cm_ugbw_mhz=8.5459, cm_pm_deg=80.214
-row cm_pm, met on the schematic: 80.2141 deg (at least 60) at slow_cold vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@slow_cold@0.9/spec
+cmloop slow_cold vcm_ref=0.9: out_cm_v=0.90318, cm_dc_gain_db=22.477, cm_ugbw_mhz=8.4886, cm_pm_deg=80.071
+row cm_pm, met: 80.071 deg (at least 60) at slow_cold vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@slow_cold@0.9/spec
 ```
 
 ### cmloop at VCM_REF 1.1 V
@@ -217,12 +217,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 76.395 | deg | slow_cold vcm_ref=1.1 | 76.395 | 76.395 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 76.397 | deg | slow_cold vcm_ref=1.1 | 76.397 | 76.397 | met |
 
 ```
-cmloop slow_cold vcm_ref=1.1: out_cm_v=1.1015, cm_dc_gain_db=28.739, cm_ugbw_mhz=9.5809, cm_pm_deg=76.395
-row cm_pm, met on the schematic: 76.3955 deg (at least 60) at slow_cold vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@slow_cold@1.1/spec
+cmloop slow_cold vcm_ref=1.1: out_cm_v=1.1015, cm_dc_gain_db=28.782, cm_ugbw_mhz=9.5022, cm_pm_deg=76.397
+row cm_pm, met: 76.3971 deg (at least 60) at slow_cold vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@slow_cold@1.1/spec
 ```
 
 ### swing at VCM_REF 0.9 V
@@ -233,12 +233,12 @@ Failed: signoff sim exited with status 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 445.58 | mV | slow_cold vcm_ref=0.9 | 445.58 | 445.58 | missed on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 447.55 | mV | slow_cold vcm_ref=0.9 | 447.55 | 447.55 | missed |
 
 ```
-swing slow_cold vcm_ref=0.9: vd_before=-0.74926..0.84849, vd_after=-0.84848..0.74926, vcm_before=0.78981..0.90161, vcm_after=0.78977..0.90161, err_zero_pct=0.06892, cm_zero_v=0.90158, swing_positive_mv=445.64, swing_positive_cm_mv=445.64, swing_positive_error_mv=655.72, swing_negative_mv=445.58, swing_negative_cm_mv=445.58, swing_negative_error_mv=655.5, swing_mv=445.58
-row swing, missed on the schematic: 445.582 mV (at least 450) at slow_cold vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@slow_cold@0.9/spec
+swing slow_cold vcm_ref=0.9: vd_before=-0.74925..0.84846, vd_after=-0.84846..0.74926, vcm_before=0.78947..0.90157, vcm_after=0.78944..0.90157, err_zero_pct=0.06664, cm_zero_v=0.90153, swing_positive_mv=447.62, swing_positive_cm_mv=447.62, swing_positive_error_mv=650.57, swing_negative_mv=447.55, swing_negative_cm_mv=447.55, swing_negative_error_mv=650.51, swing_mv=447.55
+row swing, missed: 447.552 mV (at least 450) at slow_cold vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/swing@slow_cold@0.9/spec
 ```
 
 ### swing at VCM_REF 1.1 V
@@ -249,12 +249,12 @@ Failed: signoff sim exited with status 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 371.28 | mV | slow_cold vcm_ref=1.1 | 371.28 | 371.28 | missed on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 367.68 | mV | slow_cold vcm_ref=1.1 | 367.68 | 367.68 | missed |
 
 ```
-swing slow_cold vcm_ref=1.1: vd_before=-0.74707..0.84624, vd_after=-0.84609..0.74713, vcm_before=1.0292..1.0998, vcm_after=1.0297..1.0998, err_zero_pct=0.08698, cm_zero_v=1.0998, swing_positive_mv=371.51, swing_positive_cm_mv=595.21, swing_positive_error_mv=371.51, swing_negative_mv=371.28, swing_negative_cm_mv=595.62, swing_negative_error_mv=371.28, swing_mv=371.28
-row swing, missed on the schematic: 371.284 mV (at least 450) at slow_cold vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@slow_cold@1.1/spec
+swing slow_cold vcm_ref=1.1: vd_before=-0.74712..0.84632, vd_after=-0.84617..0.74719, vcm_before=1.028..1.0999, vcm_after=1.0287..1.0999, err_zero_pct=0.08418, cm_zero_v=1.0998, swing_positive_mv=367.8, swing_positive_cm_mv=594.07, swing_positive_error_mv=367.8, swing_negative_mv=367.68, swing_negative_cm_mv=594.49, swing_negative_error_mv=367.68, swing_mv=367.68
+row swing, missed: 367.677 mV (at least 450) at slow_cold vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/swing@slow_cold@1.1/spec
 ```
 
 ### headroom over its own VCM_REF sweep
@@ -265,8 +265,8 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 |---|---|---|---|---|---|---|---|
 
 ```
-headroom slow_cold: margin_tail_mv_vcm09=101.97, margin_x_mv_vcm09=128.53, margin_out_low_mv_vcm09=419.01, margin_out_high_mv_vcm09=447.25, margin_p_mv_vcm09=83.692, margin_ctrl_mv_vcm09=410.27, margin_sense_out_mv_vcm09=640.27, margin_sense_source_mv_vcm09=117.9, margin_tail_mv_vcm10=184.26, margin_x_mv_vcm10=122.72, margin_out_low_mv_vcm10=440.41, margin_out_high_mv_vcm10=349.12, margin_p_mv_vcm10=80.845, margin_ctrl_mv_vcm10=411.77, margin_sense_out_mv_vcm10=557.5, margin_sense_source_mv_vcm10=199.77, margin_tail_mv_vcm11=267.31, margin_x_mv_vcm11=109.09, margin_out_low_mv_vcm11=469.4, margin_out_high_mv_vcm11=250.61, margin_p_mv_vcm11=78.288, margin_ctrl_mv_vcm11=412.82, margin_sense_out_mv_vcm11=474.06, margin_sense_source_mv_vcm11=282.37, margin_min_mv=78.288
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias, weaktel_core; runs in build/crossings/headroom@slow_cold@own/spec
+headroom slow_cold: margin_tail_mv_vcm09=102.78, margin_x_mv_vcm09=127.1, margin_out_low_mv_vcm09=420.47, margin_out_high_mv_vcm09=449.25, margin_p_mv_vcm09=82.333, margin_ctrl_mv_vcm09=411.69, margin_sense_out_mv_vcm09=640.64, margin_sense_source_mv_vcm09=118.75, margin_tail_mv_vcm10=185.07, margin_x_mv_vcm10=121.43, margin_out_low_mv_vcm10=441.73, margin_out_high_mv_vcm10=351.12, margin_p_mv_vcm10=79.495, margin_ctrl_mv_vcm10=413.18, margin_sense_out_mv_vcm10=557.86, margin_sense_source_mv_vcm10=200.62, margin_tail_mv_vcm11=268.13, margin_x_mv_vcm11=108.35, margin_out_low_mv_vcm11=470.16, margin_out_high_mv_vcm11=252.62, margin_p_mv_vcm11=76.942, margin_ctrl_mv_vcm11=414.24, margin_sense_out_mv_vcm11=474.42, margin_sense_source_mv_vcm11=283.22, margin_min_mv=76.942
+Not a sign-off. Schematic of weaktel; runs in build/crossings/headroom@slow_cold@own/spec
 ```
 
 ## fast_hot_1v62
@@ -277,14 +277,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias, weaktel_core; runs in 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.06818 | % | fast_hot_1v62 vcm_ref=0.9 | 0.06818 | 0.06818 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.06818 | % | fast_hot_1v62 vcm_ref=0.9 | 0.06818 | 0.06818 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.06584 | % | fast_hot_1v62 vcm_ref=0.9 | 0.06584 | 0.06584 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.06584 | % | fast_hot_1v62 vcm_ref=0.9 | 0.06584 | 0.06584 | met |
 
 ```
-buffer fast_hot_1v62 vcm_ref=0.9: vd_before=-6.7804e-14, vd_after=-0.099932, err_pct=0.06818
-row func_tt, met on the schematic: 0.06818 % (at most 0.5) at fast_hot_1v62 vcm_ref=0.9
-row func, met on the schematic: 0.06818 % (at most 0.5) at fast_hot_1v62 vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@fast_hot_1v62@0.9/spec
+buffer fast_hot_1v62 vcm_ref=0.9: vd_before=4.6805e-13, vd_after=-0.099934, err_pct=0.06584
+row func_tt, met: 0.06584 % (at most 0.5) at fast_hot_1v62 vcm_ref=0.9
+row func, met: 0.06584 % (at most 0.5) at fast_hot_1v62 vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@fast_hot_1v62@0.9/spec
 ```
 
 ### buffer at VCM_REF 1.1 V
@@ -293,14 +293,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.12174 | % | fast_hot_1v62 vcm_ref=1.1 | 0.12174 | 0.12174 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.12174 | % | fast_hot_1v62 vcm_ref=1.1 | 0.12174 | 0.12174 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.11975 | % | fast_hot_1v62 vcm_ref=1.1 | 0.11975 | 0.11975 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.11975 | % | fast_hot_1v62 vcm_ref=1.1 | 0.11975 | 0.11975 | met |
 
 ```
-buffer fast_hot_1v62 vcm_ref=1.1: vd_before=2.0748e-13, vd_after=-0.099878, err_pct=0.12174
-row func_tt, met on the schematic: 0.12174 % (at most 0.5) at fast_hot_1v62 vcm_ref=1.1
-row func, met on the schematic: 0.12174 % (at most 0.5) at fast_hot_1v62 vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@fast_hot_1v62@1.1/spec
+buffer fast_hot_1v62 vcm_ref=1.1: vd_before=3.2773e-13, vd_after=-0.09988, err_pct=0.11975
+row func_tt, met: 0.11975 % (at most 0.5) at fast_hot_1v62 vcm_ref=1.1
+row func, met: 0.11975 % (at most 0.5) at fast_hot_1v62 vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@fast_hot_1v62@1.1/spec
 ```
 
 ### cmfb at VCM_REF 0.9 V
@@ -309,14 +309,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 93.06 | ns | fast_hot_1v62 vcm_ref=0.9 | 93.06 | 93.06 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 3.193 | % | fast_hot_1v62 vcm_ref=0.9 | 3.193 | 3.193 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 93.119 | ns | fast_hot_1v62 vcm_ref=0.9 | 93.119 | 93.119 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 3.0623 | % | fast_hot_1v62 vcm_ref=0.9 | 3.0623 | 3.0623 | met |
 
 ```
-cmfb fast_hot_1v62 vcm_ref=0.9: settle_ns=93.06, overshoot_pct=3.193
-row cmfb_settle, met on the schematic: 93.0598 ns (at most 300) at fast_hot_1v62 vcm_ref=0.9
-row cm_overshoot, met on the schematic: 3.19299 % (at most 9) at fast_hot_1v62 vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@fast_hot_1v62@0.9/spec
+cmfb fast_hot_1v62 vcm_ref=0.9: settle_ns=93.119, overshoot_pct=3.0623
+row cmfb_settle, met: 93.119 ns (at most 300) at fast_hot_1v62 vcm_ref=0.9
+row cm_overshoot, met: 3.06231 % (at most 9) at fast_hot_1v62 vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@fast_hot_1v62@0.9/spec
 ```
 
 ### cmfb at VCM_REF 1.1 V
@@ -325,14 +325,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 90.355 | ns | fast_hot_1v62 vcm_ref=1.1 | 90.355 | 90.355 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 2.9341 | % | fast_hot_1v62 vcm_ref=1.1 | 2.9341 | 2.9341 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 90.492 | ns | fast_hot_1v62 vcm_ref=1.1 | 90.492 | 90.492 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 2.8265 | % | fast_hot_1v62 vcm_ref=1.1 | 2.8265 | 2.8265 | met |
 
 ```
-cmfb fast_hot_1v62 vcm_ref=1.1: settle_ns=90.355, overshoot_pct=2.9341
-row cmfb_settle, met on the schematic: 90.355 ns (at most 300) at fast_hot_1v62 vcm_ref=1.1
-row cm_overshoot, met on the schematic: 2.93414 % (at most 9) at fast_hot_1v62 vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@fast_hot_1v62@1.1/spec
+cmfb fast_hot_1v62 vcm_ref=1.1: settle_ns=90.492, overshoot_pct=2.8265
+row cmfb_settle, met: 90.4915 ns (at most 300) at fast_hot_1v62 vcm_ref=1.1
+row cm_overshoot, met: 2.82654 % (at most 9) at fast_hot_1v62 vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@fast_hot_1v62@1.1/spec
 ```
 
 ### loopgain at VCM_REF 0.9 V
@@ -341,22 +341,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 63.367 | dB | fast_hot_1v62 vcm_ref=0.9 | 63.367 | 63.367 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 73.59 | MHz | fast_hot_1v62 vcm_ref=0.9 | 73.59 | 73.59 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 79.473 | deg | fast_hot_1v62 vcm_ref=0.9 | 79.473 | 79.473 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 63.367 | dB | fast_hot_1v62 vcm_ref=0.9 vdd=1.62 | 63.367 | 63.367 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.278 | dB | fast_hot_1v62 vcm_ref=0.9 vdd=1.98 | 65.278 | 65.278 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 63.673 | dB | fast_hot_1v62 vcm_ref=0.9 | 63.673 | 63.673 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 71.954 | MHz | fast_hot_1v62 vcm_ref=0.9 | 71.954 | 71.954 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 79.677 | deg | fast_hot_1v62 vcm_ref=0.9 | 79.677 | 79.677 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 63.673 | dB | fast_hot_1v62 vcm_ref=0.9 vdd=1.62 | 63.673 | 63.673 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.548 | dB | fast_hot_1v62 vcm_ref=0.9 vdd=1.98 | 65.548 | 65.548 | met |
 
 ```
-loopgain fast_hot_1v62 vcm_ref=0.9: dc_gain_db=63.367, ugbw_mhz=73.59, pm_deg=79.473, code=8, in_range=1, itest_ua=19.964, f135_mhz=334.6, f150_mhz=466.52
-loopgain fast_hot_1v62 vcm_ref=0.9 vdd=1.62: dc_gain_db=63.367, ugbw_mhz=73.59, pm_deg=79.473, code=8, in_range=1, itest_ua=19.964, f135_mhz=334.6, f150_mhz=466.52
-loopgain fast_hot_1v62 vcm_ref=0.9 vdd=1.98: dc_gain_db=65.278, ugbw_mhz=74.407, pm_deg=79.44, code=8, in_range=1, itest_ua=19.964, f135_mhz=337.94, f150_mhz=471.26
-row dc_gain, met on the schematic: 63.3668 dB (at least 55) at fast_hot_1v62 vcm_ref=0.9
-row ugbw, met on the schematic: 73.5895 MHz (at least 60) at fast_hot_1v62 vcm_ref=0.9
-row pm, met on the schematic: 79.4728 deg (at least 60) at fast_hot_1v62 vcm_ref=0.9
-row dc_gain_low_supply, met on the schematic: 63.3668 dB (at least 55) at fast_hot_1v62 vcm_ref=0.9 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 65.2785 dB (at least 55) at fast_hot_1v62 vcm_ref=0.9 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@fast_hot_1v62@0.9/spec
+loopgain fast_hot_1v62 vcm_ref=0.9: dc_gain_db=63.673, ugbw_mhz=71.954, pm_deg=79.677, code=8, in_range=1, itest_ua=19.881, f135_mhz=333.42, f150_mhz=464.88
+loopgain fast_hot_1v62 vcm_ref=0.9 vdd=1.62: dc_gain_db=63.673, ugbw_mhz=71.954, pm_deg=79.677, code=8, in_range=1, itest_ua=19.881, f135_mhz=333.42, f150_mhz=464.88
+loopgain fast_hot_1v62 vcm_ref=0.9 vdd=1.98: dc_gain_db=65.548, ugbw_mhz=72.744, pm_deg=79.644, code=8, in_range=1, itest_ua=19.881, f135_mhz=336.75, f150_mhz=469.59
+row dc_gain, met: 63.673 dB (at least 55) at fast_hot_1v62 vcm_ref=0.9
+row ugbw, met: 71.9541 MHz (at least 60) at fast_hot_1v62 vcm_ref=0.9
+row pm, met: 79.677 deg (at least 60) at fast_hot_1v62 vcm_ref=0.9
+row dc_gain_low_supply, met: 63.673 dB (at least 55) at fast_hot_1v62 vcm_ref=0.9 vdd=1.62
+row dc_gain_high_supply, met: 65.548 dB (at least 55) at fast_hot_1v62 vcm_ref=0.9 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@fast_hot_1v62@0.9/spec
 ```
 
 ### loopgain at VCM_REF 1.1 V
@@ -365,22 +365,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 58.594 | dB | fast_hot_1v62 vcm_ref=1.1 | 58.594 | 58.594 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 73.747 | MHz | fast_hot_1v62 vcm_ref=1.1 | 73.747 | 73.747 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 79.509 | deg | fast_hot_1v62 vcm_ref=1.1 | 79.509 | 79.509 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 58.594 | dB | fast_hot_1v62 vcm_ref=1.1 vdd=1.62 | 58.594 | 58.594 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.026 | dB | fast_hot_1v62 vcm_ref=1.1 vdd=1.98 | 65.026 | 65.026 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 58.754 | dB | fast_hot_1v62 vcm_ref=1.1 | 58.754 | 58.754 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 72.093 | MHz | fast_hot_1v62 vcm_ref=1.1 | 72.093 | 72.093 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 79.715 | deg | fast_hot_1v62 vcm_ref=1.1 | 79.715 | 79.715 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 58.754 | dB | fast_hot_1v62 vcm_ref=1.1 vdd=1.62 | 58.754 | 58.754 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.328 | dB | fast_hot_1v62 vcm_ref=1.1 vdd=1.98 | 65.328 | 65.328 | met |
 
 ```
-loopgain fast_hot_1v62 vcm_ref=1.1: dc_gain_db=58.594, ugbw_mhz=73.747, pm_deg=79.509, code=8, in_range=1, itest_ua=19.964, f135_mhz=333.57, f150_mhz=464.45
-loopgain fast_hot_1v62 vcm_ref=1.1 vdd=1.62: dc_gain_db=58.594, ugbw_mhz=73.747, pm_deg=79.509, code=8, in_range=1, itest_ua=19.964, f135_mhz=333.57, f150_mhz=464.45
-loopgain fast_hot_1v62 vcm_ref=1.1 vdd=1.98: dc_gain_db=65.026, ugbw_mhz=76.47, pm_deg=79.472, code=8, in_range=1, itest_ua=19.964, f135_mhz=348.15, f150_mhz=485.16
-row dc_gain, met on the schematic: 58.5941 dB (at least 55) at fast_hot_1v62 vcm_ref=1.1
-row ugbw, met on the schematic: 73.7467 MHz (at least 60) at fast_hot_1v62 vcm_ref=1.1
-row pm, met on the schematic: 79.5087 deg (at least 60) at fast_hot_1v62 vcm_ref=1.1
-row dc_gain_low_supply, met on the schematic: 58.5941 dB (at least 55) at fast_hot_1v62 vcm_ref=1.1 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 65.0261 dB (at least 55) at fast_hot_1v62 vcm_ref=1.1 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@fast_hot_1v62@1.1/spec
+loopgain fast_hot_1v62 vcm_ref=1.1: dc_gain_db=58.754, ugbw_mhz=72.093, pm_deg=79.715, code=8, in_range=1, itest_ua=19.881, f135_mhz=332.33, f150_mhz=462.7
+loopgain fast_hot_1v62 vcm_ref=1.1 vdd=1.62: dc_gain_db=58.754, ugbw_mhz=72.093, pm_deg=79.715, code=8, in_range=1, itest_ua=19.881, f135_mhz=332.33, f150_mhz=462.7
+loopgain fast_hot_1v62 vcm_ref=1.1 vdd=1.98: dc_gain_db=65.328, ugbw_mhz=74.764, pm_deg=79.668, code=8, in_range=1, itest_ua=19.881, f135_mhz=346.88, f150_mhz=483.4
+row dc_gain, met: 58.7543 dB (at least 55) at fast_hot_1v62 vcm_ref=1.1
+row ugbw, met: 72.0934 MHz (at least 60) at fast_hot_1v62 vcm_ref=1.1
+row pm, met: 79.715 deg (at least 60) at fast_hot_1v62 vcm_ref=1.1
+row dc_gain_low_supply, met: 58.7543 dB (at least 55) at fast_hot_1v62 vcm_ref=1.1 vdd=1.62
+row dc_gain_high_supply, met: 65.3278 dB (at least 55) at fast_hot_1v62 vcm_ref=1.1 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@fast_hot_1v62@1.1/spec
 ```
 
 ### startup at VCM_REF 0.9 V
@@ -389,12 +389,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0.0004018 | us | fast_hot_1v62 vcm_ref=0.9 | 0.0004018 | 0.0004018 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0.21062 | us | fast_hot_1v62 vcm_ref=0.9 | 0.21062 | 0.21062 | met |
 
 ```
-startup fast_hot_1v62 vcm_ref=0.9: supply_mismatch_pct=1.2119e-06, startup_us=0.0004018
-row startup, met on the schematic: 0.000401804 us (at most 20) at fast_hot_1v62 vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@fast_hot_1v62@0.9/spec
+startup fast_hot_1v62 vcm_ref=0.9: supply_mismatch_pct=2.1305e-07, startup_us=0.21062
+row startup, met: 0.210616 us (at most 20) at fast_hot_1v62 vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/startup@fast_hot_1v62@0.9/spec
 ```
 
 ### startup at VCM_REF 1.1 V
@@ -403,12 +403,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0 | us | fast_hot_1v62 vcm_ref=1.1 | 0 | 0 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0.20593 | us | fast_hot_1v62 vcm_ref=1.1 | 0.20593 | 0.20593 | met |
 
 ```
-startup fast_hot_1v62 vcm_ref=1.1: supply_mismatch_pct=9.2884e-07, startup_us=0
-row startup, met on the schematic: 0 us (at most 20) at fast_hot_1v62 vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@fast_hot_1v62@1.1/spec
+startup fast_hot_1v62 vcm_ref=1.1: supply_mismatch_pct=-1.9964e-07, startup_us=0.20593
+row startup, met: 0.205932 us (at most 20) at fast_hot_1v62 vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/startup@fast_hot_1v62@1.1/spec
 ```
 
 ### cmloop at VCM_REF 0.9 V
@@ -417,12 +417,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 76.213 | deg | fast_hot_1v62 vcm_ref=0.9 | 76.213 | 76.213 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 76.108 | deg | fast_hot_1v62 vcm_ref=0.9 | 76.108 | 76.108 | met |
 
 ```
-cmloop fast_hot_1v62 vcm_ref=0.9: out_cm_v=0.90261, cm_dc_gain_db=23.498, cm_ugbw_mhz=8.2639, cm_pm_deg=76.213
-row cm_pm, met on the schematic: 76.2132 deg (at least 60) at fast_hot_1v62 vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@fast_hot_1v62@0.9/spec
+cmloop fast_hot_1v62 vcm_ref=0.9: out_cm_v=0.90259, cm_dc_gain_db=23.611, cm_ugbw_mhz=8.2069, cm_pm_deg=76.108
+row cm_pm, met: 76.1083 deg (at least 60) at fast_hot_1v62 vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@fast_hot_1v62@0.9/spec
 ```
 
 ### cmloop at VCM_REF 1.1 V
@@ -431,12 +431,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 73.601 | deg | fast_hot_1v62 vcm_ref=1.1 | 73.601 | 73.601 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 73.587 | deg | fast_hot_1v62 vcm_ref=1.1 | 73.587 | 73.587 | met |
 
 ```
-cmloop fast_hot_1v62 vcm_ref=1.1: out_cm_v=1.1011, cm_dc_gain_db=28.138, cm_ugbw_mhz=8.8479, cm_pm_deg=73.601
-row cm_pm, met on the schematic: 73.601 deg (at least 60) at fast_hot_1v62 vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@fast_hot_1v62@1.1/spec
+cmloop fast_hot_1v62 vcm_ref=1.1: out_cm_v=1.1011, cm_dc_gain_db=28.202, cm_ugbw_mhz=8.779, cm_pm_deg=73.587
+row cm_pm, met: 73.5874 deg (at least 60) at fast_hot_1v62 vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@fast_hot_1v62@1.1/spec
 ```
 
 ### swing at VCM_REF 0.9 V
@@ -445,12 +445,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 460.02 | mV | fast_hot_1v62 vcm_ref=0.9 | 460.02 | 460.02 | met on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 452.46 | mV | fast_hot_1v62 vcm_ref=0.9 | 452.46 | 452.46 | met |
 
 ```
-swing fast_hot_1v62 vcm_ref=0.9: vd_before=-0.74802..0.84631, vd_after=-0.84634..0.74801, vcm_before=0.8278..0.90417, vcm_after=0.82808..0.90417, err_zero_pct=0.0679, cm_zero_v=0.90414, swing_positive_mv=460.02, swing_positive_cm_mv=540.75, swing_positive_error_mv=460.02, swing_negative_mv=460.02, swing_negative_cm_mv=540.75, swing_negative_error_mv=460.02, swing_mv=460.02
-row swing, met on the schematic: 460.022 mV (at least 450) at fast_hot_1v62 vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@fast_hot_1v62@0.9/spec
+swing fast_hot_1v62 vcm_ref=0.9: vd_before=-0.74799..0.84627, vd_after=-0.8463..0.74798, vcm_before=0.8279..0.90417, vcm_after=0.8282..0.90417, err_zero_pct=0.06556, cm_zero_v=0.90414, swing_positive_mv=452.46, swing_positive_cm_mv=541.71, swing_positive_error_mv=452.46, swing_negative_mv=452.46, swing_negative_cm_mv=541.71, swing_negative_error_mv=452.46, swing_mv=452.46
+row swing, met: 452.461 mV (at least 450) at fast_hot_1v62 vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/swing@fast_hot_1v62@0.9/spec
 ```
 
 ### swing at VCM_REF 1.1 V
@@ -461,12 +461,12 @@ Failed: signoff sim exited with status 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 244.58 | mV | fast_hot_1v62 vcm_ref=1.1 | 244.58 | 244.58 | missed on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 239.63 | mV | fast_hot_1v62 vcm_ref=1.1 | 239.63 | 239.63 | missed |
 
 ```
-swing fast_hot_1v62 vcm_ref=1.1: vd_before=-0.74316..0.83991, vd_after=-0.83987..0.74318, vcm_before=1.0371..1.1027, vcm_after=1.0371..1.1027, err_zero_pct=0.11846, cm_zero_v=1.1027, swing_positive_mv=244.59, swing_positive_cm_mv=520, swing_positive_error_mv=244.59, swing_negative_mv=244.58, swing_negative_cm_mv=521.37, swing_negative_error_mv=244.58, swing_mv=244.58
-row swing, missed on the schematic: 244.584 mV (at least 450) at fast_hot_1v62 vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@fast_hot_1v62@1.1/spec
+swing fast_hot_1v62 vcm_ref=1.1: vd_before=-0.74318..0.83994, vd_after=-0.8399..0.74319, vcm_before=1.0371..1.1028, vcm_after=1.0371..1.1028, err_zero_pct=0.11636, cm_zero_v=1.1027, swing_positive_mv=239.63, swing_positive_cm_mv=518.84, swing_positive_error_mv=239.63, swing_negative_mv=239.63, swing_negative_cm_mv=520.15, swing_negative_error_mv=239.63, swing_mv=239.63
+row swing, missed: 239.63 mV (at least 450) at fast_hot_1v62 vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/swing@fast_hot_1v62@1.1/spec
 ```
 
 ### headroom over its own VCM_REF sweep
@@ -477,8 +477,8 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 |---|---|---|---|---|---|---|---|
 
 ```
-headroom fast_hot_1v62: margin_tail_mv_vcm09=133.6, margin_x_mv_vcm09=152.97, margin_out_low_mv_vcm09=278.1, margin_out_high_mv_vcm09=350.32, margin_p_mv_vcm09=103.08, margin_ctrl_mv_vcm09=16.252, margin_sense_out_mv_vcm09=853.17, margin_sense_source_mv_vcm09=148.43, margin_tail_mv_vcm10=216.02, margin_x_mv_vcm10=128.91, margin_out_low_mv_vcm10=317.89, margin_out_high_mv_vcm10=251.79, margin_p_mv_vcm10=100.1, margin_ctrl_mv_vcm10=17.527, margin_sense_out_mv_vcm10=769.63, margin_sense_source_mv_vcm10=230.71, margin_tail_mv_vcm11=298.59, margin_x_mv_vcm11=93.286, margin_out_low_mv_vcm11=369.23, margin_out_high_mv_vcm11=153.38, margin_p_mv_vcm11=96.95, margin_ctrl_mv_vcm11=18.511, margin_sense_out_mv_vcm11=685.79, margin_sense_source_mv_vcm11=313.51, margin_min_mv=16.252
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias, weaktel_core; runs in build/crossings/headroom@fast_hot_1v62@own/spec
+headroom fast_hot_1v62: margin_tail_mv_vcm09=134.59, margin_x_mv_vcm09=151.85, margin_out_low_mv_vcm09=279.3, margin_out_high_mv_vcm09=352.84, margin_p_mv_vcm09=101.44, margin_ctrl_mv_vcm09=18.013, margin_sense_out_mv_vcm09=853.65, margin_sense_source_mv_vcm09=149.46, margin_tail_mv_vcm10=217.03, margin_x_mv_vcm10=128.49, margin_out_low_mv_vcm10=318.38, margin_out_high_mv_vcm10=254.32, margin_p_mv_vcm10=98.473, margin_ctrl_mv_vcm10=19.287, margin_sense_out_mv_vcm10=770.12, margin_sense_source_mv_vcm10=231.74, margin_tail_mv_vcm11=299.61, margin_x_mv_vcm11=93.296, margin_out_low_mv_vcm11=369.28, margin_out_high_mv_vcm11=155.91, margin_p_mv_vcm11=95.35, margin_ctrl_mv_vcm11=20.271, margin_sense_out_mv_vcm11=686.28, margin_sense_source_mv_vcm11=314.54, margin_min_mv=18.013
+Not a sign-off. Schematic of weaktel; runs in build/crossings/headroom@fast_hot_1v62@own/spec
 ```
 
 ## slow_rc_low
@@ -489,14 +489,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias, weaktel_core; runs in 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.07099 | % | slow_rc_low vcm_ref=0.9 | 0.07099 | 0.07099 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.07099 | % | slow_rc_low vcm_ref=0.9 | 0.07099 | 0.07099 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.06845 | % | slow_rc_low vcm_ref=0.9 | 0.06845 | 0.06845 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.06845 | % | slow_rc_low vcm_ref=0.9 | 0.06845 | 0.06845 | met |
 
 ```
-buffer slow_rc_low vcm_ref=0.9: vd_before=-4.888e-13, vd_after=-0.099929, err_pct=0.07099
-row func_tt, met on the schematic: 0.07099 % (at most 0.5) at slow_rc_low vcm_ref=0.9
-row func, met on the schematic: 0.07099 % (at most 0.5) at slow_rc_low vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@slow_rc_low@0.9/spec
+buffer slow_rc_low vcm_ref=0.9: vd_before=3.1898e-13, vd_after=-0.099932, err_pct=0.06845
+row func_tt, met: 0.06845 % (at most 0.5) at slow_rc_low vcm_ref=0.9
+row func, met: 0.06845 % (at most 0.5) at slow_rc_low vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@slow_rc_low@0.9/spec
 ```
 
 ### buffer at VCM_REF 1.1 V
@@ -505,14 +505,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.09234 | % | slow_rc_low vcm_ref=1.1 | 0.09234 | 0.09234 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.09234 | % | slow_rc_low vcm_ref=1.1 | 0.09234 | 0.09234 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.08916 | % | slow_rc_low vcm_ref=1.1 | 0.08916 | 0.08916 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.08916 | % | slow_rc_low vcm_ref=1.1 | 0.08916 | 0.08916 | met |
 
 ```
-buffer slow_rc_low vcm_ref=1.1: vd_before=-4.0578e-13, vd_after=-0.099908, err_pct=0.09234
-row func_tt, met on the schematic: 0.09234 % (at most 0.5) at slow_rc_low vcm_ref=1.1
-row func, met on the schematic: 0.09234 % (at most 0.5) at slow_rc_low vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@slow_rc_low@1.1/spec
+buffer slow_rc_low vcm_ref=1.1: vd_before=1.1974e-13, vd_after=-0.099911, err_pct=0.08916
+row func_tt, met: 0.08916 % (at most 0.5) at slow_rc_low vcm_ref=1.1
+row func, met: 0.08916 % (at most 0.5) at slow_rc_low vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@slow_rc_low@1.1/spec
 ```
 
 ### cmfb at VCM_REF 0.9 V
@@ -521,14 +521,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 74.844 | ns | slow_rc_low vcm_ref=0.9 | 74.844 | 74.844 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 3.2664 | % | slow_rc_low vcm_ref=0.9 | 3.2664 | 3.2664 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 74.491 | ns | slow_rc_low vcm_ref=0.9 | 74.491 | 74.491 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 3.0542 | % | slow_rc_low vcm_ref=0.9 | 3.0542 | 3.0542 | met |
 
 ```
-cmfb slow_rc_low vcm_ref=0.9: settle_ns=74.844, overshoot_pct=3.2664
-row cmfb_settle, met on the schematic: 74.8445 ns (at most 300) at slow_rc_low vcm_ref=0.9
-row cm_overshoot, met on the schematic: 3.26637 % (at most 9) at slow_rc_low vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@slow_rc_low@0.9/spec
+cmfb slow_rc_low vcm_ref=0.9: settle_ns=74.491, overshoot_pct=3.0542
+row cmfb_settle, met: 74.4908 ns (at most 300) at slow_rc_low vcm_ref=0.9
+row cm_overshoot, met: 3.05422 % (at most 9) at slow_rc_low vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@slow_rc_low@0.9/spec
 ```
 
 ### cmfb at VCM_REF 1.1 V
@@ -537,14 +537,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 70.254 | ns | slow_rc_low vcm_ref=1.1 | 70.254 | 70.254 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 2.8909 | % | slow_rc_low vcm_ref=1.1 | 2.8909 | 2.8909 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 70.43 | ns | slow_rc_low vcm_ref=1.1 | 70.43 | 70.43 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 2.7723 | % | slow_rc_low vcm_ref=1.1 | 2.7723 | 2.7723 | met |
 
 ```
-cmfb slow_rc_low vcm_ref=1.1: settle_ns=70.254, overshoot_pct=2.8909
-row cmfb_settle, met on the schematic: 70.2538 ns (at most 300) at slow_rc_low vcm_ref=1.1
-row cm_overshoot, met on the schematic: 2.89092 % (at most 9) at slow_rc_low vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@slow_rc_low@1.1/spec
+cmfb slow_rc_low vcm_ref=1.1: settle_ns=70.43, overshoot_pct=2.7723
+row cmfb_settle, met: 70.4298 ns (at most 300) at slow_rc_low vcm_ref=1.1
+row cm_overshoot, met: 2.77234 % (at most 9) at slow_rc_low vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@slow_rc_low@1.1/spec
 ```
 
 ### loopgain at VCM_REF 0.9 V
@@ -553,22 +553,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 64.153 | dB | slow_rc_low vcm_ref=0.9 | 64.153 | 64.153 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 72.565 | MHz | slow_rc_low vcm_ref=0.9 | 72.565 | 72.565 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 78.552 | deg | slow_rc_low vcm_ref=0.9 | 78.552 | 78.552 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 64.153 | dB | slow_rc_low vcm_ref=0.9 vdd=1.62 | 64.153 | 64.153 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 66.107 | dB | slow_rc_low vcm_ref=0.9 vdd=1.98 | 66.107 | 66.107 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 64.413 | dB | slow_rc_low vcm_ref=0.9 | 64.413 | 64.413 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 70.281 | MHz | slow_rc_low vcm_ref=0.9 | 70.281 | 70.281 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 78.788 | deg | slow_rc_low vcm_ref=0.9 | 78.788 | 78.788 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 64.413 | dB | slow_rc_low vcm_ref=0.9 vdd=1.62 | 64.413 | 64.413 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 66.333 | dB | slow_rc_low vcm_ref=0.9 vdd=1.98 | 66.333 | 66.333 | met |
 
 ```
-loopgain slow_rc_low vcm_ref=0.9: dc_gain_db=64.153, ugbw_mhz=72.565, pm_deg=78.552, code=2, in_range=1, itest_ua=20.054, f135_mhz=304.3, f150_mhz=425.55
-loopgain slow_rc_low vcm_ref=0.9 vdd=1.62: dc_gain_db=64.153, ugbw_mhz=72.565, pm_deg=78.552, code=2, in_range=1, itest_ua=20.054, f135_mhz=304.3, f150_mhz=425.55
-loopgain slow_rc_low vcm_ref=0.9 vdd=1.98: dc_gain_db=66.107, ugbw_mhz=73.411, pm_deg=78.524, code=2, in_range=1, itest_ua=20.054, f135_mhz=307.59, f150_mhz=430.18
-row dc_gain, met on the schematic: 64.1529 dB (at least 55) at slow_rc_low vcm_ref=0.9
-row ugbw, met on the schematic: 72.5648 MHz (at least 60) at slow_rc_low vcm_ref=0.9
-row pm, met on the schematic: 78.5519 deg (at least 60) at slow_rc_low vcm_ref=0.9
-row dc_gain_low_supply, met on the schematic: 64.1529 dB (at least 55) at slow_rc_low vcm_ref=0.9 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 66.1073 dB (at least 55) at slow_rc_low vcm_ref=0.9 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@slow_rc_low@0.9/spec
+loopgain slow_rc_low vcm_ref=0.9: dc_gain_db=64.413, ugbw_mhz=70.281, pm_deg=78.788, code=2, in_range=1, itest_ua=19.755, f135_mhz=300.7, f150_mhz=420.54
+loopgain slow_rc_low vcm_ref=0.9 vdd=1.62: dc_gain_db=64.413, ugbw_mhz=70.281, pm_deg=78.788, code=2, in_range=1, itest_ua=19.755, f135_mhz=300.7, f150_mhz=420.54
+loopgain slow_rc_low vcm_ref=0.9 vdd=1.98: dc_gain_db=66.333, ugbw_mhz=71.076, pm_deg=78.766, code=2, in_range=1, itest_ua=19.755, f135_mhz=303.8, f150_mhz=424.9
+row dc_gain, met: 64.4133 dB (at least 55) at slow_rc_low vcm_ref=0.9
+row ugbw, met: 70.281 MHz (at least 60) at slow_rc_low vcm_ref=0.9
+row pm, met: 78.7884 deg (at least 60) at slow_rc_low vcm_ref=0.9
+row dc_gain_low_supply, met: 64.4133 dB (at least 55) at slow_rc_low vcm_ref=0.9 vdd=1.62
+row dc_gain_high_supply, met: 66.3328 dB (at least 55) at slow_rc_low vcm_ref=0.9 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@slow_rc_low@0.9/spec
 ```
 
 ### loopgain at VCM_REF 1.1 V
@@ -577,22 +577,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 62.094 | dB | slow_rc_low vcm_ref=1.1 | 62.094 | 62.094 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 74.183 | MHz | slow_rc_low vcm_ref=1.1 | 74.183 | 74.183 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 78.61 | deg | slow_rc_low vcm_ref=1.1 | 78.61 | 78.61 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 62.094 | dB | slow_rc_low vcm_ref=1.1 vdd=1.62 | 62.094 | 62.094 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.638 | dB | slow_rc_low vcm_ref=1.1 vdd=1.98 | 65.638 | 65.638 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 62.342 | dB | slow_rc_low vcm_ref=1.1 | 62.342 | 62.342 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 71.849 | MHz | slow_rc_low vcm_ref=1.1 | 71.849 | 71.849 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 78.844 | deg | slow_rc_low vcm_ref=1.1 | 78.844 | 78.844 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 62.342 | dB | slow_rc_low vcm_ref=1.1 vdd=1.62 | 62.342 | 62.342 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.88 | dB | slow_rc_low vcm_ref=1.1 vdd=1.98 | 65.88 | 65.88 | met |
 
 ```
-loopgain slow_rc_low vcm_ref=1.1: dc_gain_db=62.094, ugbw_mhz=74.183, pm_deg=78.61, code=2, in_range=1, itest_ua=20.054, f135_mhz=312.1, f150_mhz=435.94
-loopgain slow_rc_low vcm_ref=1.1 vdd=1.62: dc_gain_db=62.094, ugbw_mhz=74.183, pm_deg=78.61, code=2, in_range=1, itest_ua=20.054, f135_mhz=312.1, f150_mhz=435.94
-loopgain slow_rc_low vcm_ref=1.1 vdd=1.98: dc_gain_db=65.638, ugbw_mhz=75.585, pm_deg=78.587, code=2, in_range=1, itest_ua=20.054, f135_mhz=318.32, f150_mhz=444.94
-row dc_gain, met on the schematic: 62.0936 dB (at least 55) at slow_rc_low vcm_ref=1.1
-row ugbw, met on the schematic: 74.1835 MHz (at least 60) at slow_rc_low vcm_ref=1.1
-row pm, met on the schematic: 78.6096 deg (at least 60) at slow_rc_low vcm_ref=1.1
-row dc_gain_low_supply, met on the schematic: 62.0936 dB (at least 55) at slow_rc_low vcm_ref=1.1 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 65.6381 dB (at least 55) at slow_rc_low vcm_ref=1.1 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@slow_rc_low@1.1/spec
+loopgain slow_rc_low vcm_ref=1.1: dc_gain_db=62.342, ugbw_mhz=71.849, pm_deg=78.844, code=2, in_range=1, itest_ua=19.755, f135_mhz=308.28, f150_mhz=430.66
+loopgain slow_rc_low vcm_ref=1.1 vdd=1.62: dc_gain_db=62.342, ugbw_mhz=71.849, pm_deg=78.844, code=2, in_range=1, itest_ua=19.755, f135_mhz=308.28, f150_mhz=430.66
+loopgain slow_rc_low vcm_ref=1.1 vdd=1.98: dc_gain_db=65.88, ugbw_mhz=73.181, pm_deg=78.817, code=2, in_range=1, itest_ua=19.755, f135_mhz=314.47, f150_mhz=439.39
+row dc_gain, met: 62.3421 dB (at least 55) at slow_rc_low vcm_ref=1.1
+row ugbw, met: 71.8492 MHz (at least 60) at slow_rc_low vcm_ref=1.1
+row pm, met: 78.8436 deg (at least 60) at slow_rc_low vcm_ref=1.1
+row dc_gain_low_supply, met: 62.3421 dB (at least 55) at slow_rc_low vcm_ref=1.1 vdd=1.62
+row dc_gain_high_supply, met: 65.8801 dB (at least 55) at slow_rc_low vcm_ref=1.1 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@slow_rc_low@1.1/spec
 ```
 
 ### startup at VCM_REF 0.9 V
@@ -601,12 +601,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0.80122 | us | slow_rc_low vcm_ref=0.9 | 0.80122 | 0.80122 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 1.0097 | us | slow_rc_low vcm_ref=0.9 | 1.0097 | 1.0097 | met |
 
 ```
-startup slow_rc_low vcm_ref=0.9: supply_mismatch_pct=6.4077e-06, startup_us=0.80122
-row startup, met on the schematic: 0.801223 us (at most 20) at slow_rc_low vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@slow_rc_low@0.9/spec
+startup slow_rc_low vcm_ref=0.9: supply_mismatch_pct=-0.00055727, startup_us=1.0097
+row startup, met: 1.0097 us (at most 20) at slow_rc_low vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/startup@slow_rc_low@0.9/spec
 ```
 
 ### startup at VCM_REF 1.1 V
@@ -615,12 +615,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0.81392 | us | slow_rc_low vcm_ref=1.1 | 0.81392 | 0.81392 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 1.0258 | us | slow_rc_low vcm_ref=1.1 | 1.0258 | 1.0258 | met |
 
 ```
-startup slow_rc_low vcm_ref=1.1: supply_mismatch_pct=-2.1188e-05, startup_us=0.81392
-row startup, met on the schematic: 0.813923 us (at most 20) at slow_rc_low vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@slow_rc_low@1.1/spec
+startup slow_rc_low vcm_ref=1.1: supply_mismatch_pct=3.2787e-05, startup_us=1.0258
+row startup, met: 1.02582 us (at most 20) at slow_rc_low vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/startup@slow_rc_low@1.1/spec
 ```
 
 ### cmloop at VCM_REF 0.9 V
@@ -629,12 +629,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 77.999 | deg | slow_rc_low vcm_ref=0.9 | 77.999 | 77.999 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 77.807 | deg | slow_rc_low vcm_ref=0.9 | 77.807 | 77.807 | met |
 
 ```
-cmloop slow_rc_low vcm_ref=0.9: out_cm_v=0.90332, cm_dc_gain_db=20.91, cm_ugbw_mhz=9.6407, cm_pm_deg=77.999
-row cm_pm, met on the schematic: 77.9985 deg (at least 60) at slow_rc_low vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@slow_rc_low@0.9/spec
+cmloop slow_rc_low vcm_ref=0.9: out_cm_v=0.90329, cm_dc_gain_db=21.055, cm_ugbw_mhz=9.5792, cm_pm_deg=77.807
+row cm_pm, met: 77.8074 deg (at least 60) at slow_rc_low vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@slow_rc_low@0.9/spec
 ```
 
 ### cmloop at VCM_REF 1.1 V
@@ -643,12 +643,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 72.683 | deg | slow_rc_low vcm_ref=1.1 | 72.683 | 72.683 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 72.689 | deg | slow_rc_low vcm_ref=1.1 | 72.689 | 72.689 | met |
 
 ```
-cmloop slow_rc_low vcm_ref=1.1: out_cm_v=1.1014, cm_dc_gain_db=28.57, cm_ugbw_mhz=11.028, cm_pm_deg=72.683
-row cm_pm, met on the schematic: 72.6833 deg (at least 60) at slow_rc_low vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@slow_rc_low@1.1/spec
+cmloop slow_rc_low vcm_ref=1.1: out_cm_v=1.1014, cm_dc_gain_db=28.618, cm_ugbw_mhz=10.937, cm_pm_deg=72.689
+row cm_pm, met: 72.6895 deg (at least 60) at slow_rc_low vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@slow_rc_low@1.1/spec
 ```
 
 ### swing at VCM_REF 0.9 V
@@ -659,12 +659,12 @@ Failed: signoff sim exited with status 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 425.23 | mV | slow_rc_low vcm_ref=0.9 | 425.23 | 425.23 | missed on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 426.82 | mV | slow_rc_low vcm_ref=0.9 | 426.82 | 426.82 | missed |
 
 ```
-swing slow_rc_low vcm_ref=0.9: vd_before=-0.74925..0.84853, vd_after=-0.84852..0.74925, vcm_before=0.79233..0.90181, vcm_after=0.7923..0.90181, err_zero_pct=0.07092, cm_zero_v=0.90176, swing_positive_mv=425.24, swing_positive_cm_mv=425.24, swing_positive_error_mv=656.65, swing_negative_mv=425.23, swing_negative_cm_mv=425.23, swing_negative_error_mv=655.86, swing_mv=425.23
-row swing, missed on the schematic: 425.226 mV (at least 450) at slow_rc_low vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@slow_rc_low@0.9/spec
+swing slow_rc_low vcm_ref=0.9: vd_before=-0.74925..0.8485, vd_after=-0.84849..0.74925, vcm_before=0.79177..0.90175, vcm_after=0.79174..0.90175, err_zero_pct=0.06838, cm_zero_v=0.90171, swing_positive_mv=426.84, swing_positive_cm_mv=426.84, swing_positive_error_mv=650.81, swing_negative_mv=426.82, swing_negative_cm_mv=426.82, swing_negative_error_mv=650.14, swing_mv=426.82
+row swing, missed: 426.823 mV (at least 450) at slow_rc_low vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/swing@slow_rc_low@0.9/spec
 ```
 
 ### swing at VCM_REF 1.1 V
@@ -675,12 +675,12 @@ Failed: signoff sim exited with status 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 359.4 | mV | slow_rc_low vcm_ref=1.1 | 359.4 | 359.4 | missed on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 356.13 | mV | slow_rc_low vcm_ref=1.1 | 356.13 | 356.13 | missed |
 
 ```
-swing slow_rc_low vcm_ref=1.1: vd_before=-0.74682..0.84598, vd_after=-0.84591..0.74684, vcm_before=1.0261..1.0997, vcm_after=1.0263..1.0997, err_zero_pct=0.09156, cm_zero_v=1.0997, swing_positive_mv=359.58, swing_positive_cm_mv=584.81, swing_positive_error_mv=359.58, swing_negative_mv=359.4, swing_negative_cm_mv=585.12, swing_negative_error_mv=359.4, swing_mv=359.4
-row swing, missed on the schematic: 359.4 mV (at least 450) at slow_rc_low vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@slow_rc_low@1.1/spec
+swing slow_rc_low vcm_ref=1.1: vd_before=-0.74688..0.84607, vd_after=-0.84599..0.74691, vcm_before=1.0252..1.0998, vcm_after=1.0253..1.0998, err_zero_pct=0.0884, cm_zero_v=1.0998, swing_positive_mv=356.26, swing_positive_cm_mv=584.22, swing_positive_error_mv=356.26, swing_negative_mv=356.13, swing_negative_cm_mv=584.53, swing_negative_error_mv=356.13, swing_mv=356.13
+row swing, missed: 356.132 mV (at least 450) at slow_rc_low vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/swing@slow_rc_low@1.1/spec
 ```
 
 ### headroom over its own VCM_REF sweep
@@ -691,8 +691,8 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 |---|---|---|---|---|---|---|---|
 
 ```
-headroom slow_rc_low: margin_tail_mv_vcm09=86.888, margin_x_mv_vcm09=127.1, margin_out_low_mv_vcm09=420.09, margin_out_high_mv_vcm09=440.94, margin_p_mv_vcm09=77.625, margin_ctrl_mv_vcm09=415.85, margin_sense_out_mv_vcm09=632.02, margin_sense_source_mv_vcm09=102.79, margin_tail_mv_vcm10=168.93, margin_x_mv_vcm10=121, margin_out_low_mv_vcm10=441.71, margin_out_high_mv_vcm10=342.94, margin_p_mv_vcm10=74.564, margin_ctrl_mv_vcm10=417.52, margin_sense_out_mv_vcm10=549.32, margin_sense_source_mv_vcm10=184.58, margin_tail_mv_vcm11=251.88, margin_x_mv_vcm11=106.29, margin_out_low_mv_vcm11=471.77, margin_out_high_mv_vcm11=244.42, margin_p_mv_vcm11=71.936, margin_ctrl_mv_vcm11=418.63, margin_sense_out_mv_vcm11=465.89, margin_sense_source_mv_vcm11=267.14, margin_min_mv=71.936
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias, weaktel_core; runs in build/crossings/headroom@slow_rc_low@own/spec
+headroom slow_rc_low: margin_tail_mv_vcm09=87.761, margin_x_mv_vcm09=125.66, margin_out_low_mv_vcm09=421.6, margin_out_high_mv_vcm09=443.04, margin_p_mv_vcm09=76.247, margin_ctrl_mv_vcm09=417.32, margin_sense_out_mv_vcm09=632.42, margin_sense_source_mv_vcm09=103.71, margin_tail_mv_vcm10=169.82, margin_x_mv_vcm10=119.73, margin_out_low_mv_vcm10=443.05, margin_out_high_mv_vcm10=345.03, margin_p_mv_vcm10=73.2, margin_ctrl_mv_vcm10=418.99, margin_sense_out_mv_vcm10=549.73, margin_sense_source_mv_vcm10=185.5, margin_tail_mv_vcm11=252.78, margin_x_mv_vcm11=105.61, margin_out_low_mv_vcm11=472.51, margin_out_high_mv_vcm11=246.51, margin_p_mv_vcm11=70.578, margin_ctrl_mv_vcm11=420.1, margin_sense_out_mv_vcm11=466.3, margin_sense_source_mv_vcm11=268.07, margin_min_mv=70.578
+Not a sign-off. Schematic of weaktel; runs in build/crossings/headroom@slow_rc_low@own/spec
 ```
 
 ## fast_rc_high
@@ -703,14 +703,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias, weaktel_core; runs in 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.05335 | % | fast_rc_high vcm_ref=0.9 | 0.05335 | 0.05335 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.05335 | % | fast_rc_high vcm_ref=0.9 | 0.05335 | 0.05335 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.05185 | % | fast_rc_high vcm_ref=0.9 | 0.05185 | 0.05185 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.05185 | % | fast_rc_high vcm_ref=0.9 | 0.05185 | 0.05185 | met |
 
 ```
-buffer fast_rc_high vcm_ref=0.9: vd_before=-2.6161e-13, vd_after=-0.099947, err_pct=0.05335
-row func_tt, met on the schematic: 0.05335 % (at most 0.5) at fast_rc_high vcm_ref=0.9
-row func, met on the schematic: 0.05335 % (at most 0.5) at fast_rc_high vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@fast_rc_high@0.9/spec
+buffer fast_rc_high vcm_ref=0.9: vd_before=9.0855e-13, vd_after=-0.099948, err_pct=0.05185
+row func_tt, met: 0.05185 % (at most 0.5) at fast_rc_high vcm_ref=0.9
+row func, met: 0.05185 % (at most 0.5) at fast_rc_high vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@fast_rc_high@0.9/spec
 ```
 
 ### buffer at VCM_REF 1.1 V
@@ -719,14 +719,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.05463 | % | fast_rc_high vcm_ref=1.1 | 0.05463 | 0.05463 | met on the schematic |
-| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.05463 | % | fast_rc_high vcm_ref=1.1 | 0.05463 | 0.05463 | met on the schematic |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step, typical | at most 0.5 | 0.0529 | % | fast_rc_high vcm_ref=1.1 | 0.0529 | 0.0529 | met |
+| Whole circuit as a unity-gain buffer: error 100 ns after a 100 mV differential step | at most 0.5 | 0.0529 | % | fast_rc_high vcm_ref=1.1 | 0.0529 | 0.0529 | met |
 
 ```
-buffer fast_rc_high vcm_ref=1.1: vd_before=-1.5817e-12, vd_after=-0.099945, err_pct=0.05463
-row func_tt, met on the schematic: 0.05463 % (at most 0.5) at fast_rc_high vcm_ref=1.1
-row func, met on the schematic: 0.05463 % (at most 0.5) at fast_rc_high vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/buffer@fast_rc_high@1.1/spec
+buffer fast_rc_high vcm_ref=1.1: vd_before=-1.0435e-12, vd_after=-0.099947, err_pct=0.0529
+row func_tt, met: 0.0529 % (at most 0.5) at fast_rc_high vcm_ref=1.1
+row func, met: 0.0529 % (at most 0.5) at fast_rc_high vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/buffer@fast_rc_high@1.1/spec
 ```
 
 ### cmfb at VCM_REF 0.9 V
@@ -735,14 +735,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 100.61 | ns | fast_rc_high vcm_ref=0.9 | 100.61 | 100.61 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 1.7047 | % | fast_rc_high vcm_ref=0.9 | 1.7047 | 1.7047 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 99.659 | ns | fast_rc_high vcm_ref=0.9 | 99.659 | 99.659 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 1.5921 | % | fast_rc_high vcm_ref=0.9 | 1.5921 | 1.5921 | met |
 
 ```
-cmfb fast_rc_high vcm_ref=0.9: settle_ns=100.61, overshoot_pct=1.7047
-row cmfb_settle, met on the schematic: 100.606 ns (at most 300) at fast_rc_high vcm_ref=0.9
-row cm_overshoot, met on the schematic: 1.7047 % (at most 9) at fast_rc_high vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@fast_rc_high@0.9/spec
+cmfb fast_rc_high vcm_ref=0.9: settle_ns=99.659, overshoot_pct=1.5921
+row cmfb_settle, met: 99.6588 ns (at most 300) at fast_rc_high vcm_ref=0.9
+row cm_overshoot, met: 1.5921 % (at most 9) at fast_rc_high vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@fast_rc_high@0.9/spec
 ```
 
 ### cmfb at VCM_REF 1.1 V
@@ -751,14 +751,14 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 96.708 | ns | fast_rc_high vcm_ref=1.1 | 96.708 | 96.708 | met on the schematic |
-| Output CM overshoot after a 50 mV VCM_REF step, extracted core | at most 9 | 1.5635 | % | fast_rc_high vcm_ref=1.1 | 1.5635 | 1.5635 | met on the schematic |
+| CMFB settling to 1% after a 50 mV VCM_REF step; also shows the CM loop is stable | at most 300 | 95.775 | ns | fast_rc_high vcm_ref=1.1 | 95.775 | 95.775 | met |
+| Output CM overshoot after a 50 mV VCM_REF step, extracted macro | at most 9 | 1.4613 | % | fast_rc_high vcm_ref=1.1 | 1.4613 | 1.4613 | met |
 
 ```
-cmfb fast_rc_high vcm_ref=1.1: settle_ns=96.708, overshoot_pct=1.5635
-row cmfb_settle, met on the schematic: 96.708 ns (at most 300) at fast_rc_high vcm_ref=1.1
-row cm_overshoot, met on the schematic: 1.56346 % (at most 9) at fast_rc_high vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmfb@fast_rc_high@1.1/spec
+cmfb fast_rc_high vcm_ref=1.1: settle_ns=95.775, overshoot_pct=1.4613
+row cmfb_settle, met: 95.7745 ns (at most 300) at fast_rc_high vcm_ref=1.1
+row cm_overshoot, met: 1.4613 % (at most 9) at fast_rc_high vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmfb@fast_rc_high@1.1/spec
 ```
 
 ### loopgain at VCM_REF 0.9 V
@@ -767,22 +767,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 64.831 | dB | fast_rc_high vcm_ref=0.9 | 64.831 | 64.831 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 74.495 | MHz | fast_rc_high vcm_ref=0.9 | 74.495 | 74.495 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 79.48 | deg | fast_rc_high vcm_ref=0.9 | 79.48 | 79.48 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 62.846 | dB | fast_rc_high vcm_ref=0.9 vdd=1.62 | 62.846 | 62.846 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 64.831 | dB | fast_rc_high vcm_ref=0.9 vdd=1.98 | 64.831 | 64.831 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 65.132 | dB | fast_rc_high vcm_ref=0.9 | 65.132 | 65.132 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 72.811 | MHz | fast_rc_high vcm_ref=0.9 | 72.811 | 72.811 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 79.682 | deg | fast_rc_high vcm_ref=0.9 | 79.682 | 79.682 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 63.187 | dB | fast_rc_high vcm_ref=0.9 vdd=1.62 | 63.187 | 63.187 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 65.132 | dB | fast_rc_high vcm_ref=0.9 vdd=1.98 | 65.132 | 65.132 | met |
 
 ```
-loopgain fast_rc_high vcm_ref=0.9: dc_gain_db=64.831, ugbw_mhz=74.495, pm_deg=79.48, code=13, in_range=1, itest_ua=20.132, f135_mhz=340.19, f150_mhz=474.4
-loopgain fast_rc_high vcm_ref=0.9 vdd=1.62: dc_gain_db=62.846, ugbw_mhz=73.676, pm_deg=79.512, code=13, in_range=1, itest_ua=20.132, f135_mhz=336.78, f150_mhz=469.6
-loopgain fast_rc_high vcm_ref=0.9 vdd=1.98: dc_gain_db=64.831, ugbw_mhz=74.495, pm_deg=79.48, code=13, in_range=1, itest_ua=20.132, f135_mhz=340.19, f150_mhz=474.4
-row dc_gain, met on the schematic: 64.8311 dB (at least 55) at fast_rc_high vcm_ref=0.9
-row ugbw, met on the schematic: 74.4953 MHz (at least 60) at fast_rc_high vcm_ref=0.9
-row pm, met on the schematic: 79.4802 deg (at least 60) at fast_rc_high vcm_ref=0.9
-row dc_gain_low_supply, met on the schematic: 62.8457 dB (at least 55) at fast_rc_high vcm_ref=0.9 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 64.8311 dB (at least 55) at fast_rc_high vcm_ref=0.9 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@fast_rc_high@0.9/spec
+loopgain fast_rc_high vcm_ref=0.9: dc_gain_db=65.132, ugbw_mhz=72.811, pm_deg=79.682, code=13, in_range=1, itest_ua=20.037, f135_mhz=338.87, f150_mhz=472.56
+loopgain fast_rc_high vcm_ref=0.9 vdd=1.62: dc_gain_db=63.187, ugbw_mhz=72.02, pm_deg=79.715, code=13, in_range=1, itest_ua=20.037, f135_mhz=335.49, f150_mhz=467.8
+loopgain fast_rc_high vcm_ref=0.9 vdd=1.98: dc_gain_db=65.132, ugbw_mhz=72.811, pm_deg=79.682, code=13, in_range=1, itest_ua=20.037, f135_mhz=338.87, f150_mhz=472.56
+row dc_gain, met: 65.132 dB (at least 55) at fast_rc_high vcm_ref=0.9
+row ugbw, met: 72.8107 MHz (at least 60) at fast_rc_high vcm_ref=0.9
+row pm, met: 79.6823 deg (at least 60) at fast_rc_high vcm_ref=0.9
+row dc_gain_low_supply, met: 63.1866 dB (at least 55) at fast_rc_high vcm_ref=0.9 vdd=1.62
+row dc_gain_high_supply, met: 65.132 dB (at least 55) at fast_rc_high vcm_ref=0.9 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@fast_rc_high@0.9/spec
 ```
 
 ### loopgain at VCM_REF 1.1 V
@@ -791,22 +791,22 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 64.543 | dB | fast_rc_high vcm_ref=1.1 | 64.543 | 64.543 | met on the schematic |
-| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 76.556 | MHz | fast_rc_high vcm_ref=1.1 | 76.556 | 76.556 | met on the schematic |
-| Loop-gain phase margin after trim; extracted core | at least 60 | 79.512 | deg | fast_rc_high vcm_ref=1.1 | 79.512 | 79.512 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 58.3 | dB | fast_rc_high vcm_ref=1.1 vdd=1.62 | 58.3 | 58.3 | met on the schematic |
-| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 64.543 | dB | fast_rc_high vcm_ref=1.1 vdd=1.98 | 64.543 | 64.543 | met on the schematic |
+| Differential loop gain at 1 kHz, unity feedback, after trim; extracted core | at least 55 | 64.877 | dB | fast_rc_high vcm_ref=1.1 | 64.877 | 64.877 | met |
+| Loop-gain unity-gain bandwidth after trim, worst corner; extracted core | at least 60 | 74.829 | MHz | fast_rc_high vcm_ref=1.1 | 74.829 | 74.829 | met |
+| Loop-gain phase margin after trim; extracted core | at least 60 | 79.707 | deg | fast_rc_high vcm_ref=1.1 | 79.707 | 79.707 | met |
+| Differential loop gain at 1 kHz after trim, 1.62 V, VCM_REF 0.9 and 1.1 V | at least 55 | 58.507 | dB | fast_rc_high vcm_ref=1.1 vdd=1.62 | 58.507 | 58.507 | met |
+| Differential loop gain at 1 kHz after trim, 1.98 V, VCM_REF 0.9 and 1.1 V | at least 55 | 64.877 | dB | fast_rc_high vcm_ref=1.1 vdd=1.98 | 64.877 | 64.877 | met |
 
 ```
-loopgain fast_rc_high vcm_ref=1.1: dc_gain_db=64.543, ugbw_mhz=76.556, pm_deg=79.512, code=13, in_range=1, itest_ua=20.132, f135_mhz=350.49, f150_mhz=488.42
-loopgain fast_rc_high vcm_ref=1.1 vdd=1.62: dc_gain_db=58.3, ugbw_mhz=73.895, pm_deg=79.536, code=13, in_range=1, itest_ua=20.132, f135_mhz=335.8, f150_mhz=467.63
-loopgain fast_rc_high vcm_ref=1.1 vdd=1.98: dc_gain_db=64.543, ugbw_mhz=76.556, pm_deg=79.512, code=13, in_range=1, itest_ua=20.132, f135_mhz=350.49, f150_mhz=488.42
-row dc_gain, met on the schematic: 64.5425 dB (at least 55) at fast_rc_high vcm_ref=1.1
-row ugbw, met on the schematic: 76.5564 MHz (at least 60) at fast_rc_high vcm_ref=1.1
-row pm, met on the schematic: 79.5123 deg (at least 60) at fast_rc_high vcm_ref=1.1
-row dc_gain_low_supply, met on the schematic: 58.2998 dB (at least 55) at fast_rc_high vcm_ref=1.1 vdd=1.62
-row dc_gain_high_supply, met on the schematic: 64.5425 dB (at least 55) at fast_rc_high vcm_ref=1.1 vdd=1.98
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/loopgain@fast_rc_high@1.1/spec
+loopgain fast_rc_high vcm_ref=1.1: dc_gain_db=64.877, ugbw_mhz=74.829, pm_deg=79.707, code=13, in_range=1, itest_ua=20.037, f135_mhz=349.1, f150_mhz=486.49
+loopgain fast_rc_high vcm_ref=1.1 vdd=1.62: dc_gain_db=58.507, ugbw_mhz=72.221, pm_deg=79.739, code=13, in_range=1, itest_ua=20.037, f135_mhz=334.42, f150_mhz=465.7
+loopgain fast_rc_high vcm_ref=1.1 vdd=1.98: dc_gain_db=64.877, ugbw_mhz=74.829, pm_deg=79.707, code=13, in_range=1, itest_ua=20.037, f135_mhz=349.1, f150_mhz=486.49
+row dc_gain, met: 64.8766 dB (at least 55) at fast_rc_high vcm_ref=1.1
+row ugbw, met: 74.8288 MHz (at least 60) at fast_rc_high vcm_ref=1.1
+row pm, met: 79.707 deg (at least 60) at fast_rc_high vcm_ref=1.1
+row dc_gain_low_supply, met: 58.5073 dB (at least 55) at fast_rc_high vcm_ref=1.1 vdd=1.62
+row dc_gain_high_supply, met: 64.8766 dB (at least 55) at fast_rc_high vcm_ref=1.1 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/crossings/loopgain@fast_rc_high@1.1/spec
 ```
 
 ### startup at VCM_REF 0.9 V
@@ -815,12 +815,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0 | us | fast_rc_high vcm_ref=0.9 | 0 | 0 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0 | us | fast_rc_high vcm_ref=0.9 | 0 | 0 | met |
 
 ```
-startup fast_rc_high vcm_ref=0.9: supply_mismatch_pct=1.6238e-06, startup_us=0
-row startup, met on the schematic: 0 us (at most 20) at fast_rc_high vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@fast_rc_high@0.9/spec
+startup fast_rc_high vcm_ref=0.9: supply_mismatch_pct=1.4123e-07, startup_us=0
+row startup, met: 0 us (at most 20) at fast_rc_high vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/startup@fast_rc_high@0.9/spec
 ```
 
 ### startup at VCM_REF 1.1 V
@@ -829,12 +829,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0 | us | fast_rc_high vcm_ref=1.1 | 0 | 0 | met on the schematic |
+| Start-up from a zero supply, no nodesets: supply at 90% to output CM within 50 mV | at most 20 | 0 | us | fast_rc_high vcm_ref=1.1 | 0 | 0 | met |
 
 ```
-startup fast_rc_high vcm_ref=1.1: supply_mismatch_pct=-1.056e-06, startup_us=0
-row startup, met on the schematic: 0 us (at most 20) at fast_rc_high vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/startup@fast_rc_high@1.1/spec
+startup fast_rc_high vcm_ref=1.1: supply_mismatch_pct=4.8314e-07, startup_us=0
+row startup, met: 0 us (at most 20) at fast_rc_high vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/startup@fast_rc_high@1.1/spec
 ```
 
 ### cmloop at VCM_REF 0.9 V
@@ -843,12 +843,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 79.522 | deg | fast_rc_high vcm_ref=0.9 | 79.522 | 79.522 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 79.449 | deg | fast_rc_high vcm_ref=0.9 | 79.449 | 79.449 | met |
 
 ```
-cmloop fast_rc_high vcm_ref=0.9: out_cm_v=0.9037, cm_dc_gain_db=24.516, cm_ugbw_mhz=7.5247, cm_pm_deg=79.522
-row cm_pm, met on the schematic: 79.5216 deg (at least 60) at fast_rc_high vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@fast_rc_high@0.9/spec
+cmloop fast_rc_high vcm_ref=0.9: out_cm_v=0.90368, cm_dc_gain_db=24.616, cm_ugbw_mhz=7.4728, cm_pm_deg=79.449
+row cm_pm, met: 79.4488 deg (at least 60) at fast_rc_high vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@fast_rc_high@0.9/spec
 ```
 
 ### cmloop at VCM_REF 1.1 V
@@ -857,12 +857,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 77.192 | deg | fast_rc_high vcm_ref=1.1 | 77.192 | 77.192 | met on the schematic |
+| CM loop phase margin, Tian probe in CTRL between the CMFB diode and the load gates, code 1000 | at least 60 | 77.191 | deg | fast_rc_high vcm_ref=1.1 | 77.191 | 77.191 | met |
 
 ```
-cmloop fast_rc_high vcm_ref=1.1: out_cm_v=1.1026, cm_dc_gain_db=29.21, cm_ugbw_mhz=8.032, cm_pm_deg=77.192
-row cm_pm, met on the schematic: 77.1918 deg (at least 60) at fast_rc_high vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/cmloop@fast_rc_high@1.1/spec
+cmloop fast_rc_high vcm_ref=1.1: out_cm_v=1.1026, cm_dc_gain_db=29.262, cm_ugbw_mhz=7.9713, cm_pm_deg=77.191
+row cm_pm, met: 77.1905 deg (at least 60) at fast_rc_high vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/cmloop@fast_rc_high@1.1/spec
 ```
 
 ### swing at VCM_REF 0.9 V
@@ -873,12 +873,12 @@ Failed: signoff sim exited with status 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 429.68 | mV | fast_rc_high vcm_ref=0.9 | 429.68 | 429.68 | missed on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 418.18 | mV | fast_rc_high vcm_ref=0.9 | 418.18 | 418.18 | missed |
 
 ```
-swing fast_rc_high vcm_ref=0.9: vd_before=-0.74804..0.84639, vd_after=-0.84645..0.74802, vcm_before=0.8397..0.90535, vcm_after=0.8407..0.90535, err_zero_pct=0.05318, cm_zero_v=0.90532, swing_positive_mv=429.82, swing_positive_cm_mv=576.23, swing_positive_error_mv=429.82, swing_negative_mv=429.68, swing_negative_cm_mv=576.07, swing_negative_error_mv=429.68, swing_mv=429.68
-row swing, missed on the schematic: 429.678 mV (at least 450) at fast_rc_high vcm_ref=0.9
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@fast_rc_high@0.9/spec
+swing fast_rc_high vcm_ref=0.9: vd_before=-0.74799..0.84634, vd_after=-0.8464..0.74796, vcm_before=0.83995..0.90534, vcm_after=0.841..0.90534, err_zero_pct=0.05166, cm_zero_v=0.90532, swing_positive_mv=418.33, swing_positive_cm_mv=577.22, swing_positive_error_mv=418.33, swing_negative_mv=418.18, swing_negative_cm_mv=577.06, swing_negative_error_mv=418.18, swing_mv=418.18
+row swing, missed: 418.182 mV (at least 450) at fast_rc_high vcm_ref=0.9
+Not a sign-off. Configured netlists; runs in build/crossings/swing@fast_rc_high@0.9/spec
 ```
 
 ### swing at VCM_REF 1.1 V
@@ -887,12 +887,12 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 503.79 | mV | fast_rc_high vcm_ref=1.1 | 503.79 | 503.79 | met on the schematic |
+| Differential output swing, the smaller side, output CM within 10 mV and buffer error within twice its zero-level value, VCM_REF 1.0 V | at least 450 | 492.09 | mV | fast_rc_high vcm_ref=1.1 | 492.09 | 492.09 | met |
 
 ```
-swing fast_rc_high vcm_ref=1.1: vd_before=-0.74887..0.84798, vd_after=-0.84798..0.74887, vcm_before=1.0954..1.1044, vcm_after=1.0954..1.1044, err_zero_pct=0.0545, cm_zero_v=1.1043, swing_positive_mv=503.79, swing_positive_error_mv=503.79, swing_negative_mv=503.79, swing_negative_error_mv=503.79, swing_mv=503.79
-row swing, met on the schematic: 503.794 mV (at least 450) at fast_rc_high vcm_ref=1.1
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossings/swing@fast_rc_high@1.1/spec
+swing fast_rc_high vcm_ref=1.1: vd_before=-0.74883..0.84793, vd_after=-0.84793..0.74883, vcm_before=1.0954..1.1044, vcm_after=1.0954..1.1044, err_zero_pct=0.05276, cm_zero_v=1.1044, swing_positive_mv=492.09, swing_positive_error_mv=492.09, swing_negative_mv=492.09, swing_negative_error_mv=492.09, swing_mv=492.09
+row swing, met: 492.09 mV (at least 450) at fast_rc_high vcm_ref=1.1
+Not a sign-off. Configured netlists; runs in build/crossings/swing@fast_rc_high@1.1/spec
 ```
 
 ### headroom over its own VCM_REF sweep
@@ -903,6 +903,6 @@ Not a sign-off. Schematic of weaktel_bias, weaktel_cbias; runs in build/crossing
 |---|---|---|---|---|---|---|---|
 
 ```
-headroom fast_rc_high: margin_tail_mv_vcm09=149.58, margin_x_mv_vcm09=185.01, margin_out_low_mv_vcm09=246.16, margin_out_high_mv_vcm09=701.93, margin_p_mv_vcm09=126.89, margin_ctrl_mv_vcm09=-0.69969, margin_sense_out_mv_vcm09=1219.6, margin_sense_source_mv_vcm09=164.72, margin_tail_mv_vcm10=232.56, margin_x_mv_vcm10=181.13, margin_out_low_mv_vcm10=265.39, margin_out_high_mv_vcm10=603.22, margin_p_mv_vcm10=124.37, margin_ctrl_mv_vcm10=0.41721, margin_sense_out_mv_vcm10=1136, margin_sense_source_mv_vcm10=247.07, margin_tail_mv_vcm11=315.98, margin_x_mv_vcm11=176.69, margin_out_low_mv_vcm11=284.83, margin_out_high_mv_vcm11=504.51, margin_p_mv_vcm11=122.11, margin_ctrl_mv_vcm11=1.2807, margin_sense_out_mv_vcm11=1052, margin_sense_source_mv_vcm11=329.84, margin_min_mv=-0.69969
-Not a sign-off. Schematic of weaktel_bias, weaktel_cbias, weaktel_core; runs in build/crossings/headroom@fast_rc_high@own/spec
+headroom fast_rc_high: margin_tail_mv_vcm09=150.51, margin_x_mv_vcm09=183.17, margin_out_low_mv_vcm09=248.06, margin_out_high_mv_vcm09=704.46, margin_p_mv_vcm09=125.18, margin_ctrl_mv_vcm09=1.0642, margin_sense_out_mv_vcm09=1220.1, margin_sense_source_mv_vcm09=165.69, margin_tail_mv_vcm10=233.49, margin_x_mv_vcm10=179.31, margin_out_low_mv_vcm10=267.28, margin_out_high_mv_vcm10=605.75, margin_p_mv_vcm10=122.67, margin_ctrl_mv_vcm10=2.1802, margin_sense_out_mv_vcm10=1136.4, margin_sense_source_mv_vcm10=248.05, margin_tail_mv_vcm11=316.9, margin_x_mv_vcm11=174.94, margin_out_low_mv_vcm11=286.64, margin_out_high_mv_vcm11=507.05, margin_p_mv_vcm11=120.41, margin_ctrl_mv_vcm11=3.0451, margin_sense_out_mv_vcm11=1052.5, margin_sense_source_mv_vcm11=330.81, margin_min_mv=1.0642
+Not a sign-off. Schematic of weaktel; runs in build/crossings/headroom@fast_rc_high@own/spec
 ```
