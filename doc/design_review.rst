@@ -12,8 +12,8 @@ cell. Rows R24 to R29 and R35 name the runs on commit 1f1a80e that cover them: `
 in the other rows are from the run ``signoff run signoff/weaktel.toml`` on commit 7276e4b in the
 working tree, before the bias cells were drawn, with the core extracted and the bias cells from
 their schematics, unless another run is named; the run on 1f1a80e met the same rows, with the
-figures that the README gives. ``make headroom``, ``make cmerr-nominal`` and ``make crossings``
-were run on 7276e4b.
+figures that the README gives. ``make headroom`` and ``make cmerr-nominal`` were run on 7276e4b,
+and ``make crossings`` on 4e990c2 (the circuits and layout of 1f1a80e).
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +50,9 @@ were run on 7276e4b.
      - Now: the cm_err row on the extracted core, 20 samples at each corner (25.1 mV worst, at
        ff), and ``make cmerr-nominal`` without mismatch (4.6 mV worst, at ff). The diode
        cascode stays in saturation at every corner and VCM_REF (``make headroom``, 10.7 mV or
-       more, at ff and VCM_REF 0.9 V) and at every crossing but one (0.4 mV or more). At
-       fast_rc_high and VCM_REF 0.9 V its margin is -0.7 mV, which is listed in the pending
-       list, while the CM loop there keeps 79.5 degrees.
+       more, at ff and VCM_REF 0.9 V) and at every crossing of ``make crossings`` on 4e990c2,
+       the drawn macro (1.1 mV or more, at fast_rc_high and VCM_REF 0.9 V, where the CM loop
+       keeps 79.4 degrees). On 7276e4b that case gave -0.7 mV.
    * - R4
      - serious
      - With pfet_01v8 the CTRL node sits so low at ss, 1.62 V and 0 C that the sense devices
@@ -347,8 +347,9 @@ were run on 7276e4b.
      - Every VBN copy from one 2/2 finger (tail 16, VBN diode 2, MTEST 8, one per half tail),
        each a single-finger device, and the quarter branches sunk by copies of M1.
      - Now: ``make cmerr-nominal`` (4.6 mV worst, at ff), ``make headroom`` at tt, ss and ff
-       (every margin positive, 10.7 mV least) and the crossings run (every margin 71.9 mV or
-       more but the CMFB diode cascode, -0.7 mV at fast_rc_high and VCM_REF 0.9 V).
+       (every margin positive, 10.7 mV least) and the crossings run on 4e990c2 (every margin
+       70.6 mV or more but the CMFB diode cascode, 1.1 mV at fast_rc_high and 18.0 mV at
+       fast_hot_1v62, both at VCM_REF 0.9 V).
    * - R34
      - serious
      - At ff, +450 mV left the low-side NMOS cascode in triode because VB_CN left the input

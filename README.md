@@ -173,15 +173,16 @@ a designer could make, and each reaching the layout script of the device that it
 | One input-pair finger on the wrong gate, in the core's script | LVS of the core |
 
 `signoff/pending`, which CI prints, holds the noise stretch row (17.2 nV/rtHz after four recorded
-attempts) and two cases of the crossings record: the swing below 450 mV away from VCM_REF 1.0 V at
-the low supply, and the CMFB diode cascode's margin at fast_rc_high. Each design failure on the way
-has a note in `doc/failures.md`, and `doc/design_review.rst` gives each review finding with the
-run that covers it.
+attempts) and the swing cases of the crossings record, where the swing falls below 450 mV away from
+VCM_REF 1.0 V (239.6 mV at ff, 1.62 V and VCM_REF 1.1 V). Every other crossing case meets its rows,
+and the thinnest headroom there is the CMFB diode cascode's, +1.1 mV at fast_rc_high and VCM_REF
+0.9 V. Each design failure on the way has a note in `doc/failures.md`, and `doc/design_review.rst`
+gives each review finding with the run that covers it.
 
 Runs outside the sign-off keep their records in `doc/`. `make records` (also in CI) prints the VDS
 margin of every signal-path device, the start-up on a 10 ms ramp and the CM error without
 mismatch. `make crossings` runs the shortest benches at the corners that the ranges allow between
-tt, ss and ff and writes `doc/crossings.md` (about 15 minutes on four cores). `make
+tt, ss and ff and writes `doc/crossings.md` (22 minutes on four cores on 4e990c2). `make
 datasheet-records` runs the datasheet sweeps into `doc/records/`, and `make plots` draws their
 plots with gnuplot.
 

@@ -363,7 +363,13 @@ PTAT VB_CP drop grows at 85 C with the resistors high. The CM loop there still h
 settled in 101 ns. Raising the diode's VSG or shrinking RTOP would mend the margin at the cost of
 the PMOS side's VSD and the loop gain at ss, which the bias already traded once (ff CTRL margin
 against ss loop gain). Neither case is a row of the specification (the swing row holds at VCM_REF
-1.0 V), and both stand in the pending list as crossing cases with their figures.
+1.0 V), and both stood in the pending list as crossing cases with their figures.
+
+On the drawn macro (`make crossings` on commit 4e990c2) the swing cases are much the same, 239.6 mV
+at worst, and the swing stays in the pending list. The diode cascode's margin at fast_rc_high and
+VCM_REF 0.9 V came out at +1.1 mV, because the drawn cascode-bias cell's resistor segments add end
+resistance to RTOP and RSH alike and lower VB_CP by about 5 mV. The margin is thin but no longer
+negative, so that case left the pending list.
 
 ## Layout
 
