@@ -2,8 +2,9 @@
 
 WEAKTEL is a fully differential telescopic-cascode OTA hard macro on SKY130 (sky130A). In unity
 feedback it gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side at typical, from
-109 uW at 1.8 V, with at least ±450 mV of differential output swing. The input pair runs in weak inversion, and a weak-inversion beta-multiplier bias
-holds its transconductance over process and temperature. What that bias cannot remove, the spread
+107.5 uW at 1.8 V, with at least ±450 mV of differential output swing. The input pair runs in weak
+inversion, and a weak-inversion beta-multiplier bias holds its transconductance over process and
+temperature. What that bias cannot remove, the spread
 of the poly resistor, is taken out by a 4-bit trim of the bias current, found once per part on the
 ITEST pin at 27 C and 1.8 V. A continuous-time CMFB holds the output common mode at the VCM_REF
 pin. The macro has no clock and no logic.
