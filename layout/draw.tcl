@@ -146,3 +146,10 @@ proc ring_sides {type ring ys {well_bottom ""}} {
         rect nwell [expr {-$ring - 0.8}] $well_bottom [expr {$ring + 0.8}] [expr {$y1 + 0.8}]
     }
 }
+
+# A port's label on a 0.2 um square of its metal at x, y, numbered in the schematic's order
+proc port_label {net layer x y index} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make $index
+}

@@ -636,9 +636,7 @@ foreach net $port_order {
     } else {
         lassign [list [expr {-$edge_x + 0.15}] [track_y $band_name([lindex $port_left 1]) $net] metal2] x y layer
     }
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c $layer
-    port make $n
+    port_label $net $layer $x $y $n
     incr n
     set port_at($net) [list $x $y $layer]
 }

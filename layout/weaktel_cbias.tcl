@@ -332,12 +332,11 @@ foreach net $port_order {
         lassign [dict get $rail_metal2 $net] y0 y1
         box [um -$edge_x] [um [expr {min($y0, $y1)}]] [um $edge_x] [um [expr {max($y0, $y1)}]]
         label $net c metal2
+        port make $n
     } else {
         lassign $port_at($net) x y layer
-        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-        label $net c $layer
+        port_label $net $layer $x $y $n
     }
-    port make $n
     incr n
 }
 

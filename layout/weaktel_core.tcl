@@ -555,9 +555,7 @@ foreach key [array names track_points] {
 set n 1
 foreach net $port_order {
     lassign $port_at($net) x y layer
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c $layer
-    port make $n
+    port_label $net $layer $x $y $n
     incr n
 }
 
