@@ -207,15 +207,12 @@ foreach side {-1 1} {
     via $shield $core_vss
 }
 
-# VBQ across the gap between the two bias cells on one metal 3 column
+# VBQ as an L: metal 3 up the cascode bias's right edge from its port, where that cell has no
+# metal 3, and metal 2 across the gap into the bias cell's port
 lassign [port_at weaktel_cbias VBQ] x0 y0
 lassign [port_at weaktel_bias VBQ] x1 y1
-set x [expr {$bias_left - $cell_gap / 2.0}]
-track $y0 $x0 $x
-track $y1 $x $x1
-via $x $y0
-via $x $y1
-column $x $y0 $y1
+route_l $x1 $y1 $x0 $y0
+via $x0 $y0
 
 # Static pins on the bottom edge: VCM_REF, which also reaches the core's left side, and the
 # bias cell's trim and test pins straight under it

@@ -420,7 +420,7 @@ Each of these stopped `signoff run signoff/weaktel_macro.toml` or the LEF:
 | Failure | Cause | Fix |
 |---|---|---|
 | LVS: the ports TRIM3 and ITEST are shorted | The bias cell's ports on the bottom edge came 1 um apart, and the macro's 1 um pin squares on them touched. | The bias cell keeps its bottom ports 2 um apart. |
-| DRC m2.2 beside the core's left edge | With the cascode bias placed to line up VBQ, it rose beside the core, and the VCM_REF route crossed its rail. | Both bias cells hang from one line under the core, and VBQ crosses the gap between them on one metal 3 column. |
+| DRC m2.2 beside the core's left edge | With the cascode bias placed to line up VBQ, it rose beside the core, and the VCM_REF route crossed its rail. | Both bias cells hang from one line under the core, and VBQ runs as an L up the cascode bias's right edge and across the gap. |
 | The LEF twice the macro's size | `FIXED_BBOX` is read in Magic's lambda units, half of the internal units that `box values` gives after the generators' cells are loaded. | The script scales the box by `tech lambda`. |
 | The VDD and VSS pins 1.4 um long | Magic writes a pin as the one piece of metal under the label, and the rail's via rows cut it into short pieces. | The vias keep to the rail's inner edge, and the pin is the outer band along the whole edge. |
 | No metal 4 obstruction outside the lead plates | `lef write -hide` covers only the metals below the pins' top layer; the kit's set-up locks Magic's obstruction layers. | The script unlocks obsm4 and paints it over the whole macro. |
