@@ -87,7 +87,8 @@ From a fresh clone, with the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`):
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`. The project also needs
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and Tcl 8.6 with tcllib. `.ci/run` installs
 the Debian packages, builds everything from source, runs `make test`, then `signoff run` whole on
-the three configurations, prints the pending list and runs `make records`.
+the three configurations, prints the pending list and runs `make records`. On this machine's 8
+cores it took 871 s on commit 9b65502, most of it in the trim searches of the mismatch samples.
 
 One bench at one corner runs while designing, at another VCM_REF if need be:
 
