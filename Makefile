@@ -33,8 +33,8 @@ $(LAYOUTS) &: $(LAYOUT_CELLS:%=layout/%.tcl) layout/draw.tcl
 	@for cell in $(LAYOUT_CELLS); do \
 	  echo "magic: layout/$$cell.tcl"; \
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1); \
-	  ! grep -B2 -A8 '^Error' build/layout/$$cell.log || exit 1; \
-	  grep "^$$cell:" build/layout/$$cell.log && test -s build/layout/$$cell.mag || exit 1; \
+	  ! grep -B2 -A8 '^Error' build/layout/$$cell.log && grep "^$$cell:" build/layout/$$cell.log \
+	    && test -s build/layout/$$cell.mag || { rm -rf build/layout/*.gds build/lef; exit 1; }; \
 	done
 
 build/netlist/weaktel_core.spice: build/netlist/weaktel_tele.spice build/netlist/weaktel_cmfb.spice spice/weaktel_core.spice
