@@ -8,8 +8,8 @@ its transconductance over process and temperature, and a 4-bit production trim, 
 part on the ITEST pin, removes the spread of the poly resistor that the bias cannot.
 
 The macro is one drawn cell of 136.1 by 284.3 um with its pins on the boundary and a LEF. Every
-figure below is simulated on that cell extracted as a whole (capacitance only), bias routes
-included.
+figure below but the CM loop's phase margin is simulated on that cell extracted as a whole
+(capacitance only), bias routes included.
 
 ```
           TRIM3..TRIM0                        VCM_REF
