@@ -2,10 +2,11 @@
 
 WEAKTEL is a fully differential telescopic-cascode OTA hard macro for a SKY130 sensor-interface
 chip. It gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side from about 110 uW at
-1.8 V, with at least ±450 mV of differential output swing for the switched-capacitor stage and SAR
-ADC around it. The input pair runs in weak inversion, a weak-inversion beta-multiplier bias holds
-its transconductance over process and temperature, and a 4-bit production trim, found once per
-part on the ITEST pin, removes the spread of the poly resistor that the bias cannot.
+1.8 V, with at least ±450 mV of differential output swing at tt, ss and ff with VCM_REF at 1.0 V,
+and less at 1.62 V and 85 C, for the switched-capacitor stage and SAR ADC around it. The input pair
+runs in weak inversion, a weak-inversion beta-multiplier bias holds its transconductance over
+process and temperature, and a 4-bit production trim, found once per part on the ITEST pin, removes
+the spread of the poly resistor that the bias cannot.
 
 The macro is one drawn cell of 136.1 by 284.3 um with its pins on the boundary and a LEF. Every
 figure below but the CM loop's phase margin is simulated on that cell extracted as a whole
@@ -175,10 +176,11 @@ a designer could make, and each reaching the layout script of the device that it
 
 `signoff/pending`, which CI prints, holds the noise stretch row (17.2 nV/rtHz after four recorded
 attempts) and the swing cases of the crossings record, where the swing falls below 450 mV away from
-VCM_REF 1.0 V (239.6 mV at ff, 1.62 V and VCM_REF 1.1 V). Every other crossing case meets its rows,
-and the thinnest headroom there is the CMFB diode cascode's, +1.1 mV at fast_rc_high and VCM_REF
-0.9 V. Each design failure on the way has a note in `doc/failures.md`, and `doc/design_review.rst`
-gives each review finding with the run that covers it.
+VCM_REF 1.0 V (239.6 mV at ff, 1.62 V and VCM_REF 1.1 V). The swing also fails 450 mV at 1.62 V and
+85 C with VCM_REF at 1.0 V; the swing row holds at VCM_REF 1.0 V at tt, ss and ff only. Every other
+crossing case meets its rows, and the thinnest headroom there is the CMFB diode cascode's, +1.1 mV
+at fast_rc_high and VCM_REF 0.9 V. Each design failure on the way has a note in `doc/failures.md`,
+and `doc/design_review.rst` gives each review finding with the run that covers it.
 
 Runs outside the sign-off keep their records in `doc/`. `make records` (also in CI) prints the VDS
 margin of every signal-path device, the start-up on a 10 ms ramp and the CM error without

@@ -2,12 +2,12 @@
 
 WEAKTEL is a fully differential telescopic-cascode OTA hard macro on SKY130 (sky130A). In unity
 feedback it gives 75 MHz of loop-gain unity-gain bandwidth into 0.5 pF per side at typical, from
-107.5 uW at 1.8 V, with at least ±450 mV of differential output swing. The input pair runs in weak
-inversion, and a weak-inversion beta-multiplier bias holds its transconductance over process and
-temperature. What that bias cannot remove, the spread
-of the poly resistor, is taken out by a 4-bit trim of the bias current, found once per part on the
-ITEST pin at 27 C and 1.8 V. A continuous-time CMFB holds the output common mode at the VCM_REF
-pin. The macro has no clock and no logic.
+107.5 uW at 1.8 V, with at least ±450 mV of differential output swing at tt, ss and ff with VCM_REF
+at 1.0 V, and less at 1.62 V and 85 C. The input pair runs in weak inversion, and a weak-inversion
+beta-multiplier bias holds its transconductance over process and temperature. What that bias cannot
+remove, the spread of the poly resistor, is taken out by a 4-bit trim of the bias current, found
+once per part on the ITEST pin at 27 C and 1.8 V. A continuous-time CMFB holds the output common
+mode at the VCM_REF pin. The macro has no clock and no logic.
 
 Every figure below comes from ngspice on the kit's device models, with the whole macro drawn and
 extracted as one cell (capacitance only), bias routes and pins included, unless its source column
@@ -291,7 +291,8 @@ moved by 10 mV from its value at zero level, or where the buffer error (100 ns a
 at that level) has doubled, whichever comes first. The degenerated sense pairs hold the CM to
 ±600 mV or more at every corner (645, 604 and 682 mV), so at every corner the settling error is
 the limit, where the output stage itself leaves its range. The sign-off holds the smaller side at
-450 mV or more at every corner (project row swing).
+450 mV or more at every corner (project row swing). At 1.62 V and 85 C the swing fails 450 mV also
+at VCM_REF 1.0 V.
 
 PSRR and CMRR are taken in the unity-gain loop, where the closed-loop gain is 1. The response at
 the output is therefore the input-referred one: PSRR is the supply signal over the differential

@@ -363,13 +363,27 @@ PTAT VB_CP drop grows at 85 C with the resistors high. The CM loop there still h
 settled in 101 ns. Raising the diode's VSG or shrinking RTOP would mend the margin at the cost of
 the PMOS side's VSD and the loop gain at ss, which the bias already traded once (ff CTRL margin
 against ss loop gain). Neither case is a row of the specification (the swing row holds at VCM_REF
-1.0 V), and both stood in the pending list as crossing cases with their figures.
+1.0 V at tt, ss and ff), and both stood in the pending list as crossing cases with their figures.
 
 On the drawn macro (`make crossings` on commit 4e990c2) the swing cases are much the same, 239.6 mV
 at worst, and the swing stays in the pending list. The diode cascode's margin at fast_rc_high and
 VCM_REF 0.9 V came out at +1.1 mV, because the drawn cascode-bias cell's resistor segments add end
 resistance to RTOP and RSH alike and lower VB_CP by about 5 mV. The margin is thin but no longer
 negative, so that case left the pending list.
+
+### Swing at 1.62 V and 85 C with VCM_REF 1.0 V
+
+The openings of the README and the datasheet promised at least ±450 mV of differential swing with no
+condition, and the pending list said that the swing fell short only away from VCM_REF 1.0 V. A
+unity-gain buffer run outside the project's benches and records, set up as the swing bench at 1.62 V
+and 85 C with VCM_REF 1.0 V, gave less than 450 mV with the ff and with the tt device models. Cause:
+at low supply and high temperature the PMOS cascode and load above each output have the least VSD,
+so the rising output takes them out of saturation before 450 mV. The swing row runs at tt, ss and
+ff, and none of these is both at 1.62 V and hot (ss is cold, ff is at 1.98 V); `make crossings` runs
+the swing at VCM_REF 0.9 and 1.1 V only. Fix: none in the circuit, since no row of the specification
+is missed. The openings now give the swing at tt, ss and ff with VCM_REF 1.0 V and say that it is
+less at 1.62 V and 85 C, and the pending row crossing_swing lists the case as failing. No run of the
+project's own gives its figure yet.
 
 ## Layout
 
